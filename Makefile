@@ -1,0 +1,59 @@
+# Kaulin build and checks
+
+PYTHON ?= python3
+VENV := build/venv
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := vref_core buf_ref buf_out
+NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
+GENERATED := build/cells/rstring.spice build/cells/tap_tree.spice
+TRANSFER := build/signoff/kaulin.sim.linearity/spec/linearity/tt/linearity.dat
+
+.PHONY: all netlist test sim check signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS) $(GENERATED)
+
+# Schematic netlists
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	@echo "netlisting $<"
+	@rm -f $@
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/netlist $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Typed-out cells
+build/cells/rstring.spice: scripts/gen_rstring.py
+	@mkdir -p build/cells
+	$(PYTHON) scripts/gen_rstring.py $@
+
+build/cells/tap_tree.spice: scripts/gen_tap_tree.py
+	@mkdir -p build/cells
+	$(PYTHON) scripts/gen_tap_tree.py $@
+
+# Python environment for tests and plots
+$(VENV)/bin/activate:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet pytest
+
+$(VENV)/bin/matplotlib.stamp: $(VENV)/bin/activate
+	$(VENV)/bin/pip install --quiet matplotlib
+	@touch $@
+
+# Netlists and measurement tests
+test: netlist $(VENV)/bin/activate
+	$(VENV)/bin/python -m pytest -v tests
+
+# Whole circuit at typical, OUT against code
+sim: netlist $(VENV)/bin/matplotlib.stamp
+	signoff sim signoff/kaulin.toml linearity --corner tt
+	$(VENV)/bin/python scripts/plot_transfer.py $(TRANSFER) doc/transfer_tt.png
+
+signoff: netlist
+	signoff run signoff/kaulin.toml
+
+check:
+	bash .ci/run
+
+clean:
+	rm -rf build

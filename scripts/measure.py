@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+"""Kaulin bench measurements"""
+
+import cmath
+import math
+import os
+import sys
+
+LSB_NOMINAL = 0.008
+FULL_SCALE_NOMINAL = 0.504
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Table reading
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector appears as two columns of the same name, real then
+    imaginary, and is returned as one list of complex numbers.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    columns = [[] for _ in names]
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        for index, field in enumerate(fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {field}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: not finite: {field}")
+            columns[index].append(value)
+
+    table = {}
+    index = 0
+    while index < len(names):
+        name = names[index].lower()
+        if index + 1 < len(names) and names[index + 1].lower() == name:
+            table[name] = [complex(re, im) for re, im in zip(columns[index], columns[index + 1])]
+            index += 2
+        else:
+            table[name] = columns[index]
+            index += 1
+    return table
+
+
+def scale(table):
+    return next(iter(table.values()))
+
+
+def column(table, name):
+    key = name.lower()
+    if key not in table:
+        raise MeasureError(f"column {name} missing (have {', '.join(table)})")
+    return table[key]
+
+
+def interpolate(xs, ys, x):
+    if not xs[0] <= x <= xs[-1]:
+        raise MeasureError(f"{x} outside the range {xs[0]} to {xs[-1]}")
+    for index in range(1, len(xs)):
+        if xs[index] >= x:
+            x0, x1 = xs[index - 1], xs[index]
+            y0, y1 = ys[index - 1], ys[index]
+            if x1 == x0:
+                return y1
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return ys[-1]
+
+
+# Worst of several figures
+
+def worst(values):
+    if not values:
+        raise MeasureError("no values to compare")
+    return max(values)
+
+
+# Phase margin
+
+def unwrapped_phase_deg(gains):
+    phases = []
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        if phases:
+            while phase - phases[-1] > 180:
+                phase -= 360
+            while phase - phases[-1] < -180:
+                phase += 360
+        phases.append(phase)
+    return phases
+
+
+def pm_deg(freqs, loop_gain):
+    """180 + phase of the loop gain where its magnitude falls through 1."""
+    if len(freqs) != len(loop_gain) or len(freqs) < 2:
+        raise MeasureError("frequency and loop gain lengths differ or are too short")
+    magnitudes = [abs(gain) for gain in loop_gain]
+    if magnitudes[0] <= 1:
+        raise MeasureError(f"loop gain {magnitudes[0]:.3g} at the lowest frequency is not above 1")
+    phases = unwrapped_phase_deg(loop_gain)
+    for index in range(1, len(freqs)):
+        if magnitudes[index] <= 1 < magnitudes[index - 1]:
+            x0, x1 = math.log10(magnitudes[index - 1]), math.log10(magnitudes[index])
+            share = x0 / (x0 - x1)
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            margin = 180 + phase
+            return margin if 0 <= margin <= 180 else 0.0
+    raise MeasureError("loop gain never falls through 1 in the swept range")
+
+
+# Ringing
+
+def ring_pct(times, values, t_start, t_stop=math.inf):
+    """Second extremum about the final value as a share of the first, in percent.
+
+    The first extremum is the largest deviation from the final value between
+    t_start and t_stop. The second is the largest deviation of opposite sign
+    that follows it. The final value is the last sample of the window.
+    """
+    points = [(t, v) for t, v in zip(times, values) if t_start <= t <= t_stop]
+    if len(points) < 3:
+        raise MeasureError("fewer than three samples after the step")
+    final = points[-1][1]
+    deviations = [v - final for _, v in points]
+    first_index = max(range(len(deviations)), key=lambda i: abs(deviations[i]))
+    first = deviations[first_index]
+    if first == 0:
+        raise MeasureError("trace does not move after the step")
+    second = 0.0
+    for deviation in deviations[first_index + 1:]:
+        if deviation * first < 0:
+            second = max(second, abs(deviation))
+        elif second > 0:
+            break
+    return 100 * second / abs(first)
+
+
+# Settling
+
+def settle_us(times, values, origin, window, tolerance=0.01, min_run=None,
+              clip=False, stuck=False):
+    """Microseconds from origin to the last time outside tolerance of the final value.
+
+    A final value outside window, or a stuck flag, gives the run length.
+    """
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("time and value lengths differ or are too short")
+    run_length = times[-1]
+    if min_run is not None and run_length < min_run * (1 - 1e-9):
+        raise MeasureError(f"run lasts {run_length:.3g} s, shorter than {min_run:.3g} s")
+    final = values[-1]
+    low, high = window
+    if stuck or not low <= final <= high:
+        return run_length * 1e6
+    band = tolerance * abs(final)
+    last = times[0]
+    for index in range(len(times) - 1, -1, -1):
+        if abs(values[index] - final) > band:
+            if index + 1 < len(times):
+                t0, t1 = times[index], times[index + 1]
+                e0 = abs(values[index] - final) - band
+                e1 = abs(values[index + 1] - final) - band
+                last = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+            else:
+                last = times[index]
+            break
+    settle = last - origin
+    if clip:
+        settle = max(0.0, settle)
+    return settle * 1e6
+
+
+# Static figures
+
+def drift_ppm(temps, values):
+    """Box-method drift over -40 to 125 C against the value at 27 C."""
+    if len(temps) != len(values) or len(temps) < 2:
+        raise MeasureError("temperature and value lengths differ or are too short")
+    if temps[0] > -40 + 1e-6 or temps[-1] < 125 - 1e-6:
+        raise MeasureError(f"sweep {temps[0]} to {temps[-1]} C does not reach -40 and 125 C")
+    steps = [b - a for a, b in zip(temps, temps[1:])]
+    if min(steps) <= 0 or max(steps) > 5 + 1e-9:
+        raise MeasureError("temperature steps must rise by at most 5 C")
+    reference = interpolate(temps, values, 27.0)
+    if reference <= 0:
+        raise MeasureError(f"value at 27 C is {reference}")
+    return (max(values) - min(values)) / (reference * 165) * 1e6
+
+
+def linearity(codes, values):
+    """DNL and INL in LSB over codes 2 to 63, LSB from the end points."""
+    pairs = sorted(zip(codes, values))
+    if [code for code, _ in pairs] != list(range(2, 64)):
+        raise MeasureError("linearity needs exactly the codes 2 to 63")
+    volts = [v for _, v in pairs]
+    lsb = (volts[-1] - volts[0]) / 61
+    if lsb <= 0:
+        raise MeasureError(f"output falls with code (LSB {lsb})")
+    dnl = max(abs((volts[k] - volts[k - 1]) / lsb - 1) for k in range(1, 62))
+    inl = max(abs((volts[k] - volts[0]) / lsb - k) for k in range(62))
+    return dnl, inl
+
+
+def function_figures(levels):
+    """Errors at codes 2, 32 and 63 from a mapping code -> volts."""
+    for code in (2, 32, 63):
+        if code not in levels:
+            raise MeasureError(f"level of code {code} missing")
+    full_scale = levels[63]
+    if full_scale <= 0:
+        raise MeasureError(f"full scale is {full_scale}")
+    err_pct = worst([abs(levels[k] - k * LSB_NOMINAL) / FULL_SCALE_NOMINAL * 100 for k in (2, 32, 63)])
+    step = full_scale / 63
+    code_err_lsb = worst([abs(levels[k] - k * step) / step for k in (2, 32)])
+    return err_pct, code_err_lsb, full_scale
+
+
+def psrr_db(freqs, out, supply, at=1e3):
+    """-20 log10 of the supply-to-output gain at one frequency."""
+    if not len(freqs) == len(out) == len(supply):
+        raise MeasureError("column lengths differ")
+    gains = []
+    for o, s in zip(out, supply):
+        if s == 0:
+            raise MeasureError("supply stimulus is zero")
+        gains.append(abs(o / s))
+    logs = [math.log10(f) for f in freqs]
+    gain = 10 ** interpolate(logs, [math.log10(max(g, 1e-30)) for g in gains], math.log10(at))
+    return -20 * math.log10(gain)
+
+
+def average(times, values, start, stop):
+    """Time average by the trapezoid rule."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start} to {stop} outside the run")
+    area = 0.0
+    grid = [start] + [t for t in times if start < t < stop] + [stop]
+    for t0, t1 in zip(grid, grid[1:]):
+        area += 0.5 * (interpolate(times, values, t0) + interpolate(times, values, t1)) * (t1 - t0)
+    return area / (stop - start)
+
+
+# Command line
+
+def data_path(name):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return os.path.join(folder, name)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if not argv:
+        raise MeasureError("usage: measure.py FIGURE [arguments]")
+    figure, args = argv[0], argv[1:]
+
+    if figure == "idd":
+        table = read_table(data_path("supply.dat"))
+        times, current = scale(table), column(table, "ivdd")
+        report("idd_ua", -average(times, current, times[-1] - 10e-6, times[-1]) * 1e6)
+
+    elif figure == "drift":
+        table = read_table(data_path("drift.dat"))
+        report("drift_ppm", drift_ppm(scale(table), column(table, "vout")))
+
+    elif figure == "linearity":
+        table = read_table(data_path("linearity.dat"))
+        codes = [round(c) for c in column(table, "code")]
+        dnl, inl = linearity(codes, column(table, "vout"))
+        report("dnl_lsb", dnl)
+        report("inl_lsb", inl)
+
+    elif figure == "psrr":
+        table = read_table(data_path("psrr.dat"))
+        report("psrr_db", psrr_db(scale(table), column(table, "vout"), column(table, "vsupply")))
+
+    elif figure == "pm":
+        table = read_table(data_path("loop.dat"))
+        driven, returned = column(table, "drive"), column(table, "sense")
+        if any(r == 0 for r in returned):
+            raise MeasureError("sense node carries no signal")
+        gains = [-d / r for d, r in zip(driven, returned)]
+        report("pm_deg", pm_deg(scale(table), gains))
+
+    elif figure == "ring":
+        if not args:
+            raise MeasureError("ring needs NET:START:STOP arguments")
+        table = read_table(data_path("ring.dat"))
+        times = scale(table)
+        rings = []
+        for argument in args:
+            name, start, stop = argument.split(":")
+            rings.append(ring_pct(times, column(table, name), float(start), float(stop)))
+            print(f"ring on {name}: {rings[-1]:.3g} %")
+        report("ring_pct", worst(rings))
+
+    elif figure == "startup":
+        table = read_table(data_path("startup.dat"))
+        report("settle_us", settle_us(scale(table), column(table, "vout"),
+                                      origin=0.0, window=(0.45, 0.55), min_run=600e-6))
+
+    elif figure == "startup_core":
+        table = read_table(data_path("startup_core.dat"))
+        if "SIGNOFF_TRAMP" not in os.environ:
+            raise MeasureError("SIGNOFF_TRAMP is not set")
+        ramp = float(os.environ["SIGNOFF_TRAMP"])
+        limit = float(args[0])
+        times = scale(table)
+        stuck = column(table, "startup_drive")[-1] > limit
+        if stuck:
+            print(f"start-up device still on: drive {column(table, 'startup_drive')[-1]:.3g} V above {limit} V")
+        report("settle_us", settle_us(times, column(table, "vref"), origin=ramp,
+                                      window=(0.457, 0.559), min_run=ramp + 300e-6,
+                                      clip=True, stuck=stuck))
+
+    elif figure == "function":
+        table = read_table(data_path("function.dat"))
+        levels = {round(c): v for c, v in zip(column(table, "code"), column(table, "vout"))}
+        err_pct, code_err_lsb, full_scale = function_figures(levels)
+        report("err_pct", err_pct)
+        report("code_err_lsb", code_err_lsb)
+        report("vfs_v", full_scale)
+
+    else:
+        raise MeasureError(f"unknown figure {figure}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

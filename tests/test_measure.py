@@ -1,0 +1,306 @@
+"""Bench measurement tests"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+# Known second-order networks
+
+def two_pole_loop(zeta, freqs, natural=1e6):
+    omega = 2 * math.pi * natural
+    return [omega ** 2 / ((1j * 2 * math.pi * f) * (1j * 2 * math.pi * f + 2 * zeta * omega)) for f in freqs]
+
+
+def step_response(zeta, times, natural=1e6):
+    omega = 2 * math.pi * natural
+    values = []
+    for t in times:
+        if zeta < 1:
+            damped = omega * math.sqrt(1 - zeta ** 2)
+            phi = math.acos(zeta)
+            values.append(1 - math.exp(-zeta * omega * t) * math.sin(damped * t + phi) / math.sqrt(1 - zeta ** 2))
+        else:
+            root = math.sqrt(zeta ** 2 - 1)
+            s1, s2 = -omega * (zeta - root), -omega * (zeta + root)
+            values.append(1 + (s2 * math.exp(s1 * t) - s1 * math.exp(s2 * t)) / (s1 - s2))
+    return values
+
+
+def log_grid(start, stop, per_decade=200):
+    count = int(per_decade * math.log10(stop / start))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+TIMES = [k * 1e-9 for k in range(20001)]
+
+
+def write(tmp_path, name, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+
+
+# Phase margin
+
+def test_pm_of_damped_loop_is_45_degrees():
+    freqs = log_grid(1e3, 1e9)
+    assert measure.pm_deg(freqs, two_pole_loop(0.42, freqs)) == pytest.approx(45.0, abs=0.3)
+
+
+def test_pm_of_overdamped_loop():
+    freqs = log_grid(1e3, 1e9)
+    assert measure.pm_deg(freqs, two_pole_loop(1.2, freqs)) == pytest.approx(80.3, abs=0.3)
+
+
+def test_pm_of_inverted_loop_prints_zero():
+    freqs = log_grid(1e3, 1e9)
+    assert measure.pm_deg(freqs, [-gain for gain in two_pole_loop(0.42, freqs)]) == 0.0
+
+
+def test_pm_past_minus_180_prints_zero_not_wrapped():
+    freqs = log_grid(1e3, 1e9)
+    pole = 2 * math.pi * 2e5
+    gains = [gain * 30 / (1 + 1j * 2 * math.pi * f / pole) for f, gain in zip(freqs, two_pole_loop(0.42, freqs))]
+    assert measure.pm_deg(freqs, gains) == 0.0
+
+
+def test_pm_fails_without_unity_crossing():
+    freqs = log_grid(1e3, 1e9)
+    with pytest.raises(MeasureError):
+        measure.pm_deg(freqs, [0.5 * gain / abs(gain) for gain in two_pole_loop(0.42, freqs)])
+
+
+# Ringing
+
+def test_ring_of_step_response_is_overshoot():
+    assert measure.ring_pct(TIMES, step_response(0.42, TIMES), 0.0) == pytest.approx(23.3, abs=0.2)
+
+
+def test_ring_of_overdamped_step_is_zero():
+    assert measure.ring_pct(TIMES, step_response(1.2, TIMES), 0.0) == 0.0
+
+
+def test_ring_of_disturbance_either_sign():
+    omega = 2 * math.pi * 1e6
+    zeta = 0.42
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    bump = [0.3 + 1e-3 * math.exp(-zeta * omega * t) * math.sin(damped * t) for t in TIMES]
+    dip = [0.6 - 1e-3 * math.exp(-zeta * omega * t) * math.sin(damped * t) for t in TIMES]
+    assert measure.ring_pct(TIMES, bump, 0.0) == pytest.approx(23.3, abs=0.3)
+    assert measure.ring_pct(TIMES, dip, 0.0) == pytest.approx(23.3, abs=0.3)
+
+
+def test_ring_window_ignores_earlier_step():
+    values = [0.0] * 5001 + [v + 1 for v in step_response(1.2, TIMES[:15000])]
+    values[1000:1200] = [0.5] * 200
+    assert measure.ring_pct(TIMES, values, 5e-6) == 0.0
+
+
+def test_ring_of_sustained_oscillation_is_near_100():
+    values = [math.sin(2 * math.pi * 1e6 * t) for t in TIMES]
+    assert measure.ring_pct(TIMES, values, 0.0) > 90
+
+
+def test_ring_fails_on_flat_trace():
+    with pytest.raises(MeasureError):
+        measure.ring_pct(TIMES, [0.5] * len(TIMES), 0.0)
+
+
+def test_worst_picks_larger_in_both_orders():
+    assert measure.worst([3.0, 17.0]) == 17.0
+    assert measure.worst([17.0, 3.0]) == 17.0
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+# Settling
+
+SETTLE_TIMES = [k * 1e-6 for k in range(601)]
+
+
+def test_settle_of_first_order_rise():
+    values = [0.5 * (1 - math.exp(-t / 20e-6)) for t in SETTLE_TIMES]
+    assert measure.settle_us(SETTLE_TIMES, values, 0.0, (0.45, 0.55)) == pytest.approx(92.1, abs=0.5)
+
+
+def test_settle_from_above_matches_from_below():
+    values = [0.5 * (1 + math.exp(-t / 20e-6)) for t in SETTLE_TIMES]
+    assert measure.settle_us(SETTLE_TIMES, values, 0.0, (0.45, 0.55)) == pytest.approx(92.1, abs=0.5)
+
+
+def test_settle_counts_from_origin_and_clips():
+    values = [0.5 * (1 - math.exp(-t / 20e-6)) for t in SETTLE_TIMES]
+    assert measure.settle_us(SETTLE_TIMES, values, 50e-6, (0.45, 0.55), clip=True) == pytest.approx(42.1, abs=0.5)
+    assert measure.settle_us(SETTLE_TIMES, values, 300e-6, (0.45, 0.55), clip=True) == 0.0
+
+
+def test_settle_never_settling_reads_run_length():
+    values = [0.5 + 0.05 * math.sin(2 * math.pi * 1e5 * t + 0.3) for t in SETTLE_TIMES]
+    assert measure.settle_us(SETTLE_TIMES, values, 0.0, (0.45, 0.55)) > 590
+
+
+def test_settle_wrong_level_reads_run_length():
+    values = [0.3 * (1 - math.exp(-t / 20e-6)) for t in SETTLE_TIMES]
+    assert measure.settle_us(SETTLE_TIMES, values, 0.0, (0.45, 0.55)) == pytest.approx(600.0)
+
+
+def test_settle_stuck_start_up_reads_run_length():
+    values = [0.5 * (1 - math.exp(-t / 20e-6)) for t in SETTLE_TIMES]
+    assert measure.settle_us(SETTLE_TIMES, values, 0.0, (0.45, 0.55), stuck=True) == pytest.approx(600.0)
+
+
+def test_settle_fails_on_short_run():
+    values = [0.5] * len(SETTLE_TIMES)
+    with pytest.raises(MeasureError):
+        measure.settle_us(SETTLE_TIMES, values, 0.0, (0.45, 0.55), min_run=1e-3)
+
+
+# Static figures
+
+def test_drift_of_linear_slope():
+    temps = list(range(-40, 126, 5))
+    values = [0.5 * (1 + 100e-6 * (t - 27)) for t in temps]
+    assert measure.drift_ppm(temps, values) == pytest.approx(100.0, rel=1e-6)
+
+
+def test_drift_of_bow_uses_box():
+    temps = list(range(-40, 126, 5))
+    values = [0.5 + 1e-6 * (t - 42.5) ** 2 for t in temps]
+    expected = (max(values) - min(values)) / (measure.interpolate(temps, values, 27.0) * 165) * 1e6
+    assert measure.drift_ppm(temps, values) == pytest.approx(expected)
+    assert measure.drift_ppm(temps, values) == pytest.approx(82.5, abs=0.5)
+
+
+def test_drift_fails_on_short_sweep():
+    with pytest.raises(MeasureError):
+        measure.drift_ppm(list(range(-40, 101, 5)), [0.5] * 29)
+    with pytest.raises(MeasureError):
+        measure.drift_ppm(list(range(-40, 126, 15)), [0.5] * 12)
+
+
+def test_linearity_of_ideal_line_and_one_step():
+    codes = list(range(2, 64))
+    ideal = [k * 0.008 for k in codes]
+    assert measure.linearity(codes, ideal) == pytest.approx((0.0, 0.0), abs=1e-9)
+    bent = list(ideal)
+    bent[30] += 0.3 * 0.008
+    dnl, inl = measure.linearity(codes, bent)
+    assert dnl == pytest.approx(0.3, abs=1e-6)
+    assert inl == pytest.approx(0.3, abs=1e-6)
+
+
+def test_linearity_fails_on_missing_code_or_falling_line():
+    codes = list(range(2, 64))
+    with pytest.raises(MeasureError):
+        measure.linearity(codes[:-1], [k * 0.008 for k in codes[:-1]])
+    with pytest.raises(MeasureError):
+        measure.linearity(codes, [-k * 0.008 for k in codes])
+
+
+def test_function_errors_pick_worst_code_in_both_orders():
+    levels = {2: 0.016 + 0.004, 32: 0.256 + 0.002, 63: 0.504}
+    err_pct, code_err_lsb, full_scale = measure.function_figures(levels)
+    assert err_pct == pytest.approx(0.004 / 0.504 * 100)
+    assert code_err_lsb == pytest.approx(0.5)
+    assert full_scale == 0.504
+    levels = {2: 0.016 + 0.002, 32: 0.256 - 0.004, 63: 0.504}
+    err_pct, code_err_lsb, _ = measure.function_figures(levels)
+    assert err_pct == pytest.approx(0.004 / 0.504 * 100)
+    assert code_err_lsb == pytest.approx(0.5)
+
+
+def test_function_fails_on_missing_code():
+    with pytest.raises(MeasureError):
+        measure.function_figures({2: 0.016, 63: 0.504})
+
+
+def test_psrr_sign_and_frequency():
+    freqs = log_grid(10, 1e6, 10)
+    out = [0.05 * (1 + 1j * f / 1e4) for f in freqs]
+    supply = [1.0 + 0j] * len(freqs)
+    assert measure.psrr_db(freqs, out, supply) == pytest.approx(26.0, abs=0.1)
+    assert measure.psrr_db(freqs, supply, out) == pytest.approx(-26.0, abs=0.1)
+
+
+def test_average_of_ramp():
+    times = [k * 1e-6 for k in range(301)]
+    currents = [-1e-6 * k for k in range(301)]
+    assert measure.average(times, currents, 290e-6, 300e-6) == pytest.approx(-295e-6)
+
+
+# Files and command line
+
+def run_measure(folder, *args, env_extra=None):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), **(env_extra or {}))
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), *args],
+                          capture_output=True, text=True, env=env)
+
+
+def test_command_prints_pm_of_loop_file(tmp_path):
+    freqs = log_grid(1e3, 1e9, 50)
+    gains = two_pole_loop(0.42, freqs)
+    rows = [(f, -g.real, -g.imag, 1.0, 0.0) for f, g in zip(freqs, gains)]
+    write(tmp_path, "loop.dat", ["frequency", "drive", "drive", "sense", "sense"], rows)
+    result = run_measure(tmp_path, "pm")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("pm_deg = ")
+    assert float(result.stdout.split("=")[1]) == pytest.approx(45.0, abs=0.5)
+
+
+def test_command_ring_reports_worse_loop(tmp_path):
+    rows = [(t, a, b) for t, a, b in zip(TIMES, step_response(0.42, TIMES), step_response(1.2, TIMES))]
+    write(tmp_path, "ring.dat", ["time", "vrn", "vrp"], rows)
+    for order in (("vrn", "vrp"), ("vrp", "vrn")):
+        result = run_measure(tmp_path, "ring", *(f"{name}:0:2e-5" for name in order))
+        assert result.returncode == 0, result.stderr
+        assert float(result.stdout.splitlines()[-1].split("=")[1]) == pytest.approx(23.3, abs=0.3)
+
+
+def test_command_startup_core_needs_ramp(tmp_path):
+    rows = [(t, 0.5, 0.0) for t in SETTLE_TIMES]
+    write(tmp_path, "startup_core.dat", ["time", "vref", "startup_drive"], rows)
+    assert run_measure(tmp_path, "startup_core", "0.2").returncode != 0
+    result = run_measure(tmp_path, "startup_core", "0.2", env_extra={"SIGNOFF_TRAMP": "1e-5"})
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("=")[1]) == 0.0
+
+
+def test_command_startup_core_stuck_device(tmp_path):
+    rows = [(t, 0.5, 0.6) for t in SETTLE_TIMES]
+    write(tmp_path, "startup_core.dat", ["time", "vref", "startup_drive"], rows)
+    result = run_measure(tmp_path, "startup_core", "0.2", env_extra={"SIGNOFF_TRAMP": "1e-5"})
+    assert float(result.stdout.splitlines()[-1].split("=")[1]) == pytest.approx(600.0)
+
+
+@pytest.mark.parametrize("case, figure", [
+    ("garbled_loop.dat", "pm"),
+    ("short_row_startup.dat", "startup"),
+    ("one_row_function.dat", "function"),
+])
+def test_command_fails_on_garbled_input(tmp_path, case, figure):
+    target = {"pm": "loop.dat", "startup": "startup.dat", "function": "function.dat"}[figure]
+    (tmp_path / target).write_text((CASES / case).read_text())
+    result = run_measure(tmp_path, figure)
+    assert result.returncode != 0
+    assert "measure:" in result.stderr
+
+
+@pytest.mark.parametrize("figure", ["idd", "drift", "linearity", "psrr", "pm", "startup", "function"])
+def test_command_fails_on_missing_file(tmp_path, figure):
+    result = run_measure(tmp_path, figure)
+    assert result.returncode != 0
+
+
+def test_command_rejects_unknown_figure(tmp_path):
+    assert run_measure(tmp_path, "nokit").returncode != 0
