@@ -22,9 +22,8 @@ XDUT vdd 0 code0 code1 code2 code3 code4 code5 out kaulin
 CLOAD out 0 10p
 
 .control
-save v(out) v(vdd)
-op
-let supply = v(vdd)
+save v(out)
+let supply = @vdd[dc]
 echo "code vout" > linearity.dat
 
 * step through the codes
