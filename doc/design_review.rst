@@ -1,0 +1,112 @@
+Kaulin design review
+====================
+
+The plan was read against the specification by readers who had no part in it. Each
+finding below is a failing case worked through the plan, with the fix that the design
+carries and the row or test that covers it. Rows are those of
+``signoff/kaulin.limits.toml``. Cases 9 to 11 came from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With K_n about 2 K_p at the density of a single-device sweep, code 63 lands at
+       0.452 V at ss and 0.555 V at ff. The spread is wider than the 0.45 to 0.55 V
+       window, and no nominal centre fits both corners and the typical ±2 % band.
+     - high
+     - Both M4 run at a higher inversion level, and K_n/K_p is solved for zero slope
+       and the smallest ss-to-ff shift together. Full scale at ss_cold and ff_hot,
+       drift included, is budgeted inside 0.46 to 0.54 V.
+     - taps_range at every corner, function_typ at tt
+   * - 2
+     - At ff, 125 C the PMOS generator's V_Gp falls to about 0.12 V and its loop
+       equation has no nonzero solution above about 115 C, so VREF runs toward
+       K_n V_Gn.
+     - high
+     - Higher inversion keeps V_Gp at 0.25 V or more at ff, 125 C. The operating
+       point of each generator there is tabled in the error budget.
+     - drift and taps_range at ff_hot, doc/error_budget.md
+   * - 3
+     - A PMOS pair loaded by an NMOS diode mirror in buf_out leaves saturation below
+       about 0.35 V input at ff_hot (code 40), so at code 2 the loop gain drops below
+       1 and OUT is off by 2 to 4.6 LSB.
+     - high
+     - The first stage folds the pair into NMOS current sinks held near one V_DS,sat,
+       and the pair's bulk is tied to VDD (both measures, see case 11). The loop gain
+       at code 2 is at least 19.
+     - function_corners (code 2 at ff_hot), dnl and inl at tt
+   * - 4
+     - A pfet_01v8 diode (1.10 V), a pass device (0.10 V) and R (0.54 V) in the NMOS
+       generator's resistor branch need 1.74 V from a 1.62 V supply at ss_cold.
+     - high
+     - The resistor branch has no diode. The loop drives the PMOS master gate, and
+       every branch keeps 100 mV of headroom at ss_cold.
+     - every row at ss_cold, headroom table in doc/error_budget.md
+   * - 5
+     - Settling measured against the run's own end reads a core that settles before
+       a 1 ms ramp ends as negative, and reads a stuck core or OUT stuck at 0 V as
+       settled.
+     - high
+     - settle_us counts from the ramp end and is clipped at 0. A final value outside
+       its window, or a start-up device still on, prints the run length. Runs last
+       300 µs past the ramp (core) and 600 µs (OUT).
+     - core_startup, settle, tests/test_measure.py (wrong level, never settling,
+       stuck start-up)
+   * - 6
+     - A well-damped loop has no overshoot and the ringing measure failed on it.
+       Dividing by the first peak turns 23 % into a 39° loop. A wrapped phase reads
+       an unstable loop at -190° as 350°.
+     - medium
+     - ring_pct is the second extremum about the final value over the first, and 0
+       when there is none. pm_deg uses the unwrapped phase and prints 0 outside 0 to
+       180°.
+     - core_ringing, pm_ref, pm_out, tests/test_measure.py (ζ = 0.42 gives 23.3 % and
+       45°, ζ = 1.2 gives 0 %, inverted and wrapped loops give 0°)
+   * - 7
+     - A buf_ref bias copied from a generator current falls at ff_hot below what the
+       4.9 µA string draws, so pm_ref drops near 41° or VTOP sags to 0.31 V.
+     - medium
+     - IBREF copies the summing-branch current VREF/R3, which tracks the string, so
+       the second stage carries at least twice the string current at every corner.
+     - pm_ref and taps_range at ff_hot
+   * - 8
+     - The drift budget summed to 206 ppm/C at ff_hot against the 200 ppm/C limit.
+     - medium
+     - Core 125 ppm/C (60 ppm/C for the stretch row), amplifier offset drift
+       10 µV/C each, leakage 0.05 LSB and 0.05 % of branch current, 175 ppm/C in all.
+     - drift and drift_stretch at every corner
+   * - 9
+     - The drift limit applies to the extracted core, but the plan never names the
+       core netlist that the drift bench uses. In a configuration of kind models the
+       schematic core is simulated, so a core that meets 170 ppm/C on the schematic
+       and 210 ppm/C with layout parasitics and junction leakage still passes.
+     - high
+     - The drift bench must simulate the whole circuit with vref_core replaced by the
+       netlist extracted from its layout in the same run, and a missing or stale
+       extraction must fail it. The core layout is not built yet, so drift stays on
+       the pending list until it is.
+     - drift (pending until the extracted core exists)
+   * - 10
+     - VREF lies outside both generator loops, behind the pole of R3 and its load.
+       A generator loop at ζ = 0.25 rings 44 % inside the loop while VREF rises
+       monotonically, so a ringing measure taken at VREF prints 0 and passes.
+     - medium
+     - stab_core steps a small current into each generator and measures ring_pct on
+       the resistor node (VRN, VRP) and the mirror gate line (GPN, GNP) of each loop,
+       and prints the worst of the four. VREF is not used for this figure.
+     - core_ringing
+   * - 11
+     - Folded NMOS sinks alone leave buf_out's lvt pair with about 0.12 V of V_SG at
+       ff, 125 C and code 2, so the pair and its sinks share about 0.14 V and the
+       first stage gain collapses below code 19.
+     - high
+     - buf_out uses both measures: folded NMOS sinks and the pair's bulk at VDD.
+       abs(V_SG) of the pair must be at least 0.26 V at ff_hot, code 2, and the tail
+       source keeps at least 100 mV at ss_cold, code 63.
+     - function_corners at ff_hot, buf_out headroom run in doc/design_notes.md
