@@ -27,12 +27,13 @@ CLOAD out 0 10p
 .tran 0.5u {tramp+300u}
 
 .control
-save v(xdut.xchain.vref) STARTUP_SAVE
+save v(xdut.xchain.vref) v(xdut.xchain.xcore.su) v(xdut.xchain.xcore.vrt)
 run
 
 * write reference and start-up drive
+* The start-up devices conduct while SU is within 50 mV of the R1 tap VRT or above it.
 let vref = v(xdut.xchain.vref)
-let startup_drive = STARTUP_DRIVE
+let startup_drive = v(xdut.xchain.xcore.su) - v(xdut.xchain.xcore.vrt)
 set wr_singlescale
 set wr_vecnames
 wrdata startup_core.dat vref startup_drive
