@@ -1,17 +1,18 @@
 Kaulin full-scale drift
 .include $ROOT/cells/kaulin.spice
 
-.param code=63
+.param code=63 tramp=10u
 
-VDD vdd 0 {vdd}
+* supply ramp, repeated at every temperature
+VDD vdd 0 PWL(0 0 {tramp} {vdd})
 
-* code pins through 1 kOhm
-VB0 drive0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-VB1 drive1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VB2 drive2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VB3 drive3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-VB4 drive4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-VB5 drive5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+* code pins through 1 kOhm, ramped with the supply
+VB0 drive0 0 PWL(0 0 {tramp} {vdd*(floor(code/1)-2*floor(code/2))})
+VB1 drive1 0 PWL(0 0 {tramp} {vdd*(floor(code/2)-2*floor(code/4))})
+VB2 drive2 0 PWL(0 0 {tramp} {vdd*(floor(code/4)-2*floor(code/8))})
+VB3 drive3 0 PWL(0 0 {tramp} {vdd*(floor(code/8)-2*floor(code/16))})
+VB4 drive4 0 PWL(0 0 {tramp} {vdd*(floor(code/16)-2*floor(code/32))})
+VB5 drive5 0 PWL(0 0 {tramp} {vdd*(floor(code/32)-2*floor(code/64))})
 RB0 drive0 code0 1k
 RB1 drive1 code1 1k
 RB2 drive2 code2 1k
@@ -23,14 +24,19 @@ XDUT vdd 0 code0 code1 code2 code3 code4 code5 out kaulin
 * regulator input
 CLOAD out 0 10p
 
+* Each temperature gets its own power-up transient rather than a point of a .dc sweep,
+* because the DC solution can land on an unstable operating point of the PMOS generator.
 .control
 save v(out)
-dc temp -40 125 5
-
-* write full scale against temperature
-let vout = v(out)
-set wr_singlescale
-set wr_vecnames
-wrdata drift.dat vout
+echo "temp vout" > drift.dat
+let temperature = -40
+while temperature < 126
+  option temp = $&temperature
+  tran 0.5u 300u
+  let settled = v(out)[length(v(out)) - 1]
+  echo "$&temperature $&settled" >> drift.dat
+  destroy
+  let temperature = temperature + 5
+end
 .endc
 .end

@@ -1,15 +1,21 @@
 Kaulin output over codes 2 to 63
 .include $ROOT/cells/kaulin.spice
 
-VDD vdd 0 {vdd}
+* code slots of 20 us, code 2 until start plus one slot
+.param slot=20u start=200u
 
-* code pins through 1 kOhm
-VB0 drive0 0 0
-VB1 drive1 0 0
-VB2 drive2 0 0
-VB3 drive3 0 0
-VB4 drive4 0 0
-VB5 drive5 0 0
+* supply ramp
+VDD vdd 0 PWL(0 0 10u {vdd})
+
+* code pins through 1 kOhm, 1 ns edges, code 2 from power-up, one code up a slot
+* Bit k is a square wave of period 2^(k+1) slots. Bit 1 starts high and bit 0 low, so the
+* circuit powers up at code 2 and never passes codes 0 and 1.
+VB0 drive0 0 PULSE(0 {vdd} {start+slot} 1n 1n {slot-1n} {2*slot})
+VB1 drive1 0 PULSE({vdd} 0 {start+2*slot} 1n 1n {2*slot-1n} {4*slot})
+VB2 drive2 0 PULSE(0 {vdd} {start+2*slot} 1n 1n {4*slot-1n} {8*slot})
+VB3 drive3 0 PULSE(0 {vdd} {start+6*slot} 1n 1n {8*slot-1n} {16*slot})
+VB4 drive4 0 PULSE(0 {vdd} {start+14*slot} 1n 1n {16*slot-1n} {32*slot})
+VB5 drive5 0 PULSE(0 {vdd} {start+30*slot} 1n 1n {32*slot-1n} {64*slot})
 RB0 drive0 code0 1k
 RB1 drive1 code1 1k
 RB2 drive2 code2 1k
@@ -23,33 +29,15 @@ CLOAD out 0 10p
 
 .control
 save v(out)
-let supply = @vdd[dc]
-echo "code vout" > linearity.dat
+tran 0.5u 1.44m
 
-* step through the codes
+* sample each code at the end of its slot
+echo "code vout" > linearity.dat
 let code = 2
 while code < 64
-  let bit0 = floor(code/1) - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit5 = floor(code/32) - 2*floor(code/64)
-  let level0 = bit0*supply
-  let level1 = bit1*supply
-  let level2 = bit2*supply
-  let level3 = bit3*supply
-  let level4 = bit4*supply
-  let level5 = bit5*supply
-  alter vb0 dc = $&level0
-  alter vb1 dc = $&level1
-  alter vb2 dc = $&level2
-  alter vb3 dc = $&level3
-  alter vb4 dc = $&level4
-  alter vb5 dc = $&level5
-  op
-  echo "$&code $&v(out)" >> linearity.dat
-  destroy
+  let sample_time = 200u + (code - 1) * 20u - 0.1u
+  meas tran level find v(out) at=$&sample_time
+  echo "$&code $&level" >> linearity.dat
   let code = code + 1
 end
 .endc

@@ -24,7 +24,17 @@ XDUT vdd 0 code0 code1 code2 code3 code4 code5 out kaulin
 CLOAD out 0 10p
 
 .control
-save v(out) v(vdd)
+save v(out) v(vdd) v(xdut.xchain.vref) v(xdut.xchain.xcore.vrp)
+* record the working point that the small-signal run linearises
+* A DC solution can sit on an unstable point of the PMOS generator, so the
+* measurement refuses a run whose reference or generator voltage is off.
+op
+let vref = v(xdut.xchain.vref)
+let vgp = v(vdd) - v(xdut.xchain.xcore.vrp)
+echo "vref vgp" > op.dat
+echo "$&vref $&vgp" >> op.dat
+destroy
+
 ac dec 20 10 1meg
 
 * write output against supply ripple

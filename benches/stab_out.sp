@@ -26,7 +26,17 @@ VINJ sense out dc 0 ac 1
 CLOAD out 0 10p
 
 .control
-save v(out) v(sense)
+save v(out) v(sense) v(xdut.vref) v(xdut.xcore.vrp) v(vdd)
+* record the working point that the small-signal run linearises
+* A DC solution can sit on an unstable point of the PMOS generator, so the
+* measurement refuses a run whose reference or generator voltage is off.
+op
+let vref = v(xdut.vref)
+let vgp = v(vdd) - v(xdut.xcore.vrp)
+echo "vref vgp" > op.dat
+echo "$&vref $&vgp" >> op.dat
+destroy
+
 ac dec 40 1 1g
 
 * write both sides of the break

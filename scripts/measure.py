@@ -16,7 +16,7 @@ class MeasureError(Exception):
 
 # Table reading
 
-def read_table(path):
+def read_table(path, min_rows=2):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     A complex vector appears as two columns of the same name, real then
@@ -26,8 +26,8 @@ def read_table(path):
         raise MeasureError(f"missing data file {path}")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
+    if len(lines) < 1 + min_rows:
+        raise MeasureError(f"{path}: fewer than {min_rows} data rows")
     names = lines[0]
     columns = [[] for _ in names]
     for number, fields in enumerate(lines[1:], start=2):
@@ -252,6 +252,16 @@ def average(times, values, start, stop):
     return area / (stop - start)
 
 
+# Working point of small-signal runs
+
+def check_working_point(vref, vgp, window=(0.457, 0.559), least_vgp=0.25):
+    """Refuse a linearised point off the working state of the core."""
+    if not window[0] <= vref <= window[1]:
+        raise MeasureError(f"VREF {vref:.4g} V at the working point is outside {window[0]} to {window[1]} V")
+    if vgp < least_vgp:
+        raise MeasureError(f"PMOS generator voltage {vgp:.4g} V at the working point is below {least_vgp} V")
+
+
 # Command line
 
 def data_path(name):
@@ -267,6 +277,10 @@ def main(argv):
     if not argv:
         raise MeasureError("usage: measure.py FIGURE [arguments]")
     figure, args = argv[0], argv[1:]
+
+    if figure in ("psrr", "pm"):
+        table = read_table(data_path("op.dat"), min_rows=1)
+        check_working_point(column(table, "vref")[0], column(table, "vgp")[0])
 
     if figure == "idd":
         table = read_table(data_path("supply.dat"))

@@ -247,7 +247,22 @@ def run_measure(folder, *args, env_extra=None):
                           capture_output=True, text=True, env=env)
 
 
+def write_working_point(folder, vref=0.512, vgp=0.6):
+    (folder / "op.dat").write_text(f"vref vgp\n{vref} {vgp}\n")
+
+
+def test_working_point_check():
+    measure.check_working_point(0.512, 0.6)
+    with pytest.raises(MeasureError):
+        measure.check_working_point(0.60, 0.6)
+    with pytest.raises(MeasureError):
+        measure.check_working_point(0.40, 0.6)
+    with pytest.raises(MeasureError):
+        measure.check_working_point(0.512, 0.2)
+
+
 def test_command_prints_pm_of_loop_file(tmp_path):
+    write_working_point(tmp_path)
     freqs = log_grid(1e3, 1e9, 50)
     gains = two_pole_loop(0.42, freqs)
     rows = [(f, -g.real, -g.imag, 1.0, 0.0) for f, g in zip(freqs, gains)]
@@ -256,6 +271,18 @@ def test_command_prints_pm_of_loop_file(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stdout.startswith("pm_deg = ")
     assert float(result.stdout.split("=")[1]) == pytest.approx(45.0, abs=0.5)
+
+
+def test_command_refuses_pm_off_the_working_point(tmp_path):
+    freqs = log_grid(1e3, 1e9, 50)
+    rows = [(f, -g.real, -g.imag, 1.0, 0.0) for f, g in zip(freqs, two_pole_loop(0.42, freqs))]
+    write(tmp_path, "loop.dat", ["frequency", "drive", "drive", "sense", "sense"], rows)
+    write_working_point(tmp_path, vref=0.587, vgp=0.23)
+    result = run_measure(tmp_path, "pm")
+    assert result.returncode != 0
+    assert "working point" in result.stderr
+    (tmp_path / "op.dat").unlink()
+    assert run_measure(tmp_path, "pm").returncode != 0
 
 
 def test_command_ring_reports_worse_loop(tmp_path):
@@ -291,6 +318,7 @@ def test_command_startup_core_stuck_device(tmp_path):
 def test_command_fails_on_garbled_input(tmp_path, case, figure):
     target = {"pm": "loop.dat", "startup": "startup.dat", "function": "function.dat"}[figure]
     (tmp_path / target).write_text((CASES / case).read_text())
+    write_working_point(tmp_path)
     result = run_measure(tmp_path, figure)
     assert result.returncode != 0
     assert "measure:" in result.stderr
