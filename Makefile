@@ -49,7 +49,7 @@ test: netlist $(VENV)/bin/activate
 
 # Whole circuit at typical, OUT against code
 sim: netlist $(VENV)/bin/matplotlib.stamp
-	signoff sim signoff/kaulin.toml linearity --corner tt
+	signoff sim signoff/kaulin.toml linearity --corner tt --samples 0
 	$(VENV)/bin/python scripts/plot_transfer.py $(TRANSFER) doc/transfer_tt.png
 
 signoff: netlist

@@ -100,7 +100,8 @@ carries and the row or test that covers it. Rows are those of
      - stab_core steps a small current into each generator and measures ring_pct on
        the resistor node (VRN, VRP) and the mirror gate line (GPN, GNP) of each loop,
        and prints the worst of the four. VREF is not used for this figure.
-     - core_ringing
+     - core_ringing. A run with C1 cut to 20 × 20 µm reads 46.8 % on GPN and
+       18.3 % at VREF (doc/design_notes.md)
    * - 11
      - Folded NMOS sinks alone leave buf_out's lvt pair with about 0.12 V of V_SG at
        ff, 125 C and code 2, so the pair and its sinks share about 0.14 V and the
@@ -109,4 +110,5 @@ carries and the row or test that covers it. Rows are those of
      - buf_out uses both measures: folded NMOS sinks and the pair's bulk at VDD.
        abs(V_SG) of the pair must be at least 0.26 V at ff_hot, code 2, and the tail
        source keeps at least 100 mV at ss_cold, code 63.
-     - function_corners at ff_hot, buf_out headroom run in doc/design_notes.md
+     - function_corners at ff_hot. With the bulk at the sources the loop gain at
+       code 2, ff_hot falls from 213 to 1.0 (doc/design_notes.md)

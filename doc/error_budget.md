@@ -2,7 +2,7 @@
 
 The reference core `vref_core` makes VREF = K_n·V_Gn − K_p·V_Gp = 0.512 V from two CTAT generators, one built on an nfet_01v8 and one on a pfet_01v8_lvt, whose threshold voltages compensate each other. The method follows "A Computer-Aided Approach for Voltage Reference Circuit Design" (Sections 2.2 to 2.4 and the Appendix). This note gives you the sizing, the mismatch budget, the headroom at the slow cold corner and the operating point of each generator at the fast hot corner.
 
-Every figure below comes from the schematic (xschem/vref_core.sch, netlisted by xschem) simulated in ngspice with the kit models. The scratch decks are in build/work/core/sim/ and are named with each figure. Unless stated, the decks load VREF with 1 pF and return IBREF and IBOUT to VDD − 0.5 V (op, lg, ring) or to a pfet_01v8 diode at VDD (headroom, start, psrr, mc).
+Every figure below comes from the schematic (xschem/vref_core.sch, netlisted by xschem) simulated in ngspice with the kit models. The decks named with each figure are block-level design runs in a local work folder (build/work/core/sim/), which is not part of the project and is not rerun by CI. The circuit-level figures that CI reruns are those of the sign-off benches in the README. Unless stated, the decks load VREF with 1 pF and return IBREF and IBOUT to VDD − 0.5 V (op, lg, ring) or to a pfet_01v8 diode at VDD (headroom, start, psrr, mc).
 
 ## Circuit
 
@@ -117,4 +117,4 @@ V_Gp stays above the 0.25 V floor, so the PMOS generator keeps its nonzero opera
 
 A stack of five pfet_01v8 (1/20 each, gates at VSS) pulls SU up with about 0.1 to 0.3 µA. The series pair MSD1 (gate VRN) and MSD2 (gate GNP) pulls SU down only when both generators carry current. While SU is high, MS1 lifts D4N from VDD and MS2 pulls D4P down to VRT, which turns on M3N and M3P and drives both gate lines. Once both generators run, SU falls to a few millivolts. MS1 then sits at V_GS = V(SU) − V(D4N) and MS2 at V_GS = V(SU) − V(VRT), both negative. At ff, 125 C the off-state drain current of MS2 is 0.06 pA and that of MS1 is below 1e-18 A, far below 0.05 % of the branch current.
 
-You can decide from node voltages alone that the start-up devices are still on when V(SU) > V(VRT) − 0.05 V. In normal operation V(SU) − V(VRT) is −0.19 V at tt, −0.21 V at ss_cold and −0.17 V at ff_hot, and during start-up V(SU) is above 0.9 V. Probe v(xdut.xcore.SU) and v(xdut.xcore.VRT).
+You can decide from node voltages alone that the start-up devices are still on when V(SU) > V(VRT) − 0.05 V. In normal operation V(SU) − V(VRT) is −0.19 V at tt, −0.21 V at ss_cold and −0.17 V at ff_hot, and during start-up V(SU) is above 0.9 V. In the full circuit these are v(xdut.xchain.xcore.su) and v(xdut.xchain.xcore.vrt), which the startup_core bench uses.
