@@ -8,7 +8,7 @@ NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 GENERATED := build/cells/rstring.spice build/cells/tap_tree.spice build/xschem/vref_core.sch
 TRANSFER := build/signoff/kaulin.sim.linearity/spec/linearity/tt/linearity.dat
 
-.PHONY: all netlist test sim check signoff clean
+.PHONY: all netlist test sim check signoff crossings clean
 
 all: netlist
 
@@ -54,6 +54,24 @@ sim: netlist $(VENV)/bin/matplotlib.stamp
 
 signoff: netlist
 	signoff run signoff/kaulin.toml
+
+# Process crossings outside CI, each corner in its own run folder
+# A corner that misses a row makes signoff sim exit 1, and the table still records it.
+CROSSINGS := tt ss_cold ff_hot ss_cold_rlow ff_hot_lv ff_hot_lv_rhigh \
+	sf_typ sf_lv_cold sf_hv_cold sf_lv_hot sf_hv_hot \
+	fs_typ fs_lv_cold fs_hv_cold fs_lv_hot fs_hv_hot
+CROSSING_BENCHES := function stab_ref stab_out psrr stab_core startup_core startup
+CROSSING_CORES ?= 2
+
+crossings: $(CROSSINGS:%=build/crossings/%.done)
+	$(PYTHON) scripts/crossings_report.py build/crossings doc/crossings.md
+
+build/crossings/%.done: netlist
+	@mkdir -p build/crossings
+	@echo "crossing $*"
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 \
+		-j $(CROSSING_CORES) --out build/crossings/$* > build/crossings/$*.log 2>&1
+	@touch $@
 
 check:
 	bash .ci/run
