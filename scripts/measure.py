@@ -182,6 +182,18 @@ def settle_us(times, values, origin, window, tolerance=0.01, min_run=None,
     return settle * 1e6
 
 
+# Overshoot
+
+def overshoot_pct(values):
+    """Largest excursion above the final value, in percent of the final value."""
+    if len(values) < 2:
+        raise MeasureError("fewer than two samples")
+    final = values[-1]
+    if final <= 0:
+        raise MeasureError(f"final value {final:.4g} is not positive")
+    return max(0.0, max(values) - final) / final * 100
+
+
 # Static figures
 
 def drift_ppm(temps, values):
@@ -254,12 +266,21 @@ def average(times, values, start, stop):
 
 # Working point of small-signal runs
 
-def check_working_point(vref, vgp, window=(0.457, 0.559), least_vgp=0.25):
-    """Refuse a linearised point off the working state of the core."""
-    if not window[0] <= vref <= window[1]:
-        raise MeasureError(f"VREF {vref:.4g} V at the working point is outside {window[0]} to {window[1]} V")
-    if vgp < least_vgp:
-        raise MeasureError(f"PMOS generator voltage {vgp:.4g} V at the working point is below {least_vgp} V")
+def check_working_point(vgp, vgp_powerup, startup_drive, tolerance=0.02, release=-0.05):
+    """Refuse a linearised point off the working state of the core.
+
+    A DC solution can sit on an unstable point of the PMOS generator, or end
+    where a fallback transient stopped before the core settled. Power-up
+    reaches neither, so V_Gp at the working point must lie within tolerance of
+    V_Gp at the end of a power-up transient. The start-up is released when
+    V(SU) - V(VRT) lies below the release level.
+    """
+    if abs(vgp - vgp_powerup) > tolerance:
+        raise MeasureError(f"PMOS generator voltage {vgp:.4g} V at the working point differs from "
+                           f"{vgp_powerup:.4g} V after power-up by more than {tolerance} V")
+    if startup_drive >= release:
+        raise MeasureError(f"start-up still on at the working point: V(SU) - V(VRT) is {startup_drive:.4g} V, "
+                           f"not below {release} V")
 
 
 # Command line
@@ -280,7 +301,11 @@ def main(argv):
 
     if figure in ("psrr", "pm"):
         table = read_table(data_path("op.dat"), min_rows=1)
-        check_working_point(column(table, "vref")[0], column(table, "vgp")[0])
+        vref, vgp = column(table, "vref")[0], column(table, "vgp")[0]
+        vgp_powerup, startup_drive = column(table, "vgp_powerup")[0], column(table, "startup_drive")[0]
+        print(f"working point: VREF {vref:.4f} V, V_Gp {vgp:.4f} V ({vgp_powerup:.4f} V after power-up), "
+              f"V(SU) - V(VRT) {startup_drive:.4f} V")
+        check_working_point(vgp, vgp_powerup, startup_drive)
 
     if figure == "idd":
         table = read_table(data_path("supply.dat"))
@@ -324,8 +349,9 @@ def main(argv):
 
     elif figure == "startup":
         table = read_table(data_path("startup.dat"))
-        report("settle_us", settle_us(scale(table), column(table, "vout"),
-                                      origin=0.0, window=(0.45, 0.55), min_run=600e-6))
+        times, vout = scale(table), column(table, "vout")
+        report("settle_us", settle_us(times, vout, origin=0.0, window=(0.45, 0.55), min_run=600e-6))
+        report("overshoot_pct", overshoot_pct(vout))
 
     elif figure == "startup_core":
         table = read_table(data_path("startup_core.dat"))

@@ -160,6 +160,31 @@ def test_settle_stuck_start_up_reads_run_length():
     assert measure.settle_us(SETTLE_TIMES, values, 0.0, (0.45, 0.55), stuck=True) == pytest.approx(600.0)
 
 
+def test_overshoot_of_underdamped_rise():
+    values = [0.504 * v for v in step_response(0.42, TIMES)]
+    assert measure.overshoot_pct(values) == pytest.approx(23.3, abs=0.3)
+
+
+def test_overshoot_of_power_up_bump():
+    values = [0.504 * (1 - math.exp(-t / 5e-6)) + 0.076 * math.exp(-((t - 100e-6) / 10e-6) ** 2)
+              for t in SETTLE_TIMES]
+    assert measure.overshoot_pct(values) == pytest.approx(0.076 / 0.504 * 100, abs=0.3)
+
+
+def test_overshoot_ignores_undershoot():
+    dip = [0.504 - 0.1 * math.exp(-t / 20e-6) for t in SETTLE_TIMES]
+    assert measure.overshoot_pct(dip) == 0.0
+    rise = [0.504 * (1 - math.exp(-t / 20e-6)) for t in SETTLE_TIMES]
+    assert measure.overshoot_pct(rise) == 0.0
+
+
+def test_overshoot_fails_on_dead_output():
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct([0.0] * len(SETTLE_TIMES))
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct([0.5])
+
+
 def test_settle_fails_on_short_run():
     values = [0.5] * len(SETTLE_TIMES)
     with pytest.raises(MeasureError):
@@ -247,42 +272,86 @@ def run_measure(folder, *args, env_extra=None):
                           capture_output=True, text=True, env=env)
 
 
-def write_working_point(folder, vref=0.512, vgp=0.6):
-    (folder / "op.dat").write_text(f"vref vgp\n{vref} {vgp}\n")
+def write_working_point(folder, vref=0.512, vgp=0.636, vgp_powerup=0.636, startup_drive=-0.19):
+    (folder / "op.dat").write_text("vref vgp vgp_powerup startup_drive\n"
+                                   f"{vref} {vgp} {vgp_powerup} {startup_drive}\n")
 
 
 def test_working_point_check():
-    measure.check_working_point(0.512, 0.6)
-    with pytest.raises(MeasureError):
-        measure.check_working_point(0.60, 0.6)
-    with pytest.raises(MeasureError):
-        measure.check_working_point(0.40, 0.6)
-    with pytest.raises(MeasureError):
-        measure.check_working_point(0.512, 0.2)
+    measure.check_working_point(0.602, 0.602, -0.174)
+    measure.check_working_point(0.219, 0.219, -0.173)
+    measure.check_working_point(0.95, 0.96, -0.2)
+    measure.check_working_point(0.96, 0.95, -0.2)
+
+
+def test_working_point_refuses_stuck_generator_either_way():
+    with pytest.raises(MeasureError, match="after power-up"):
+        measure.check_working_point(0.231, 0.742, -0.19)
+    with pytest.raises(MeasureError, match="after power-up"):
+        measure.check_working_point(0.742, 0.231, -0.19)
+    with pytest.raises(MeasureError, match="after power-up"):
+        measure.check_working_point(0.60, 0.63, -0.19)
+
+
+def test_working_point_refuses_start_up_on():
+    with pytest.raises(MeasureError, match="start-up"):
+        measure.check_working_point(0.636, 0.636, 0.38)
+    with pytest.raises(MeasureError, match="start-up"):
+        measure.check_working_point(0.636, 0.636, -0.04)
+
+
+def pm_loop_file(folder):
+    freqs = log_grid(1e3, 1e9, 50)
+    rows = [(f, -g.real, -g.imag, 1.0, 0.0) for f, g in zip(freqs, two_pole_loop(0.42, freqs))]
+    write(folder, "loop.dat", ["frequency", "drive", "drive", "sense", "sense"], rows)
 
 
 def test_command_prints_pm_of_loop_file(tmp_path):
     write_working_point(tmp_path)
-    freqs = log_grid(1e3, 1e9, 50)
-    gains = two_pole_loop(0.42, freqs)
-    rows = [(f, -g.real, -g.imag, 1.0, 0.0) for f, g in zip(freqs, gains)]
-    write(tmp_path, "loop.dat", ["frequency", "drive", "drive", "sense", "sense"], rows)
+    pm_loop_file(tmp_path)
     result = run_measure(tmp_path, "pm")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.startswith("pm_deg = ")
-    assert float(result.stdout.split("=")[1]) == pytest.approx(45.0, abs=0.5)
+    assert result.stdout.splitlines()[-1].startswith("pm_deg = ")
+    assert float(result.stdout.splitlines()[-1].split("=")[1]) == pytest.approx(45.0, abs=0.5)
+
+
+def test_command_takes_skewed_working_point(tmp_path):
+    pm_loop_file(tmp_path)
+    write_working_point(tmp_path, vref=0.453, vgp=0.602, vgp_powerup=0.602, startup_drive=-0.174)
+    result = run_measure(tmp_path, "pm")
+    assert result.returncode == 0, result.stderr
+    assert "VREF 0.4530 V" in result.stdout
 
 
 def test_command_refuses_pm_off_the_working_point(tmp_path):
-    freqs = log_grid(1e3, 1e9, 50)
-    rows = [(f, -g.real, -g.imag, 1.0, 0.0) for f, g in zip(freqs, two_pole_loop(0.42, freqs))]
-    write(tmp_path, "loop.dat", ["frequency", "drive", "drive", "sense", "sense"], rows)
-    write_working_point(tmp_path, vref=0.587, vgp=0.23)
+    pm_loop_file(tmp_path)
+    write_working_point(tmp_path, vref=0.587, vgp=0.231, vgp_powerup=0.742)
     result = run_measure(tmp_path, "pm")
     assert result.returncode != 0
     assert "working point" in result.stderr
+    assert "pm_deg" not in result.stdout
+
+
+@pytest.mark.parametrize("content", [
+    None,
+    "vref vgp\n0.512 0.636\n",
+    (CASES / "garbled_op.dat").read_text(),
+])
+def test_command_refuses_missing_or_garbled_working_point(tmp_path, content):
+    pm_loop_file(tmp_path)
+    freqs = log_grid(10, 1e6, 10)
+    write(tmp_path, "psrr.dat", ["frequency", "vout", "vout", "vsupply", "vsupply"],
+          [(f, 0.005, 0.0, 1.0, 0.0) for f in freqs])
+    write_working_point(tmp_path)
+    for figure in ("pm", "psrr"):
+        assert run_measure(tmp_path, figure).returncode == 0
     (tmp_path / "op.dat").unlink()
-    assert run_measure(tmp_path, "pm").returncode != 0
+    if content is not None:
+        (tmp_path / "op.dat").write_text(content)
+    for figure in ("pm", "psrr"):
+        result = run_measure(tmp_path, figure)
+        assert result.returncode != 0
+        assert "measure:" in result.stderr
 
 
 def test_command_ring_reports_worse_loop(tmp_path):
@@ -292,6 +361,24 @@ def test_command_ring_reports_worse_loop(tmp_path):
         result = run_measure(tmp_path, "ring", *(f"{name}:0:2e-5" for name in order))
         assert result.returncode == 0, result.stderr
         assert float(result.stdout.splitlines()[-1].split("=")[1]) == pytest.approx(23.3, abs=0.3)
+
+
+def test_command_startup_prints_settling_and_overshoot(tmp_path):
+    values = [0.504 * (1 - math.exp(-t / 5e-6)) + 0.076 * math.exp(-((t - 100e-6) / 10e-6) ** 2)
+              for t in SETTLE_TIMES]
+    write(tmp_path, "startup.dat", ["time", "vout"], list(zip(SETTLE_TIMES, values)))
+    result = run_measure(tmp_path, "startup")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["overshoot_pct"]) == pytest.approx(15.08, abs=0.3)
+    assert float(figures["settle_us"]) > 50
+
+
+def test_command_startup_fails_on_garbled_trace(tmp_path):
+    (tmp_path / "startup.dat").write_text((CASES / "garbled_startup.dat").read_text())
+    result = run_measure(tmp_path, "startup")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
 
 
 def test_command_startup_core_needs_ramp(tmp_path):
