@@ -4,167 +4,254 @@ K {}
 V {}
 S {}
 E {}
-T {Output buffer} -300 -560 0 0 0.5 0.5 {}
-C {devices/iopin.sym} -300 -460 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 -430 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -300 -400 0 0 {name=p3 lab=INP}
-C {devices/ipin.sym} -300 -370 0 0 {name=p4 lab=INN}
-C {devices/opin.sym} -300 -340 0 0 {name=p5 lab=OUT}
-C {devices/iopin.sym} -300 -310 0 0 {name=p6 lab=IBIAS}
+T {Output buffer} -480 -900 0 0 0.5 0.5 {}
+T {bias} -440 -780 0 0 0.3 0.3 {}
+T {tail} 880 -780 0 0 0.3 0.3 {}
+T {input pair} 140 -560 0 0 0.3 0.3 {}
+T {folded cascode} 1880 -780 0 0 0.3 0.3 {}
+T {compensation} 2360 -580 0 0 0.3 0.3 {}
+T {second stage} 2760 -780 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l4 sig_type=std_logic lab=IBIAS}
-T {bias diode, mirror unit 4/4 for 1 uA} -40 -350 0 0 0.15 0.15 {}
+C {devices/iopin.sym} -480 -840 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -480 -800 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 40 -260 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} 40 -290 0 0 {name=p4 lab=INN}
+C {devices/opin.sym} 2940 -240 0 0 {name=p5 lab=OUT}
+C {devices/iopin.sym} -480 -500 0 1 {name=p6 lab=IBIAS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MPT L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l5 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=l6 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -400 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -370 0 1 {name=l8 sig_type=std_logic lab=TAIL}
-T {tail, one unit (1 uA)} 260 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -360 -560 0 0 {name=MPB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -340 -610 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -340 -560 0 1 {name=l2 sig_type=std_logic lab=VDD}
+N -340 -590 -340 -610 {lab=VDD}
+N -340 -530 -340 -500 {lab=IBIAS}
+N -380 -560 -400 -560 {lab=IBIAS}
+N -400 -560 -400 -500 {lab=IBIAS}
+N -480 -500 -400 -500 {lab=IBIAS}
+N -400 -500 -340 -500 {lab=IBIAS}
+N -340 -500 -200 -500 {lab=IBIAS}
+N -200 -500 -200 -560 {lab=IBIAS}
+N -200 -560 -180 -560 {lab=IBIAS}
+T {bias diode, mirror unit 4/4 for 1 uA} -480 -680 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MPBC L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l9 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l10 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l12 sig_type=std_logic lab=VBC}
-T {cascode bias leg, about 0.4 uA} 560 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -160 -560 0 0 {name=MPBC L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -140 -610 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -140 -560 0 1 {name=l4 sig_type=std_logic lab=VDD}
+N -140 -590 -140 -610 {lab=VDD}
+N -140 -530 -140 -200 {lab=VBC}
+N -140 -200 -140 -150 {lab=VBC}
+T {cascode bias leg, about 0.4 uA} -220 -650 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MP3_0 L=16 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 -400 0 0 {name=l13 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 920 -430 0 1 {name=l14 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -400 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -370 0 1 {name=l16 sig_type=std_logic lab=TOPA}
-T {fold current 0.17 uA, long L keeps its offset share low} 860 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -160 -120 0 0 {name=MNBC L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -200 0 0 {name=l5 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} -140 -120 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -140 -70 0 1 {name=l7 sig_type=std_logic lab=VSS}
+N -180 -120 -200 -120 {lab=VBC}
+N -200 -120 -200 -200 {lab=VBC}
+N -200 -200 -140 -200 {lab=VBC}
+N -140 -90 -140 -70 {lab=VSS}
+T {narrow diode holds FA and FB near 0.3 V} -300 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MP4_0 L=16 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l17 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 1220 -430 0 1 {name=l18 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 -400 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 -370 0 1 {name=l20 sig_type=std_logic lab=X1}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -560 0 0 {name=MPT L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -560 0 0 {name=l8 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 940 -610 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 940 -560 0 1 {name=l10 sig_type=std_logic lab=VDD}
+N 940 -590 940 -610 {lab=VDD}
+N 940 -530 940 -440 {lab=TAIL}
+T {tail, one unit (1 uA)} 880 -680 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MP7 L=4 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l21 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 1520 -430 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 -400 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 -370 0 1 {name=l24 sig_type=std_logic lab=OUT}
-T {4 units, sets gm of MN6 for the 10 pF pole} 1460 -350 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 100 -440 0 0 {name=l11 sig_type=std_logic lab=TAIL}
+N 100 -440 160 -440 {lab=TAIL}
+N 160 -440 300 -440 {lab=TAIL}
+N 300 -440 440 -440 {lab=TAIL}
+N 440 -440 580 -440 {lab=TAIL}
+N 580 -440 720 -440 {lab=TAIL}
+N 720 -440 860 -440 {lab=TAIL}
+N 860 -440 940 -440 {lab=TAIL}
+N 940 -440 1020 -440 {lab=TAIL}
+N 1020 -440 1160 -440 {lab=TAIL}
+N 1160 -440 1300 -440 {lab=TAIL}
+N 1300 -440 1440 -440 {lab=TAIL}
+N 1440 -440 1580 -440 {lab=TAIL}
+N 1580 -440 1720 -440 {lab=TAIL}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MP1_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l25 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l26 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l28 sig_type=std_logic lab=FB}
-T {pair half is 6 x 6/8, 288 um2 for 0.9 mV sigma} -40 -150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -200 0 0 {name=MP1_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 230 -200 0 0 {name=l29 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 270 -230 0 1 {name=l30 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 270 -200 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 270 -170 0 1 {name=l32 sig_type=std_logic lab=FB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=MP1_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 480 -200 0 0 {name=l33 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 520 -230 0 1 {name=l34 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 520 -200 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 -170 0 1 {name=l36 sig_type=std_logic lab=FB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=MP1_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 730 -200 0 0 {name=l37 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 770 -230 0 1 {name=l38 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 770 -200 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 770 -170 0 1 {name=l40 sig_type=std_logic lab=FB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -360 0 0 {name=MP2_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 160 -360 0 1 {name=l12 sig_type=std_logic lab=VDD}
+N 160 -390 160 -440 {lab=TAIL}
+N 120 -360 120 -290 {lab=INN}
+N 160 -330 160 -200 {lab=FA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -360 0 0 {name=MP2_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 300 -360 0 1 {name=l13 sig_type=std_logic lab=VDD}
+N 300 -390 300 -440 {lab=TAIL}
+N 260 -360 260 -290 {lab=INN}
+N 300 -330 300 -200 {lab=FA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -360 0 0 {name=MP2_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 -360 0 1 {name=l14 sig_type=std_logic lab=VDD}
+N 440 -390 440 -440 {lab=TAIL}
+N 400 -360 400 -290 {lab=INN}
+N 440 -330 440 -200 {lab=FA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -360 0 0 {name=MP2_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 -360 0 1 {name=l15 sig_type=std_logic lab=VDD}
+N 580 -390 580 -440 {lab=TAIL}
+N 540 -360 540 -290 {lab=INN}
+N 580 -330 580 -200 {lab=FA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -360 0 0 {name=MP2_4 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 -360 0 1 {name=l16 sig_type=std_logic lab=VDD}
+N 720 -390 720 -440 {lab=TAIL}
+N 680 -360 680 -290 {lab=INN}
+N 720 -330 720 -200 {lab=FA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -360 0 0 {name=MP2_5 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 -360 0 1 {name=l17 sig_type=std_logic lab=VDD}
+N 860 -390 860 -440 {lab=TAIL}
+N 820 -360 820 -290 {lab=INN}
+N 860 -330 860 -200 {lab=FA}
+T {bulk at VDD raises abs(V_TP), so V_SG stays near 0.55 V at 16 mV and ff_hot} 140 -490 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MP1_4 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l86 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1020 -230 0 1 {name=l87 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l88 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 -170 0 1 {name=l89 sig_type=std_logic lab=FB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -200 0 0 {name=MP1_5 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1230 -200 0 0 {name=l90 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1270 -230 0 1 {name=l91 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1270 -200 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1270 -170 0 1 {name=l93 sig_type=std_logic lab=FB}
+N 40 -290 120 -290 {lab=INN}
+N 120 -290 260 -290 {lab=INN}
+N 260 -290 400 -290 {lab=INN}
+N 400 -290 540 -290 {lab=INN}
+N 540 -290 680 -290 {lab=INN}
+N 680 -290 820 -290 {lab=INN}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=MP2_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -200 0 0 {name=l41 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1520 -230 0 1 {name=l42 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1520 -200 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 -170 0 1 {name=l44 sig_type=std_logic lab=FA}
-T {bulk at VDD raises abs(V_TP), so V_SG stays near 0.55 V at 16 mV and ff_hot} 1460 -150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 -200 0 0 {name=MP2_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1730 -200 0 0 {name=l45 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1770 -230 0 1 {name=l46 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1770 -200 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1770 -170 0 1 {name=l48 sig_type=std_logic lab=FA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MP2_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1980 -200 0 0 {name=l49 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 2020 -230 0 1 {name=l50 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 2020 -200 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 -170 0 1 {name=l52 sig_type=std_logic lab=FA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2250 -200 0 0 {name=MP2_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2230 -200 0 0 {name=l53 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 2270 -230 0 1 {name=l54 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 2270 -200 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2270 -170 0 1 {name=l56 sig_type=std_logic lab=FA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -200 0 0 {name=MP2_4 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2480 -200 0 0 {name=l94 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 2520 -230 0 1 {name=l95 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 2520 -200 0 1 {name=l96 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2520 -170 0 1 {name=l97 sig_type=std_logic lab=FA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2750 -200 0 0 {name=MP2_5 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2730 -200 0 0 {name=l98 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 2770 -230 0 1 {name=l99 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 2770 -200 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2770 -170 0 1 {name=l101 sig_type=std_logic lab=FA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -360 0 0 {name=MP1_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -360 0 1 {name=l18 sig_type=std_logic lab=VDD}
+N 1020 -390 1020 -440 {lab=TAIL}
+N 980 -360 980 -260 {lab=INP}
+N 1020 -330 1020 -170 {lab=FB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -360 0 0 {name=MP1_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -360 0 1 {name=l19 sig_type=std_logic lab=VDD}
+N 1160 -390 1160 -440 {lab=TAIL}
+N 1120 -360 1120 -260 {lab=INP}
+N 1160 -330 1160 -170 {lab=FB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -360 0 0 {name=MP1_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -360 0 1 {name=l20 sig_type=std_logic lab=VDD}
+N 1300 -390 1300 -440 {lab=TAIL}
+N 1260 -360 1260 -260 {lab=INP}
+N 1300 -330 1300 -170 {lab=FB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -360 0 0 {name=MP1_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -360 0 1 {name=l21 sig_type=std_logic lab=VDD}
+N 1440 -390 1440 -440 {lab=TAIL}
+N 1400 -360 1400 -260 {lab=INP}
+N 1440 -330 1440 -170 {lab=FB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -360 0 0 {name=MP1_4 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -360 0 1 {name=l22 sig_type=std_logic lab=VDD}
+N 1580 -390 1580 -440 {lab=TAIL}
+N 1540 -360 1540 -260 {lab=INP}
+N 1580 -330 1580 -170 {lab=FB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -360 0 0 {name=MP1_5 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -360 0 1 {name=l23 sig_type=std_logic lab=VDD}
+N 1720 -390 1720 -440 {lab=TAIL}
+N 1680 -360 1680 -260 {lab=INP}
+N 1720 -330 1720 -170 {lab=FB}
+T {pair half is 6 x 6/8, 288 um2 for 0.9 mV sigma} 1000 -490 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNCA L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l57 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l58 sig_type=std_logic lab=TOPA}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l60 sig_type=std_logic lab=FA}
-T {cascode, wide for weak inversion} -40 50 0 0 0.15 0.15 {}
+N 40 -260 980 -260 {lab=INP}
+N 980 -260 1120 -260 {lab=INP}
+N 1120 -260 1260 -260 {lab=INP}
+N 1260 -260 1400 -260 {lab=INP}
+N 1400 -260 1540 -260 {lab=INP}
+N 1540 -260 1680 -260 {lab=INP}
 
-C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MNCB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 230 0 0 0 {name=l61 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 270 -30 0 1 {name=l62 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 270 0 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 30 0 1 {name=l64 sig_type=std_logic lab=FB}
+N 160 -200 300 -200 {lab=FA}
+N 300 -200 440 -200 {lab=FA}
+N 440 -200 580 -200 {lab=FA}
+N 580 -200 720 -200 {lab=FA}
+N 720 -200 860 -200 {lab=FA}
+N 860 -200 1940 -200 {lab=FA}
 
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MNBC L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l65 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l66 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {narrow diode holds FA and FB near 0.3 V} 460 50 0 0 0.15 0.15 {}
+N 1020 -170 1160 -170 {lab=FB}
+N 1160 -170 1300 -170 {lab=FB}
+N 1300 -170 1440 -170 {lab=FB}
+N 1440 -170 1580 -170 {lab=FB}
+N 1580 -170 1720 -170 {lab=FB}
+N 1720 -170 2220 -170 {lab=FB}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN1A_0 L=20 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l69 sig_type=std_logic lab=TOPA}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l70 sig_type=std_logic lab=FA}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {folded sink mirror, L=20 for a low offset share} -40 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 -560 0 1 {name=MP3_0 L=16 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -610 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1940 -560 0 0 {name=l25 sig_type=std_logic lab=VDD}
+N 1940 -590 1940 -610 {lab=VDD}
+N 1940 -530 1940 -430 {lab=TOPA}
+N 1940 -430 1940 -330 {lab=TOPA}
+T {fold current 0.17 uA, long L keeps its offset share low} 1800 -700 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=MN1B_0 L=20 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 230 200 0 0 {name=l73 sig_type=std_logic lab=TOPA}
-C {devices/lab_pin.sym} 270 170 0 1 {name=l74 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 270 200 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 230 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -560 0 0 {name=MP4_0 L=16 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -610 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2220 -560 0 1 {name=l27 sig_type=std_logic lab=VDD}
+N 2220 -590 2220 -610 {lab=VDD}
+N 2220 -530 2220 -360 {lab=X1}
+N 2220 -360 2220 -330 {lab=X1}
+T {the same unit as the other fold current} 2140 -670 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MN6 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l77 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 520 170 0 1 {name=l78 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 520 200 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {wide, weak inversion, gain near 0.5 in triode at 16 mV} 460 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2080 -600 0 1 {name=l28 sig_type=std_logic lab=IBIAS}
+N 1980 -560 2080 -560 {lab=IBIAS}
+N 2080 -560 2180 -560 {lab=IBIAS}
+N 2080 -560 2080 -600 {lab=IBIAS}
 
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RZ W=1 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 170 0 1 {name=l81 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 800 230 0 1 {name=l82 sig_type=std_logic lab=ZC}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l83 sig_type=std_logic lab=VSS}
-T {about 33 kOhm, near 2.5/gm of MN6} 760 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 -300 0 1 {name=MNCA L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -300 0 0 {name=l29 sig_type=std_logic lab=VSS}
+N 1940 -270 1940 -200 {lab=FA}
+N 1940 -200 1940 -70 {lab=FA}
+C {devices/lab_pin.sym} 1940 -200 0 0 {name=l30 sig_type=std_logic lab=FA}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 200 0 0 {name=CC model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1050 170 0 1 {name=l84 sig_type=std_logic lab=ZC}
-C {devices/lab_pin.sym} 1050 230 0 1 {name=l85 sig_type=std_logic lab=OUT}
-T {about 3.6 pF, bottom plate on OUT} 1010 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -300 0 0 {name=MNCB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -300 0 1 {name=l31 sig_type=std_logic lab=VSS}
+N 2220 -270 2220 -170 {lab=FB}
+N 2220 -170 2220 -70 {lab=FB}
+C {devices/lab_pin.sym} 2220 -170 0 1 {name=l32 sig_type=std_logic lab=FB}
+
+C {devices/lab_pin.sym} 2080 -260 0 1 {name=l33 sig_type=std_logic lab=VBC}
+N 1980 -300 2080 -300 {lab=VBC}
+N 2080 -300 2180 -300 {lab=VBC}
+N 2080 -300 2080 -260 {lab=VBC}
+T {cascodes, wide for weak inversion} 1990 -350 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1960 -40 0 1 {name=MN1A_0 L=20 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -40 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1940 10 0 0 {name=l35 sig_type=std_logic lab=VSS}
+N 1940 -10 1940 10 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -40 0 0 {name=MN1B_0 L=20 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -40 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 10 0 1 {name=l37 sig_type=std_logic lab=VSS}
+N 2220 -10 2220 10 {lab=VSS}
+
+C {devices/lab_pin.sym} 1820 -430 0 0 {name=l38 sig_type=std_logic lab=TOPA}
+N 1940 -430 1820 -430 {lab=TOPA}
+N 1820 -430 1820 50 {lab=TOPA}
+N 1820 50 2080 50 {lab=TOPA}
+N 2080 50 2080 -40 {lab=TOPA}
+N 1980 -40 2080 -40 {lab=TOPA}
+N 2080 -40 2180 -40 {lab=TOPA}
+T {folded sink mirror, L=20 for a low offset share} 1820 80 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 2400 -390 2 1 {name=RZ W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2380 -390 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2400 -440 0 0 {name=l40 sig_type=std_logic lab=ZC}
+N 2220 -360 2400 -360 {lab=X1}
+N 2400 -420 2400 -440 {lab=ZC}
+T {about 33 kOhm, near 2.5/gm of MN6} 2520 -400 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -470 2 1 {name=CC model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+N 2400 -500 2840 -500 {lab=OUT}
+T {about 3.6 pF, bottom plate on OUT} 2520 -480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2820 -560 0 0 {name=MP7 L=4 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 -560 0 0 {name=l41 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 2840 -610 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2840 -560 0 1 {name=l43 sig_type=std_logic lab=VDD}
+N 2840 -590 2840 -610 {lab=VDD}
+N 2840 -530 2840 -500 {lab=OUT}
+N 2840 -500 2840 -240 {lab=OUT}
+N 2840 -240 2840 -70 {lab=OUT}
+N 2840 -240 2940 -240 {lab=OUT}
+T {4 units, sets gm of MN6 for the 10 pF pole} 2760 -680 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2820 -40 0 0 {name=MN6 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 -360 0 1 {name=l44 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 2840 -40 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2840 10 0 1 {name=l46 sig_type=std_logic lab=VSS}
+N 2400 -360 2760 -360 {lab=X1}
+N 2760 -360 2760 -40 {lab=X1}
+N 2760 -40 2800 -40 {lab=X1}
+N 2840 -10 2840 10 {lab=VSS}
+T {wide, weak inversion, gain near 0.5 in triode at 16 mV} 2760 50 0 0 0.2 0.2 {}

@@ -4,115 +4,179 @@ K {}
 V {}
 S {}
 E {}
-T {Reference buffer} -300 -560 0 0 0.5 0.5 {}
-C {devices/iopin.sym} -300 -460 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 -430 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -300 -400 0 0 {name=p3 lab=INP}
-C {devices/ipin.sym} -300 -370 0 0 {name=p4 lab=INN}
-C {devices/opin.sym} -300 -340 0 0 {name=p5 lab=OUT}
-C {devices/iopin.sym} -300 -310 0 0 {name=p6 lab=IBIAS}
+T {Reference buffer} -20 -760 0 0 0.5 0.5 {}
+T {bias} 340 -640 0 0 0.3 0.3 {}
+T {tail} 600 -640 0 0 0.3 0.3 {}
+T {input pair} 100 -420 0 0 0.3 0.3 {}
+T {mirror load} 100 80 0 0 0.3 0.3 {}
+T {compensation} 1240 -400 0 0 0.3 0.3 {}
+T {second stage} 1560 -640 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l4 sig_type=std_logic lab=IBIAS}
-T {bias diode, mirror unit 4/4 for 1 uA} -40 -350 0 0 0.15 0.15 {}
+C {devices/iopin.sym} -20 -600 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -20 -560 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -20 -150 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -20 -180 0 0 {name=p4 lab=INN}
+C {devices/opin.sym} 1740 -240 0 0 {name=p5 lab=OUT}
+C {devices/iopin.sym} 300 -380 0 1 {name=p6 lab=IBIAS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MPT L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l5 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=l6 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -400 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -370 0 1 {name=l8 sig_type=std_logic lab=TAIL}
-T {tail, one unit (1 uA)} 260 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -440 0 0 {name=MPB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 -490 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 460 -440 0 1 {name=l2 sig_type=std_logic lab=VDD}
+N 460 -470 460 -490 {lab=VDD}
+N 460 -410 460 -380 {lab=IBIAS}
+N 420 -440 400 -440 {lab=IBIAS}
+N 400 -440 400 -380 {lab=IBIAS}
+N 300 -380 400 -380 {lab=IBIAS}
+N 400 -380 460 -380 {lab=IBIAS}
+N 460 -380 590 -380 {lab=IBIAS}
+N 590 -380 590 -440 {lab=IBIAS}
+N 590 -440 610 -440 {lab=IBIAS}
+T {bias diode, mirror unit 4/4 for 1 uA} 340 -560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP7 L=4 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l9 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l10 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l12 sig_type=std_logic lab=OUT}
-T {10 units, over twice the string current} 560 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 630 -440 0 0 {name=MPT L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 650 -490 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 650 -440 0 1 {name=l4 sig_type=std_logic lab=VDD}
+N 650 -470 650 -490 {lab=VDD}
+N 650 -410 650 -320 {lab=TAIL}
+T {tail, one unit (1 uA)} 600 -530 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MP1_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l13 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l14 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l16 sig_type=std_logic lab=X1}
-T {pair half is 4 x 6/8, 192 um2 for 1.1 mV sigma} -40 -150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -200 0 0 {name=MP1_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 230 -200 0 0 {name=l17 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 270 -230 0 1 {name=l18 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 270 -200 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 270 -170 0 1 {name=l20 sig_type=std_logic lab=X1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=MP1_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 480 -200 0 0 {name=l21 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 520 -230 0 1 {name=l22 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 520 -200 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 -170 0 1 {name=l24 sig_type=std_logic lab=X1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -200 0 0 {name=MP1_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 730 -200 0 0 {name=l25 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 770 -230 0 1 {name=l26 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 770 -200 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 770 -170 0 1 {name=l28 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 100 -320 0 0 {name=l5 sig_type=std_logic lab=TAIL}
+N 100 -320 140 -320 {lab=TAIL}
+N 140 -320 280 -320 {lab=TAIL}
+N 280 -320 420 -320 {lab=TAIL}
+N 420 -320 560 -320 {lab=TAIL}
+N 560 -320 650 -320 {lab=TAIL}
+N 650 -320 740 -320 {lab=TAIL}
+N 740 -320 880 -320 {lab=TAIL}
+N 880 -320 1020 -320 {lab=TAIL}
+N 1020 -320 1160 -320 {lab=TAIL}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MP2_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l29 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1020 -230 0 1 {name=l30 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 -170 0 1 {name=l32 sig_type=std_logic lab=MIR}
-T {bulk at VDD lifts TAIL and gives the pair more V_SD} 960 -150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -200 0 0 {name=MP2_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1230 -200 0 0 {name=l33 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1270 -230 0 1 {name=l34 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1270 -200 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1270 -170 0 1 {name=l36 sig_type=std_logic lab=MIR}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=MP2_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -200 0 0 {name=l37 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1520 -230 0 1 {name=l38 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1520 -200 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 -170 0 1 {name=l40 sig_type=std_logic lab=MIR}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 -200 0 0 {name=MP2_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1730 -200 0 0 {name=l41 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1770 -230 0 1 {name=l42 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1770 -200 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1770 -170 0 1 {name=l44 sig_type=std_logic lab=MIR}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -240 0 0 {name=MP2_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 140 -240 0 1 {name=l6 sig_type=std_logic lab=VDD}
+N 140 -270 140 -320 {lab=TAIL}
+N 100 -240 100 -180 {lab=INN}
+N 140 -210 140 -120 {lab=MIR}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -240 0 0 {name=MP2_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 -240 0 1 {name=l7 sig_type=std_logic lab=VDD}
+N 280 -270 280 -320 {lab=TAIL}
+N 240 -240 240 -180 {lab=INN}
+N 280 -210 280 -120 {lab=MIR}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -240 0 0 {name=MP2_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -240 0 1 {name=l8 sig_type=std_logic lab=VDD}
+N 420 -270 420 -320 {lab=TAIL}
+N 380 -240 380 -180 {lab=INN}
+N 420 -210 420 -120 {lab=MIR}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -240 0 0 {name=MP2_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 560 -240 0 1 {name=l9 sig_type=std_logic lab=VDD}
+N 560 -270 560 -320 {lab=TAIL}
+N 520 -240 520 -180 {lab=INN}
+N 560 -210 560 -120 {lab=MIR}
+T {bulk at VDD lifts TAIL and gives the pair more V_SD} 100 -360 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN3_0 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l45 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l46 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {load half is 2 x 1.5/16, long L keeps its gm and offset share low} -40 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MN3_1 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 230 0 0 0 {name=l49 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 270 -30 0 1 {name=l50 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 270 0 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 30 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MN4_0 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l53 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l54 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=MN4_1 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 730 0 0 0 {name=l57 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 770 -30 0 1 {name=l58 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 770 0 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 770 30 0 1 {name=l60 sig_type=std_logic lab=VSS}
+N -20 -180 100 -180 {lab=INN}
+N 100 -180 240 -180 {lab=INN}
+N 240 -180 380 -180 {lab=INN}
+N 380 -180 520 -180 {lab=INN}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN6 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l61 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l62 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {5/2 puts X1 near V(MIR), for low systematic offset} 960 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -240 0 0 {name=MP1_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 740 -240 0 1 {name=l10 sig_type=std_logic lab=VDD}
+N 740 -270 740 -320 {lab=TAIL}
+N 700 -240 700 -150 {lab=INP}
+N 740 -210 740 -120 {lab=X1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -240 0 0 {name=MP1_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 -240 0 1 {name=l11 sig_type=std_logic lab=VDD}
+N 880 -270 880 -320 {lab=TAIL}
+N 840 -240 840 -150 {lab=INP}
+N 880 -210 880 -120 {lab=X1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -240 0 0 {name=MP1_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -240 0 1 {name=l12 sig_type=std_logic lab=VDD}
+N 1020 -270 1020 -320 {lab=TAIL}
+N 980 -240 980 -150 {lab=INP}
+N 1020 -210 1020 -120 {lab=X1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -240 0 0 {name=MP1_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -240 0 1 {name=l13 sig_type=std_logic lab=VDD}
+N 1160 -270 1160 -320 {lab=TAIL}
+N 1120 -240 1120 -150 {lab=INP}
+N 1160 -210 1160 -120 {lab=X1}
+T {pair half is 4 x 6/8, 192 um2 for 1.1 mV sigma} 700 -360 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RZ W=1 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 -30 0 1 {name=l65 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l66 sig_type=std_logic lab=ZC}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {about 20 kOhm, above 1/gm of MN6} 1260 50 0 0 0.15 0.15 {}
+N -20 -150 700 -150 {lab=INP}
+N 700 -150 840 -150 {lab=INP}
+N 840 -150 980 -150 {lab=INP}
+N 980 -150 1120 -150 {lab=INP}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 0 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1550 -30 0 1 {name=l68 sig_type=std_logic lab=ZC}
-C {devices/lab_pin.sym} 1550 30 0 1 {name=l69 sig_type=std_logic lab=OUT}
-T {about 1 pF, bottom plate on OUT} 1510 50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 140 -120 0 0 {name=l14 sig_type=std_logic lab=MIR}
+N 140 -120 180 -120 {lab=MIR}
+N 180 -120 280 -120 {lab=MIR}
+N 280 -120 420 -120 {lab=MIR}
+N 420 -120 560 -120 {lab=MIR}
+N 180 -120 180 -90 {lab=MIR}
+N 180 -90 240 -90 {lab=MIR}
+N 240 -90 380 -90 {lab=MIR}
+N 380 -90 840 -90 {lab=MIR}
+N 840 -90 980 -90 {lab=MIR}
+
+C {sky130_fd_pr/nfet_01v8.sym} 260 -40 0 0 {name=MN3_0 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -40 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 10 0 1 {name=l16 sig_type=std_logic lab=VSS}
+N 280 -70 280 -120 {lab=MIR}
+N 240 -40 240 -90 {lab=MIR}
+N 280 -10 280 10 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=MN3_1 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -40 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 10 0 1 {name=l18 sig_type=std_logic lab=VSS}
+N 420 -70 420 -120 {lab=MIR}
+N 380 -40 380 -90 {lab=MIR}
+N 420 -10 420 10 {lab=VSS}
+T {load half is 2 x 1.5/16, long L keeps its gm and offset share low} 100 50 0 0 0.2 0.2 {}
+
+C {devices/lab_pin.sym} 1560 -120 0 1 {name=l19 sig_type=std_logic lab=X1}
+N 740 -120 880 -120 {lab=X1}
+N 880 -120 1020 -120 {lab=X1}
+N 1020 -120 1160 -120 {lab=X1}
+N 1160 -120 1320 -120 {lab=X1}
+N 1320 -120 1560 -120 {lab=X1}
+
+C {sky130_fd_pr/nfet_01v8.sym} 860 -40 0 0 {name=MN4_0 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -40 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 10 0 1 {name=l21 sig_type=std_logic lab=VSS}
+N 880 -70 880 -120 {lab=X1}
+N 840 -40 840 -90 {lab=MIR}
+N 880 -10 880 10 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -40 0 0 {name=MN4_1 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -40 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 10 0 1 {name=l23 sig_type=std_logic lab=VSS}
+N 1020 -70 1020 -120 {lab=X1}
+N 980 -40 980 -90 {lab=MIR}
+N 1020 -10 1020 10 {lab=VSS}
+T {mirror output, the same 2 x 1.5/16 units as the load half} 740 50 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1320 -190 2 1 {name=RZ W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -190 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 -240 0 0 {name=l25 sig_type=std_logic lab=ZC}
+N 1320 -120 1320 -160 {lab=X1}
+N 1320 -220 1320 -240 {lab=ZC}
+T {about 20 kOhm, above 1/gm of MN6} 1440 -200 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -270 2 1 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 1320 -300 1640 -300 {lab=OUT}
+T {about 1 pF, bottom plate on OUT} 1440 -280 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1620 -440 0 0 {name=MP7 L=4 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -440 0 0 {name=l26 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1640 -490 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1640 -440 0 1 {name=l28 sig_type=std_logic lab=VDD}
+N 1640 -470 1640 -490 {lab=VDD}
+N 1640 -410 1640 -300 {lab=OUT}
+N 1640 -300 1640 -240 {lab=OUT}
+N 1640 -240 1640 -70 {lab=OUT}
+N 1640 -240 1740 -240 {lab=OUT}
+T {10 units, over twice the string current} 1560 -560 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -40 0 0 {name=MN6 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 -40 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1640 10 0 1 {name=l30 sig_type=std_logic lab=VSS}
+N 1560 -120 1560 -40 {lab=X1}
+N 1560 -40 1600 -40 {lab=X1}
+N 1640 -10 1640 10 {lab=VSS}
+T {5/2 puts X1 near V(MIR), for low systematic offset} 1560 50 0 0 0.2 0.2 {}
