@@ -5,6 +5,9 @@ The plan was read against the specification by readers who had no part in it. Ea
 finding below is a failing case worked through the plan, with the fix that the design
 carries and the row or test that covers it. Rows are those of
 ``signoff/kaulin.limits.toml``. Cases 9 to 11 came from a second reading of the plan.
+Cases 12 to 16 came from a reading of the plan's sections on the process crossings, the
+drawn core and the model, after the first cut of the circuit had been run at the
+crossings (``make crossings``, schematic, recorded in ``doc/crossings.md``).
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +115,63 @@ carries and the row or test that covers it. Rows are those of
        source keeps at least 100 mV at ss_cold, code 63.
      - function_corners at ff_hot. With the bulk at the sources the loop gain at
        code 2, ff_hot falls from 213 to 1.0 (doc/design_notes.md)
+   * - 12
+     - At the skewed corners the first cut misses taps_range. Full scale reads
+       0.4497 V at sf, 1.8 V, 27 C and 0.4462 V at sf, 1.62 V, 125 C, and 0.5572 to
+       0.5671 V at every fs crossing. The threshold of the pfet_01v8_lvt in the PMOS
+       generator moves by +145 mV at sf and −154 mV at fs, against ∓27 mV for the
+       nfet_01v8, and the two terms of VREF then move the same way.
+     - high
+     - The core is re-centred before it is drawn, with a pfet_01v8 generator device
+       at a lower inversion level as the first candidate, in three recorded attempts
+       at most and with every CI row still met. If no attempt reaches the window,
+       each crossing is listed with its figure.
+     - taps_range at every corner, and the crossing runs of ``make crossings``
+       (``benches/crossings.toml``, outside CI). The re-centred core is being built,
+       so ``doc/crossings.md`` still shows the first cut.
+   * - 13
+     - Resistor corners that run against the transistor corners move full scale
+       to 0.5317 V at ss, 1.62 V, −40 C with low resistors and to 0.4788 V at ff,
+       1.62 V, 125 C with high resistors, about 5 % either way. Each generator runs
+       near an inversion level of 20, where V_G moves by about 100 mV for each e-fold
+       of the current that the resistors set.
+     - medium
+     - The re-centred core runs both generators at lower inversion levels, within
+       the same three attempts.
+     - taps_range at ss_cold_rlow, ff_hot_lv and ff_hot_lv_rhigh in the crossing
+       runs (outside CI). The re-centred core is being built.
+   * - 14
+     - A fault typed into ``xschem/vref_core.sch`` is never simulated once the core
+       is drawn, because every bench then uses the netlist extracted from the
+       layout. A mirror-ratio slip in the schematic alone leaves VREF and the model
+       unchanged, or only breaks the layout match, which is no catch. A slip of one
+       core mirror unit also moves the model's sigma by less than a tenth, and the
+       function rows would catch it before the model does.
+     - high
+     - The model's planted fault is an input pair of buf_ref typed ten times too
+       small, in a block that stays a schematic, aimed at spec:model_spread. Its
+       catch is run once before it is listed.
+     - a [[fault]] on spec:model_spread. The model is being built, so neither the
+       row nor the fault exists yet.
+   * - 15
+     - The goal model_sigma_error compares the model's sigma with that of 40
+       mismatch samples within 25 %. A 40-sample sigma lies between 0.81 and 1.18 of
+       the true sigma in 90 % of draws (chi-square with 39 degrees of freedom), so
+       an exact model fails about 4 % of draws and one 10 % high about 16 %. The
+       draw changes whenever the core is re-centred or drawn.
+     - medium
+     - The model's bias is measured once against a 300-sample mismatch run, from a
+       make target whose result is recorded. Systematic terms are removed until the
+       bias is a few per cent, and the model is never tuned to the 40-sample draw.
+     - model_sigma_error and the recorded 300-sample run. The model and its
+       300-sample target are being built.
+   * - 16
+     - The core mirrors have odd unit counts (MP1 5, MP2 1, MP5 3, MN4 3), which
+       cannot all share the centre of one row pair. The single MP2 unit, whose
+       mismatch reaches VREF with an error gain of −1.18 V/V, ends 0.6 of a row pitch
+       off the centroid of MP1, so a process gradient becomes a mirror-ratio error.
+     - medium
+     - Each mirror unit is split into two half-width units in the schematic before
+       the core is drawn, so that every count is even at the same area and sigma.
+     - lvs of ``signoff/vref_core.toml``, a PNG of the layout, and a planted unit
+       wired to the wrong device in the layout. The core layout is being built.
