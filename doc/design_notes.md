@@ -35,6 +35,10 @@ schematic. Circuit figures come from `signoff sim` or `signoff run` on the schem
 | drift read 1537 ppm/C at tt, with full scale at 0.58 to 0.63 V at two points of a `.dc temp` sweep | the DC solution jumped to a second, unstable operating point of the PMOS generator (V_Gp 0.23 V instead of 0.75 V). Released from that point in a transient at −30 C, VRP returns to its working value within 100 µs | the drift bench takes every temperature from its own power-up transient, and spread and linearity do the same |
 | code 2 read 0.59 mV low in the stepped linearity run | the first code slot followed codes 0 and 1, from which buf_out recovers slowly | the code waveforms start at code 2 from power-up and never pass codes 0 and 1 |
 | stab_ref at ss_cold linearised with VREF 4 mV off | ngspice's DC iterations failed and its transient fallback stopped before the core settled | `gmin=1e-15` in the sign-off settings, with which every small-signal bench converges directly at all three corners |
+| psrr, pm_ref and pm_out gave no figure at sf_typ, sf_lv_hot, sf_hv_hot and every fs crossing (`make crossings`) | the working-point check refused a VREF outside 0.457 to 0.559 V, which is the range of taps_range and not a sign of a wrong operating point. A floor on V_Gp can't replace it: at fs_hv_hot the PMOS generator settles after power-up at V_Gp 0.219 V with the start-up released, below the 0.25 V floor of the plan and close to the 0.23 V of the unstable point | the small-signal benches also take V_Gp at the end of a 200 µs power-up transient, and the measurement refuses a working point whose V_Gp differs from it by more than 20 mV or whose start-up is still on. psrr, pm_ref and pm_out now read 55.4 dB, 59.4° and 72.8° at fs_hv_hot (`signoff sim benches/crossings.toml` with each bench) |
+| with supply and code ramps written into the small-signal decks, psrr, pm_ref and pm_out read the all-off core at sf_lv_cold, sf_hv_cold and fs_lv_cold | the DC solution fails there, and with the ramps in place ngspice's fallback, a transient operating point, landed on the all-off state. A transient analysis also starts from the DC values of the sources unless it runs with `uic` | the decks keep plain DC sources, add the ramps with `alter` after the small-signal run, and start the power-up transient with `uic` |
+| with the new working-point check, psrr, pm_ref or pm_out were refused at sf_hv_cold, fs_lv_cold and fs_hv_cold, with V_Gp 0.11 to 0.24 V off its powered-up value | the DC iterations fail at these cold skewed corners, and the fallback transient of ngspice stops after 10 µs, before the core settles | `optran 1 1 1 100n 300u 0` in the small-signal decks, after which V_Gp agrees with its powered-up value within 0.1 mV there |
+| the planted short of the buf_out nulling resistor (`tests/faults/bout_nulling_short.patch`) is not caught by pm_out | without RZ, pm_out falls from 75.3° to 60.1° at tt, from 80.5° to 62.6° at ss_cold and from 68.3° to 55.3° at ff_hot (`signoff run signoff/kaulin.toml --only faults`), still above the 55° limit. The unity-gain frequency stays at 376 kHz at tt | none yet, the fault stands on the pending list as not caught |
 
 ## Cases run against the plan
 
