@@ -7,8 +7,10 @@ SCHEMATICS := vref_core buf_ref buf_out
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 GENERATED := build/cells/rstring.spice build/cells/tap_tree.spice build/xschem/vref_core.sch
 TRANSFER := build/signoff/kaulin.sim.linearity/spec/linearity/tt/linearity.dat
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/vref_core.gds
 
-.PHONY: all netlist test sim check signoff crossings clean
+.PHONY: all netlist layout picture test sim check signoff crossings clean
 
 all: netlist
 
@@ -34,6 +36,25 @@ build/cells/tap_tree.spice: scripts/gen_tap_tree.py
 	@mkdir -p build/cells
 	$(PYTHON) scripts/gen_tap_tree.py $@
 
+# Core layout from its Magic script
+# Magic exits with status 0 when its script stops on an error, so the log is searched for one.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/vref_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "drawing the core layout"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl < /dev/null > build/layout/vref_core.log 2>&1
+	@grep "^vref_core:\|^Error" build/layout/vref_core.log || true
+	@! grep -q "^Error" build/layout/vref_core.log || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
+
+# Picture of the core layout
+picture: doc/vref_core_layout.png
+
+doc/vref_core_layout.png: $(LAYOUT) doc/vref_core_layout.py
+	klayout -zz -r doc/vref_core_layout.py -rd gds=$(LAYOUT) -rd png=$@
+
 # Python environment for tests and plots
 $(VENV)/bin/activate:
 	$(PYTHON) -m venv $(VENV)
@@ -44,7 +65,7 @@ $(VENV)/bin/matplotlib.stamp: $(VENV)/bin/activate
 	@touch $@
 
 # Netlists and measurement tests
-test: netlist $(VENV)/bin/activate
+test: netlist layout $(VENV)/bin/activate
 	$(VENV)/bin/python -m pytest -v tests
 
 # Whole circuit at typical, OUT against code

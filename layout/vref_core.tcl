@@ -1,0 +1,536 @@
+# Reference core layout
+
+# Sizes and counts of the core schematic, each mirror unit split in two
+# Every mirror group and MN5's count of series pairs must be even.
+set unit_p {w 1.5 l 15}
+set unit_n {w 0.5 l 16}
+set count_p {MP1 10 MP2 2 MP3 8 MP4 12 MP5 6}
+set count_n {MN1 16 MN2 4 MN3 8 MN4 6 MN5 6}
+set m4n {w 0.66 l 20}
+set m3n {w 2 l 4}
+set m4p {w 1.1 l 8}
+set m4p_model pfet_01v8_lvt
+set m3p {w 0.5 l 20}
+set r_unit 100
+set r_count {R1 16 R2 27 R3 10 R4 2}
+set r_trim {R1 10 R2 40 R3 23 R4 0}
+# VRT sits r1_tap pieces of R1 above VSS, the trim included.
+set r1_tap 5
+set c1_side 66
+set c2_side 55
+set sink {w 4 l 4}
+set n_ibref 2
+set n_ibout 2
+set msu {w 1 l 20}
+set n_msu 5
+set msd {w 4 l 1}
+set ms {w 1 l 1}
+
+# Nets of each group
+# MN5 units are series pairs: the upper one from BN, the lower one to VSS.
+set drain_p {MP1 VRN MP2 D4N MP3 GPN MP4 VREF MP5 BN}
+set drain_n {MN1 VRP MN2 D4P MN3 GNP MN4 VREF MN5 BN}
+set chain_nets {R1 {VRN VSS} R2 {VDD VRP} R3 {VREF VSS} R4 {S3N VSS}}
+set series_group MN5
+
+# Kit geometry of a device turned by 90 degrees
+# Gate strips and guard rings sit this far beyond the channel edge, and the
+# source and drain strips this far beyond the gate end.
+array set gate_gap {n 0.275 p 0.32}
+array set ring_gap {n 0.785 p 0.83}
+set end_gap 0.145
+set res_end 1.0
+set res_pitch 1.17
+
+# Resistor chains run left to right (1) or right to left (-1), ending at their trim.
+set r_turn {R1 1 R2 -1 R3 1 R4 1}
+
+# Wiring grid
+# Devices reach horizontal metal2 tracks by vertical metal1 stubs, and the tracks
+# reach vertical metal3 trunks in a channel on the left.
+set pitch 0.8
+set trunk_nets {VSS VDD VREF IBREF IBOUT VRN VRP GPN GNP D4N D4P BN S3N VRT}
+set ports {VDD VSS VREF IBREF IBOUT}
+
+drc off
+units microns
+snap internal
+cellname rename (UNNAMED) vref_core
+load vref_core
+
+# Helpers for paint
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc via {n x y} {
+    set h [dict get {1 0.135 2 0.145 3 0.165} $n]
+    box values [grid [expr {$x - $h}]] [grid [expr {$y - $h}]] [grid [expr {$x + $h}]] [grid [expr {$y + $h}]]
+    kit via${n}_draw
+}
+
+# The kit's drawing helpers read the box in internal units.
+proc kit {helper} {
+    units internal
+    sky130::$helper
+    units microns
+}
+
+# Draw one generated device and keep its cell
+proc proto {key device type params} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device proto_$key {*}$params
+    set def [instance list celldef proto_$key]
+    select cell proto_$key
+    delete
+    set ::turn($key) [expr {$type eq "r" ? 0 : 90}]
+    getcell $def $::turn($key) child 0 0 parent 0 0
+    set bb [select bbox]
+    delete
+    set ::def($key) $def
+    set ::kind($key) $type
+    set ::size($key) [dict create w [dict get $params w] l [dict get $params l] \
+        hw [lindex $bb 2] hh [lindex $bb 3] guard [dict get $params guard]]
+}
+
+proc geo {key item} { return [dict get $::size($key) $item] }
+
+proc place {key name x y} {
+    getcell $::def($key) $::turn($key) child 0 0 parent [grid $x] [grid $y]
+    identify $name
+}
+
+# Device prototypes
+set mos_p {nf 1 m 1 guard 0}
+set mos_g {nf 1 m 1 guard 1 viagb 100}
+proto up pfet_01v8 p [concat $unit_p $mos_p]
+proto un nfet_01v8 n [concat $unit_n $mos_p]
+proto m4n nfet_01v8 n [concat $m4n $mos_g]
+proto m3n nfet_01v8 n [concat $m3n $mos_g]
+proto m4p $m4p_model p [concat $m4p $mos_g]
+proto m3p pfet_01v8_lvt p [concat $m3p $mos_g]
+proto sink nfet_01v8 n [concat $sink $mos_g]
+proto msu pfet_01v8 p [concat $msu $mos_g]
+proto msd nfet_01v8 n [concat $msd $mos_g]
+proto ms nfet_01v8 n [concat $ms $mos_g]
+proto rseg res_high_po_0p69 r [list w 0.69 l $r_unit nx 1 guard 0]
+foreach {r n} $r_trim {
+    if {$n > 0} { proto trim$r res_high_po_0p69 r [list w 0.69 l $n nx 1 guard 0] }
+}
+
+# Channel trunks
+set x 1.0
+foreach net $trunk_nets {
+    set wide [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
+    set trunk_x($net) [expr {$x + $wide / 2.0}]
+    set trunk_w($net) $wide
+    set trunk_lo($net) 1e9
+    set trunk_hi($net) -1e9
+    set x [expr {$x + $wide + 0.5}]
+}
+set x0 [expr {$x + 2.0}]
+
+proc trunk_reach {net y} {
+    set ::trunk_lo($net) [expr {min($::trunk_lo($net), $y)}]
+    set ::trunk_hi($net) [expr {max($::trunk_hi($net), $y)}]
+}
+
+# Rows of devices
+# A pin is a side (up or down), an x, a y from the row centre and a net.
+proc row_begin {} {
+    set ::devs {}
+    set ::pins {}
+    set ::lines {}
+    set ::dummies {}
+}
+
+proc pin {side x y net} { lappend ::pins [list $side $x $y $net] }
+
+# Add a device: top, bottom and gate nets, the side where its gate goes
+proc dev {key name x top bottom gate {gside up} {dy 0}} {
+    lappend ::devs [list $key $name $x $dy]
+    set l [geo $key l]
+    if {$::kind($key) eq "r"} {
+        set e [expr {$l / 2.0 + $::res_end}]
+    } else {
+        set e [expr {$l / 2.0 + $::end_gap}]
+    }
+    pin up $x [expr {$dy + $e}] $top
+    pin down $x [expr {$dy - $e}] $bottom
+    if {$::kind($key) eq "r"} return
+    set gx [expr {[geo $key w] / 2.0 + $::gate_gap($::kind($key))}]
+    set gy [expr {$l / 2.0 - 0.3}]
+    if {$gside eq "up"} { pin up [expr {$x + $gx}] [expr {$dy + $gy}] $gate }
+    if {$gside eq "down"} { pin down [expr {$x - $gx}] [expr {$dy - $gy}] $gate }
+    if {$gside eq "line"} { lappend ::lines [list [expr {$x + $gx}] $gate] }
+    if {[geo $key guard]} {
+        set rail [expr {$::kind($key) eq "p" ? "VDD" : "VSS"}]
+        pin down [expr {$x - [geo $key w] / 2.0 - $::ring_gap($::kind($key))}] $dy $rail
+    }
+}
+
+# Add a dummy: all of it on the rail, taken from one side
+proc dummy {key name x rail side outer} {
+    lappend ::devs [list $key $name $x 0]
+    lappend ::dummies [list $key $x $outer]
+    set e [expr {[geo $key l] / 2.0 + $::end_gap}]
+    pin $side $x [expr {$side eq "up" ? $e : -$e}] $rail
+}
+
+# Pack the intervals of one side into tracks, first fit from the left
+proc pack {side} {
+    set spans {}
+    foreach p $::pins {
+        lassign $p s x y net
+        if {$s ne $side} continue
+        if {![info exists lo($net)]} { set lo($net) $x; set hi($net) $x }
+        set lo($net) [expr {min($lo($net), $x)}]
+        set hi($net) [expr {max($hi($net), $x)}]
+    }
+    foreach net [array names lo] {
+        if {$net in $::trunk_nets} { set lo($net) $::trunk_x($net) }
+        lappend spans [list [expr {$lo($net) - 0.3}] [expr {$hi($net) + 0.3}] $net]
+    }
+    set ends {}
+    set result {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span a b net
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] > $a - 0.6} { incr k }
+        if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+        lappend result [list $net $k $a $b]
+    }
+    return [list [llength $ends] $result]
+}
+
+# Place and wire the row above ybase, and return its extents
+proc row_end {ybase {gap_below 0.4} {gap_above 0.4}} {
+    set bot 1e9
+    set top -1e9
+    foreach d $::devs {
+        lassign $d key name x dy
+        set bot [expr {min($bot, $dy - [geo $key hh])}]
+        set top [expr {max($top, $dy + [geo $key hh])}]
+    }
+    foreach p $::pins {
+        lassign $p side x y net
+        set sides($net,$side) 1
+        if {[info exists sides($net,up)] && [info exists sides($net,down)] && $net ni $::trunk_nets} {
+            error "row: net $net without a trunk reaches both sides"
+        }
+    }
+    lassign [pack down] n_down tracks_down
+    lassign [pack up] n_up tracks_up
+    set yc [expr {$ybase + $n_down * $::pitch + $gap_below + 0.2 - $bot}]
+    foreach d $::devs {
+        lassign $d key name x dy
+        place $key $name $x [expr {$yc + $dy}]
+    }
+    foreach d $::dummies {
+        lassign $d key x outer
+        set gx [expr {[geo $key w] / 2.0 + $::gate_gap($::kind($key))}]
+        set e [expr {[geo $key l] / 2.0 + $::end_gap}]
+        set xg [expr {$x + $outer * $gx}]
+        rect m1 [expr {$xg - 0.115}] [expr {$yc - $e - 0.115}] [expr {$xg + 0.115}] [expr {$yc + $e + 0.115}]
+        rect m1 [expr {min($x, $xg)}] [expr {$yc - $e - 0.115}] [expr {max($x, $xg)}] [expr {$yc - $e + 0.115}]
+        rect m1 [expr {min($x, $xg)}] [expr {$yc + $e - 0.115}] [expr {max($x, $xg)}] [expr {$yc + $e + 0.115}]
+    }
+    foreach {side tracks sign edge gap} [list down $tracks_down -1 $bot $gap_below up $tracks_up 1 $top $gap_above] {
+        foreach t $tracks {
+            lassign $t net k a b
+            set y [expr {$yc + $edge + $sign * ($gap + 0.6 + $k * $::pitch)}]
+            set ty($side,$net) $y
+            set at($side,$net) [list [expr {$a + 0.4}] $y]
+            rect m2 $a [expr {$y - 0.15}] $b [expr {$y + 0.15}]
+            if {$net in $::trunk_nets} {
+                via 2 $::trunk_x($net) $y
+                trunk_reach $net $y
+            }
+        }
+    }
+    foreach p $::pins {
+        lassign $p side x y net
+        set y0 [expr {$yc + $y}]
+        set y1 $ty($side,$net)
+        rect m1 [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}]
+        via 1 $x $y1
+    }
+    foreach line $::lines {
+        lassign $line x net
+        lappend line_x($net) $x
+    }
+    foreach net [array names line_x] {
+        set xs [lsort -real $line_x($net)]
+        rect m2 [expr {$::trunk_x($net) - 0.3}] [expr {$yc - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$yc + 0.15}]
+        via 2 $::trunk_x($net) $yc
+        trunk_reach $net $yc
+        foreach x $xs { via 1 $x $yc }
+    }
+    set ymax [expr {$yc + $top + $gap_above + 0.2 + $n_up * $::pitch}]
+    return [dict create yc $yc bot [expr {$yc + $bot}] top [expr {$yc + $top}] ymax $ymax tracks [array get ty] spans [array get at]]
+}
+
+# Spread groups evenly over a sequence, by largest deficit
+proc spread {counts} {
+    set total 0
+    foreach {g n} $counts { incr total $n; set done($g) 0 }
+    set out {}
+    for {set i 1} {$i <= $total} {incr i} {
+        set best {}
+        set most -1e9
+        foreach {g n} $counts {
+            set d [expr {double($n) * $i / $total - $done($g)}]
+            if {$d > $most + 1e-9} { set best $g; set most $d }
+        }
+        incr done($best)
+        lappend out $best
+    }
+    return $out
+}
+
+# Mirror row pair
+# The top row takes half of each group and the bottom row is the top row
+# reversed, so every group is point-symmetric about the centre of the pair.
+# Sources face the inner tracks between the rows, drains the outer tracks.
+proc mirror_pair {key counts drains rail gate ybase} {
+    set half {}
+    foreach {g n} $counts {
+        if {$n % 2} { error "mirror: $g has an odd count $n, so it cannot be point-symmetric" }
+        lappend half $g [expr {$n / 2}]
+    }
+    set top_slots {}
+    foreach g [spread $half] {
+        if {$g eq $::series_group} { lappend top_slots "$g A" "$g B" } else { lappend top_slots $g }
+    }
+    set slots(top) $top_slots
+    puts "vref_core: mirror $key, top row [join $top_slots { }]"
+    set slots(bottom) [lreverse $top_slots]
+    set gx [expr {[geo $key w] / 2.0 + $::gate_gap($::kind($key))}]
+    set p [expr {2 * $gx}]
+    set xfirst [expr {$::x0 + [geo $key hw] + 1.5 + $p + 0.6}]
+    set xlast [expr {$xfirst + ([llength $top_slots] - 1) * $p}]
+    set pair 0
+    set open 0
+    foreach row {bottom top} {
+        row_begin
+        set inner [expr {$row eq "top" ? "down" : "up"}]
+        dummy $key ${key}_${row}_dummy_left [expr {$xfirst - $p - 0.6}] $rail $inner -1
+        dummy $key ${key}_${row}_dummy_right [expr {$xlast + $p + 0.6}] $rail $inner 1
+        set c 0
+        foreach slot $slots($row) {
+            lassign $slot g part
+            set x [expr {$xfirst + $c * $p}]
+            set outer [dict get $drains $g]
+            set in $rail
+            if {$part ne ""} {
+                if {$part eq "A"} { set in $outer }
+                set outer BNS$pair
+                if {[incr open] == 2} { set open 0; incr pair }
+            }
+            set n [incr seen($g)]
+            if {$row eq "top"} {
+                dev $key ${g}_$n$part $x $outer $in $gate line
+            } else {
+                dev $key ${g}_$n$part $x $in $outer $gate line
+            }
+            incr c
+        }
+        if {$row eq "bottom"} {
+            set r($row) [row_end $ybase 2.5 0.4]
+            set ybase [expr {[dict get $r($row) ymax] + 1.2}]
+        } else {
+            set r($row) [row_end $ybase 0.4 2.5]
+        }
+    }
+    set x1 [expr {$xfirst - $p - 0.6 - [geo $key hw] - 1.2}]
+    set x2 [expr {$xlast + $p + 0.6 + [geo $key hw] + 1.2}]
+    set y1 [expr {[dict get $r(bottom) bot] - 1.2}]
+    set y2 [expr {[dict get $r(top) top] + 1.2}]
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    if {$::kind($key) eq "p"} { kit nwell_draw } else { kit subconn_guard_draw }
+    # A tap strip between the rows keeps every source and drain within the latch-up distance of a tap.
+    set t [expr {$::kind($key) eq "p" ? "n" : "p"}]
+    set y [expr {[dict get $r(bottom) ymax] + 0.6}]
+    rect ${t}sd $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect ${t}sc [expr {$x1 + 0.6}] [expr {$y - 0.085}] [expr {$x2 - 0.6}] [expr {$y + 0.085}]
+    foreach row {bottom top} side {up down} {
+        set y [dict get [dict get $r($row) tracks] $side,$rail]
+        box values [grid [expr {$x1 - 0.085}]] [grid [expr {$y - 0.6}]] [grid [expr {$x1 + 0.085}]] [grid [expr {$y + 0.6}]]
+        kit mcon_draw
+        via 1 $x1 $y
+    }
+    return [list [dict get $r(top) ymax] $x2]
+}
+
+# Start-up and bias sinks, at the bottom edge
+puts "vref_core: start-up and bias sinks"
+set ybase 0
+row_begin
+set x [expr {$x0 + 2}]
+proc step {key {gap 0.6}} {
+    set ::x [expr {$::x + [geo $key hw]}]
+    set here $::x
+    set ::x [expr {$::x + [geo $key hw] + $gap}]
+    return $here
+}
+dev sink MB [step sink] BN VSS BN
+for {set k 0} {$k < $n_ibref} {incr k} { dev sink MBR_$k [step sink] IBREF VSS BN }
+for {set k 0} {$k < $n_ibout} {incr k} { dev sink MBO_$k [step sink] IBOUT VSS BN }
+dev msd MSD2 [step msd] VSS SUX GNP
+dev msd MSD1 [step msd] SU SUX VRN
+dev ms MS1 [step ms] VDD D4N SU
+dev ms MS2 [step ms 2.0] D4P VRT SU
+# The pull-up stack runs from VDD up through SUP_1 .. SUP_4 to SU, turning at each device.
+set below VDD
+for {set k 0} {$k < $n_msu} {incr k} {
+    set above [expr {$k == $n_msu - 1 ? "SU" : "SUP_[expr {$k + 1}]"}]
+    if {$k % 2 == 0} {
+        dev msu MSU_$k [step msu 1.5] $above $below VSS down
+    } else {
+        dev msu MSU_$k [step msu 1.5] $below $above VSS down
+    }
+    set below $above
+}
+set width [expr {$x - $x0}]
+set r [row_end $ybase]
+set ybase [dict get $r ymax]
+set su_at [dict get [dict get $r spans] up,SU]
+
+# CTAT devices of the PMOS generator, beside its mirror
+puts "vref_core: M4P and M3P"
+row_begin
+set x [expr {$x0 + 2}]
+dev m4p M4P [step m4p 1.5] D4P VDD VRP
+dev m3p M3P [step m3p 1.5] GNP VDD D4P
+set r [row_end $ybase]
+set ybase [dict get $r ymax]
+
+# NMOS mirror on GNP, then PMOS mirror on GPN
+lassign [mirror_pair un $count_n $drain_n VSS GNP $ybase] ybase xr
+set width [expr {max($width, $xr - $x0)}]
+lassign [mirror_pair up $count_p $drain_p VDD GPN [expr {$ybase + 1}]] ybase xr
+set width [expr {max($width, $xr - $x0)}]
+
+# CTAT devices of the NMOS generator, beside its mirror
+puts "vref_core: M4N and M3N"
+row_begin
+set x [expr {$x0 + 2}]
+dev m4n M4N [step m4n] D4N VSS VRN
+dev m3n M3N [step m3n] GPN S3N D4N
+set r [row_end [expr {$ybase + 1}]]
+set ybase [dict get $r ymax]
+
+# Resistor array
+# The 100 um segments are interleaved so that each resistor's centroid lies at the
+# centre slot, with a dummy at each end and the trim segments beyond the dummies.
+set half {}
+set odd {}
+set total 0
+foreach {r n} $r_count {
+    lappend half $r [expr {$n / 2}]
+    if {$n % 2} { lappend odd $r }
+    incr total $n
+}
+if {[llength $odd] > 1} { error "resistor array: more than one resistor with an odd segment count" }
+set side [spread $half]
+set slots [concat [lreverse $side] $odd $side]
+puts "vref_core: resistor array [join $slots { }]"
+set trims_left {}
+set trims_right {}
+foreach {r n} $r_count {
+    if {[dict get $r_trim $r] == 0} continue
+    if {[dict get $r_turn $r] < 0} { lappend trims_left trim$r } else { lappend trims_right trim$r }
+}
+set order [concat $trims_left DUMMY $slots DUMMY $trims_right]
+row_begin
+set k 0
+foreach r $order {
+    set x [expr {$x0 + 2 + $k * $res_pitch}]
+    if {$r eq "DUMMY"} {
+        dev rseg RD_$k $x VSS VSS {}
+    } elseif {[string match trim* $r]} {
+        set trim_x([string range $r 4 end]) $x
+    } else {
+        lappend at($r) $x
+    }
+    incr k
+}
+# Each chain runs through its slots in order and ends in its trim segment.
+# The pieces turn at each end, so a piece joins its neighbours on alternate sides.
+foreach {r n} $r_count {
+    lassign [dict get $chain_nets $r] first last
+    set xsorted [lsort -real $at($r)]
+    if {[dict get $r_turn $r] < 0} { set xsorted [lreverse $xsorted] }
+    set pieces {}
+    foreach x $xsorted { lappend pieces [list rseg $x 0] }
+    set tl [dict get $r_trim $r]
+    if {$tl > 0} { lappend pieces [list trim$r $trim_x($r) [expr {($tl - $r_unit) / 2.0}]] }
+    set m [llength $pieces]
+    set nodes [list $first]
+    for {set j 1} {$j < $m} {incr j} {
+        if {$r eq "R1" && $j == $m - $r1_tap} { lappend nodes VRT } else { lappend nodes ${r}_$j }
+    }
+    lappend nodes $last
+    set j 0
+    foreach piece $pieces {
+        lassign $piece key x dy
+        set a [lindex $nodes $j]
+        set b [lindex $nodes [expr {$j + 1}]]
+        if {$j % 2 == 0} { dev $key ${r}_$j $x $b $a {} up $dy } else { dev $key ${r}_$j $x $a $b {} up $dy }
+        incr j
+    }
+}
+set r [row_end [expr {$ybase + 1}]]
+set ybase [dict get $r ymax]
+
+# Compensation capacitors beside the transistor stack
+# Both plates leave on metal4 lines over the stack to the channel.
+proc cap {name side top bottom x y} {
+    # The generator stops at 30 um a side unless told otherwise, and the rules set no maximum.
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 proto_$name w $side l $side wmax 100 lmax 100
+    set def [instance list celldef proto_$name]
+    select cell proto_$name
+    delete
+    getcell $def 0 child 0 0 parent [grid $x] [grid $y]
+    identify $name
+    set left [expr {$x - $side / 2.0}]
+    rect m4 [expr {$::trunk_x($top) - 0.3}] [expr {$y - 0.3}] [expr {$left + 2}] [expr {$y + 0.3}]
+    via 3 $::trunk_x($top) $y
+    trunk_reach $top $y
+    set yb [expr {$y - $side / 4.0}]
+    rect m3 [expr {$left - 4}] [expr {$yb - 0.4}] [expr {$left}] [expr {$yb + 0.4}]
+    via 3 [expr {$left - 3.6}] $yb
+    rect m4 [expr {$::trunk_x($bottom) - 0.3}] [expr {$yb - 0.3}] [expr {$left - 3.4}] [expr {$yb + 0.3}]
+    via 3 $::trunk_x($bottom) $yb
+    trunk_reach $bottom $yb
+}
+puts "vref_core: C1 and C2"
+set xc [expr {$x0 + $width + 6}]
+cap C1 $c1_side D4N VSS [expr {$xc + $c1_side / 2.0}] [expr {$c1_side / 2.0 + 2}]
+cap C2 $c2_side D4P VDD [expr {$xc + $c2_side / 2.0}] [expr {$c1_side + $c2_side / 2.0 + 6}]
+
+# Trunks and labels
+foreach net $trunk_nets {
+    set x $trunk_x($net)
+    set h [expr {$trunk_w($net) / 2.0}]
+    rect m3 [expr {$x - $h}] [expr {$trunk_lo($net) - 0.5}] [expr {$x + $h}] [expr {$trunk_hi($net) + 0.5}]
+    set y [grid [expr {$trunk_hi($net) + 0.3}]]
+    box values [grid $x] $y [grid $x] $y
+    label $net c m3
+    if {$net in $ports} { port make }
+}
+lassign $su_at x y
+box values [grid $x] [grid $y] [grid $x] [grid $y]
+label SU c m2
+
+select top cell
+lassign [select bbox] x1 y1 x2 y2
+puts [format "vref_core: %.1f x %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+file mkdir build/layout
+gds write build/layout/vref_core.gds
+quit -noprompt
