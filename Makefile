@@ -5,7 +5,7 @@ VENV := build/venv
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := vref_core buf_ref buf_out
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
-GENERATED := build/cells/rstring.spice build/cells/tap_tree.spice build/xschem/vref_core.sch
+GENERATED := build/cells/rstring.spice build/cells/tap_tree.spice
 TRANSFER := build/signoff/kaulin.sim.linearity/spec/linearity/tt/linearity.dat
 
 .PHONY: all netlist test sim check signoff crossings clean
@@ -23,9 +23,6 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # Typed-out cells
-build/xschem/vref_core.sch: scripts/gen_vref_core_sch.py scripts/vref_core_design.py
-	$(PYTHON) scripts/gen_vref_core_sch.py build/xschem
-
 build/cells/rstring.spice: scripts/gen_rstring.py
 	@mkdir -p build/cells
 	$(PYTHON) scripts/gen_rstring.py $@

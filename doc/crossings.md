@@ -7,70 +7,21 @@ the row's limit, as `signoff sim` judged it.
 
 | Corner | Conditions | taps_range | function_corners | pm_ref | pm_out | psrr | core_ringing | core_startup | settle |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C, res nominal | 0.50389 met | 0.0011467 met | 63.801 met | 75.322 met | 48.237 met | 3.7639 met | 10.776 met | 21.147 met |
-| ss_cold | ss, 1.62 V, -40 C, res high | 0.50629 met | 0.0009461 met | 69.563 met | 80.544 met | 44.911 met | 5.26 met | 13.773 met | 24.95 met |
-| ff_hot | ff, 1.98 V, 125 C, res low | 0.50879 met | 0.0083 met | 56.79 met | 68.282 met | 53.756 met | 2.0969 met | 6.9039 met | 17.457 met |
-| ss_cold_rlow | ss, 1.62 V, -40 C, res low | 0.53168 met | 0.00097202 met | 62.547 met | 73.875 met | 46.916 met | 8.1643 met | 8.2282 met | 18.538 met |
-| ff_hot_lv | ff, 1.62 V, 125 C, res low | 0.50814 met | 0.026155 met | 56.752 met | 68.08 met | 54.376 met | 2.0814 met | 9.0796 met | 19.452 met |
-| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, res high | 0.47884 met | 0.012605 met | 64.037 met | 74.087 met | 53.538 met | 0.62563 met | 16.211 met | 27.174 met |
-| sf_typ | sf, 1.8 V, 27 C, res nominal | 0.44967 **missed** | 0.0011491 met | not measured | not measured | not measured | 3.4453 met | 1300 **missed** | 600 **missed** |
-| sf_lv_cold | sf, 1.62 V, -40 C, res nominal | 0.4513 met | 0.0010162 met | 65.903 met | 76.304 met | 44.973 met | 6.8656 met | 8.6946 met | 19.2 met |
-| sf_hv_cold | sf, 1.98 V, -40 C, res nominal | 0.45339 met | 0.00097223 met | 67.796 met | 76.638 met | 44.526 met | 7.0132 met | 12.977 met | 27.032 met |
-| sf_lv_hot | sf, 1.62 V, 125 C, res nominal | 0.44615 **missed** | 0.0095798 met | not measured | not measured | not measured | 0.85266 met | 1300 **missed** | 600 **missed** |
-| sf_hv_hot | sf, 1.98 V, 125 C, res nominal | 0.4472 **missed** | 0.0097474 met | not measured | not measured | not measured | 0.86247 met | 1300 **missed** | 600 **missed** |
-| fs_typ | fs, 1.8 V, 27 C, res nominal | 0.55973 **missed** | 0.0014076 met | not measured | not measured | not measured | 4.0429 met | 1300 **missed** | 600 **missed** |
-| fs_lv_cold | fs, 1.62 V, -40 C, res nominal | 0.55722 **missed** | 0.0010059 met | not measured | not measured | not measured | 7.7873 met | 1300 **missed** | 600 **missed** |
-| fs_hv_cold | fs, 1.98 V, -40 C, res nominal | 0.55877 **missed** | 0.00089823 met | not measured | not measured | not measured | 7.8578 met | 1300 **missed** | 600 **missed** |
-| fs_lv_hot | fs, 1.62 V, 125 C, res nominal | 0.56662 **missed** | 0.14206 met | not measured | not measured | not measured | 1.2033 met | 1300 **missed** | 600 **missed** |
-| fs_hv_hot | fs, 1.98 V, 125 C, res nominal | 0.56713 **missed** | 0.052117 met | not measured | not measured | not measured | 1.2083 met | 1300 **missed** | 600 **missed** |
+| tt | tt, 1.8 V, 27 C, res nominal | 0.50373 met | 0.0011411 met | 69.77 met | 75.391 met | 44.462 met | 4.7728 met | 40.21 met | 50.776 met |
+| ss_cold | ss, 1.62 V, -40 C, res high | 0.5077 met | 0.00093421 met | 73.672 met | 80.646 met | 41.366 met | 7.9244 met | 78.608 met | 89.125 met |
+| ff_hot | ff, 1.98 V, 125 C, res low | 0.50501 met | 0.0083583 met | 64.924 met | 68.326 met | 48.04 met | 1.7668 met | 26.234 met | 36.77 met |
+| ss_cold_rlow | ss, 1.62 V, -40 C, res low | 0.53714 met | 0.00097293 met | 66.83 met | 74.006 met | 42.492 met | 11.682 met | 62.134 met | 72.437 met |
+| ff_hot_lv | ff, 1.62 V, 125 C, res low | 0.50362 met | 0.02648 met | 64.728 met | 68.113 met | 48.234 met | 1.7431 met | 41.065 met | 51.504 met |
+| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, res high | 0.46576 met | 0.012413 met | 71.456 met | 73.969 met | 47.259 met | 0.35583 met | 53.095 met | 63.813 met |
+| sf_typ | sf, 1.8 V, 27 C, res nominal | 0.46877 met | 0.0011456 met | 70.27 met | 74.851 met | 44.177 met | 4.3995 met | 44.521 met | 55.007 met |
+| sf_lv_cold | sf, 1.62 V, -40 C, res nominal | 0.46773 met | 0.0010149 met | 71.251 met | 76.717 met | 41.358 met | 9.4337 met | 72.066 met | 82.539 met |
+| sf_hv_cold | sf, 1.98 V, -40 C, res nominal | 0.47067 met | 0.00095948 met | 71.608 met | 77.099 met | 41.9 met | 9.6698 met | 33.94 met | 44.466 met |
+| sf_lv_hot | sf, 1.62 V, 125 C, res nominal | 0.46619 met | 0.0091745 met | 68.418 met | 71.036 met | 47.281 met | 0.74142 met | 54.498 met | 65.02 met |
+| sf_hv_hot | sf, 1.98 V, 125 C, res nominal | 0.46772 met | 0.0093689 met | 68.711 met | 71.271 met | 47.235 met | 0.75289 met | 34.39 met | 44.942 met |
+| fs_typ | fs, 1.8 V, 27 C, res nominal | 0.53871 met | 0.0013928 met | 69.254 met | 75.904 met | 44.769 met | 5.1203 met | 37.724 met | 48.252 met |
+| fs_lv_cold | fs, 1.62 V, -40 C, res nominal | 0.5358 met | 0.0010189 met | 70.33 met | 77.71 met | 42.139 met | 10.457 met | 60.641 met | 71.117 met |
+| fs_hv_cold | fs, 1.98 V, -40 C, res nominal | 0.53855 met | 0.00090372 met | 70.662 met | 78.34 met | 42.36 met | 10.579 met | 29.1 met | 40.101 met |
+| fs_lv_hot | fs, 1.62 V, 125 C, res nominal | 0.53871 met | 0.13519 met | 67.985 met | 72.049 met | 47.689 met | 1.143 met | 46.434 met | 56.973 met |
+| fs_hv_hot | fs, 1.98 V, 125 C, res nominal | 0.54016 met | 0.048765 met | 67.947 met | 72.455 met | 47.798 met | 1.1563 met | 30.392 met | 40.928 met |
 
-Rows not met: 48.
-
-- taps_range at sf_typ
-- pm_ref at sf_typ
-- pm_out at sf_typ
-- psrr at sf_typ
-- core_startup at sf_typ
-- settle at sf_typ
-- taps_range at sf_lv_hot
-- pm_ref at sf_lv_hot
-- pm_out at sf_lv_hot
-- psrr at sf_lv_hot
-- core_startup at sf_lv_hot
-- settle at sf_lv_hot
-- taps_range at sf_hv_hot
-- pm_ref at sf_hv_hot
-- pm_out at sf_hv_hot
-- psrr at sf_hv_hot
-- core_startup at sf_hv_hot
-- settle at sf_hv_hot
-- taps_range at fs_typ
-- pm_ref at fs_typ
-- pm_out at fs_typ
-- psrr at fs_typ
-- core_startup at fs_typ
-- settle at fs_typ
-- taps_range at fs_lv_cold
-- pm_ref at fs_lv_cold
-- pm_out at fs_lv_cold
-- psrr at fs_lv_cold
-- core_startup at fs_lv_cold
-- settle at fs_lv_cold
-- taps_range at fs_hv_cold
-- pm_ref at fs_hv_cold
-- pm_out at fs_hv_cold
-- psrr at fs_hv_cold
-- core_startup at fs_hv_cold
-- settle at fs_hv_cold
-- taps_range at fs_lv_hot
-- pm_ref at fs_lv_hot
-- pm_out at fs_lv_hot
-- psrr at fs_lv_hot
-- core_startup at fs_lv_hot
-- settle at fs_lv_hot
-- taps_range at fs_hv_hot
-- pm_ref at fs_hv_hot
-- pm_out at fs_hv_hot
-- psrr at fs_hv_hot
-- core_startup at fs_hv_hot
-- settle at fs_hv_hot
+Every row is met at every corner above.
