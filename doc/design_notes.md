@@ -23,7 +23,7 @@ schematic. Circuit figures come from `signoff sim` or `signoff run` on the schem
 | with a pfet_01v8 M4P, an M4N of the first-cut geometry (0.66/20) gave full scale 0.514 V at ss_cold and 0.498 V at ff_hot in a model built from single-device sweeps | the narrow device shifts its threshold differently from a wide one between ss and ff | M4N 2 µm wide |
 | the PMOS loop oscillated after its start, VRP swinging from rail to rail, with M4P 8/4, R2 of 1.6 MΩ and C2 55 × 55 µm | the gate capacitance of the large M4P on the 1.6 MΩ of R2 put a pole near the loop crossover, about 250 kHz by a hand estimate | R2 of 0.82 MΩ at twice the current, C2 80 × 80 µm |
 | a pfet_01v8 mirror unit of 4/15 µm at 0.7 µA would leave GPN near 0.23 V at ss_cold, too low for M3N | V_SG of 1.39 V at that current density | half units of 3.5/10 µm, at the current density of the first cut |
-| core ringing of 22.5 % at ss_cold (PMOS loop) and 18.5 % (NMOS loop) with C1 66 µm and C2 55 µm | four times the M4N current and the new PMOS loop raised both crossovers | C1 and C2 80 × 80 µm |
+| core ringing of 22.5 % at ss_cold (PMOS loop) and 18.5 % (NMOS loop) with C1 66 µm and C2 55 µm | three times the M4N current and the new PMOS loop raised both crossovers | C1 and C2 80 × 80 µm |
 | an nfet_01v8 at L = 40 µm stops ngspice | the kit's library does not cover that length, while L = 20 µm runs | M4N at L = 20 µm |
 | a PMOS kick through a PMOS follower from a low-going node, clamped by two lvt diodes, started the PMOS generator 100 µs late at ss_cold | M3P works in strong inversion and did not track the clamp | the current-sink kick MS2 |
 | M3N 2/4 µm kept only 91 mV above V_DSAT at ss_cold once it carried 1.3 µA | GPN sits one mirror V_SG below VDD, and R4 takes 0.12 V of what is left | M3N 4/4 µm. One R4 segment instead would have made the NMOS loop ring 21 % at ss_cold, and two MP3 half units instead of four 38 % |
