@@ -36,6 +36,7 @@ for layer, datatype, colour in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
 
-# Write a small picture
-view.save_image(png, 680, 1200)
+# Write a small picture, 1000 pixels high
+box = view.active_cellview().cell.dbbox()
+view.save_image(png, round(1000 * box.width() / box.height()), 1000)
 print(f"vref_core_layout: wrote {png}")

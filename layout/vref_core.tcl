@@ -1,37 +1,40 @@
 # Reference core layout
 
-# Sizes and counts of the core schematic, each mirror unit split in two
-# Every mirror group and MN5's count of series pairs must be even.
-set unit_p {w 1.5 l 15}
-set unit_n {w 0.5 l 16}
-set count_p {MP1 10 MP2 2 MP3 8 MP4 12 MP5 6}
-set count_n {MN1 16 MN2 4 MN3 8 MN4 6 MN5 6}
-set m4n {w 0.66 l 20}
-set m3n {w 2 l 4}
-set m4p {w 1.1 l 8}
-set m4p_model pfet_01v8_lvt
-set m3p {w 0.5 l 20}
+# Sizes and counts of the core schematic
+# Every mirror group must have an even count.
+set unit_p {w 3.5 l 10}
+set unit_n {w 1 l 16}
+set count_p {MP1 4 MP2 2 MP3 4 MP4 4 MP5 2}
+set count_n {MN1 16 MN2 2 MN3 8 MN4 4 MN5 2}
+set m4n {w 2 l 20}
+set m3n {w 4 l 4}
+set m4p {w 8 l 4}
+set m3p {w 1 l 20}
 set r_unit 100
-set r_count {R1 16 R2 27 R3 10 R4 2}
-set r_trim {R1 10 R2 40 R3 23 R4 0}
-# VRT sits r1_tap pieces of R1 above VSS, the trim included.
-set r1_tap 5
-set c1_side 66
-set c2_side 55
+set r_count {R1 12 R2 17 R3 10 R4 2}
+set r_trim {R1 0 R2 60 R3 10 R4 0}
+# VRT sits r1_tap pieces of R1 above VSS.
+set r1_tap 4
+set rf_count 10
 set sink {w 4 l 4}
 set n_ibref 2
 set n_ibout 2
 set msu {w 1 l 20}
 set n_msu 5
+set msc {w 1 l 4}
 set msd {w 4 l 1}
-set ms {w 1 l 1}
+set mse {w 8 l 1}
+set ms1 {w 1 l 8}
+set ms2 {w 4 l 4}
+set msb {w 1 l 20}
+
+# Capacitors from the bottom edge up: name, side, plates
+set caps {CF 50 BNF VSS CV 50 VREF VSS C2 80 D4P VDD C1 80 D4N VSS}
 
 # Nets of each group
-# MN5 units are series pairs: the upper one from BN, the lower one to VSS.
 set drain_p {MP1 VRN MP2 D4N MP3 GPN MP4 VREF MP5 BN}
 set drain_n {MN1 VRP MN2 D4P MN3 GNP MN4 VREF MN5 BN}
-set chain_nets {R1 {VRN VSS} R2 {VDD VRP} R3 {VREF VSS} R4 {S3N VSS}}
-set series_group MN5
+set chain_nets {R1 {VRN VSS} R2 {VDD VRP} R3 {VREF VSS} R4 {S3N VSS} RF {BN BNF}}
 
 # Kit geometry of a device turned by 90 degrees
 # Gate strips and guard rings sit this far beyond the channel edge, and the
@@ -43,13 +46,13 @@ set res_end 1.0
 set res_pitch 1.17
 
 # Resistor chains run left to right (1) or right to left (-1), ending at their trim.
-set r_turn {R1 1 R2 -1 R3 1 R4 1}
+set r_turn {R1 1 R2 -1 R3 1 R4 1 RF 1}
 
 # Wiring grid
 # Devices reach horizontal metal2 tracks by vertical metal1 stubs, and the tracks
 # reach vertical metal3 trunks in a channel on the left.
 set pitch 0.8
-set trunk_nets {VSS VDD VREF IBREF IBOUT VRN VRP GPN GNP D4N D4P BN S3N VRT}
+set trunk_nets {VSS VDD VREF IBREF IBOUT VRN VRP GPN GNP D4N D4P BN BNF S3N VRT}
 set ports {VDD VSS VREF IBREF IBOUT}
 
 drc off
@@ -110,12 +113,16 @@ proto up pfet_01v8 p [concat $unit_p $mos_p]
 proto un nfet_01v8 n [concat $unit_n $mos_p]
 proto m4n nfet_01v8 n [concat $m4n $mos_g]
 proto m3n nfet_01v8 n [concat $m3n $mos_g]
-proto m4p $m4p_model p [concat $m4p $mos_g]
+proto m4p pfet_01v8 p [concat $m4p $mos_g]
 proto m3p pfet_01v8_lvt p [concat $m3p $mos_g]
 proto sink nfet_01v8 n [concat $sink $mos_g]
 proto msu pfet_01v8 p [concat $msu $mos_g]
+proto msc nfet_01v8 n [concat $msc $mos_g]
 proto msd nfet_01v8 n [concat $msd $mos_g]
-proto ms nfet_01v8 n [concat $ms $mos_g]
+proto mse pfet_01v8 p [concat $mse $mos_g]
+proto ms1 nfet_01v8 n [concat $ms1 $mos_g]
+proto ms2 nfet_01v8 n [concat $ms2 $mos_g]
+proto msb nfet_01v8 n [concat $msb $mos_g]
 proto rseg res_high_po_0p69 r [list w 0.69 l $r_unit nx 1 guard 0]
 foreach {r n} $r_trim {
     if {$n > 0} { proto trim$r res_high_po_0p69 r [list w 0.69 l $n nx 1 guard 0] }
@@ -301,10 +308,7 @@ proc mirror_pair {key counts drains rail gate ybase} {
         if {$n % 2} { error "mirror: $g has an odd count $n, so it cannot be point-symmetric" }
         lappend half $g [expr {$n / 2}]
     }
-    set top_slots {}
-    foreach g [spread $half] {
-        if {$g eq $::series_group} { lappend top_slots "$g A" "$g B" } else { lappend top_slots $g }
-    }
+    set top_slots [spread $half]
     set slots(top) $top_slots
     puts "vref_core: mirror $key, top row [join $top_slots { }]"
     set slots(bottom) [lreverse $top_slots]
@@ -312,29 +316,20 @@ proc mirror_pair {key counts drains rail gate ybase} {
     set p [expr {2 * $gx}]
     set xfirst [expr {$::x0 + [geo $key hw] + 1.5 + $p + 0.6}]
     set xlast [expr {$xfirst + ([llength $top_slots] - 1) * $p}]
-    set pair 0
-    set open 0
     foreach row {bottom top} {
         row_begin
         set inner [expr {$row eq "top" ? "down" : "up"}]
         dummy $key ${key}_${row}_dummy_left [expr {$xfirst - $p - 0.6}] $rail $inner -1
         dummy $key ${key}_${row}_dummy_right [expr {$xlast + $p + 0.6}] $rail $inner 1
         set c 0
-        foreach slot $slots($row) {
-            lassign $slot g part
+        foreach g $slots($row) {
             set x [expr {$xfirst + $c * $p}]
             set outer [dict get $drains $g]
-            set in $rail
-            if {$part ne ""} {
-                if {$part eq "A"} { set in $outer }
-                set outer BNS$pair
-                if {[incr open] == 2} { set open 0; incr pair }
-            }
             set n [incr seen($g)]
             if {$row eq "top"} {
-                dev $key ${g}_$n$part $x $outer $in $gate line
+                dev $key ${g}_$n $x $outer $rail $gate line
             } else {
-                dev $key ${g}_$n$part $x $in $outer $gate line
+                dev $key ${g}_$n $x $rail $outer $gate line
             }
             incr c
         }
@@ -378,12 +373,16 @@ proc step {key {gap 0.6}} {
     return $here
 }
 dev sink MB [step sink] BN VSS BN
-for {set k 0} {$k < $n_ibref} {incr k} { dev sink MBR_$k [step sink] IBREF VSS BN }
-for {set k 0} {$k < $n_ibout} {incr k} { dev sink MBO_$k [step sink] IBOUT VSS BN }
+for {set k 0} {$k < $n_ibref} {incr k} { dev sink MBR_$k [step sink] IBREF VSS BNF }
+for {set k 0} {$k < $n_ibout} {incr k} { dev sink MBO_$k [step sink] IBOUT VSS BNF }
+dev msb MSB [step msb] BN VDD SU
 dev msd MSD2 [step msd] VSS SUX GNP
 dev msd MSD1 [step msd] SU SUX VRN
-dev ms MS1 [step ms] VDD D4N SU
-dev ms MS2 [step ms 2.0] D4P VRT SU
+dev msc MSC1 [step msc] SU SUC SU
+dev msc MSC2 [step msc] VSS SUC SUC down
+dev ms2 MS2 [step ms2] D4P VSS SUC down
+dev ms1 MS1 [step ms1 2.0] SUE D4N SU
+dev mse MSE [step mse 1.5] SUE VDD VRP
 # The pull-up stack runs from VDD up through SUP_1 .. SUP_4 to SU, turning at each device.
 set below VDD
 for {set k 0} {$k < $n_msu} {incr k} {
@@ -398,7 +397,10 @@ for {set k 0} {$k < $n_msu} {incr k} {
 set width [expr {$x - $x0}]
 set r [row_end $ybase]
 set ybase [dict get $r ymax]
-set su_at [dict get [dict get $r spans] up,SU]
+set local_at {}
+foreach key {up,SU down,SUC down,SUX up,SUE} {
+    lappend local_at [lindex [split $key ,] 1] [dict get [dict get $r spans] $key]
+}
 
 # CTAT devices of the PMOS generator, beside its mirror
 puts "vref_core: M4P and M3P"
@@ -427,6 +429,7 @@ set ybase [dict get $r ymax]
 # Resistor array
 # The 100 um segments are interleaved so that each resistor's centroid lies at the
 # centre slot, with a dummy at each end and the trim segments beyond the dummies.
+# RF is not matched, and its segments sit beyond the trims on the right.
 set half {}
 set odd {}
 set total 0
@@ -445,7 +448,7 @@ foreach {r n} $r_count {
     if {[dict get $r_trim $r] == 0} continue
     if {[dict get $r_turn $r] < 0} { lappend trims_left trim$r } else { lappend trims_right trim$r }
 }
-set order [concat $trims_left DUMMY $slots DUMMY $trims_right]
+set order [concat $trims_left DUMMY $slots DUMMY $trims_right [lrepeat $rf_count RF]]
 row_begin
 set k 0
 foreach r $order {
@@ -461,13 +464,13 @@ foreach r $order {
 }
 # Each chain runs through its slots in order and ends in its trim segment.
 # The pieces turn at each end, so a piece joins its neighbours on alternate sides.
-foreach {r n} $r_count {
+foreach {r n} [concat $r_count RF $rf_count] {
     lassign [dict get $chain_nets $r] first last
     set xsorted [lsort -real $at($r)]
     if {[dict get $r_turn $r] < 0} { set xsorted [lreverse $xsorted] }
     set pieces {}
     foreach x $xsorted { lappend pieces [list rseg $x 0] }
-    set tl [dict get $r_trim $r]
+    set tl [dict get [concat $r_trim RF 0] $r]
     if {$tl > 0} { lappend pieces [list trim$r $trim_x($r) [expr {($tl - $r_unit) / 2.0}]] }
     set m [llength $pieces]
     set nodes [list $first]
@@ -487,7 +490,7 @@ foreach {r n} $r_count {
 set r [row_end [expr {$ybase + 1}]]
 set ybase [dict get $r ymax]
 
-# Compensation capacitors beside the transistor stack
+# Capacitors beside the transistor stack
 # Both plates leave on metal4 lines over the stack to the channel.
 proc cap {name side top bottom x y} {
     # The generator stops at 30 um a side unless told otherwise, and the rules set no maximum.
@@ -509,10 +512,13 @@ proc cap {name side top bottom x y} {
     via 3 $::trunk_x($bottom) $yb
     trunk_reach $bottom $yb
 }
-puts "vref_core: C1 and C2"
+puts "vref_core: capacitors"
 set xc [expr {$x0 + $width + 6}]
-cap C1 $c1_side D4N VSS [expr {$xc + $c1_side / 2.0}] [expr {$c1_side / 2.0 + 2}]
-cap C2 $c2_side D4P VDD [expr {$xc + $c2_side / 2.0}] [expr {$c1_side + $c2_side / 2.0 + 6}]
+set y 2
+foreach {name side top bottom} $caps {
+    cap $name $side $top $bottom [expr {$xc + $side / 2.0}] [expr {$y + $side / 2.0}]
+    set y [expr {$y + $side + 6}]
+}
 
 # Trunks and labels
 foreach net $trunk_nets {
@@ -524,9 +530,11 @@ foreach net $trunk_nets {
     label $net c m3
     if {$net in $ports} { port make }
 }
-lassign $su_at x y
-box values [grid $x] [grid $y] [grid $x] [grid $y]
-label SU c m2
+foreach {net spot} $local_at {
+    lassign $spot x y
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $net c m2
+}
 
 select top cell
 lassign [select bbox] x1 y1 x2 y2
