@@ -49,8 +49,8 @@ $(LAYOUT): layout/vref_core.tcl
 # Picture of the core layout
 picture: doc/vref_core_layout.png
 
-doc/vref_core_layout.png: $(LAYOUT) doc/vref_core_layout.py
-	klayout -zz -r doc/vref_core_layout.py -rd gds=$(LAYOUT) -rd png=$@
+doc/vref_core_layout.png: $(LAYOUT) scripts/layout_picture.py
+	klayout -zz -r scripts/layout_picture.py -rd gds=$(LAYOUT) -rd png=$@
 
 # Python environment for tests and plots
 $(VENV)/bin/activate:

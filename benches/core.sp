@@ -32,7 +32,9 @@ save v(vref) v(xcore.su) v(xcore.vrt)
 run
 
 * write reference and start-up drive
-* The start-up devices conduct while SU is within 50 mV of the R1 tap VRT or above it.
+* The start-up counts as on while SU lies within 50 mV of the R1 tap VRT (about 0.26 V) or
+* above it. Its kick devices MS1, MS2 and MSB need SU well above that level, so the bound flags
+* any start-up that has not let go.
 let vref = v(vref)
 let startup_drive = v(xcore.su) - v(xcore.vrt)
 set wr_singlescale

@@ -31,7 +31,9 @@ save v(xdut.xchain.vref) v(xdut.xchain.xcore.su) v(xdut.xchain.xcore.vrt)
 run
 
 * write reference and start-up drive
-* The start-up devices conduct while SU is within 50 mV of the R1 tap VRT or above it.
+* The start-up counts as on while SU lies within 50 mV of the R1 tap VRT (about 0.26 V) or
+* above it. Its kick devices MS1, MS2 and MSB need SU well above that level, so the bound flags
+* any start-up that has not let go.
 let vref = v(xdut.xchain.vref)
 let startup_drive = v(xdut.xchain.xcore.su) - v(xdut.xchain.xcore.vrt)
 set wr_singlescale

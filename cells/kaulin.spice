@@ -21,7 +21,9 @@ xbout VDD VSS VSEL OUT_SENSE OUT IBOUT buf_out
 
 * estimated wire loads
 * Lengths are estimates for a block-to-block route. The 63 tap lines and the nodes inside the
-* tree carry their own estimated loads in tap_tree.
+* tree carry their own estimated loads in tap_tree. The drawn core brings the wiring inside
+* it through its extracted netlist, so VREF, IBREF and IBOUT keep only the estimate of the
+* route from the core's edge to the buffers.
 cw_vref VREF VSS 20f
 cw_vtop VTOP VSS 30f
 cw_vsel VSEL VSS 20f
