@@ -1,9 +1,8 @@
 Kaulin full-scale drift
 .include $ROOT/cells/kaulin.spice
 
-* The drift limit holds for the extracted core. Until the core layout exists this bench
-* runs the schematic core, and the row stays on the pending list. Once it exists, vref_core
-* must be the netlist extracted in the same run, and a missing or stale extraction fails.
+* The drift limit holds for the extracted core. vref_core has its layout key in
+* signoff/kaulin.toml, so this bench runs the netlist that the same sign-off run extracts.
 
 .param code=63 tramp=10u
 
