@@ -4,10 +4,13 @@ Kaulin is a 6-bit programmable set-point reference for PMIC regulators on SKY130
 drives OUT = code × 8 mV (504 mV at code 63) into a 10 pF regulator input, from a
 1.62 to 1.98 V supply over −40 to 125 C, with MOS devices and poly resistors only.
 
-A CTAT-CTAT core makes VREF = 0.512 V from an nfet_01v8 and a pfet_01v8_lvt threshold
-generator whose temperature slopes cancel. A unity-gain PMOS-input Miller amplifier
-copies VREF onto the top of a 64-segment res_high_po string, an NMOS pass-transistor
-tree picks tap k, and a second Miller amplifier, compensated for 10 pF, drives OUT.
+A CTAT-CTAT core makes VREF = 0.512 V from an nfet_01v8 and a pfet_01v8 threshold
+generator whose temperature slopes cancel. The pfet_01v8 generator runs in low inversion,
+where its slope is steep, so a small share of it cancels the drift of the nfet term and its
+threshold shift at the skewed process corners counts little. A unity-gain PMOS-input Miller
+amplifier copies VREF onto the top of a 64-segment res_high_po string, an NMOS
+pass-transistor tree picks tap k, and a second Miller amplifier, compensated for 10 pF,
+drives OUT.
 
 ```
         +-----------+ VREF +---------+ VTOP +---------+ T0..T63 +----------+ VSEL +---------+
@@ -16,6 +19,14 @@ tree picks tap k, and a second Miller amplifier, compensated for 10 pF, drives O
           IBREF, IBOUT (1 uA bias sinks)                             ^ S[5:0] SN[5:0]
                                             CODE[5:0] --> code_decoder
 ```
+
+The reference core is drawn in Magic (`layout/vref_core.tcl`), with its mirrors in
+common-centroid row pairs and its resistors in one interleaved array, and every bench of
+the whole circuit simulates its extracted netlist. The other blocks are schematics.
+
+![Reference core layout](doc/vref_core_layout.png)
+
+The picture comes from `make picture` (the layout that `make layout` draws).
 
 ## Ports
 
@@ -28,50 +39,82 @@ tree picks tap k, and a second Miller amplifier, compensated for 10 pF, drives O
 
 ## Results
 
-All figures come from the schematic netlists in ngspice with the kit models, from the run
-`signoff run signoff/kaulin.toml` (kind models, mismatch with fixed seeds at tt). The
-worst corner is given where the row holds at every corner.
+All figures come from the run `signoff run signoff/kaulin.toml` in ngspice with the kit
+models. The reference core is its netlist extracted from the layout (capacitance only),
+and buf_ref, buf_out, rstring, tap_tree and code_decoder are their schematic netlists.
+Mismatch rows use fixed seeds at tt. The corners sf_lv_hot (sf, 1.62 V, 125 C) and
+fs_hv_hot (fs, 1.98 V, 125 C) are kept from the process crossings beside the three corners
+of the specification.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Supply current (µA) | ≤ 40 | 24.8 | | |
-| Full-scale drift, box (ppm/C) | ≤ 200 (stretch 100) | 10.8 | 19.3 | 37.3 |
-| DNL, 20 mismatch samples (LSB) | ≤ 0.5 | 0.032 worst | | |
-| INL, 20 mismatch samples (LSB) | ≤ 1 | 0.076 worst | | |
-| Full-scale sigma/mean, 40 samples | ≤ 1.333 % | 0.83 % | | |
-| PSRR at 1 kHz (dB) | ≥ 26 | 48.2 | 44.9 | 53.8 |
-| Output buffer phase margin (deg) | ≥ 55 | 75.3 | 80.5 | 68.3 |
-| Settling after a 10 µs ramp (µs) | ≤ 200 | 21.1 | 25.0 | 17.5 |
-| Worst error at codes 2, 32, 63 (% of 504 mV) | ≤ 2 | 0.021 | | |
-| Codes 2 and 32 against the full-scale line (LSB) | ≤ 1 | 0.0011 | 0.0009 | 0.0083 |
-| Full-scale output (V) | 0.45 to 0.55 | 0.5039 | 0.5063 | 0.5088 |
-| Reference buffer phase margin (deg) | ≥ 45 | 63.8 | 69.6 | 56.8 |
-| Core loop ringing (%) | ≤ 23 | 3.8 | 5.3 | 2.1 |
-| Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 10.8 / 0 | 13.8 / 0 | 6.9 / 0 |
+| Row | Limit | tt | ss_cold | ff_hot | sf_lv_hot | fs_hv_hot |
+|---|---|---|---|---|---|---|
+| Supply current (µA) | ≤ 40 | 27.6 | | | | |
+| Full-scale drift, box (ppm/C) | ≤ 200 (stretch 100) | 7.5 | 16.7 | 37.9 | 20.5 | 19.8 |
+| DNL, 20 mismatch samples (LSB) | ≤ 0.5 | 0.027 worst | | | | |
+| INL, 20 mismatch samples (LSB) | ≤ 1 | 0.094 worst | | | | |
+| Full-scale sigma/mean, 40 samples | ≤ 1.333 % | 1.106 % | | | | |
+| PSRR at 1 kHz (dB) | ≥ 26 | 44.5 | 41.4 | 48.0 | 47.3 | 47.8 |
+| Output buffer phase margin (deg) | ≥ 55 | 75.4 | 80.6 | 68.3 | 71.0 | 72.5 |
+| Settling after a 10 µs ramp (µs) | ≤ 200 | 52.9 | 92.8 | 38.3 | 67.8 | 42.5 |
+| Start-up overshoot of OUT (%) | ≤ 5 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| Worst error at codes 2, 32, 63 (% of 504 mV) | ≤ 2 | 0.059 | | | | |
+| Codes 2 and 32 against the full-scale line (LSB) | ≤ 1 | 0.0011 | 0.0009 | 0.0085 | 0.0093 | 0.0488 |
+| Full-scale output (V) | 0.45 to 0.55 | 0.5037 | 0.5077 | 0.5050 | 0.4662 | 0.5401 |
+| Reference buffer phase margin (deg) | ≥ 45 | 69.8 | 73.7 | 64.9 | 68.4 | 67.9 |
+| Core loop ringing (%) | ≤ 23 | 7.3 | 11.0 | 3.3 | 2.0 | 2.7 |
+| Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 42.4 / 0 | 82.3 / 0 | 27.9 / 0 | 57.3 / 0 | 32.0 / 0 |
 
-The drift limit applies to the extracted core, and the core layout is not built yet, so
-the drift figures above are schematic figures only. Rows and parts that are not met or
-not built yet are listed in `signoff/pending`, which CI prints. The model rows, the
-decoder logic rows and the planted faults are among them.
+The overshoot row is the project's own. The core alone, extracted, is signed off by
+`signoff run signoff/vref_core.toml`: DRC, LVS and extraction pass, and the core settles
+within 45.0, 84.9 and 30.3 µs after a 10 µs ramp at tt, ss_cold and ff_hot (0 µs after a
+1 ms ramp), with VREF loaded by buf_ref's input devices and the bias outputs by the
+buffers' bias diodes. The layout is 213.9 × 296.1 µm.
+
+Rows and parts that are not met or not built yet are listed in `signoff/pending`, which CI
+prints. The model rows, the decoder logic rows and two planted faults are not built yet.
+The planted short of buf_out's nulling resistor is not caught, because the phase margin
+without that resistor stays above 55° (60.1° at tt, 55.3° at ff_hot), and it is listed
+there as a miss.
 
 ![OUT against code at tt](doc/transfer_tt.png)
 
-The plot comes from `make sim` (linearity bench at tt, schematic, no mismatch).
+The plot comes from `make sim` (linearity bench at tt, extracted core, no mismatch).
+
+## Process crossings
+
+`make crossings` runs the shortest bench of every block once, outside CI, at the corners
+of `signoff/kaulin.toml` and at the crossings of `benches/crossings.toml`, and writes
+`doc/crossings.md`. Every row is met at every crossing. The full scale ranges as follows.
+
+| Crossing | Full scale (V) |
+|---|---|
+| sf, 1.62 to 1.98 V, −40 to 125 C | CROSS_SF |
+| fs, 1.62 to 1.98 V, −40 to 125 C | CROSS_FS |
+| ss, 1.62 V, −40 C, low resistors | CROSS_SSR |
+| ff, 1.62 V, 125 C, high resistors | CROSS_FFR |
+
+The first cut of the core missed the 0.45 to 0.55 V window at every sf and fs crossing.
+`doc/attempts/crossings-1.md` records the change that brought it inside.
 
 ## Using the repository
 
-You need ngspice, xschem, Python 3 and the SKY130 PDK under `$PDK_ROOT`, and the
-project's sign-off tool `signoff`, which runs the benches at every corner and judges
-each figure against the locked limits. Only a run whose last line reads `SIGNOFF PASS`
-is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice, xschem, Magic, Netgen, KLayout, Python 3 and the SKY130 PDK under
+`$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs the benches at every
+corner and judges each figure against the locked limits. Only a run whose last line reads
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit at typical and plots OUT against code to `doc/transfer_tt.png` |
-| `make test` | builds every netlist from source and runs the measurement tests |
+| `make test` | builds every netlist and the core layout from source and runs the measurement tests |
+| `make layout` | draws the core layout into `build/layout/vref_core.gds` |
+| `make picture` | writes `doc/vref_core_layout.png` from that layout |
+| `make crossings` | runs the process crossings and writes `doc/crossings.md` (about 5 minutes on 8 cores) |
+| `make core-budget` | runs the core's block decks in `benches/core/` for `doc/error_budget.md` |
 | `make check` | runs what CI runs (`.ci/run`): installs missing tools, `make test`, `signoff run` on every configuration, and prints `signoff/pending` |
 
-A whole `signoff run` takes a few minutes on 8 cores.
+A whole `signoff run signoff/kaulin.toml` takes about 4 minutes on 8 cores.
 
 ## Benches
 
@@ -83,24 +126,28 @@ known signals.
 | Bench | Figure | How it is taken |
 |---|---|---|
 | supply | idd_ua | average supply current over the last 10 µs of a 300 µs power-up |
-| drift | drift_ppm | full scale after a power-up at every 5 C from −40 to 125 C, (max − min)/(V at 27 C × 165 C). It must use the extracted core once the core layout exists |
+| drift | drift_ppm | full scale after a power-up at every 5 C from −40 to 125 C, (max − min)/(V at 27 C × 165 C), on the extracted core |
 | linearity | dnl_lsb, inl_lsb | codes 2 to 63 stepped every 20 µs after power-up, end-point LSB |
 | spread | vfs_v | full scale after power-up, one value a mismatch sample |
 | psrr | psrr_db | −20·log10 of OUT over VDD ripple at 1 kHz |
 | stab_out, stab_ref | pm_deg | loop broken at the amplifier output by a series source, 180° plus the unwrapped loop phase at unity gain, 0 outside 0 to 180° |
-| startup | settle_us | last time OUT lies outside 1 % of its final value after a 10 µs ramp, the run length if the final OUT is outside 0.45 to 0.55 V |
+| startup | settle_us, overshoot_pct | last time OUT lies outside 1 % of its final value after a 10 µs ramp (the run length if the final OUT is outside 0.45 to 0.55 V), and the largest excursion of OUT above its final value as a share of it |
 | function | err_pct, code_err_lsb, vfs_v | codes 63, 32 and 2 in one transient, 200 µs each |
 | stab_core | ring_pct | 20 nA steps into VRN and VRP, ringing on VRN, GPN, VRP and GNP, worst of the four |
 | startup_core | settle_us | VREF after 10 µs and 1 ms ramps, from the ramp end, the run length if VREF ends outside 0.457 to 0.559 V or the start-up is still on |
+| core (signoff/vref_core.toml) | settle_us | the same figure on the extracted core alone |
 
-The small-signal benches record the DC working point and refuse a run whose VREF or PMOS
-generator voltage is off its working state, because the DC solution can land on an
-unstable operating point of the PMOS generator (see `doc/design_notes.md`).
+The small-signal benches record the DC working point and refuse it when the PMOS
+generator voltage differs by more than 20 mV from its value after a power-up transient, or
+when the start-up is still on. The DC solution can land on an unstable operating point of
+the PMOS generator that power-up never reaches (see `doc/design_notes.md`).
 
 ## Documents
 
 | File | Content |
 |---|---|
 | `doc/error_budget.md` | core sizing, error gain, mismatch budget, headroom at ss_cold, operating points at ff, 125 C |
+| `doc/crossings.md` | the process crossings, generated by `make crossings` |
+| `doc/attempts/crossings-1.md` | the re-centring of the core for the crossings |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the rows that cover them |
 | `doc/design_notes.md` | design failures met on the way, with cause and fix |
