@@ -10,7 +10,7 @@ TRANSFER := build/signoff/kaulin.sim.linearity/spec/linearity/tt/linearity.dat
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/vref_core.gds
 
-.PHONY: all netlist layout picture test sim check signoff crossings clean
+.PHONY: all netlist layout picture test sim check signoff crossings core-budget clean
 
 all: netlist
 
@@ -90,6 +90,31 @@ build/crossings/%.done: netlist
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 \
 		-j $(CROSSING_CORES) --out build/crossings/$* > build/crossings/$*.log 2>&1
 	@touch $@
+
+# Core error budget outside CI, each bench in its own run folder
+# A deck that fails makes signoff sim exit 1 and stops the target, so no figure is left stale.
+BUDGET := build/core_budget
+BUDGET_CORES ?= 3
+BUDGET_SIM := signoff sim benches/core_budget.toml --schematic -j $(BUDGET_CORES)
+
+core-budget: netlist
+	@rm -rf $(BUDGET)
+	@mkdir -p $(BUDGET)
+	@echo "operating point"
+	$(BUDGET_SIM) core_op --corner tt,ss_cold,ff_hot,ff_hot_lv,ff_hot_lv_rhigh,ss_cold_rlow \
+		--samples 0 --out $(BUDGET)/op
+	@echo "sensitivities"
+	$(BUDGET_SIM) core_sens --corner tt --samples 0 --out $(BUDGET)/sens
+	@echo "headroom"
+	$(BUDGET_SIM) core_headroom --corner ss_cold,ss_cold_rlow --samples 0 --out $(BUDGET)/headroom
+	@echo "ringing"
+	$(BUDGET_SIM) core_ring --corner tt,ss_cold,ff_hot,ss_cold_rlow --samples 0 --out $(BUDGET)/ring
+	@echo "start-up"
+	$(BUDGET_SIM) core_startup --corner tt,ss_cold,ff_hot,ff_hot_lv --at tramp=1e-5,1e-3 \
+		--samples 0 --out $(BUDGET)/startup
+	@echo "mismatch"
+	$(BUDGET_SIM) core_mismatch --corner tt --samples 300 --out $(BUDGET)/mismatch
+	$(PYTHON) scripts/core_budget.py $(BUDGET) build/netlist/vref_core.spice $(BUDGET)/table.md
 
 check:
 	bash .ci/run

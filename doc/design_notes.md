@@ -28,6 +28,9 @@ schematic. Circuit figures come from `signoff sim` or `signoff run` on the schem
 | a PMOS kick through a PMOS follower from a low-going node, clamped by two lvt diodes, started the PMOS generator 100 µs late at ss_cold | M3P works in strong inversion and did not track the clamp | the current-sink kick MS2 |
 | M3N 2/4 µm kept only 91 mV above V_DSAT at ss_cold once it carried 1.3 µA | GPN sits one mirror V_SG below VDD, and R4 takes 0.12 V of what is left | M3N 4/4 µm. One R4 segment instead would have made the NMOS loop ring 21 % at ss_cold, and two MP3 half units instead of four 38 % |
 | with M3N 4/4, VREF overshot 4.1 % on the 1 ms ramp at ff, 1.62 V, 125 C in a design run | the lower V_GS of M3N moved the D4N working point below the clamp bound, so MS1 lifted D4N past it while the supply was still low | MS1 1/8 µm, whose larger V_GS keeps the bound below the working point. A weaker clamp (MSC 2/4) did the same but also weakened MS2, and the start at ss_cold took 116 µs |
+| VREF sigma of the core alone is 1.10 % by the root sum of its device sensitivities and 1.096 % in a 300-sample mismatch run (`make core-budget`, benches/core/sens.sp and mismatch.sp), above the 1.0 % share of the full-scale sigma budget | the loop holds the sum of the four MP1 units at V_Gn/R1, so a unit that carries more takes its excess from the others and every copy of GPN falls with them. MP1 (−2.06 V/V a unit) and MP4 (1.73 V/V) give 5.3 of the 5.6 mV | none yet |
+| the released start-up device MS2 takes 84 pA from D4P at ff_hot, 0.064 % of the M4P branch current, and 0.086 % at ff, 1.62 V, 125 C with high resistors (benches/core/op.sp), above the 0.05 % of the plan | MS2 4/4 sits with its gate near VSS and passes 40 pA of channel current and 45 pA through its drain junction at 125 C, against an M4P branch of only 0.13 µA | none yet. Shutting its channel in the same deck moves VREF by 3.3 µV at ff_hot |
+| M3N keeps 76 mV above V_DSAT at ss, 1.62 V, −40 C with low resistors (benches/core/headroom.sp), below the 100 mV that the plan asks at ss_cold, where it keeps 124 mV | low resistors raise the generator currents by 35 to 40 %, so V_DS of M3N falls from 0.209 to 0.173 V and its V_DSAT rises from 0.085 to 0.098 V | none yet |
 
 ## Amplifiers
 
@@ -51,6 +54,8 @@ schematic. Circuit figures come from `signoff sim` or `signoff run` on the schem
 | with supply and code ramps written into the small-signal decks, psrr, pm_ref and pm_out read the all-off core at sf_lv_cold, sf_hv_cold and fs_lv_cold | the DC solution fails there, and with the ramps in place ngspice's fallback, a transient operating point, landed on the all-off state. A transient analysis also starts from the DC values of the sources unless it runs with `uic` | the decks keep plain DC sources, add the ramps with `alter` after the small-signal run, and start the power-up transient with `uic` |
 | with the new working-point check, psrr, pm_ref or pm_out were refused at sf_hv_cold, fs_lv_cold and fs_hv_cold, with V_Gp 0.11 to 0.24 V off its powered-up value | the DC iterations fail at these cold skewed corners, and the fallback transient of ngspice stops after 10 µs, before the core settles | `optran 1 1 1 100n 300u 0` in the small-signal decks, after which V_Gp agrees with its powered-up value within 0.1 mV there |
 | the planted short of the buf_out nulling resistor (`tests/faults/bout_nulling_short.patch`) is not caught by pm_out | without RZ, pm_out falls from 75.3° to 60.1° at tt, from 80.5° to 62.6° at ss_cold and from 68.3° to 55.3° at ff_hot (`signoff run signoff/kaulin.toml --only faults`), still above the 55° limit. The unity-gain frequency stays at 376 kHz at tt | none yet, the fault stands on the pending list as not caught |
+| a DC sweep of the M4 replicas in the core's operating-point deck took 90 s at tt | with the core in the same deck, ngspice stepped gmin at every sweep point | the replicas are swept by ramps during the power-up transient that benches/core/op.sp runs anyway, and the deck takes 1.4 s |
+| the threshold check of benches/core/sens.sp stopped at MSU_4, whose threshold moved by 0.85 of the delvto offset | the stacked pull-up moves its own source when one of its devices shifts, which adds body effect | the check accepts half to one and a half times the offset, which still catches an offset that ngspice ignores |
 
 ## Cases run against the plan
 
