@@ -83,15 +83,15 @@ The plot comes from `make sim` (linearity bench at tt, extracted core, no mismat
 ## Process crossings
 
 `make crossings` runs the shortest bench of every block once, outside CI, at the corners
-of `signoff/kaulin.toml` and at the crossings of `benches/crossings.toml`, and writes
-`doc/crossings.md`. Every row is met at every crossing. The full scale ranges as follows.
+of `signoff/kaulin.toml` and at the crossings of `benches/crossings.toml`, on the extracted
+core, and writes `doc/crossings.md`. Every row is met at every crossing. The full scale ranges as follows.
 
 | Crossing | Full scale (V) |
 |---|---|
-| sf, 1.62 to 1.98 V, −40 to 125 C | CROSS_SF |
-| fs, 1.62 to 1.98 V, −40 to 125 C | CROSS_FS |
-| ss, 1.62 V, −40 C, low resistors | CROSS_SSR |
-| ff, 1.62 V, 125 C, high resistors | CROSS_FFR |
+| sf, 1.62 to 1.98 V, −40 to 125 C | 0.466 to 0.471 |
+| fs, 1.62 to 1.98 V, −40 to 125 C | 0.536 to 0.540 |
+| ss, 1.62 V, −40 C, low resistors | 0.537 |
+| ff, 1.62 V, 125 C, high resistors | 0.466 |
 
 The first cut of the core missed the 0.45 to 0.55 V window at every sf and fs crossing.
 `doc/attempts/crossings-1.md` records the change that brought it inside.
