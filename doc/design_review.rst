@@ -4,7 +4,8 @@ Kaulin design review
 The plan was read against the specification by readers who had no part in it. Each
 finding below is a failing case worked through the plan, with the fix that the design
 carries and the row or test that covers it. Rows are those of
-``signoff/kaulin.limits.toml``. Cases 9 to 11 came from a second reading of the plan.
+``signoff/kaulin.limits.toml``. Cases 9 to 11 came from a second reading of the plan, and cases 12 to 16 from a
+reading of its sections on the process crossings, the drawn core and the model.
 Cases 12 to 16 came from a reading of the plan's sections on the process crossings, the
 drawn core and the model, after the first cut of the circuit had been run at the
 crossings (``make crossings``, schematic, recorded in ``doc/crossings.md``).
@@ -127,8 +128,10 @@ crossings (``make crossings``, schematic, recorded in ``doc/crossings.md``).
        at most and with every CI row still met. If no attempt reaches the window,
        each crossing is listed with its figure.
      - taps_range at every corner, and the crossing runs of ``make crossings``
-       (``benches/crossings.toml``, outside CI). The re-centred core is being built,
-       so ``doc/crossings.md`` still shows the first cut.
+       (``benches/crossings.toml``, outside CI). The re-centred core, with a
+       pfet_01v8 M4P, gives 0.466 to 0.540 V at every crossing on the extracted core
+       (``doc/crossings.md``, ``doc/attempts/crossings-1.md``). sf_lv_hot and
+       fs_hv_hot are corners of ``signoff/kaulin.toml``, so every CI row runs there.
    * - 13
      - Resistor corners that run against the transistor corners move full scale
        to 0.5317 V at ss, 1.62 V, −40 C with low resistors and to 0.4788 V at ff,
@@ -139,7 +142,8 @@ crossings (``make crossings``, schematic, recorded in ``doc/crossings.md``).
      - The re-centred core runs both generators at lower inversion levels, within
        the same three attempts.
      - taps_range at ss_cold_rlow, ff_hot_lv and ff_hot_lv_rhigh in the crossing
-       runs (outside CI). The re-centred core is being built.
+       runs (outside CI): 0.537 V at ss_cold_rlow and 0.466 V at ff_hot_lv_rhigh on
+       the re-centred, extracted core (``doc/crossings.md``).
    * - 14
      - A fault typed into ``xschem/vref_core.sch`` is never simulated once the core
        is drawn, because every bench then uses the netlist extracted from the
@@ -151,8 +155,8 @@ crossings (``make crossings``, schematic, recorded in ``doc/crossings.md``).
      - The model's planted fault is an input pair of buf_ref typed ten times too
        small, in a block that stays a schematic, aimed at spec:model_spread. Its
        catch is run once before it is listed.
-     - a [[fault]] on spec:model_spread. The model is being built, so neither the
-       row nor the fault exists yet.
+     - a [[fault]] on spec:model_spread. The model is not built yet, so neither the
+       row's figure nor the fault exists yet.
    * - 15
      - The goal model_sigma_error compares the model's sigma with that of 40
        mismatch samples within 25 %. A 40-sample sigma lies between 0.81 and 1.18 of
@@ -164,7 +168,7 @@ crossings (``make crossings``, schematic, recorded in ``doc/crossings.md``).
        make target whose result is recorded. Systematic terms are removed until the
        bias is a few per cent, and the model is never tuned to the 40-sample draw.
      - model_sigma_error and the recorded 300-sample run. The model and its
-       300-sample target are being built.
+       300-sample target are not built yet.
    * - 16
      - The core mirrors have odd unit counts (MP1 5, MP2 1, MP5 3, MN4 3), which
        cannot all share the centre of one row pair. The single MP2 unit, whose
@@ -173,5 +177,6 @@ crossings (``make crossings``, schematic, recorded in ``doc/crossings.md``).
      - medium
      - Each mirror unit is split into two half-width units in the schematic before
        the core is drawn, so that every count is even at the same area and sigma.
-     - lvs of ``signoff/vref_core.toml``, a PNG of the layout, and a planted unit
-       wired to the wrong device in the layout. The core layout is being built.
+     - lvs of ``signoff/vref_core.toml``, ``doc/vref_core_layout.png``, and the
+       planted fault ``tests/faults/core_centroid_unit.patch`` (an MP2 unit wired
+       as MP1), which lvs catches.
