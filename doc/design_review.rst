@@ -4,11 +4,10 @@ Kaulin design review
 The plan was read against the specification by readers who had no part in it. Each
 finding below is a failing case worked through the plan, with the fix that the design
 carries and the row or test that covers it. Rows are those of
-``signoff/kaulin.limits.toml``. Cases 9 to 11 came from a second reading of the plan, and cases 12 to 16 from a
-reading of its sections on the process crossings, the drawn core and the model.
+``signoff/kaulin.limits.toml``. Cases 9 to 11 came from a second reading of the plan.
 Cases 12 to 16 came from a reading of the plan's sections on the process crossings, the
 drawn core and the model, after the first cut of the circuit had been run at the
-crossings (``make crossings``, schematic, recorded in ``doc/crossings.md``).
+crossings (``make crossings`` on the schematic of the first cut).
 
 .. list-table::
    :header-rows: 1
