@@ -32,6 +32,23 @@ schematic. Circuit figures come from `signoff sim` or `signoff run` on the schem
 | the released start-up device MS2 takes 84 pA from D4P at ff_hot, 0.064 % of the M4P branch current, and 0.086 % at ff, 1.62 V, 125 C with high resistors (benches/core/op.sp), above the 0.05 % of the plan | MS2 4/4 sits with its gate near VSS and passes 40 pA of channel current and 45 pA through its drain junction at 125 C, against an M4P branch of only 0.13 µA | none yet. Shutting its channel in the same deck moves VREF by 3.3 µV at ff_hot |
 | M3N keeps 76 mV above V_DSAT at ss, 1.62 V, −40 C with low resistors (benches/core/headroom.sp), below the 100 mV that the plan asks at ss_cold, where it keeps 124 mV | low resistors raise the generator currents by 35 to 40 %, so V_DS of M3N falls from 0.209 to 0.173 V and its V_DSAT rises from 0.085 to 0.098 V | none yet |
 
+## Core layout
+
+These failures were met while `layout/vref_core.tcl` was written, in `make layout` and
+`signoff run signoff/vref_core.toml`.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS found VDD and VSS shorted through the substrate | Tcl `expr` divided integers as integers, so half of W = 1 or 4 came out as 0, and guard-ring tie stubs landed on the gate strips of the MSU stack | every half is taken as a division by 2.0 |
+| Magic refused every via as narrower than 0.26 µm | the kit's via and ring helpers read the box in internal units while the script worked in microns | the script switches to internal units around each helper call |
+| gencell stopped with "wrong # args: should be snap v" | a procedure of the script named `snap` replaced Magic's own command | the procedure is named `grid` |
+| via boxes of exactly 0.26 µm were refused | rounding in the helper's width test | 0.27 µm boxes |
+| LVS left SU unmatched | SU reached both the upper and lower tracks of the start-up row and ended in two pieces | MSD1 and MSD2 are turned so that SU stays on one side, and the script stops on a local net that reaches both sides of a row |
+| Magic's DRC reported latch-up distance (LU.2, LU.3) in the 17 µm mirror rows | the rows had taps only in the surrounding ring | a tap strip runs between the rows of each pair |
+| diff/tap.10, licon.2 and difftap.3 at the ends of the tap strips | the strip diffusion stuck out of the n-well and crowded the ring's contacts | the strip diffusion merges into the ring, and its contacts stop 0.6 µm short |
+| the first script run never ended | after a script error Magic waits at its console | `make layout` feeds Magic from /dev/null and fails on any "Error" line of its log |
+| the 66 µm MIM of the first cut could not be drawn | the cap generator stops at 30 µm a side by default, though the rules set no maximum | wmax and lmax of 100 µm are passed to the generator |
+
 ## Amplifiers
 
 | Failure | Cause | Fix |
