@@ -7,22 +7,8 @@ VDD vdd 0 PWL(0 0 {tramp} {vdd})
 
 XCORE vdd 0 vref ibref ibout vref_core
 
-* input pair units of buf_ref on VREF
-* Source and drain sit on VDD, where the buffer's tail rests before it runs, so that each
-* unit loads VREF with its whole channel capacitance.
-XIN0 vdd vref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIN1 vdd vref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIN2 vdd vref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIN3 vdd vref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* bias diodes MPB of buf_ref and buf_out
-XBREF ibref ibref vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBOUT ibout ibout vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire loads, as in cells/kaulin.spice
-cw_vref vref 0 20f
-cw_ibref ibref 0 20f
-cw_ibout ibout 0 20f
+* buffer inputs and wire loads on VREF, IBREF and IBOUT
+.include $ROOT/benches/core/loads.spice
 
 .tran 0.5u {tramp+300u}
 
@@ -40,5 +26,21 @@ let startup_drive = v(xcore.su) - v(xcore.vrt)
 set wr_singlescale
 set wr_vecnames
 wrdata startup_core.dat vref startup_drive
+
+* final values and overshoot
+let last = length(vref) - 1
+let vref_final_v = vref[last]
+let startup_drive_final_v = startup_drive[last]
+let vref_overshoot_pct = 100 * (vecmax(vref) - vref_final_v) / vref_final_v
+
+* release of the start-up, from the start of the ramp
+meas tran release when startup_drive=-0.05 fall=last > /dev/null
+let release_us = 1e6 * release
+
+* print the figures
+foreach name vref_final_v vref_overshoot_pct startup_drive_final_v release_us
+  let value = $name
+  echo "$name = $&value"
+end
 .endc
 .end

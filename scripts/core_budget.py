@@ -288,7 +288,7 @@ def write(budget, netlist, out):
     parts.append(table(["Net"] + corners, [[name] + [number(ring[c][name], 3) for c in corners] for name in RING_NAMES]))
 
     # start-up
-    parts.append("\n## Start-up (benches/core/startup.sp)\n\n")
+    parts.append("\n## Start-up (benches/core.sp)\n\n")
     parts.append(table(["Run"] + STARTUP_NAMES,
                        [[where] + [number(figures[name], 4) for name in STARTUP_NAMES] for where, figures in startup.items()]))
 

@@ -4,20 +4,8 @@ VDD vdd 0 dc {vdd}
 
 XCORE vdd 0 vref ibref ibout vref_core
 
-* input pair units of buf_ref on VREF
-XIN0 vdd vref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIN1 vdd vref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIN2 vdd vref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XIN3 vdd vref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* bias diodes MPB of buf_ref and buf_out
-XBREF ibref ibref vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBOUT ibout ibout vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire loads, as in cells/kaulin.spice
-cw_vref vref 0 20f
-cw_ibref ibref 0 20f
-cw_ibout ibout 0 20f
+* buffer inputs and wire loads on VREF, IBREF and IBOUT
+.include $ROOT/benches/core/loads.spice
 
 .control
 set num_threads=1

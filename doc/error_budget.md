@@ -34,17 +34,18 @@ any figure that is missing.
 | benches/core/sens.sp | core_sens | tt | dVREF/d(delvto) of every transistor, dVREF/dR of one segment of each resistor |
 | benches/core/headroom.sp | core_headroom | ss_cold, ss_cold_rlow | V_DS, V_DSAT and V_DS − V_DSAT of one device of every branch |
 | benches/core/ring.sp | core_ring | tt, ss_cold, ff_hot, ss_cold_rlow | ringing of each loop's nets and of VREF after a current step |
-| benches/core/startup.sp | core_startup | tt, ss_cold, ff_hot, ff_hot_lv, each with tramp of 10 µs and 1 ms | settling, overshoot and release time of the start-up |
+| benches/core.sp | core_startup | tt, ss_cold, ff_hot, ff_hot_lv, each with tramp of 10 µs and 1 ms | settling, overshoot and release time of the start-up |
 | benches/core/mismatch.sp | core_mismatch | tt, 300 samples, fixed seeds | VREF, V_Gn, V_Gp of each sample, and the row core_sigma (σ/mean) |
 
 The corners are those of signoff/kaulin.toml and benches/crossings.toml. ff_hot is ff,
 1.98 V, 125 C with low resistors, ff_hot_lv the same at 1.62 V, and ff_hot_lv_rhigh the
 same with high resistors. ss_cold_rlow is ss, 1.62 V, −40 C with low resistors.
 
-Each deck instantiates `vref_core` alone, fed from {vdd}, and loads it as benches/core.sp
-does. Four input units of buf_ref load VREF, and a pfet_01v8 4/4 diode at VDD loads each
-of IBREF and IBOUT. The decks print their figures as `name = number` and need nothing but
-the kit and the core, so that a model can run them through $SIGNOFF_HEADER and
+Each deck instantiates `vref_core` alone, fed from {vdd}, and loads it from
+benches/core/loads.spice, as benches/core.sp does. Four input units of buf_ref load VREF,
+and a pfet_01v8 4/4 diode at VDD loads each of IBREF and IBOUT. The decks print their
+figures as `name = number` and need nothing but the kit, the core and that load file, so
+that a model can run them through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. The DC decks also power the core up from 0 V in a 300 µs transient and
 stop with an error when V_Gp of the DC point differs from the powered-up one by more than
 20 mV or the start-up is still on, because a DC solution can sit on an unstable point of
@@ -279,12 +280,13 @@ feeds MS1 only once the PMOS generator carries current, and MS1, a 1/8 follower 
 lifts D4N to one V_GS below the clamped SU, short of its working point. MSB puts a small
 bias into BN while SU is high, so that the buffers wake before VREF rises.
 
-startup.sp ramps VDD from 0 V in tramp and runs 300 µs past the ramp. Settling is the last
-time VREF lies outside 1 % of its final value, less the end of the ramp
-(scripts/measure.py startup_core, as in the core_startup row). The release is the last
+benches/core.sp, the deck of the core_startup row in signoff/vref_core.toml, ramps VDD from
+0 V in tramp and runs 300 µs past the ramp. Settling is the last time VREF lies outside 1 %
+of its final value, less the end of the ramp (scripts/measure.py startup_core, as in the
+core_startup row). The release is the last
 time V(SU) − V(VRT) falls through −50 mV, from the start of the ramp.
 
-| Corner, ramp (startup.sp) | Settling (µs) | Overshoot of VREF (%) | Release (µs) | V(SU) − V(VRT) at the end (V) |
+| Corner, ramp (core.sp) | Settling (µs) | Overshoot of VREF (%) | Release (µs) | V(SU) − V(VRT) at the end (V) |
 |---|---|---|---|---|
 | tt, 10 µs | 42.9 | 0 | 39.3 | −0.254 |
 | tt, 1 ms | 0 | 0.24 | 787 | −0.254 |
