@@ -5,7 +5,8 @@ VENV := build/venv
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := vref_core buf_ref buf_out
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
-GENERATED := build/cells/rstring.spice build/cells/tap_tree.spice
+GENERATED := build/cells/rstring.spice build/cells/tap_tree.spice build/cells/code_decoder.spice
+DECODER_SYNTH := build/flow/synth/results/sky130hd/code_decoder/base/1_2_yosys.v
 TRANSFER := build/signoff/kaulin.sim.linearity/spec/linearity/tt/linearity.dat
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/vref_core.gds
@@ -32,6 +33,14 @@ build/cells/rstring.spice: scripts/gen_rstring.py
 build/cells/tap_tree.spice: scripts/gen_tap_tree.py
 	@mkdir -p build/cells
 	$(PYTHON) scripts/gen_tap_tree.py $@
+
+# Decoder from its synthesised netlist
+$(DECODER_SYNTH): rtl/code_decoder.sv flow/config.mk flow/code_decoder.sdc flow/run.sh
+	bash flow/run.sh synth
+
+build/cells/code_decoder.spice: scripts/gen_decoder_spice.py $(DECODER_SYNTH)
+	@mkdir -p build/cells
+	$(PYTHON) scripts/gen_decoder_spice.py $(DECODER_SYNTH) $@
 
 # Core layout from its Magic script
 # Magic exits with status 0 when its script stops on an error, so the log is searched for one.

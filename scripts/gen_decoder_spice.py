@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+# Decoder netlister
+
+import os
+import re
+import sys
+from pathlib import Path
+
+BITS = 6
+PORTS = ["VDD", "VSS"] + [f"{name}{k}" for name in ("CODE", "S", "SN") for k in range(BITS)]
+SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Why synthesis chose each cell
+# The flow's yosys step joins an input straight to an output through its minimum port buffer,
+# and ABC maps each inversion for the load that the platform gives it.
+REASONS = {
+    "sky130_fd_sc_hd__buf_4": ["the flow's minimum port buffer (MIN_BUF_CELL_AND_PORTS), which",
+                               "yosys puts where an input drives an output"],
+    "sky130_fd_sc_hd__inv_1": ["ABC's inverter for the 5 fF mapping load that the platform sets",
+                               "(ABC_LOAD_IN_FF)"],
+}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_pins(path):
+    """Pin order of every cell in the kit's SPICE library."""
+    pins = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) > 2 and fields[0].lower() == ".subckt":
+                pins[fields[1]] = fields[2:]
+    if not pins:
+        raise NetlistError(f"no subcircuits in {path}")
+    return pins
+
+
+def spice_net(name):
+    name = name.strip().lstrip("\\")
+    match = re.fullmatch(r"(CODE|S|SN)\[(\d+)\]", name)
+    if match:
+        return f"{match.group(1)}{match.group(2)}"
+    if not re.fullmatch(r"[A-Za-z0-9_$.]+", name):
+        raise NetlistError(f"net {name} has no SPICE name")
+    return name
+
+
+def read_netlist(text):
+    """Ports and cell instances of the module code_decoder in a yosys netlist."""
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.DOTALL)
+    text = re.sub(r"\(\*.*?\*\)", "", text, flags=re.DOTALL)
+    text = re.sub(r"//[^\n]*", "", text)
+    modules = re.findall(r"\bmodule\s+(\w+)\s*\((.*?)\);(.*?)\bendmodule", text, re.DOTALL)
+    if [name for name, _, _ in modules] != ["code_decoder"]:
+        raise NetlistError(f"expected the one module code_decoder, found {[m[0] for m in modules]}")
+    _, _, body = modules[0]
+
+    ports = {}
+    for direction, msb, lsb, name in re.findall(r"\b(input|output)\s+\[(\d+):(\d+)\]\s+(\w+)\s*;", body):
+        ports[name] = (direction, int(msb), int(lsb))
+    expected = {"CODE": ("input", BITS - 1, 0), "S": ("output", BITS - 1, 0), "SN": ("output", BITS - 1, 0)}
+    if ports != expected:
+        raise NetlistError(f"ports {ports}, expected {expected}")
+    if re.search(r"\bassign\b", body):
+        raise NetlistError("the netlist joins nets with assign, which a SPICE subcircuit cannot")
+
+    cells = []
+    for cell, name, connections in re.findall(r"\b(sky130_\w+)\s+(\S+)\s*\((.*?)\)\s*;", body, re.DOTALL):
+        pins = dict(re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", connections))
+        if not pins:
+            raise NetlistError(f"instance {name} has no connections")
+        cells.append((cell, name.lstrip("\\"), pins))
+    statements = len(re.findall(r";", re.sub(r"\b(input|output|wire)\b[^;]*;", "", body)))
+    if statements != len(cells):
+        raise NetlistError(f"{statements} statements in the module and {len(cells)} cell instances")
+    if not cells:
+        raise NetlistError("the module has no cells")
+    return cells
+
+
+def instance_line(cell, name, pins, order):
+    if cell not in order:
+        raise NetlistError(f"cell {cell} is not in the kit's SPICE library")
+    nodes = []
+    for pin in order[cell]:
+        if pin in SUPPLIES:
+            nodes.append(SUPPLIES[pin])
+        elif pin in pins:
+            nodes.append(spice_net(pins[pin]))
+        else:
+            raise NetlistError(f"{name}: pin {pin} of {cell} is not connected")
+    extra = set(pins) - set(order[cell])
+    if extra:
+        raise NetlistError(f"{name}: pins {sorted(extra)} are not on {cell}")
+    return f"x{name.strip('_')} {' '.join(nodes)} {cell}"
+
+
+def build(netlist_text, order, source):
+    cells = read_netlist(netlist_text)
+
+    # Every select driven once
+    driven = {}
+    for cell, name, pins in cells:
+        for pin in ("X", "Y"):
+            if pin in pins:
+                net = spice_net(pins[pin])
+                if net in driven:
+                    raise NetlistError(f"{net} is driven by {driven[net]} and {name}")
+                driven[net] = name
+    for net in PORTS[2 + BITS:]:
+        if net not in driven:
+            raise NetlistError(f"output {net} is driven by no cell")
+
+    # Group by cell, in the order of the nets that they drive
+    rank = {net: index for index, net in enumerate(PORTS)}
+
+    def key(entry):
+        cell, name, pins = entry
+        output = spice_net(pins.get("X", pins.get("Y", "")))
+        return (rank.get(output, len(PORTS)), output, name)
+
+    lines = [
+        f"* generated by scripts/gen_decoder_spice.py from {source}, the yosys netlist of",
+        "* flow/run.sh synth. Edit rtl/code_decoder.sv or the flow and not this file.",
+        "* code_decoder",
+        "",
+        f".subckt code_decoder {' '.join(PORTS)}",
+    ]
+    groups = {}
+    for entry in sorted(cells, key=key):
+        groups.setdefault(entry[0], []).append(entry)
+    for cell in sorted(groups, key=lambda c: key(groups[c][0])):
+        reason = REASONS.get(cell, ["chosen by synthesis"])
+        lines += ["", f"* {cell.split('__')[-1]}, {len(groups[cell])} of them"] + [f"* {line}" for line in reason]
+        for entry in groups[cell]:
+            lines.append(instance_line(*entry, order))
+            print(f"gen_decoder_spice: {entry[1]} {cell} drives {key(entry)[1]}")
+    lines += ["", ".ends code_decoder", ""]
+    return "\n".join(lines), len(cells)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: gen_decoder_spice.py YOSYS_NETLIST OUTPUT", file=sys.stderr)
+        return 2
+    netlist, output = Path(argv[1]), Path(argv[2])
+    pdk = os.environ.get("PDK_ROOT")
+    try:
+        if not pdk:
+            raise NetlistError("PDK_ROOT is not set")
+        if not netlist.is_file():
+            raise NetlistError(f"missing netlist {netlist}")
+        order = kit_pins(Path(pdk) / KIT_SPICE)
+        text, count = build(netlist.read_text(), order, "1_2_yosys.v")
+    except (NetlistError, OSError) as error:
+        print(f"gen_decoder_spice: {error}", file=sys.stderr)
+        return 1
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    print(f"gen_decoder_spice: {count} cells, wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
