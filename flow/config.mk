@@ -19,11 +19,13 @@ KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Repair hold to 50 ps above zero, so that the flow's last figure keeps a margin.
 export HOLD_SLACK_MARGIN = 0.05
 
 # Floorplan
-# Twelve cells need little room, but the eighteen pins and the met4 and met5 straps of the
-# power grid (27 um pitch) need a die of two strap pitches.
+# Twelve cells need little room. A die of two strap pitches leaves space for the eighteen
+# pins and for the met4 and met5 straps of the power grid (27 um pitch).
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.3
