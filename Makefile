@@ -6,11 +6,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := vref_core buf_ref buf_out
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 GENERATED := build/cells/rstring.spice build/cells/tap_tree.spice
-TRANSFER := build/signoff/kaulin.sim.linearity/spec/linearity/tt/linearity.dat
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/vref_core.gds
 
-.PHONY: all netlist layout picture test sim check signoff crossings core-budget clean
+.PHONY: all netlist layout picture test sim figures check signoff crossings core-budget clean
 
 all: netlist
 
@@ -62,13 +61,37 @@ $(VENV)/bin/matplotlib.stamp: $(VENV)/bin/activate
 	@touch $@
 
 # Netlists and measurement tests
-test: netlist layout $(VENV)/bin/activate
+test: netlist layout $(VENV)/bin/matplotlib.stamp
 	$(VENV)/bin/python -m pytest -v tests
 
-# Whole circuit at typical, OUT against code
-sim: netlist $(VENV)/bin/matplotlib.stamp
-	signoff sim signoff/kaulin.toml linearity --corner tt --samples 0
-	$(VENV)/bin/python scripts/plot_transfer.py $(TRANSFER) doc/transfer_tt.png
+# Datasheet curves, each bench in its own run folder
+# A row that misses makes signoff sim exit 1 and stops the target, so no curve is left stale.
+# The noise curve comes last, so that a failure of the model bench leaves the other curves drawn.
+FIGURES := build/figures
+FIGURE_CORNERS := tt,ss_cold,ff_hot
+FIGURE_SIM := signoff sim signoff/kaulin.toml --samples 0 -j 2
+PLOT := $(VENV)/bin/python scripts/plot_figures.py
+
+sim: netlist layout $(VENV)/bin/matplotlib.stamp
+	@rm -rf $(FIGURES)/linearity
+	@echo "transfer at tt"
+	$(FIGURE_SIM) linearity --corner tt --out $(FIGURES)/linearity
+	$(PLOT) transfer $(FIGURES)/linearity doc/transfer_tt.png
+
+figures: sim
+	@rm -rf $(FIGURES)/drift $(FIGURES)/startup $(FIGURES)/psrr $(FIGURES)/model
+	@echo "drift"
+	$(FIGURE_SIM) drift --corner $(FIGURE_CORNERS) --out $(FIGURES)/drift
+	$(PLOT) drift $(FIGURES)/drift doc/drift.png
+	@echo "start-up"
+	$(FIGURE_SIM) startup --corner $(FIGURE_CORNERS) --out $(FIGURES)/startup
+	$(PLOT) startup $(FIGURES)/startup doc/startup.png
+	@echo "supply rejection"
+	$(FIGURE_SIM) psrr --corner $(FIGURE_CORNERS) --out $(FIGURES)/psrr
+	$(PLOT) psrr $(FIGURES)/psrr doc/psrr.png
+	@echo "noise density"
+	$(FIGURE_SIM) model --corner tt --out $(FIGURES)/model
+	$(PLOT) noise $(FIGURES)/model doc/noise_tt.png
 
 signoff: netlist
 	signoff run signoff/kaulin.toml

@@ -1,0 +1,208 @@
+"""Datasheet curve tests"""
+
+import math
+import shutil
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import plot_figures  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+EXTRACTED = "* The cells of bench {bench}\n* vref_core, extracted by Magic\n.subckt vref_core VDD VSS VREF IBREF IBOUT\n"
+SCHEMATIC = "* The cells of bench {bench}\n* vref_core\n.subckt vref_core VDD VSS VREF IBREF IBOUT\n"
+
+# The figures_*.dat cases are written by tests/cases/figure_cases.py.
+DATA = {
+    "transfer": ("linearity", "linearity.dat", "figures_linearity.dat", ["tt"]),
+    "drift": ("drift", "drift.dat", "figures_drift.dat", list(plot_figures.CORNERS)),
+    "startup": ("startup", "startup.dat", "figures_startup.dat", list(plot_figures.CORNERS)),
+    "psrr": ("psrr", "psrr.dat", "figures_psrr.dat", list(plot_figures.CORNERS)),
+    "noise": ("model", "noise_density.csv", "noise_density.csv", ["tt"]),
+}
+
+
+def make_run(folder, figure, cells=EXTRACTED):
+    """Lay out a run folder as signoff sim leaves it, from one case file."""
+    bench, name, case, corners = DATA[figure]
+    for corner in corners:
+        place = folder / "spec" / bench / corner
+        place.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / case, place / name)
+        if bench != "model":
+            (place / "cells.spice").write_text(cells.format(bench=bench))
+    return folder
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+def run_plot(*args):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_figures.py"), *args],
+                          capture_output=True, text=True)
+
+
+# Readers
+
+def test_cases_match_their_generator():
+    sys.path.insert(0, str(CASES))
+    import figure_cases
+    for name in figure_cases.CASES:
+        assert (CASES / name).read_text() == figure_cases.text(name), name
+
+
+def test_transfer_reads_bent_code():
+    codes, levels, dnl, inl = plot_figures.read_transfer(CASES / "figures_linearity.dat")
+    assert codes == list(range(2, 64))
+    assert levels[30] == pytest.approx(0.256 + 0.0024)
+    assert dnl == pytest.approx(0.3, abs=1e-4)
+    assert inl == pytest.approx(0.3, abs=1e-4)
+
+
+def test_drift_reads_slope():
+    temps, levels, drift = plot_figures.read_drift(CASES / "figures_drift.dat")
+    assert temps[0] == -40 and temps[-1] == 125
+    assert levels[0] < levels[-1]
+    assert drift == pytest.approx(100.0, rel=1e-3)
+
+
+def test_startup_reads_first_order_rise():
+    times, levels, settle, overshoot = plot_figures.read_startup(CASES / "figures_startup.dat")
+    assert times[-1] == pytest.approx(600e-6)
+    assert settle == pytest.approx(92.1, abs=1.0)
+    assert overshoot == 0.0
+
+
+def test_psrr_curve_sign_and_frequency():
+    freqs, rejection, at_1k = plot_figures.read_psrr(CASES / "figures_psrr.dat")
+    assert freqs[0] == 10 and freqs[-1] == 1e6
+    assert rejection[0] == pytest.approx(26.02, abs=0.01)
+    assert rejection[-1] == pytest.approx(-13.98, abs=0.01)
+    assert at_1k == pytest.approx(25.98, abs=0.01)
+
+
+def test_noise_reads_known_density():
+    freqs, densities = plot_figures.read_noise(CASES / "noise_density.csv")
+    assert freqs == [10, 100, 1000, 10000, 100000, 1000000]
+    assert densities[2] == pytest.approx(2.2e-7)
+    assert plot_figures.density_at(freqs, densities, 1e3) == pytest.approx(2.2e-7)
+    assert plot_figures.density_at(freqs, densities, math.sqrt(1e3 * 1e4)) == pytest.approx(math.sqrt(2.2e-7 * 1.1e-7))
+
+
+@pytest.mark.parametrize("reader, case", [
+    (plot_figures.read_transfer, "one_row_function.dat"),
+    (plot_figures.read_drift, "short_sweep_drift.dat"),
+    (plot_figures.read_startup, "garbled_startup.dat"),
+    (plot_figures.read_startup, "short_row_startup.dat"),
+    (plot_figures.read_psrr, "garbled_psrr.dat"),
+    (plot_figures.read_noise, "garbled_noise_density.csv"),
+    (plot_figures.read_noise, "figures_psrr.dat"),
+])
+def test_reader_fails_on_garbled_file(reader, case):
+    with pytest.raises(MeasureError):
+        reader(CASES / case)
+
+
+@pytest.mark.parametrize("content", [
+    "",
+    "freq_hz,out_v_per_rthz\n",
+    "freq_hz,out_v_per_rthz\n10,2e-6\n",
+    "freq,density\n10,2e-6\n100,1e-6\n",
+    "freq_hz,out_v_per_rthz\n100,2e-6\n10,1e-6\n",
+    "freq_hz,out_v_per_rthz\n10,2e-6\n100,-1e-6\n",
+    "freq_hz,out_v_per_rthz\n10,2e-6\n100,nan\n",
+    "freq_hz,out_v_per_rthz\n10,2e-6,1\n100,1e-6,1\n",
+])
+def test_noise_fails_on_bad_rows(tmp_path, content):
+    path = tmp_path / "noise_density.csv"
+    path.write_text(content)
+    with pytest.raises(MeasureError):
+        plot_figures.read_noise(path)
+
+
+@pytest.mark.parametrize("reader", [plot_figures.read_transfer, plot_figures.read_drift,
+                                    plot_figures.read_startup, plot_figures.read_psrr,
+                                    plot_figures.read_noise])
+def test_reader_fails_on_missing_file(tmp_path, reader):
+    with pytest.raises(MeasureError, match="missing"):
+        reader(tmp_path / "absent.dat")
+
+
+# Netlist of the run
+
+def test_source_tells_extracted_from_schematic(tmp_path):
+    make_run(tmp_path / "extracted", "psrr")
+    make_run(tmp_path / "schematic", "psrr", cells=SCHEMATIC)
+    assert plot_figures.run_source(tmp_path / "extracted", "psrr", plot_figures.CORNERS) == "extracted core"
+    assert plot_figures.run_source(tmp_path / "schematic", "psrr", plot_figures.CORNERS) == "schematic"
+
+
+def test_source_fails_on_mixed_or_missing_cells(tmp_path):
+    make_run(tmp_path, "psrr")
+    (tmp_path / "spec" / "psrr" / "ff_hot" / "cells.spice").write_text(SCHEMATIC.format(bench="psrr"))
+    with pytest.raises(MeasureError, match="different netlists"):
+        plot_figures.run_source(tmp_path, "psrr", plot_figures.CORNERS)
+    (tmp_path / "spec" / "psrr" / "ff_hot" / "cells.spice").write_text("* buf_out\n")
+    with pytest.raises(MeasureError, match="no vref_core"):
+        plot_figures.run_source(tmp_path, "psrr", plot_figures.CORNERS)
+    (tmp_path / "spec" / "psrr" / "ff_hot" / "cells.spice").unlink()
+    with pytest.raises(MeasureError, match="missing cells"):
+        plot_figures.run_source(tmp_path, "psrr", plot_figures.CORNERS)
+
+
+# Figures
+
+@pytest.mark.parametrize("figure", list(DATA))
+def test_figure_names_run_and_source(tmp_path, figure):
+    drawn = plot_figures.FIGURES[figure](make_run(tmp_path, figure))
+    axis = drawn.axes[0]
+    words = axis.get_title() + " " + " ".join(text.get_text() for text in axis.get_legend().get_texts())
+    expected = "model" if figure == "noise" else "extracted core"
+    assert expected in words
+    assert any(f"signoff sim signoff/kaulin.toml {DATA[figure][0]}" in text.get_text() for text in drawn.texts)
+    corners = [text.get_text().split(",")[0] for text in axis.get_legend().get_texts()]
+    for corner in DATA[figure][3]:
+        assert corner in corners or corner in axis.get_title()
+    plot_figures.plt.close(drawn)
+
+
+@pytest.mark.parametrize("figure", list(DATA))
+def test_command_writes_small_png(tmp_path, figure):
+    target = tmp_path / f"{figure}.png"
+    result = run_plot(figure, str(make_run(tmp_path / "run", figure)), str(target))
+    assert result.returncode == 0, result.stderr
+    assert f"wrote {target}" in result.stdout
+    assert png_size(target) == (600, 400)
+    assert target.stat().st_size < plot_figures.MAX_PNG_BYTES
+
+
+def test_command_fails_without_model_run(tmp_path):
+    target = tmp_path / "noise.png"
+    result = run_plot("noise", str(tmp_path / "run"), str(target))
+    assert result.returncode != 0
+    assert "missing data file" in result.stderr
+    assert not target.exists()
+
+
+def test_command_fails_on_missing_corner(tmp_path):
+    run = make_run(tmp_path / "run", "drift")
+    (run / "spec" / "drift" / "ss_cold" / "drift.dat").unlink()
+    target = tmp_path / "drift.png"
+    result = run_plot("drift", str(run), str(target))
+    assert result.returncode != 0
+    assert "plot_figures:" in result.stderr
+    assert not target.exists()
+
+
+def test_command_rejects_unknown_figure(tmp_path):
+    assert run_plot("bode", str(tmp_path), str(tmp_path / "bode.png")).returncode != 0

@@ -106,8 +106,9 @@ pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole circuit at typical and plots OUT against code to `doc/transfer_tt.png` |
-| `make test` | builds every netlist and the core layout from source and runs the measurement tests |
+| `make sim` | runs the linearity bench at typical and plots OUT against code to `doc/transfer_tt.png` |
+| `make figures` | does what `make sim` does, then runs the drift, startup and psrr benches at tt, ss_cold and ff_hot and the model bench at tt, each in its own folder under `build/figures/` on 2 cores, and draws the curves of `doc/datasheet.md` with `scripts/plot_figures.py` (about 2.5 minutes). Until the model bench exists it stops with an error at the noise curve |
+| `make test` | builds every netlist and the core layout from source and runs the measurement and curve tests |
 | `make layout` | draws the core layout into `build/layout/vref_core.gds` |
 | `make picture` | writes `doc/vref_core_layout.png` from that layout |
 | `make crossings` | runs the process crossings and writes `doc/crossings.md` (about 5 minutes on 8 cores) |

@@ -1,0 +1,217 @@
+# Kaulin datasheet
+
+Kaulin is a 6-bit programmable set-point reference for the regulators of a PMIC, on
+SKY130 with MOS devices and poly resistors only. You set a static 6-bit code, and OUT
+gives code × 8 mV (504 mV at code 63) into the 10 pF input of a regulator. It runs from
+1.62 to 1.98 V over −40 to 125 C and draws 27.6 µA at typical.
+
+A CTAT-CTAT reference core makes VREF = 0.512 V from an nfet_01v8 and a pfet_01v8
+threshold generator whose temperature slopes cancel. A unity-gain Miller amplifier
+(buf_ref) copies VREF onto the top of a 64-segment res_high_po string, an NMOS
+pass-transistor tree picks the tap that the code selects, and a second Miller amplifier
+(buf_out), compensated for 10 pF, drives OUT. The core is drawn in Magic, with its mirrors
+in common-centroid rows, and its layout is 213.9 × 296.1 µm. The amplifiers, the string,
+the tree and the code decoder are schematics. Every output is untrimmed.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| CODE0 .. CODE5 | input | static set-point code, CODE0 is the LSB |
+| OUT | output | code × 8 mV, for a capacitive load of 10 pF |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V, 1.8 V typical |
+| Temperature | −40 to 125 C |
+| Load on OUT | 10 pF to VSS, with no DC current |
+| CODE0 .. CODE5 | CMOS levels, low at VSS and high at VDD, held static |
+| Code range | 2 to 63 |
+
+The code pins enter sky130_fd_sc_hd buf_1 and inv_1 cells. Every bench drives them through
+1 kΩ with 1 ns edges and loads OUT with 10 pF alone, so a resistive load on OUT is not
+characterised.
+
+The figures below are taken at these corners. The first three are those of the
+specification. The two skewed ones run beside them in every sign-off, because the full
+scale moves most with the process skew.
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | nominal |
+| ss_cold | ss | 1.62 | −40 | high |
+| ff_hot | ff | 1.98 | 125 | low |
+| sf_lv_hot | sf | 1.62 | 125 | nominal |
+| fs_hv_hot | fs | 1.98 | 125 | nominal |
+
+## Using Kaulin
+
+Connect VDD and VSS, tie each code pin to VSS or VDD, and connect OUT to the regulator's
+input. After the supply comes up, OUT lies within 1 % of its final value 52.9 µs after the
+start of a 10 µs supply ramp at tt, and within 92.8 µs at ss_cold, the slowest corner. You
+should let the regulator follow OUT only after that time, because OUT does not rise
+monotonically (see the start-up curve). It holds near 80 mV until the core starts, rises
+to 431 mV at 25 µs at tt (492 mV at 37.5 µs at ss_cold), falls back to 247 mV (285 mV at
+ss_cold) and then settles. At the three corners of the specification it rises above its
+final value by less than 0.00001 %.
+
+Full scale is untrimmed. It lies within 0.8 % of 504 mV at tt, ss_cold and ff_hot, and
+moves with the process skew to 0.466 V at sf and 0.540 V at fs. OUT follows the code on
+a straight line from zero to the full scale, so the step of one code is the full scale
+divided by 63, which is 7.40 mV at sf_lv_hot and 8.57 mV at fs_hv_hot.
+
+Codes 0 and 1 lie outside the range that is characterised. buf_out recovers slowly from
+them, and in a stepped run during the design code 2 read 0.59 mV low right after codes 0
+and 1 (doc/design_notes.md). The code is a static pin, and the settling of OUT after a
+code change is not characterised.
+
+## Where the figures come from
+
+Every figure comes from ngspice with the kit's models. The whole-circuit benches simulate
+the reference core as its netlist extracted from the layout (capacitance only) and the
+other blocks as their schematic netlists, with estimated wire loads between the blocks.
+This datasheet calls that netlist the extracted core. The Python model of the circuit is
+not built yet, so no figure comes from the model.
+
+| Run | Command | Netlist |
+|---|---|---|
+| sign-off | `signoff run signoff/kaulin.toml` on commit 91c5d73 | extracted core |
+| curves | `make figures` (benches and circuits as in commit 91c5d73) | extracted core |
+| core runs | `signoff sim signoff/vref_core.toml core --corner tt,ss_cold,ff_hot` and `signoff run signoff/vref_core.toml --only drc,lvs`, on the same circuits | the core alone, extracted |
+| core budget | `make core-budget` (see doc/error_budget.md) | the core alone, schematic |
+| crossings | `make crossings` (see doc/crossings.md) | extracted core |
+
+The curves run gave the same drift, PSRR and settling figures as the sign-off at tt,
+ss_cold and ff_hot, to every printed digit.
+
+## Electrical characteristics
+
+Each value is at full-scale code (63) unless the figure says otherwise. Mismatch rows
+use fixed seeds at tt. Limits are the specification's, except the overshoot row, which is
+the project's own.
+
+| Figure | Limit | tt | ss_cold | ff_hot | sf_lv_hot | fs_hv_hot | Run, bench |
+|---|---|---|---|---|---|---|---|
+| Supply current (µA) | ≤ 40 | 27.6 | | | | | sign-off, supply |
+| Full-scale drift, box method, −40 to 125 C (ppm/C) | ≤ 200 (stretch 100) | 7.5 | 16.7 | 37.9 | 20.5 | 19.8 | sign-off, drift |
+| DNL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 0.5 | 0.027 | | | | | sign-off, linearity |
+| INL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 1 | 0.094 | | | | | sign-off, linearity |
+| DNL and INL without mismatch (LSB) | | 0.0003, 0.0007 | | | | | curves, linearity |
+| Full-scale sigma over mean, 40 mismatch samples | ≤ 1.333 % | 1.106 % | | | | | sign-off, spread |
+| PSRR at 1 kHz (dB) | ≥ 26 | 44.5 | 41.4 | 48.0 | 47.3 | 47.8 | sign-off, psrr |
+| Output buffer phase margin into 10 pF (°) | ≥ 55 | 75.4 | 80.6 | 68.3 | 71.0 | 72.5 | sign-off, stab_out |
+| Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 52.9 | 92.8 | 38.3 | 67.8 | 42.5 | sign-off, startup |
+| Start-up overshoot of OUT (%) | ≤ 5 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | sign-off, startup |
+| Worst error at codes 2, 32 and 63 (% of 504 mV) | ≤ 2 | 0.059 | | | | | sign-off, function |
+| Codes 2 and 32 against the line from zero to code 63 (LSB) | ≤ 1 | 0.0011 | 0.0009 | 0.0085 | 0.0093 | 0.0488 | sign-off, function |
+| Full-scale output (V) | 0.45 to 0.55 | 0.5037 | 0.5077 | 0.5050 | 0.4662 | 0.5401 | sign-off, function |
+| Reference buffer phase margin (°) | ≥ 45 | 69.8 | 73.7 | 64.9 | 68.4 | 67.9 | sign-off, stab_ref |
+| Core loop ringing after a 20 nA step (%) | ≤ 23 | 7.3 | 11.0 | 3.3 | 2.0 | 2.7 | sign-off, stab_core |
+| Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 42.4, 0 | 82.3, 0 | 27.9, 0 | 57.3, 0 | 32.0, 0 | sign-off, startup_core |
+| Output noise density | | | | | | | not built yet (model) |
+
+Every row is met at every corner where it is taken. The stretch limit of 100 ppm/C on
+drift is met too.
+
+The reference core alone is judged in its own configuration, signoff/vref_core.toml,
+with VREF loaded by buf_ref's input devices and its bias outputs by the buffers' bias
+diodes. Its layout has no error in the kit's DRC and matches its schematic in LVS.
+
+| Figure of the core alone | Limit | tt | ss_cold | ff_hot | Run | Netlist |
+|---|---|---|---|---|---|---|
+| VREF settling after a 10 µs supply ramp (µs) | ≤ 100 | 45.0 | 84.9 | 30.3 | core runs | extracted |
+| VREF settling after a 1 ms supply ramp (µs) | ≤ 100 | 0 | 0 | 0 | core runs | extracted |
+| VREF overshoot on the 1 ms ramp (%) | | 0.24 | 0.22 | 0.25 | core runs | extracted |
+| VREF after start-up (V) | | 0.5117 | 0.5157 | 0.5130 | core runs | extracted |
+| VREF sigma over mean, 300 mismatch samples | | 1.096 % | | | core budget | schematic |
+| Core supply current with both bias sinks (µA) | | 9.75 | 9.26 | 10.07 | core budget | schematic |
+
+## Process crossings
+
+The specification's ranges also allow a skewed process at either supply and either end of
+the temperature range, and passives that lean against the transistors. `make crossings`
+runs the shortest bench of every block at these crossings, outside CI, on the extracted
+core. Every row is met at every crossing. doc/crossings.md holds every figure, and the
+main ones are below.
+
+| Crossing | Conditions | Full scale (V) | PSRR at 1 kHz (dB) | Output buffer phase margin (°) | Settling (µs) | Overshoot (%) |
+|---|---|---|---|---|---|---|
+| tt | tt, 1.8 V, 27 C, nominal resistors | 0.5037 | 44.5 | 75.4 | 52.9 | 0.0 |
+| ss_cold | ss, 1.62 V, −40 C, high resistors | 0.5077 | 41.4 | 80.6 | 92.8 | 0.0 |
+| ff_hot | ff, 1.98 V, 125 C, low resistors | 0.5050 | 48.0 | 68.3 | 38.3 | 0.0 |
+| sf_lv_hot | sf, 1.62 V, 125 C, nominal resistors | 0.4662 | 47.3 | 71.0 | 67.8 | 0.0 |
+| fs_hv_hot | fs, 1.98 V, 125 C, nominal resistors | 0.5401 | 47.8 | 72.5 | 42.5 | 0.0 |
+| ss_cold_rlow | ss, 1.62 V, −40 C, low resistors | 0.5371 | 42.5 | 74.0 | 76.0 | 0.0 |
+| ff_hot_lv | ff, 1.62 V, 125 C, low resistors | 0.5036 | 48.2 | 68.1 | 53.9 | 0.0 |
+| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, high resistors | 0.4657 | 47.3 | 74.0 | 66.3 | 0.0 |
+| sf_typ | sf, 1.8 V, 27 C, nominal resistors | 0.4687 | 44.2 | 74.9 | 57.3 | 0.0 |
+| sf_lv_cold | sf, 1.62 V, −40 C, nominal resistors | 0.4677 | 41.4 | 76.7 | 86.2 | 0.0 |
+| sf_hv_cold | sf, 1.98 V, −40 C, nominal resistors | 0.4706 | 41.9 | 77.1 | 46.3 | 2.6 |
+| sf_hv_hot | sf, 1.98 V, 125 C, nominal resistors | 0.4677 | 47.2 | 71.3 | 46.8 | 0.0 |
+| fs_typ | fs, 1.8 V, 27 C, nominal resistors | 0.5387 | 44.8 | 75.9 | 50.3 | 0.0 |
+| fs_lv_cold | fs, 1.62 V, −40 C, nominal resistors | 0.5358 | 42.1 | 77.7 | 74.2 | 0.0 |
+| fs_hv_cold | fs, 1.98 V, −40 C, nominal resistors | 0.5385 | 42.4 | 78.3 | 41.7 | 0.0 |
+| fs_lv_hot | fs, 1.62 V, 125 C, nominal resistors | 0.5387 | 47.7 | 72.0 | 59.4 | 0.0 |
+
+Full scale spans 0.466 to 0.540 V over all crossings, inside the 0.45 to 0.55 V window.
+The largest start-up overshoot is 2.6 % at sf_hv_cold, against the limit of 5 %.
+
+## Curves
+
+`make figures` runs each bench below with `signoff sim signoff/kaulin.toml` in its own
+folder under build/figures/ and draws the curves with scripts/plot_figures.py. Each
+picture names the command that made it and the netlist that it simulated. `make sim`
+draws the transfer curve alone.
+
+![OUT against code at tt](transfer_tt.png)
+
+OUT against code at tt, from the linearity bench on the extracted core without mismatch.
+Each code is held for 20 µs and read at the end of its slot.
+
+![Full-scale drift at tt, ss_cold and ff_hot](drift.png)
+
+Full scale against temperature at tt, ss_cold and ff_hot, from the drift bench on the
+extracted core. Each point is the end of its own 300 µs power-up at that temperature.
+
+![Start-up of OUT at tt, ss_cold and ff_hot](startup.png)
+
+OUT after a 10 µs supply ramp at tt, ss_cold and ff_hot, with the code pins ramped with
+the supply, from the startup bench on the extracted core. The run lasts 600 µs, and the
+picture shows the first 200 µs, after which OUT stays flat.
+
+![PSRR at tt, ss_cold and ff_hot](psrr.png)
+
+PSRR against frequency from 10 Hz to 1 MHz at tt, ss_cold and ff_hot, from the psrr bench
+on the extracted core. It is −20·log10 of the ratio of OUT to the VDD ripple. The rejection
+is 3 dB below its low-frequency value at 5.6 to 7.9 kHz, has its minimum of 25.5 to 26.4 dB
+between 110 and 220 kHz and rises again near 700 kHz. The specification's limit of 26 dB
+holds at 1 kHz, and at ff_hot the rejection dips 0.5 dB below it near 220 kHz.
+
+The output noise density curve is not there yet. `make figures` takes it from the model
+bench (`signoff sim signoff/kaulin.toml model --corner tt`), which will write it as an
+estimate from .noise, and stops with an error until that bench exists.
+
+## Not met and not built yet
+
+These items stand in signoff/pending, which CI prints.
+
+| Item | State | Reason |
+|---|---|---|
+| Python model of offset, drift, string INL and noise | not built yet | the model bench does not exist, so the output noise density and every model figure are missing |
+| Model full-scale sigma (row model_spread) | not built yet | needs the model |
+| Model sigma against the 40-sample spread run (goal model_sigma_error) | not built yet | needs the model figure. The spread run on the extracted core gives 1.106 % sigma over mean at tt |
+| Decoder logic bench (row logic_bench) | not built yet | the decoder is standard cells in SPICE, and its SystemVerilog RTL, self-checking bench and Icarus reset test are not written |
+| Decoder routing, setup and hold slack (rows logic_route, logic_setup, logic_hold) | not built yet | the decoder has no OpenROAD flow script |
+| Planted input pair of buf_ref ten times too small | not built yet | aimed at the model's spread row |
+| Planted swap of an S and SN bit in the decoder | not built yet | aimed at the decoder logic bench |
+| Planted short of buf_out's nulling resistor | not caught | with the resistor shorted, the output buffer phase margin still reads 60.1° at tt, 62.6° at ss_cold, 55.3° at ff_hot, 58.4° at sf_lv_hot and 58.3° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it |
+
+The core budget also records three targets of the design plan that the core misses,
+though no row of the specification depends on them. The core's share of the full-scale
+sigma is 1.10 % against 1.0 %, the released start-up device MS2 takes 0.064 to 0.086 % of
+the M4P branch current at ff, 125 C against 0.05 %, and M3N keeps 76 mV above V_DSAT at
+ss, 1.62 V, −40 C with low resistors against 100 mV. doc/error_budget.md gives each one.
