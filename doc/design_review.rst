@@ -8,6 +8,8 @@ carries and the row or test that covers it. Rows are those of
 Cases 12 to 16 came from a reading of the plan's sections on the process crossings, the
 drawn core and the model, after the first cut of the circuit had been run at the
 crossings (``make crossings`` on the schematic of the first cut).
+Case 17 came from the run of the planted faults on the drawn core
+(``signoff run signoff/kaulin.toml --only faults``).
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +181,16 @@ crossings (``make crossings`` on the schematic of the first cut).
      - lvs of ``signoff/vref_core.toml``, ``doc/vref_core_layout.png``, and the
        planted fault ``tests/faults/core_centroid_unit.patch`` (an MP2 unit wired
        as MP1), which lvs catches.
+   * - 17
+     - The plan's planted fault for the output buffer, a short of the nulling
+       resistor RZ, is not caught by pm_out. Without RZ the right-half-plane zero of
+       CC lies near 5 MHz, well above the 376 kHz unity-gain frequency, so the margin
+       falls only from 68.3° to 55.3° at ff_hot and stays above 55° at every corner
+       of the sign-off.
+     - medium
+     - buf_out keeps its margin and is not weakened to catch the short, which stays
+       listed as not caught. A second slip in the same compensation, CC typed with
+       L = 4.2 for 42 µm, stands beside it as the circuit fault on pm_out.
+     - ``tests/faults/bout_cc_small.patch``, caught by pm_out (0 to 4.2° at five
+       corners); ``tests/faults/bout_nulling_short.patch``, listed in
+       signoff/pending.

@@ -70,9 +70,20 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | psrr, pm_ref and pm_out gave no figure at sf_typ, sf_lv_hot, sf_hv_hot and every fs crossing (`make crossings`) | the working-point check refused a VREF outside 0.457 to 0.559 V, which is the range of taps_range and not a sign of a wrong operating point. A floor on V_Gp can't replace it: at fs_hv_hot the PMOS generator settles after power-up at V_Gp 0.219 V with the start-up released, below the 0.25 V floor of the plan and close to the 0.23 V of the unstable point | the small-signal benches also take V_Gp at the end of a 200 µs power-up transient, and the measurement refuses a working point whose V_Gp differs from it by more than 20 mV or whose start-up is still on. psrr, pm_ref and pm_out now read 55.4 dB, 59.4° and 72.8° at fs_hv_hot (`signoff sim benches/crossings.toml` with each bench) |
 | with supply and code ramps written into the small-signal decks, psrr, pm_ref and pm_out read the all-off core at sf_lv_cold, sf_hv_cold and fs_lv_cold | the DC solution fails there, and with the ramps in place ngspice's fallback, a transient operating point, landed on the all-off state. A transient analysis also starts from the DC values of the sources unless it runs with `uic` | the decks keep plain DC sources, add the ramps with `alter` after the small-signal run, and start the power-up transient with `uic` |
 | with the new working-point check, psrr, pm_ref or pm_out were refused at sf_hv_cold, fs_lv_cold and fs_hv_cold, with V_Gp 0.11 to 0.24 V off its powered-up value | the DC iterations fail at these cold skewed corners, and the fallback transient of ngspice stops after 10 µs, before the core settles | `optran 1 1 1 100n 300u 0` in the small-signal decks, after which V_Gp agrees with its powered-up value within 0.1 mV there |
-| the planted short of the buf_out nulling resistor (`tests/faults/bout_nulling_short.patch`) is not caught by pm_out | without RZ, pm_out falls from 75.3° to 60.1° at tt, from 80.5° to 62.6° at ss_cold and from 68.3° to 55.3° at ff_hot (`signoff run signoff/kaulin.toml --only faults`), still above the 55° limit. The unity-gain frequency stays at 376 kHz at tt | none yet, the fault stands on the pending list as not caught |
+| the planted short of the buf_out nulling resistor (`tests/faults/bout_nulling_short.patch`) is not caught by pm_out | without RZ, pm_out falls from 75.3° to 60.1° at tt, from 80.5° to 62.6° at ss_cold and from 68.3° to 55.3° at ff_hot (`signoff run signoff/kaulin.toml --only faults`), still above the 55° limit. The unity-gain frequency stays at 376 kHz at tt. With RZ (about 3.8/g_m of MN6) the zero sits near the load pole, and without it the right-half-plane zero lies near 5 MHz, so the loop loses only 13 to 18° | buf_out keeps its margin, and the short stays listed as not caught. A second slip in the same compensation, CC typed with L = 4.2 for 42 µm (`tests/faults/bout_cc_small.patch`), gives pm_out 0 to 4.2° at the five corners of signoff/kaulin.toml (same run), and pm_out catches it |
+| OUT rises to 431 mV at 25 µs after the start of a 10 µs supply ramp, falls back to 247 mV and then settles at 504 mV at tt (492 mV and 285 mV at ss_cold), in `make figures` | VREF rises to 0.11 V while the start-up is on, returns to near 0 V from 12 to 35 µs and rises only then (`signoff sim signoff/vref_core.toml core --corner tt`). Meanwhile the small early bias lets the output sources of the buffers lift OUT, with nothing to hold it at VREF | none. OUT never rises above its final value, so overshoot and settle are met, and the datasheet tells you to let the regulator follow OUT only after the settling time |
+| PSRR falls to 25.5 to 26.4 dB between 110 and 220 kHz at tt, ss_cold and ff_hot, in `make figures` | the loops of both buffers and the core lose gain above about 6 kHz | none. The limit of 26 dB applies at 1 kHz, where PSRR is 41.4 dB at worst, and the datasheet gives the whole curve |
 | a DC sweep of the M4 replicas in the core's operating-point deck took 90 s at tt | with the core in the same deck, ngspice stepped gmin at every sweep point | the replicas are swept by ramps during the power-up transient that benches/core/op.sp runs anyway, and the deck takes 1.4 s |
 | the threshold check of benches/core/sens.sp stopped at MSU_4, whose threshold moved by 0.85 of the delvto offset | the stacked pull-up moves its own source when one of its devices shifts, which adds body effect | the check accepts half to one and a half times the offset, which still catches an offset that ngspice ignores |
+
+## Decoder logic and flow
+
+| Failure | Cause | Fix |
+|---|---|---|
+| the Icarus bench counted 129 failures on a correct decoder | Icarus 13's `$isunknown` called a concatenation of nets unknown even when every bit was known | the bench tests S and SN one at a time |
+| under the planted swap, the unknown monitor reported an unknown select at the reset edge | zero-delay assigns settle one after another within a time step | the monitor judges each change 1 ps later |
+| the stock sky130hd KLayout DRC deck runs four threads | `threads(4)` is fixed in the deck | flow/run.sh gives it a run-time copy with `threads(1)` |
+| the flow's `run` target exits 0 when its OpenROAD script fails | it pipes its output through tee | flow/final_checks.tcl writes its report last, and a missing report fails the bench |
 
 ## Cases run against the plan
 
