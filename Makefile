@@ -10,7 +10,7 @@ TRANSFER := build/signoff/kaulin.sim.linearity/spec/linearity/tt/linearity.dat
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/vref_core.gds
 
-.PHONY: all netlist layout picture test sim check signoff crossings core-budget clean
+.PHONY: all netlist layout picture test sim check signoff crossings core-budget model spread-long clean
 
 all: netlist
 
@@ -115,6 +115,25 @@ core-budget: netlist
 	@echo "mismatch"
 	$(BUDGET_SIM) core_mismatch --corner tt --samples 300 --out $(BUDGET)/mismatch
 	$(PYTHON) scripts/core_budget.py $(BUDGET) build/netlist/vref_core.spice $(BUDGET)/table.md
+
+# Model at typical, outside CI
+MODEL_OUT := build/model
+
+model: netlist layout
+	signoff sim signoff/kaulin.toml model --corner tt --samples 0 -j 1 --out $(MODEL_OUT)
+
+# Long mismatch run of the full scale, outside CI
+# A row that the run misses makes signoff sim exit 1, so the table is written from the samples
+# themselves, and the script stops on any sample that is missing or unreadable.
+SPREAD_LONG := build/spread_long
+SPREAD_SAMPLES := 300
+SPREAD_CORES ?= 3
+
+spread-long: netlist layout
+	@rm -rf $(SPREAD_LONG)
+	-signoff sim signoff/kaulin.toml spread --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_CORES) \
+		--out $(SPREAD_LONG)
+	$(PYTHON) scripts/spread_long.py $(SPREAD_LONG) $(SPREAD_SAMPLES) doc/spread_long.md
 
 check:
 	bash .ci/run

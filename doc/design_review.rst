@@ -154,8 +154,9 @@ crossings (``make crossings`` on the schematic of the first cut).
      - The model's planted fault is an input pair of buf_ref typed ten times too
        small, in a block that stays a schematic, aimed at spec:model_spread. Its
        catch is run once before it is listed.
-     - a [[fault]] on spec:model_spread. The model is not built yet, so neither the
-       row's figure nor the fault exists yet.
+     - the [[fault]] ``tests/faults/bref_pair_small.patch`` on spec:model_spread,
+       caught in ``signoff run signoff/kaulin.toml --only faults`` with vfs_sigma_rel
+       at 2.262 % against 1.141 % without it (``doc/model.md``).
    * - 15
      - The goal model_sigma_error compares the model's sigma with that of 40
        mismatch samples within 25 %. A 40-sample sigma lies between 0.81 and 1.18 of
@@ -166,8 +167,9 @@ crossings (``make crossings`` on the schematic of the first cut).
      - The model's bias is measured once against a 300-sample mismatch run, from a
        make target whose result is recorded. Systematic terms are removed until the
        bias is a few per cent, and the model is never tuned to the 40-sample draw.
-     - model_sigma_error and the recorded 300-sample run. The model and its
-       300-sample target are not built yet.
+     - model_sigma_error (0.032 at tt) and the 300-sample run of ``make
+       spread-long`` (``doc/spread_long.md``), 1.182 %, which the model's 1.141 %
+       lies 3.5 % below (``doc/model.md``).
    * - 16
      - The core mirrors have odd unit counts (MP1 5, MP2 1, MP5 3, MN4 3), which
        cannot all share the centre of one row pair. The single MP2 unit, whose

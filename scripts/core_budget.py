@@ -7,8 +7,11 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+from kaulin_model import ModelError, fet_sigma, read_kit, segment_sigma, size  # noqa: E402
+
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-KIT_TERM = re.compile(r"(sw_mm_[a-z0-9_]+)\s*=\s*([-+0-9.eE]+)")
 INSTANCE = re.compile(r"^(x\w+)\s+(.*?)\s+(sky130_fd_pr__\w+)\s+(.*)$", re.IGNORECASE)
 GROUP = re.compile(r"^x(\w+?)(_\d+)?$")
 
@@ -29,12 +32,8 @@ STARTUP_NAMES = ["vref_final_v", "vref_overshoot_pct", "startup_drive_final_v", 
 MISMATCH_NAMES = ["vref_v", "vgn_v", "vgp_v"]
 RESISTOR_SEGMENTS = ["xr1_0", "xr2_0", "xr2_17", "xr3_0", "xr3_10", "xr4_0", "xrf_0"]
 
-# Geometry factor of the nfet_01v8 threshold offset, as the kit's models_fet.spice writes it
-NFET_FACTOR = "swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)"
-
-
-class BudgetError(Exception):
-    pass
+# The kit's Pelgrom arithmetic lives in the model, and the budget raises the model's error.
+BudgetError = ModelError
 
 
 # Printed figures
@@ -79,7 +78,7 @@ def read_runs(budget, run, bench, names):
     return runs
 
 
-# Netlist and kit
+# Netlist
 
 def read_netlist(path):
     """Instances of the core with their kit device and parameters, by lower-case name."""
@@ -104,53 +103,6 @@ def read_netlist(path):
     if not devices:
         raise BudgetError(f"{path}: no kit device found")
     return devices
-
-
-def read_kit(pdk_root):
-    """Mismatch terms of the kit, and a check of the forms that the sigmas below assume."""
-    folder = pathlib.Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "continuous"
-    terms = {}
-    for name, value in KIT_TERM.findall((folder / "models_global.spice").read_text()):
-        terms[name] = float(value)
-    fets = (folder / "models_fet.spice").read_text().replace(" ", "")
-    if NFET_FACTOR not in fets:
-        raise BudgetError("the kit's nfet_01v8 threshold offset no longer has the geometry factor assumed here")
-    for model in ("pfet_01v8", "pfet_01v8_lvt"):
-        added = f"+sw_mm_vth0_sky130_fd_pr__{model}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
-        if added not in fets:
-            raise BudgetError(f"the kit's {model} threshold offset no longer has the form assumed here")
-    needed = ["sw_mm_vth0_sky130_fd_pr__nfet_01v8", "sw_mm_vth0_sky130_fd_pr__pfet_01v8",
-              "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt", "sw_mm_sky130_fd_pr__res_high_po",
-              "sw_mm_sky130_fd_pr__res_generic_po_head"]
-    missing = [name for name in needed if name not in terms]
-    if missing:
-        raise BudgetError(f"the kit's models_global.spice lacks {', '.join(missing)}")
-    return terms
-
-
-def size(params, key):
-    try:
-        return float(params[key])
-    except (KeyError, ValueError) as error:
-        raise BudgetError(f"device without a numeric {key}") from error
-
-
-def fet_sigma(model, params, terms):
-    """Sigma of the kit's delvto for one transistor, in volts."""
-    width, length = size(params, "w"), size(params, "l")
-    sigma = terms[f"sw_mm_vth0_sky130_fd_pr__{model}"] / math.sqrt(width * length)
-    if model == "nfet_01v8":
-        sigma *= ((0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965)
-                  * (0.001 * 56 / (width * length) + 0.999))
-    return sigma
-
-
-def segment_sigma(params, body, head, terms):
-    """Sigma of one res_high_po segment, body and head, in ohms."""
-    width, length = size(params, "w"), size(params, "l")
-    body_sigma = body * terms["sw_mm_sky130_fd_pr__res_high_po"] / math.sqrt(width * length)
-    head_sigma = head * terms["sw_mm_sky130_fd_pr__res_generic_po_head"] / math.sqrt(width)
-    return math.hypot(body_sigma, head_sigma)
 
 
 def group_of(name):
