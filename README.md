@@ -41,8 +41,8 @@ The picture comes from `make picture` (the layout that `make layout` draws).
 
 All figures come from the run `signoff run signoff/kaulin.toml` in ngspice with the kit
 models. The reference core is its netlist extracted from the layout (capacitance only),
-and buf_ref, buf_out, rstring, tap_tree and code_decoder are their schematic netlists.
-Mismatch rows use fixed seeds at tt. The corners sf_lv_hot (sf, 1.62 V, 125 C) and
+and buf_ref, buf_out, rstring, tap_tree and code_decoder are their schematic netlists
+(code_decoder as typed out from its synthesised netlist). Mismatch rows use fixed seeds at tt. The corners sf_lv_hot (sf, 1.62 V, 125 C) and
 fs_hv_hot (fs, 1.98 V, 125 C) are kept from the process crossings beside the three corners
 of the specification.
 
@@ -53,6 +53,8 @@ of the specification.
 | DNL, 20 mismatch samples (LSB) | ≤ 0.5 | 0.027 worst | | | | |
 | INL, 20 mismatch samples (LSB) | ≤ 1 | 0.094 worst | | | | |
 | Full-scale sigma/mean, 40 samples | ≤ 1.333 % | 1.106 % | | | | |
+| Model full-scale sigma/mean | ≤ 1.333 % | 1.141 % | | | | |
+| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.032 | | | | |
 | PSRR at 1 kHz (dB) | ≥ 26 | 44.5 | 41.4 | 48.0 | 47.3 | 47.8 |
 | Output buffer phase margin (deg) | ≥ 55 | 75.4 | 80.6 | 68.3 | 71.0 | 72.5 |
 | Settling after a 10 µs ramp (µs) | ≤ 200 | 52.9 | 92.8 | 38.3 | 67.8 | 42.5 |
@@ -64,17 +66,35 @@ of the specification.
 | Core loop ringing (%) | ≤ 23 | 7.3 | 11.0 | 3.3 | 2.0 | 2.7 |
 | Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 42.4 / 0 | 82.3 / 0 | 27.9 / 0 | 57.3 / 0 | 32.0 / 0 |
 
+The decoder rows run once, with no process corner.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Decoder logic bench, failures | 0 | 0 |
+| Decoder routing and DRC violations | 0 | 0 |
+| Decoder setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 18.08 |
+| Decoder hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.33 |
+
 The overshoot row is the project's own. The core alone, extracted, is signed off by
 `signoff run signoff/vref_core.toml`: DRC, LVS and extraction pass, and the core settles
 within 45.0, 84.9 and 30.3 µs after a 10 µs ramp at tt, ss_cold and ff_hot (0 µs after a
 1 ms ramp), with VREF loaded by buf_ref's input devices and the bias outputs by the
 buffers' bias diodes. The layout is 213.9 × 296.1 µm.
 
-Rows and parts that are not met or not built yet are listed in `signoff/pending`, which CI
-prints. The model rows, the decoder logic rows and two planted faults are not built yet.
-The planted short of buf_out's nulling resistor is not caught, because the phase margin
-without that resistor stays above 55° (60.1° at tt, 55.3° at ff_hot), and it is listed
-there as a miss.
+The model's figures come from its command bench at tt (`doc/model.md`), which runs the
+block decks of `benches/model/` on the same extracted core. Against a 300-sample mismatch
+run of the whole circuit (`make spread-long`, 1.182 %), the model lies 3.5 % low.
+
+Four planted faults are caught: an input pair of buf_ref typed ten times too small
+(model_spread reads 2.26 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
+(pm_out 0 to 4.2°), a swapped S3 and SN3 in the decoder's RTL (65 failures of the logic
+bench), and a common-centroid unit of the core layout wired to the wrong device (lvs of
+`signoff/vref_core.toml`).
+
+Items that are not met are listed in `signoff/pending`, which CI prints. The planted
+short of buf_out's nulling resistor is not caught, because the phase margin without that
+resistor stays above 55° (60.1° at tt, 55.3° at ff_hot), and it is listed there as a
+miss.
 
 ![OUT against code at tt](doc/transfer_tt.png)
 
@@ -98,17 +118,20 @@ The first cut of the core missed the 0.45 to 0.55 V window at every sf and fs cr
 
 ## Using the repository
 
-You need ngspice, xschem, Magic, Netgen, KLayout, Python 3 and the SKY130 PDK under
-`$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs the benches at every
-corner and judges each figure against the locked limits. Only a run whose last line reads
+You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+its stock flow under `$FLOW_HOME`, Python 3 and the SKY130 PDK under `$PDK_ROOT`, and the
+project's sign-off tool `signoff`, which runs the benches at every corner and judges each
+figure against the locked limits. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the linearity bench at typical and plots OUT against code to `doc/transfer_tt.png` |
-| `make figures` | does what `make sim` does, then runs the drift, startup and psrr benches at tt, ss_cold and ff_hot and the model bench at tt, each in its own folder under `build/figures/` on 2 cores, and draws the curves of `doc/datasheet.md` with `scripts/plot_figures.py` (about 2.5 minutes). Until the model bench exists it stops with an error at the noise curve |
-| `make test` | builds every netlist and the core layout from source and runs the measurement and curve tests |
+| `make figures` | does what `make sim` does, then runs the drift, startup and psrr benches at tt, ss_cold and ff_hot and the model bench at tt, each in its own folder under `build/figures/` on 2 cores, draws the curves of `doc/datasheet.md` with `scripts/plot_figures.py`, and redraws the core layout picture (about 5 minutes) |
+| `make model` | runs the model bench at typical into `build/model` (about 2.5 minutes on one core) |
+| `make spread-long` | runs the spread bench with 300 mismatch samples at typical and writes `doc/spread_long.md` (about 4.5 minutes on 3 cores) |
+| `make test` | builds every netlist, the decoder's synthesised netlist and the core layout from source, and runs the tests of the measurements, curves, model and decoder scripts |
 | `make layout` | draws the core layout into `build/layout/vref_core.gds` |
 | `make picture` | writes `doc/vref_core_layout.png` from that layout |
 | `make crossings` | runs the process crossings and writes `doc/crossings.md` (about 5 minutes on 8 cores) |
@@ -137,6 +160,9 @@ known signals.
 | stab_core | ring_pct | 20 nA steps into VRN and VRP, ringing on VRN, GPN, VRP and GNP, worst of the four |
 | startup_core | settle_us | VREF after 10 µs and 1 ms ramps, from the ramp end, the run length if VREF ends outside 0.457 to 0.559 V or the start-up is still on |
 | core (signoff/vref_core.toml) | settle_us | the same figure on the extracted core alone |
+| model | vfs_sigma_rel and the model's other figures | `model/kaulin_model.py` runs the block decks of `benches/model/` and sums each device's sensitivity times its Pelgrom sigma (`doc/model.md`) |
+| logic | failures | `scripts/logic_bench.py` runs the self-checking Icarus bench `rtl/code_decoder_tb.sv` over every code, with the reset test (`doc/decoder.md`) |
+| flow | route_violations, setup_slack_ns, hold_slack_ns | `flow/run.sh` runs the stock OpenROAD flow on sky130hd, its KLayout DRC and the timing at the slow and fast corners with a 5 % derate |
 
 The small-signal benches record the DC working point and refuse it when the PMOS
 generator voltage differs by more than 20 mV from its value after a power-up transient, or
@@ -147,6 +173,10 @@ the PMOS generator that power-up never reaches (see `doc/design_notes.md`).
 
 | File | Content |
 |---|---|
+| `doc/datasheet.md` | the user's datasheet: ports, operating conditions, every figure with its run, the curves |
+| `doc/model.md` | the model's equations, parameters, figures and its bias against the long mismatch run |
+| `doc/spread_long.md` | the 300-sample spread run, generated by `make spread-long` |
+| `doc/decoder.md` | the decoder's RTL, bench, flow and transistor netlist |
 | `doc/error_budget.md` | core sizing, error gain, mismatch budget, headroom at ss_cold, operating points at ff, 125 C |
 | `doc/crossings.md` | the process crossings, generated by `make crossings` |
 | `doc/attempts/crossings-1.md` | the re-centring of the core for the crossings |

@@ -32,7 +32,8 @@ the tree and the code decoder are schematics. Every output is untrimmed.
 | CODE0 .. CODE5 | CMOS levels, low at VSS and high at VDD, held static |
 | Code range | 2 to 63 |
 
-The code pins enter sky130_fd_sc_hd buf_1 and inv_1 cells. Every bench drives them through
+Each code pin enters a sky130_fd_sc_hd buf_4 and an inv_1 of the decoder, as synthesis
+mapped it (doc/decoder.md). Every bench drives them through
 1 kΩ with 1 ns edges and loads OUT with 10 pF alone, so a resistive load on OUT is not
 characterised.
 
@@ -74,19 +75,24 @@ code change is not characterised.
 Every figure comes from ngspice with the kit's models. The whole-circuit benches simulate
 the reference core as its netlist extracted from the layout (capacitance only) and the
 other blocks as their schematic netlists, with estimated wire loads between the blocks.
-This datasheet calls that netlist the extracted core. The Python model of the circuit is
-not built yet, so no figure comes from the model.
+This datasheet calls that netlist the extracted core. The model's figures come from the
+Python model of `doc/model.md`, which takes its parameters from block runs on the same
+netlists, and each says so. The decoder's figures come from its RTL and from the stock
+OpenROAD flow.
 
 | Run | Command | Netlist |
 |---|---|---|
-| sign-off | `signoff run signoff/kaulin.toml` on commit 91c5d73 | extracted core |
-| curves | `make figures` (benches and circuits as in commit 91c5d73) | extracted core |
+| sign-off | `signoff run signoff/kaulin.toml`, as CI (`.ci/run`) runs it | extracted core |
+| curves | `make figures` | extracted core, and the model for the noise |
+| model | `make model`, the model bench of the sign-off at tt | model, from block runs on the extracted core |
+| long spread | `make spread-long` (see doc/spread_long.md) | extracted core |
 | core runs | `signoff sim signoff/vref_core.toml core --corner tt,ss_cold,ff_hot` and `signoff run signoff/vref_core.toml --only drc,lvs`, on the same circuits | the core alone, extracted |
 | core budget | `make core-budget` (see doc/error_budget.md) | the core alone, schematic |
-| crossings | `make crossings` (see doc/crossings.md) | extracted core |
+| crossings | `make crossings` (see doc/crossings.md) | extracted core, with the decoder of buf_1 and inv_1 cells that came before the synthesised one |
 
 The curves run gave the same drift, PSRR and settling figures as the sign-off at tt,
-ss_cold and ff_hot, to every printed digit.
+ss_cold and ff_hot, to every printed digit. The decoder's cells hold static levels, and
+the supply, drift, PSRR and settling figures were the same with the earlier decoder.
 
 ## Electrical characteristics
 
@@ -112,10 +118,29 @@ the project's own.
 | Reference buffer phase margin (°) | ≥ 45 | 69.8 | 73.7 | 64.9 | 68.4 | 67.9 | sign-off, stab_ref |
 | Core loop ringing after a 20 nA step (%) | ≤ 23 | 7.3 | 11.0 | 3.3 | 2.0 | 2.7 | sign-off, stab_core |
 | Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 42.4, 0 | 82.3, 0 | 27.9, 0 | 57.3, 0 | 32.0, 0 | sign-off, startup_core |
-| Output noise density | | | | | | | not built yet (model) |
+| Full-scale sigma over mean, model | ≤ 1.333 % | 1.141 % | | | | | model, model bench |
+| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.032 | | | | | model and sign-off, goal model_sigma_error |
+| Full-scale sigma over mean, 300 mismatch samples | | 1.182 % | | | | | long spread, spread |
+| Offset sigma of buf_ref and of buf_out (mV) | | 1.16, 1.00 | | | | | model, model bench |
+| Sigma of the string INL, largest over codes (LSB) | | 0.032 at code 32 | | | | | model, model bench |
+| Full-scale drift, model (ppm/C) | | 7.5 | | | | | model, model bench |
+| Output noise density at 1 kHz, estimate from .noise (nV/√Hz) | | 738 | | | | | model, model bench |
+| Output noise from 0.1 to 10 Hz, estimate from .noise (µV rms) | | 33.2 | | | | | model, model bench |
 
 Every row is met at every corner where it is taken. The stretch limit of 100 ppm/C on
-drift is met too.
+drift is met too. The model lies 3.5 % below the 300-sample run, within the ±6.7 % that a
+300-sample sigma scatters (doc/model.md). The core brings 94 % of the low-frequency noise
+power. Both noise figures are estimates from .noise of the core and buffers, not
+measurements of a transient.
+
+The decoder's rows run once, with no process corner.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| Failures of the self-checking Icarus bench and reset test | 0 | 0 | sign-off, logic |
+| Routing and DRC violations of the decoder's flow | 0 | 0 | sign-off, flow |
+| Worst setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 18.08 | sign-off, flow |
+| Worst hold slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.33 | sign-off, flow |
 
 The reference core alone is judged in its own configuration, signoff/vref_core.toml,
 with VREF loaded by buf_ref's input devices and its bias outputs by the buffers' bias
@@ -163,8 +188,8 @@ The largest start-up overshoot is 2.6 % at sf_hv_cold, against the limit of 5 %.
 ## Curves
 
 `make figures` runs each bench below with `signoff sim signoff/kaulin.toml` in its own
-folder under build/figures/ and draws the curves with scripts/plot_figures.py. Each
-picture names the command that made it and the netlist that it simulated. `make sim`
+folder under build/figures/, the model bench too, and draws the curves with
+scripts/plot_figures.py. Each picture names the command that made it and the netlist that it simulated. `make sim`
 draws the transfer curve alone.
 
 ![OUT against code at tt](transfer_tt.png)
@@ -191,23 +216,30 @@ is 3 dB below its low-frequency value at 5.6 to 7.9 kHz, has its minimum of 25.5
 between 110 and 220 kHz and rises again near 700 kHz. The specification's limit of 26 dB
 holds at 1 kHz, and at ff_hot the rejection dips 0.5 dB below it near 220 kHz.
 
-The output noise density curve is not there yet. `make figures` takes it from the model
-bench (`signoff sim signoff/kaulin.toml model --corner tt`), which will write it as an
-estimate from .noise, and stops with an error until that bench exists.
+![Output noise density at tt](noise_tt.png)
 
-## Not met and not built yet
+Output noise density at code 63 and tt from 0.1 Hz to 1 MHz, from the model bench. It is
+an estimate from .noise of the core and of both buffers, each carried to OUT through the
+gains that follow it. Below about 1 kHz the density falls as 1/√f, the flicker noise of
+the core, which brings 94 % of the noise power from 0.1 to 10 Hz.
 
-These items stand in signoff/pending, which CI prints.
+![Reference core layout](vref_core_layout.png)
+
+The reference core as `make layout` draws it from layout/vref_core.tcl, 213.9 × 296.1 µm,
+with its mirrors in common-centroid row pairs and its resistors in one interleaved array.
+`make figures` redraws the picture with `make picture`.
+
+## Not met
+
+The sign-off plants four slips in copies of the design and checks that a row catches
+each: an input pair of buf_ref typed ten times too small (model_spread), the Miller
+capacitor of buf_out typed with L = 4.2 for 42 µm (pm_out), a swapped S3 and SN3 in the
+decoder's RTL (logic_bench), and a common-centroid unit of the core layout wired to the
+wrong device (lvs of signoff/vref_core.toml). One more planted slip is not caught. It
+stands in signoff/pending, which CI prints.
 
 | Item | State | Reason |
 |---|---|---|
-| Python model of offset, drift, string INL and noise | not built yet | the model bench does not exist, so the output noise density and every model figure are missing |
-| Model full-scale sigma (row model_spread) | not built yet | needs the model |
-| Model sigma against the 40-sample spread run (goal model_sigma_error) | not built yet | needs the model figure. The spread run on the extracted core gives 1.106 % sigma over mean at tt |
-| Decoder logic bench (row logic_bench) | not built yet | the decoder is standard cells in SPICE, and its SystemVerilog RTL, self-checking bench and Icarus reset test are not written |
-| Decoder routing, setup and hold slack (rows logic_route, logic_setup, logic_hold) | not built yet | the decoder has no OpenROAD flow script |
-| Planted input pair of buf_ref ten times too small | not built yet | aimed at the model's spread row |
-| Planted swap of an S and SN bit in the decoder | not built yet | aimed at the decoder logic bench |
 | Planted short of buf_out's nulling resistor | not caught | with the resistor shorted, the output buffer phase margin still reads 60.1° at tt, 62.6° at ss_cold, 55.3° at ff_hot, 58.4° at sf_lv_hot and 58.3° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it |
 
 The core budget also records three targets of the design plan that the core misses,
