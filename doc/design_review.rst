@@ -169,9 +169,9 @@ Case 17 came from the run of the planted faults on the drawn core
      - The model's bias is measured once against a 300-sample mismatch run, from a
        make target whose result is recorded. Systematic terms are removed until the
        bias is a few per cent, and the model is never tuned to the 40-sample draw.
-     - model_sigma_error (0.032 at tt) and the 300-sample run of ``make
-       spread-long`` (``doc/spread_long.md``), 1.182 %, which the model's 1.141 %
-       lies 3.5 % below (``doc/model.md``).
+     - model_sigma_error (0.018 at tt) and the 300-sample run of ``make
+       spread-long`` (``doc/spread_long.md``), 1.166 %, which the model's 1.141 %
+       lies 2.1 % below (``doc/model.md``).
    * - 16
      - The core mirrors have odd unit counts (MP1 5, MP2 1, MP5 3, MN4 3), which
        cannot all share the centre of one row pair. The single MP2 unit, whose

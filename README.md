@@ -52,19 +52,19 @@ of the specification.
 | Full-scale drift, box (ppm/C) | ≤ 200 (stretch 100) | 7.5 | 16.7 | 37.9 | 20.5 | 19.8 |
 | DNL, 20 mismatch samples (LSB) | ≤ 0.5 | 0.027 worst | | | | |
 | INL, 20 mismatch samples (LSB) | ≤ 1 | 0.094 worst | | | | |
-| Full-scale sigma/mean, 40 samples | ≤ 1.333 % | 1.106 % | | | | |
+| Full-scale sigma/mean, 40 samples | ≤ 1.333 % | 1.163 % | | | | |
 | Model full-scale sigma/mean | ≤ 1.333 % | 1.141 % | | | | |
-| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.032 | | | | |
+| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.018 | | | | |
 | PSRR at 1 kHz (dB) | ≥ 26 | 44.5 | 41.4 | 48.0 | 47.3 | 47.8 |
 | Output buffer phase margin (deg) | ≥ 55 | 75.4 | 80.6 | 68.3 | 71.0 | 72.5 |
 | Settling after a 10 µs ramp (µs) | ≤ 200 | 52.9 | 92.8 | 38.3 | 67.8 | 42.5 |
 | Start-up overshoot of OUT (%) | ≤ 5 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | Worst error at codes 2, 32, 63 (% of 504 mV) | ≤ 2 | 0.059 | | | | |
-| Codes 2 and 32 against the full-scale line (LSB) | ≤ 1 | 0.0011 | 0.0009 | 0.0085 | 0.0093 | 0.0488 |
+| Codes 2 and 32 against the full-scale line (LSB) | ≤ 1 | 0.0011 | 0.0010 | 0.0085 | 0.0093 | 0.0488 |
 | Full-scale output (V) | 0.45 to 0.55 | 0.5037 | 0.5077 | 0.5050 | 0.4662 | 0.5401 |
 | Reference buffer phase margin (deg) | ≥ 45 | 69.8 | 73.7 | 64.9 | 68.4 | 67.9 |
 | Core loop ringing (%) | ≤ 23 | 7.3 | 11.0 | 3.3 | 2.0 | 2.7 |
-| Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 42.4 / 0 | 82.3 / 0 | 27.9 / 0 | 57.3 / 0 | 32.0 / 0 |
+| Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 42.4 / 0 | 82.2 / 0 | 27.9 / 0 | 57.3 / 0 | 32.0 / 0 |
 
 The decoder rows run once, with no process corner.
 
@@ -83,7 +83,7 @@ buffers' bias diodes. The layout is 213.9 × 296.1 µm.
 
 The model's figures come from its command bench at tt (`doc/model.md`), which runs the
 block decks of `benches/model/` on the same extracted core. Against a 300-sample mismatch
-run of the whole circuit (`make spread-long`, 1.182 %), the model lies 3.5 % low.
+run of the whole circuit (`make spread-long`, 1.166 %), the model lies 2.1 % low.
 
 Four planted faults are caught: an input pair of buf_ref typed ten times too small
 (model_spread reads 2.26 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
@@ -130,7 +130,7 @@ pending list.
 | `make sim` | runs the linearity bench at typical and plots OUT against code to `doc/transfer_tt.png` |
 | `make figures` | does what `make sim` does, then runs the drift, startup and psrr benches at tt, ss_cold and ff_hot and the model bench at tt, each in its own folder under `build/figures/` on 2 cores, draws the curves of `doc/datasheet.md` with `scripts/plot_figures.py`, and redraws the core layout picture (about 5 minutes) |
 | `make model` | runs the model bench at typical into `build/model` (about 2.5 minutes on one core) |
-| `make spread-long` | runs the spread bench with 300 mismatch samples at typical and writes `doc/spread_long.md` (about 4.5 minutes on 3 cores) |
+| `make spread-long` | runs the spread bench with 300 mismatch samples at typical and writes `doc/spread_long.md` (about 3 minutes with `SPREAD_CORES=6`) |
 | `make test` | builds every netlist, the decoder's synthesised netlist and the core layout from source, and runs the tests of the measurements, curves, model and decoder scripts |
 | `make layout` | draws the core layout into `build/layout/vref_core.gds` |
 | `make picture` | writes `doc/vref_core_layout.png` from that layout |
@@ -138,7 +138,7 @@ pending list.
 | `make core-budget` | runs the core's block decks in `benches/core/` for `doc/error_budget.md` |
 | `make check` | runs what CI runs (`.ci/run`): installs missing tools, `make test`, `signoff run` on every configuration, and prints `signoff/pending` |
 
-A whole `signoff run signoff/kaulin.toml` takes about 4 minutes on 8 cores.
+A whole `signoff run signoff/kaulin.toml` takes about 8.5 minutes on 8 cores, 3 of them for the planted faults, and the whole of CI about 9.5 minutes.
 
 ## Benches
 

@@ -107,20 +107,20 @@ the project's own.
 | DNL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 0.5 | 0.027 | | | | | sign-off, linearity |
 | INL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 1 | 0.094 | | | | | sign-off, linearity |
 | DNL and INL without mismatch (LSB) | | 0.0003, 0.0007 | | | | | curves, linearity |
-| Full-scale sigma over mean, 40 mismatch samples | ≤ 1.333 % | 1.106 % | | | | | sign-off, spread |
+| Full-scale sigma over mean, 40 mismatch samples | ≤ 1.333 % | 1.163 % | | | | | sign-off, spread |
 | PSRR at 1 kHz (dB) | ≥ 26 | 44.5 | 41.4 | 48.0 | 47.3 | 47.8 | sign-off, psrr |
 | Output buffer phase margin into 10 pF (°) | ≥ 55 | 75.4 | 80.6 | 68.3 | 71.0 | 72.5 | sign-off, stab_out |
 | Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 52.9 | 92.8 | 38.3 | 67.8 | 42.5 | sign-off, startup |
 | Start-up overshoot of OUT (%) | ≤ 5 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | sign-off, startup |
 | Worst error at codes 2, 32 and 63 (% of 504 mV) | ≤ 2 | 0.059 | | | | | sign-off, function |
-| Codes 2 and 32 against the line from zero to code 63 (LSB) | ≤ 1 | 0.0011 | 0.0009 | 0.0085 | 0.0093 | 0.0488 | sign-off, function |
+| Codes 2 and 32 against the line from zero to code 63 (LSB) | ≤ 1 | 0.0011 | 0.0010 | 0.0085 | 0.0093 | 0.0488 | sign-off, function |
 | Full-scale output (V) | 0.45 to 0.55 | 0.5037 | 0.5077 | 0.5050 | 0.4662 | 0.5401 | sign-off, function |
 | Reference buffer phase margin (°) | ≥ 45 | 69.8 | 73.7 | 64.9 | 68.4 | 67.9 | sign-off, stab_ref |
 | Core loop ringing after a 20 nA step (%) | ≤ 23 | 7.3 | 11.0 | 3.3 | 2.0 | 2.7 | sign-off, stab_core |
-| Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 42.4, 0 | 82.3, 0 | 27.9, 0 | 57.3, 0 | 32.0, 0 | sign-off, startup_core |
+| Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 42.4, 0 | 82.2, 0 | 27.9, 0 | 57.3, 0 | 32.0, 0 | sign-off, startup_core |
 | Full-scale sigma over mean, model | ≤ 1.333 % | 1.141 % | | | | | model, model bench |
-| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.032 | | | | | model and sign-off, goal model_sigma_error |
-| Full-scale sigma over mean, 300 mismatch samples | | 1.182 % | | | | | long spread, spread |
+| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.018 | | | | | model and sign-off, goal model_sigma_error |
+| Full-scale sigma over mean, 300 mismatch samples | | 1.166 % | | | | | long spread, spread |
 | Offset sigma of buf_ref and of buf_out (mV) | | 1.16, 1.00 | | | | | model, model bench |
 | Sigma of the string INL, largest over codes (LSB) | | 0.032 at code 32 | | | | | model, model bench |
 | Full-scale drift, model (ppm/C) | | 7.5 | | | | | model, model bench |
@@ -128,7 +128,7 @@ the project's own.
 | Output noise from 0.1 to 10 Hz, estimate from .noise (µV rms) | | 33.2 | | | | | model, model bench |
 
 Every row is met at every corner where it is taken. The stretch limit of 100 ppm/C on
-drift is met too. The model lies 3.5 % below the 300-sample run, within the ±6.7 % that a
+drift is met too. The model lies 2.1 % below the 300-sample run, within the ±6.7 % that a
 300-sample sigma scatters (doc/model.md). The core brings 94 % of the low-frequency noise
 power. Both noise figures are estimates from .noise of the core and buffers, not
 measurements of a transient.

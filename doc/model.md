@@ -136,21 +136,26 @@ of the 1.00 mV of buf_out. `sigma_terms.csv` lists every device. The core also b
 `make spread-long` runs the spread bench at tt with 300 mismatch samples on the extracted
 core, `signoff sim signoff/kaulin.toml spread --corner tt --samples 300 -j 3 --out
 build/spread_long`, and `scripts/spread_long.py` writes the result into
-`doc/spread_long.md`. It took 4.5 minutes on 3 cores.
+`doc/spread_long.md`. It takes about 3 minutes on 6 cores (`make spread-long
+SPREAD_CORES=6`).
 
 | Run | Full-scale sigma over mean | Model over run |
 |---|---|---|
-| spread, 300 samples (seeds 1 to 300) | 1.182 % | 0.965 |
-| spread, 40 samples (seeds 1 to 40, the fullscale_spread row) | 1.106 % | 1.032 |
+| spread, 300 samples (seeds 1 to 300) | 1.166 % | 0.979 |
+| spread, 40 samples (seeds 1 to 40, the fullscale_spread row of CI) | 1.163 % | 0.982 |
 
-The model lies 3.5 % below the 300-sample run. The 90 % interval of a 300-sample sigma is
-±6.7 %, so this bias cannot be told from zero, and it was measured once, with no term
-removed or changed after the comparison. The model covers every device that carries DC
+The model lies 2.1 % below the 300-sample run. The 90 % interval of a 300-sample sigma is
+±6.7 %, so this bias cannot be told from zero, and no term was removed or changed after
+the comparison. The comparison was first made while the circuit still had the earlier
+decoder netlist of buf_1 and inv_1 cells. That long run gave 1.182 %, and the model lay
+3.5 % below it. The decoder typed out from synthesis brings other cells into the
+netlist, which changes the mismatch draw of every sample, and the model's figure stayed
+at 1.141 %. The model covers every device that carries DC
 current on the path to OUT. The kit's mismatch terms that act at DC are delvto of each
 transistor and the body and head resistance of each resistor, and the model takes all of
 them. The MIM capacitors also vary, but they carry no DC current. The tap tree and the decoder carry no DC current at code 63 and are left out.
-The goal model_sigma_error, |model_spread/fullscale_spread − 1|, is 0.032 against its
-bound of 0.25.
+The goal model_sigma_error, |model_spread/fullscale_spread − 1|, is 0.018 against its
+bound of 0.25 in the sign-off run of CI.
 
 The other figures agree with the transistor benches of the same netlists. The drift
 bench gives 7.5 ppm/C at tt against the model's 7.53 ppm/C. The linearity bench gives
