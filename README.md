@@ -138,7 +138,7 @@ pending list.
 | `make core-budget` | runs the core's block decks in `benches/core/` for `doc/error_budget.md` |
 | `make check` | runs what CI runs (`.ci/run`): installs missing tools, `make test`, `signoff run` on every configuration, and prints `signoff/pending` |
 
-A whole `signoff run signoff/kaulin.toml` takes about 8.5 minutes on 8 cores, 3 of them for the planted faults, and the whole of CI about 9.5 minutes.
+A whole `signoff run signoff/kaulin.toml` takes about 8.5 minutes on 8 cores, 3 minutes of it for the planted faults, and the whole of CI about 9.5 minutes.
 
 ## Benches
 
