@@ -5,6 +5,7 @@ import math
 import os
 import pathlib
 import re
+import statistics
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
@@ -144,9 +145,7 @@ def budget_rows(sens, devices, terms):
 
 
 def spread(values):
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return mean, sigma
+    return statistics.mean(values), statistics.stdev(values)
 
 
 def table(header, rows):

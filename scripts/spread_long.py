@@ -4,6 +4,7 @@
 import math
 import pathlib
 import re
+import statistics
 import sys
 
 VALUE = re.compile(r"^vfs_v = (\S+)\s*$", re.MULTILINE)
@@ -48,8 +49,7 @@ def spread(values):
     """Mean, sample sigma and sigma over mean."""
     if len(values) < 2:
         raise SpreadError("a spread needs two samples at least")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    mean, sigma = statistics.mean(values), statistics.stdev(values)
     return mean, sigma, sigma / mean
 
 
