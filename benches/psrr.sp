@@ -43,7 +43,7 @@ set vgp_op = "$&vgp"
 set startup_drive_op = "$&startup_drive"
 destroy
 
-ac dec 20 10 1meg
+ac dec 20 10 10meg
 
 * write output against supply ripple
 let vout = v(out)

@@ -5,7 +5,7 @@
 .subckt kaulin_chain VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 OUT OUT_SENSE VTOP VTOP_SENSE
 
 * reference core
-xcore VDD VSS VREF IBREF IBOUT vref_core
+xcore VDD VSS VREF IBREF IBOUT HOLD vref_core
 
 * reference buffer
 xbref VDD VSS VREF VTOP_SENSE VTOP IBREF buf_ref
@@ -17,7 +17,7 @@ xtree VSS VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
 xdec VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 S0 S1 S2 S3 S4 S5 SN0 SN1 SN2 SN3 SN4 SN5 code_decoder
 
 * output buffer
-xbout VDD VSS VSEL OUT_SENSE OUT IBOUT buf_out
+xbout VDD VSS VSEL OUT_SENSE OUT IBOUT HOLD buf_out
 
 * estimated wire loads
 * Lengths are estimates for a block-to-block route. The 63 tap lines and the nodes inside the

@@ -149,11 +149,28 @@ def ring_pct(times, values, t_start, t_stop=math.inf):
 
 # Settling
 
+def last_outside(times, values, target, band):
+    """Last time the trace lies more than band from target, the first sample if never."""
+    last = times[0]
+    for index in range(len(times) - 1, -1, -1):
+        if abs(values[index] - target) > band:
+            if index + 1 < len(times):
+                t0, t1 = times[index], times[index + 1]
+                e0 = abs(values[index] - target) - band
+                e1 = abs(values[index + 1] - target) - band
+                last = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+            else:
+                last = times[index]
+            break
+    return last
+
+
 def settle_us(times, values, origin, window, tolerance=0.01, min_run=None,
-              clip=False, stuck=False):
+              clip=False, stuck=False, band=None):
     """Microseconds from origin to the last time outside tolerance of the final value.
 
-    A final value outside window, or a stuck flag, gives the run length.
+    band, in volts, replaces the relative tolerance where given. A final value
+    outside window, or a stuck flag, gives the run length.
     """
     if len(times) != len(values) or len(times) < 2:
         raise MeasureError("time and value lengths differ or are too short")
@@ -164,19 +181,9 @@ def settle_us(times, values, origin, window, tolerance=0.01, min_run=None,
     low, high = window
     if stuck or not low <= final <= high:
         return run_length * 1e6
-    band = tolerance * abs(final)
-    last = times[0]
-    for index in range(len(times) - 1, -1, -1):
-        if abs(values[index] - final) > band:
-            if index + 1 < len(times):
-                t0, t1 = times[index], times[index + 1]
-                e0 = abs(values[index] - final) - band
-                e1 = abs(values[index + 1] - final) - band
-                last = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
-            else:
-                last = times[index]
-            break
-    settle = last - origin
+    if band is None:
+        band = tolerance * abs(final)
+    settle = last_outside(times, values, final, band) - origin
     if clip:
         settle = max(0.0, settle)
     return settle * 1e6
@@ -192,6 +199,113 @@ def overshoot_pct(values):
     if final <= 0:
         raise MeasureError(f"final value {final:.4g} is not positive")
     return max(0.0, max(values) - final) / final * 100
+
+
+# Power events
+
+def code_window(code):
+    """Final level of a code, scaled from the full-scale window of 0.45 to 0.55 V."""
+    if not 1 <= code <= 63:
+        raise MeasureError(f"code {code} outside 1 to 63")
+    return 0.45 * code / 63, 0.55 * code / 63
+
+
+def code_band(code, level):
+    """Settling band: 1 % of the level, or 1 LSB at code 2 and below."""
+    return LSB_NOMINAL if code <= 2 else 0.01 * abs(level)
+
+
+def supply_events(times, supply, threshold=0.05):
+    """Times where the supply leaves its level and where it reaches the next one.
+
+    The supply is piecewise flat between ramps. An event starts at the first
+    sample that moves more than threshold from the last flat level and ends
+    where the supply stops moving. Power-up from zero is the first event.
+    """
+    if len(times) != len(supply) or len(times) < 3:
+        raise MeasureError("time and supply lengths differ or are too short")
+    events = []
+    level = supply[0]
+    index = 0
+    while index < len(times):
+        if abs(supply[index] - level) > threshold:
+            start = index - 1 if index > 0 else 0
+            while index + 1 < len(times) and abs(supply[index + 1] - supply[index]) > 1e-6 * max(1.0, abs(supply[index])):
+                index += 1
+            events.append((times[start], times[index], supply[start], supply[index]))
+            level = supply[index]
+        index += 1
+    return events
+
+
+def peak_above_mv(values, reference):
+    """Largest excursion above reference, in mV, 0 when the trace stays below."""
+    if not values:
+        raise MeasureError("no samples")
+    return max(0.0, max(values) - reference) * 1e3
+
+
+def largest_move_mv(values, reference):
+    """Largest excursion either side of reference, in mV."""
+    if not values:
+        raise MeasureError("no samples")
+    return max(abs(value - reference) for value in values) * 1e3
+
+
+def powerup_figures(times, vout, supply, code):
+    """Peak above the final value in mV, and settling from the end of the ramp in us."""
+    events = supply_events(times, supply)
+    if not events or events[0][2] > 0.1:
+        raise MeasureError("supply does not ramp up from zero")
+    ramp_end = events[0][1]
+    final = vout[-1]
+    peak = peak_above_mv(vout, final)
+    settle = settle_us(times, vout, origin=ramp_end, window=code_window(code), clip=True,
+                       min_run=ramp_end + 400e-6, band=code_band(code, final))
+    return peak, settle
+
+
+def dip_figures(times, vout, supply, code):
+    """Peak above the level before the dip in mV, and recovery from the dip's end in us.
+
+    A level before the dip outside its code's window gives the run length as
+    recovery, since there was nothing to recover to.
+    """
+    events = supply_events(times, supply)
+    if len(events) < 3:
+        raise MeasureError(f"{len(events)} supply events, need power-up, dip and return")
+    dip_start = events[1][0]
+    dip_end = events[2][1]
+    if events[1][3] >= events[1][2] or events[2][3] <= events[2][2]:
+        raise MeasureError("second and third supply events are not a dip and its return")
+    if times[-1] < dip_end + 250e-6:
+        raise MeasureError(f"run ends {(times[-1] - dip_end) * 1e6:.3g} us after the dip, need 250 us")
+    before = interpolate(times, vout, dip_start)
+    after = [v for t, v in zip(times, vout) if t >= dip_start]
+    peak = peak_above_mv(after, before)
+    low, high = code_window(code)
+    if not low <= before <= high:
+        return peak, times[-1] * 1e6
+    late = [(t, v) for t, v in zip(times, vout) if t >= dip_start]
+    last = last_outside([t for t, _ in late], [v for _, v in late], before, code_band(code, before))
+    return peak, max(0.0, last - dip_end) * 1e6
+
+
+def line_step_mv(times, vout, supply, window=(0.45, 0.55)):
+    """Largest move of OUT from its level before each supply step, in mV, worst step."""
+    events = supply_events(times, supply)
+    steps = events[1:]
+    if len(steps) < 2:
+        raise MeasureError(f"{len(steps)} supply steps after power-up, need one each way")
+    moves = []
+    for index, (start, _, _, _) in enumerate(steps):
+        stop = steps[index + 1][0] if index + 1 < len(steps) else times[-1]
+        before = interpolate(times, vout, start)
+        if not window[0] <= before <= window[1]:
+            raise MeasureError(f"OUT is {before:.4g} V before the step at {start * 1e6:.4g} us, "
+                               f"outside {window[0]} to {window[1]} V")
+        moves.append(largest_move_mv([v for t, v in zip(times, vout) if start <= t <= stop], before))
+    return worst(moves)
 
 
 # Static figures
@@ -248,9 +362,26 @@ def psrr_db(freqs, out, supply, at=1e3):
         if s == 0:
             raise MeasureError("supply stimulus is zero")
         gains.append(abs(o / s))
+    if not freqs[0] <= at <= freqs[-1]:
+        raise MeasureError(f"{at} Hz outside the sweep {freqs[0]:.3g} to {freqs[-1]:.3g} Hz")
     logs = [math.log10(f) for f in freqs]
     gain = 10 ** interpolate(logs, [math.log10(max(g, 1e-30)) for g in gains], math.log10(at))
     return -20 * math.log10(gain)
+
+
+def psrr_worst_db(freqs, out, supply, low=10.0, high=10e6):
+    """Lowest PSRR over low to high, which the sweep must span."""
+    if not len(freqs) == len(out) == len(supply):
+        raise MeasureError("column lengths differ")
+    if freqs[0] > low * (1 + 1e-6) or freqs[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"sweep {freqs[0]:.3g} to {freqs[-1]:.3g} Hz does not span {low:.3g} to {high:.3g} Hz")
+    rejections = []
+    for f, o, s in zip(freqs, out, supply):
+        if s == 0:
+            raise MeasureError("supply stimulus is zero")
+        if low * (1 - 1e-6) <= f <= high * (1 + 1e-6):
+            rejections.append(-20 * math.log10(max(abs(o / s), 1e-30)))
+    return min(rejections)
 
 
 def average(times, values, start, stop):
@@ -325,7 +456,9 @@ def main(argv):
 
     elif figure == "psrr":
         table = read_table(data_path("psrr.dat"))
-        report("psrr_db", psrr_db(scale(table), column(table, "vout"), column(table, "vsupply")))
+        freqs, vout, vsupply = scale(table), column(table, "vout"), column(table, "vsupply")
+        report("psrr_db", psrr_db(freqs, vout, vsupply))
+        report("psrr_worst_db", psrr_worst_db(freqs, vout, vsupply))
 
     elif figure == "pm":
         table = read_table(data_path("loop.dat"))
@@ -352,6 +485,25 @@ def main(argv):
         times, vout = scale(table), column(table, "vout")
         report("settle_us", settle_us(times, vout, origin=0.0, window=(0.45, 0.55), min_run=600e-6))
         report("overshoot_pct", overshoot_pct(vout))
+
+    elif figure in ("powerup", "dip"):
+        if "SIGNOFF_CODE" not in os.environ:
+            raise MeasureError("SIGNOFF_CODE is not set")
+        code = round(float(os.environ["SIGNOFF_CODE"]))
+        table = read_table(data_path(f"{figure}.dat"))
+        times, vout, vsupply = scale(table), column(table, "vout"), column(table, "vsupply")
+        if figure == "powerup":
+            peak, settle = powerup_figures(times, vout, vsupply, code)
+            report("peak_mv", peak)
+            report("settle_us", settle)
+        else:
+            peak, recover = dip_figures(times, vout, vsupply, code)
+            report("peak_mv", peak)
+            report("recover_us", recover)
+
+    elif figure == "line_step":
+        table = read_table(data_path("line_step.dat"))
+        report("move_mv", line_step_mv(scale(table), column(table, "vout"), column(table, "vsupply")))
 
     elif figure == "startup_core":
         table = read_table(data_path("startup_core.dat"))

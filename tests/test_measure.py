@@ -191,6 +191,159 @@ def test_settle_fails_on_short_run():
         measure.settle_us(SETTLE_TIMES, values, 0.0, (0.45, 0.55), min_run=1e-3)
 
 
+# Power events
+
+EVENT_TIMES = [k * 0.5e-6 for k in range(1601)]
+
+
+def supply_trace(points, times=EVENT_TIMES):
+    """Piecewise-linear supply through (time, volts) points."""
+    xs, ys = zip(*points)
+    return [measure.interpolate(list(xs), list(ys), min(t, xs[-1])) for t in times]
+
+
+def test_supply_events_find_ramp_dip_and_return():
+    supply = supply_trace([(0, 0), (10e-6, 1.8), (400e-6, 1.8), (401e-6, 1.0), (421e-6, 1.0),
+                           (431e-6, 1.8), (800e-6, 1.8)])
+    events = measure.supply_events(EVENT_TIMES, supply)
+    assert len(events) == 3
+    assert events[0][1] == pytest.approx(10e-6)
+    assert events[1][0] == pytest.approx(400e-6, abs=0.6e-6)
+    assert events[1][3] == pytest.approx(1.0)
+    assert events[2][1] == pytest.approx(431e-6, abs=0.6e-6)
+    assert events[2][3] == pytest.approx(1.8)
+
+
+def test_peak_above_and_move():
+    assert measure.peak_above_mv([0.500, 0.512, 0.503], 0.504) == pytest.approx(8.0)
+    assert measure.peak_above_mv([0.400, 0.490], 0.504) == 0.0
+    assert measure.largest_move_mv([0.504, 0.497, 0.508], 0.504) == pytest.approx(7.0)
+    assert measure.largest_move_mv([0.504, 0.508, 0.497], 0.504) == pytest.approx(7.0)
+    with pytest.raises(MeasureError):
+        measure.peak_above_mv([], 0.5)
+
+
+def test_code_window_and_band():
+    assert measure.code_window(63) == pytest.approx((0.45, 0.55))
+    assert measure.code_window(2) == pytest.approx((0.45 * 2 / 63, 0.55 * 2 / 63))
+    assert measure.code_band(2, 0.016) == pytest.approx(0.008)
+    assert measure.code_band(32, 0.256) == pytest.approx(0.00256)
+    with pytest.raises(MeasureError):
+        measure.code_window(0)
+
+
+def powerup_trace(final, ramp, bump=0.0, tau=20e-6):
+    times = [k * 0.5e-6 for k in range(int((ramp + 500e-6) / 0.5e-6) + 1)]
+    supply = [1.8 * min(1.0, t / ramp) for t in times]
+    vout = [final * (1 - math.exp(-max(0.0, t - ramp) / tau))
+            + bump * math.exp(-((t - ramp - 150e-6) / 5e-6) ** 2) for t in times]
+    return times, vout, supply
+
+
+def test_powerup_of_clean_rise_at_code_2():
+    times, vout, supply = powerup_trace(0.016, 10e-6)
+    peak, settle = measure.powerup_figures(times, vout, supply, 2)
+    assert peak == 0.0
+    assert settle == pytest.approx(20e-6 * math.log(0.016 / 0.008) * 1e6, abs=0.5)
+
+
+def test_powerup_peak_and_settle_from_ramp_end():
+    times, vout, supply = powerup_trace(0.504, 1e-3, bump=0.040)
+    peak, settle = measure.powerup_figures(times, vout, supply, 63)
+    assert peak == pytest.approx(40.0, abs=0.5)
+    assert 150 < settle < 165
+
+
+def test_powerup_wrong_level_reads_run_length():
+    times, vout, supply = powerup_trace(0.300, 10e-6)
+    _, settle = measure.powerup_figures(times, vout, supply, 63)
+    assert settle == pytest.approx(times[-1] * 1e6)
+
+
+def dip_trace(rise_mv, final=0.504, recover=30e-6):
+    supply = supply_trace([(0, 0), (10e-6, 1.8), (400e-6, 1.8), (401e-6, 1.0), (421e-6, 1.0),
+                           (431e-6, 1.8), (800e-6, 1.8)])
+    vout = []
+    for t in EVENT_TIMES:
+        level = final * (1 - math.exp(-t / 20e-6))
+        if t >= 431e-6 - 1e-12:
+            level += rise_mv * 1e-3 * math.exp(-(t - 431e-6) / recover)
+        vout.append(level)
+    return vout, supply
+
+
+def test_dip_peak_and_recovery():
+    vout, supply = dip_trace(40.0)
+    peak, recover = measure.dip_figures(EVENT_TIMES, vout, supply, 63)
+    assert peak == pytest.approx(40.0, abs=0.2)
+    assert recover == pytest.approx(30 * math.log(40.0 / 5.04), abs=1.0)
+
+
+def test_dip_that_only_falls_has_no_peak():
+    vout, supply = dip_trace(-100.0, recover=10e-6)
+    peak, recover = measure.dip_figures(EVENT_TIMES, vout, supply, 63)
+    assert peak == pytest.approx(0.0, abs=1e-3)
+    assert recover == pytest.approx(10 * math.log(100.0 / 5.04), abs=1.0)
+
+
+def test_dip_from_a_dead_output_reads_run_length():
+    vout, supply = dip_trace(10.0, final=0.0001)
+    _, recover = measure.dip_figures(EVENT_TIMES, vout, supply, 63)
+    assert recover == pytest.approx(EVENT_TIMES[-1] * 1e6)
+
+
+def test_dip_needs_a_dip():
+    supply = supply_trace([(0, 0), (10e-6, 1.8), (800e-6, 1.8)])
+    with pytest.raises(MeasureError):
+        measure.dip_figures(EVENT_TIMES, [0.5] * len(EVENT_TIMES), supply, 63)
+
+
+def line_trace(up_mv, down_mv):
+    supply = supply_trace([(0, 0), (10e-6, 1.62), (400e-6, 1.62), (401e-6, 1.98), (600e-6, 1.98),
+                           (601e-6, 1.62), (800e-6, 1.62)])
+    vout = []
+    for t in EVENT_TIMES:
+        level = 0.504 * (1 - math.exp(-t / 20e-6))
+        if t >= 401e-6 - 1e-12:
+            level += up_mv * 1e-3 * math.exp(-(t - 401e-6) / 5e-6)
+        if t >= 601e-6 - 1e-12:
+            level -= down_mv * 1e-3 * math.exp(-(t - 601e-6) / 5e-6)
+        vout.append(level)
+    return vout, supply
+
+
+def test_line_step_picks_worse_step_in_both_orders():
+    vout, supply = line_trace(3.0, 9.0)
+    assert measure.line_step_mv(EVENT_TIMES, vout, supply) == pytest.approx(9.0, abs=0.2)
+    vout, supply = line_trace(9.0, 3.0)
+    assert measure.line_step_mv(EVENT_TIMES, vout, supply) == pytest.approx(9.0, abs=0.2)
+
+
+def test_line_step_refuses_dead_output_and_missing_step():
+    vout, supply = line_trace(3.0, 3.0)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.line_step_mv(EVENT_TIMES, [0.1 * v for v in vout], supply)
+    flat = supply_trace([(0, 0), (10e-6, 1.62), (800e-6, 1.62)])
+    with pytest.raises(MeasureError):
+        measure.line_step_mv(EVENT_TIMES, vout, flat)
+
+
+def test_psrr_worst_over_sweep():
+    freqs = log_grid(10, 1e7, 10)
+    out = [0.01 * (1 + 1j * f / 1e4) / (1 + 1j * f / 2e5) ** 2 for f in freqs]
+    supply = [1.0 + 0j] * len(freqs)
+    expected = min(-20 * math.log10(abs(o)) for o in out)
+    assert measure.psrr_worst_db(freqs, out, supply) == pytest.approx(expected)
+    assert 10 < measure.psrr_worst_db(freqs, out, supply) < 40
+    assert measure.psrr_worst_db(freqs, supply, out) < 0
+
+
+def test_psrr_worst_needs_the_whole_sweep():
+    freqs = log_grid(10, 1e6, 10)
+    with pytest.raises(MeasureError, match="span"):
+        measure.psrr_worst_db(freqs, [0.01] * len(freqs), [1.0] * len(freqs))
+
+
 # Static figures
 
 def test_drift_of_linear_slope():
@@ -339,7 +492,7 @@ def test_command_refuses_pm_off_the_working_point(tmp_path):
 ])
 def test_command_refuses_missing_or_garbled_working_point(tmp_path, content):
     pm_loop_file(tmp_path)
-    freqs = log_grid(10, 1e6, 10)
+    freqs = log_grid(10, 1e7, 10)
     write(tmp_path, "psrr.dat", ["frequency", "vout", "vout", "vsupply", "vsupply"],
           [(f, 0.005, 0.0, 1.0, 0.0) for f in freqs])
     write_working_point(tmp_path)
@@ -381,6 +534,42 @@ def test_command_startup_fails_on_garbled_trace(tmp_path):
     assert "not a number" in result.stderr
 
 
+def test_command_powerup_needs_code_and_prints_both_figures(tmp_path):
+    times, vout, supply = powerup_trace(0.256, 10e-6, bump=0.012)
+    write(tmp_path, "powerup.dat", ["time", "vout", "vsupply"], list(zip(times, vout, supply)))
+    assert run_measure(tmp_path, "powerup").returncode != 0
+    result = run_measure(tmp_path, "powerup", env_extra={"SIGNOFF_CODE": "32.0"})
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["peak_mv"]) == pytest.approx(12.0, abs=0.3)
+    assert 150 < float(figures["settle_us"]) < 165
+
+
+def test_command_dip_prints_peak_and_recovery(tmp_path):
+    vout, supply = dip_trace(20.0)
+    write(tmp_path, "dip.dat", ["time", "vout", "vsupply"], list(zip(EVENT_TIMES, vout, supply)))
+    result = run_measure(tmp_path, "dip", env_extra={"SIGNOFF_CODE": "63"})
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["peak_mv"]) == pytest.approx(20.0, abs=0.2)
+
+
+def test_command_line_step(tmp_path):
+    vout, supply = line_trace(-6.0, 2.0)
+    write(tmp_path, "line_step.dat", ["time", "vout", "vsupply"], list(zip(EVENT_TIMES, vout, supply)))
+    result = run_measure(tmp_path, "line_step")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("=")[1]) == pytest.approx(6.0, abs=0.2)
+
+
+@pytest.mark.parametrize("figure", ["powerup", "dip", "line_step"])
+def test_command_power_events_fail_on_garbled_trace(tmp_path, figure):
+    (tmp_path / f"{figure}.dat").write_text((CASES / "garbled_power_event.dat").read_text())
+    result = run_measure(tmp_path, figure, env_extra={"SIGNOFF_CODE": "63"})
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
 def test_command_startup_core_needs_ramp(tmp_path):
     rows = [(t, 0.5, 0.0) for t in SETTLE_TIMES]
     write(tmp_path, "startup_core.dat", ["time", "vref", "startup_drive"], rows)
@@ -411,9 +600,10 @@ def test_command_fails_on_garbled_input(tmp_path, case, figure):
     assert "measure:" in result.stderr
 
 
-@pytest.mark.parametrize("figure", ["idd", "drift", "linearity", "psrr", "pm", "startup", "function"])
+@pytest.mark.parametrize("figure", ["idd", "drift", "linearity", "psrr", "pm", "startup", "function",
+                                    "powerup", "dip", "line_step"])
 def test_command_fails_on_missing_file(tmp_path, figure):
-    result = run_measure(tmp_path, figure)
+    result = run_measure(tmp_path, figure, env_extra={"SIGNOFF_CODE": "63"})
     assert result.returncode != 0
 
 

@@ -18,6 +18,7 @@ C {devices/ipin.sym} 40 -260 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} 40 -290 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} 2940 -240 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -480 -500 0 1 {name=p6 lab=IBIAS}
+C {devices/ipin.sym} -480 -460 0 0 {name=p7 lab=HOLD}
 
 C {sky130_fd_pr/pfet_01v8.sym} -360 -560 0 0 {name=MPB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -340 -610 0 1 {name=l1 sig_type=std_logic lab=VDD}

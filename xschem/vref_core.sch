@@ -12,6 +12,7 @@ C {devices/iopin.sym} -400 -1650 0 0 {name=p2 lab=VSS}
 C {devices/opin.sym} -400 -1600 0 0 {name=p3 lab=VREF}
 C {devices/iopin.sym} -400 -1550 0 0 {name=p4 lab=IBREF}
 C {devices/iopin.sym} -400 -1500 0 0 {name=p5 lab=IBOUT}
+C {devices/opin.sym} -400 -1450 0 0 {name=p6 lab=HOLD}
 T {Ports} -440 -1760 0 0 0.3 0.3 {}
 
 T {NMOS generator} 0 -1860 0 0 0.5 0.5 {}
@@ -548,3 +549,28 @@ C {devices/lab_pin.sym} 6620 -1000 2 0 {name=le38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 6620 -970 2 0 {name=le39 sig_type=std_logic lab=BN}
 T {MSB 1/20: a small bias into BN while SU is high,} 6460 -940 0 0 0.18 0.18 {}
 T {so the buffers wake before VREF rises} 6460 -920 0 0 0.18 0.18 {}
+
+T {Output hold} 7000 -1860 0 0 0.5 0.5 {}
+T {HOLD follows SU at CMOS level: high while the start-up is on, low once it lets go.} 7000 -1815 0 0 0.22 0.22 {}
+T {MHP1, MHN1 1/8: long, so the inverter draws little while SU sits at its clamp} 7000 -1760 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7100 -1600 0 0 {name=MHP1 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7120 -1630 2 0 {name=lh1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 7080 -1600 0 0 {name=lh2 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 7120 -1600 2 0 {name=lh3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 7120 -1570 2 0 {name=lh4 sig_type=std_logic lab=RDY}
+C {sky130_fd_pr/nfet_01v8.sym} 7100 -1500 0 0 {name=MHN1 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7120 -1530 2 0 {name=lh5 sig_type=std_logic lab=RDY}
+C {devices/lab_pin.sym} 7080 -1500 0 0 {name=lh6 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 7120 -1500 2 0 {name=lh7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 7120 -1470 2 0 {name=lh8 sig_type=std_logic lab=VSS}
+T {MHP2, MHN2 1/1: drive HOLD} 7300 -1760 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7400 -1600 0 0 {name=MHP2 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7420 -1630 2 0 {name=lh9 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 7380 -1600 0 0 {name=lh10 sig_type=std_logic lab=RDY}
+C {devices/lab_pin.sym} 7420 -1600 2 0 {name=lh11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 7420 -1570 2 0 {name=lh12 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/nfet_01v8.sym} 7400 -1500 0 0 {name=MHN2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7420 -1530 2 0 {name=lh13 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 7380 -1500 0 0 {name=lh14 sig_type=std_logic lab=RDY}
+C {devices/lab_pin.sym} 7420 -1500 2 0 {name=lh15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 7420 -1470 2 0 {name=lh16 sig_type=std_logic lab=VSS}

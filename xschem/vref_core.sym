@@ -26,5 +26,8 @@ T {IBREF} 95 -6 0 1 0.2 0.2 {}
 B 5 117.5 57.5 122.5 62.5 {name=IBOUT dir=inout}
 L 7 120 60 100 60 {}
 T {IBOUT} 95 54 0 1 0.2 0.2 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=HOLD dir=out}
+L 7 120 -40 100 -40 {}
+T {HOLD} 95 -46 0 1 0.2 0.2 {}
 T {@symname} -40 -110 0 0 0.3 0.3 {}
 T {@name} -40 90 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@ Kaulin core reference under mismatch
 
 VDD vdd 0 dc {vdd}
 
-XCORE vdd 0 vref ibref ibout vref_core
+XCORE vdd 0 vref ibref ibout hold vref_core
 
 * buffer inputs and wire loads on VREF, IBREF and IBOUT
 .include $ROOT/benches/core/loads.spice

@@ -5,7 +5,7 @@ Kaulin core loop ringing after small current steps
 * supply ramp
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
 
-XCORE vdd 0 vref ibref ibout vref_core
+XCORE vdd 0 vref ibref ibout hold vref_core
 
 * buffer inputs and wire loads on VREF, IBREF and IBOUT
 .include $ROOT/benches/core/loads.spice

@@ -11,10 +11,10 @@ VIN drive 0 dc {tap_level} ac 1
 RIN drive inp 1k
 
 * core as the bias source
-XCORE vdd 0 vref ibref ibout vref_core
+XCORE vdd 0 vref ibref ibout hold vref_core
 
 * buffer at unity gain into the regulator input
-XBOUT vdd 0 inp out out ibout buf_out
+XBOUT vdd 0 inp out out ibout hold buf_out
 CLOAD out 0 10p
 
 * loads of VREF and IBREF, as in benches/core/loads.spice

@@ -11,7 +11,7 @@ VIN drive 0 dc {vref_level} ac 1
 RIN drive inp 1k
 
 * core as the bias source
-XCORE vdd 0 vref ibref ibout vref_core
+XCORE vdd 0 vref ibref ibout hold vref_core
 
 * buffer at unity gain into the string
 XBREF vdd 0 inp vtop vtop ibref buf_ref

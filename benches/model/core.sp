@@ -5,7 +5,7 @@ Kaulin model block run of the core
 
 VDD vdd 0 dc {vdd} ac 1
 
-XCORE vdd 0 vref ibref ibout vref_core
+XCORE vdd 0 vref ibref ibout hold vref_core
 
 * buffer inputs and wire loads on VREF, IBREF and IBOUT
 .include $ROOT/benches/core/loads.spice

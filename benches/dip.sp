@@ -1,0 +1,41 @@
+Kaulin output through a supply dip
+.include $ROOT/cells/kaulin.spice
+
+.param code=63 vdip=1.0
+
+* power-up, then a dip to vdip at 400 us: 1 us down, 20 us low, 10 us back
+VDD vdd 0 PWL(0 0 10u {vdd} 400u {vdd} 401u {vdip} 421u {vdip} 431u {vdd})
+
+* code pins through 1 kOhm, driven from the same supply
+VB0 drive0 0 PWL(0 0 10u {vdd*(floor(code/1)-2*floor(code/2))} 400u {vdd*(floor(code/1)-2*floor(code/2))} 401u {vdip*(floor(code/1)-2*floor(code/2))} 421u {vdip*(floor(code/1)-2*floor(code/2))} 431u {vdd*(floor(code/1)-2*floor(code/2))})
+VB1 drive1 0 PWL(0 0 10u {vdd*(floor(code/2)-2*floor(code/4))} 400u {vdd*(floor(code/2)-2*floor(code/4))} 401u {vdip*(floor(code/2)-2*floor(code/4))} 421u {vdip*(floor(code/2)-2*floor(code/4))} 431u {vdd*(floor(code/2)-2*floor(code/4))})
+VB2 drive2 0 PWL(0 0 10u {vdd*(floor(code/4)-2*floor(code/8))} 400u {vdd*(floor(code/4)-2*floor(code/8))} 401u {vdip*(floor(code/4)-2*floor(code/8))} 421u {vdip*(floor(code/4)-2*floor(code/8))} 431u {vdd*(floor(code/4)-2*floor(code/8))})
+VB3 drive3 0 PWL(0 0 10u {vdd*(floor(code/8)-2*floor(code/16))} 400u {vdd*(floor(code/8)-2*floor(code/16))} 401u {vdip*(floor(code/8)-2*floor(code/16))} 421u {vdip*(floor(code/8)-2*floor(code/16))} 431u {vdd*(floor(code/8)-2*floor(code/16))})
+VB4 drive4 0 PWL(0 0 10u {vdd*(floor(code/16)-2*floor(code/32))} 400u {vdd*(floor(code/16)-2*floor(code/32))} 401u {vdip*(floor(code/16)-2*floor(code/32))} 421u {vdip*(floor(code/16)-2*floor(code/32))} 431u {vdd*(floor(code/16)-2*floor(code/32))})
+VB5 drive5 0 PWL(0 0 10u {vdd*(floor(code/32)-2*floor(code/64))} 400u {vdd*(floor(code/32)-2*floor(code/64))} 401u {vdip*(floor(code/32)-2*floor(code/64))} 421u {vdip*(floor(code/32)-2*floor(code/64))} 431u {vdd*(floor(code/32)-2*floor(code/64))})
+RB0 drive0 code0 1k
+RB1 drive1 code1 1k
+RB2 drive2 code2 1k
+RB3 drive3 code3 1k
+RB4 drive4 code4 1k
+RB5 drive5 code5 1k
+
+XDUT vdd 0 code0 code1 code2 code3 code4 code5 out kaulin
+* regulator input
+CLOAD out 0 10p
+
+* run 300 us past the dip, at most 0.5 us a step
+.tran 0.1u 731u 0 0.5u
+
+.control
+save v(out) v(vdd)
+run
+
+* write output and supply
+let vout = v(out)
+let vsupply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata dip.dat vout vsupply
+.endc
+.end
