@@ -89,6 +89,7 @@ sim: netlist layout $(VENV)/bin/matplotlib.stamp
 
 figures: sim picture
 	@rm -rf $(FIGURES)/drift $(FIGURES)/startup $(FIGURES)/psrr $(FIGURES)/model
+	@rm -rf $(FIGURES)/powerup $(FIGURES)/dip $(FIGURES)/line_step
 	@echo "drift"
 	$(FIGURE_SIM) drift --corner $(FIGURE_CORNERS) --out $(FIGURES)/drift
 	$(PLOT) drift $(FIGURES)/drift doc/drift.png
@@ -98,6 +99,15 @@ figures: sim picture
 	@echo "supply rejection"
 	$(FIGURE_SIM) psrr --corner $(FIGURE_CORNERS) --out $(FIGURES)/psrr
 	$(PLOT) psrr $(FIGURES)/psrr doc/psrr.png
+	@echo "power-up at three codes"
+	$(FIGURE_SIM) powerup --corner $(FIGURE_CORNERS) --at code=2,32,63 --at tramp=1e-5 --out $(FIGURES)/powerup
+	$(PLOT) powerup $(FIGURES)/powerup doc/powerup.png
+	@echo "supply dip"
+	$(FIGURE_SIM) dip --corner $(FIGURE_CORNERS) --at code=2,63 --out $(FIGURES)/dip
+	$(PLOT) dip $(FIGURES)/dip doc/dip.png
+	@echo "line step"
+	$(FIGURE_SIM) line_step --corner $(FIGURE_CORNERS) --out $(FIGURES)/line_step
+	$(PLOT) line_step $(FIGURES)/line_step doc/line_step.png
 	@echo "noise density"
 	$(FIGURE_SIM) model --corner tt --out $(FIGURES)/model
 	$(PLOT) noise $(FIGURES)/model doc/noise_tt.png

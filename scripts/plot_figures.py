@@ -81,6 +81,15 @@ def read_startup(path):
     return times, levels, settle, measure.overshoot_pct(levels)
 
 
+def read_event(path, code):
+    """Time, OUT and supply of a power-event bench, with the supply events found in it."""
+    table = measure.read_table(path)
+    times, levels = measure.scale(table), measure.column(table, "vout")
+    supply = measure.column(table, "vsupply")
+    measure.code_window(code)
+    return times, levels, supply, measure.supply_events(times, supply)
+
+
 def read_psrr(path):
     """Frequencies and PSRR in dB of the psrr bench, with its value at 1 kHz."""
     table = measure.read_table(path)
@@ -200,9 +209,10 @@ def figure_psrr(run_folder):
     figure, axis = new_axes()
     for corner in CORNERS:
         freqs, rejection, at_1k = read_psrr(run_file(run_folder, "psrr", corner, "psrr.dat"))
-        print(f"psrr {corner}: {len(freqs)} frequencies, {at_1k:.1f} dB at 1 kHz")
+        lowest = min(rejection)
+        print(f"psrr {corner}: {len(freqs)} frequencies, {at_1k:.1f} dB at 1 kHz, {lowest:.1f} dB at worst")
         axis.semilogx(freqs, rejection, linewidth=1, color=STYLES[corner],
-                      label=f"{corner}, {at_1k:.1f} dB at 1 kHz")
+                      label=f"{corner}, {at_1k:.1f} dB at 1 kHz, {lowest:.1f} dB at worst")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
     axis.set_title(f"Supply rejection at code 63, {source}", fontsize=10)
@@ -228,12 +238,100 @@ def figure_noise(run_folder):
     return figure
 
 
+POWERUP_CODES = (2, 32, 63)
+DIP_CODES = (63, 2)
+
+
+def event_folder(corner, code, tramp=None):
+    """Run folder name that signoff sim gives a corner with swept code and ramp."""
+    name = f"{corner}_code_{float(code)}"
+    return name if tramp is None else f"{name}_tramp_{tramp}"
+
+
+def new_panels(count):
+    figure, axes = plt.subplots(1, count, figsize=(6, 4), dpi=100, sharey=False)
+    for axis in axes:
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    return figure, axes
+
+
+def figure_powerup(run_folder):
+    folders = [event_folder(corner, code, "1e-05") for corner in CORNERS for code in POWERUP_CODES]
+    source = run_source(run_folder, "powerup", folders)
+    figure, axes = new_panels(len(POWERUP_CODES))
+    for axis, code in zip(axes, POWERUP_CODES):
+        for corner in CORNERS:
+            path = run_file(run_folder, "powerup", event_folder(corner, code, "1e-05"), "powerup.dat")
+            times, levels, supply, _ = read_event(path, code)
+            peak, settle = measure.powerup_figures(times, levels, supply, code)
+            print(f"powerup {corner} code {code}: peak {peak:.2f} mV above final, settles {settle:.1f} us after the ramp")
+            axis.plot([1e6 * t for t in times], [1e3 * v for v in levels], linewidth=1,
+                      color=STYLES[corner], label=f"{corner}, peak {peak:.1f} mV")
+        axis.set_xlim(0, 300)
+        axis.set_title(f"code {code}", fontsize=9)
+        axis.set_xlabel("time (us)", fontsize=8)
+        axis.legend(fontsize=6, loc="lower right")
+    axes[0].set_ylabel("OUT (mV)")
+    figure.suptitle(f"OUT after a 10 us supply ramp, {source}", fontsize=10)
+    caption(figure, run_command("powerup", CORNERS) + " --at code=2,32,63 --at tramp=1e-5")
+    return figure
+
+
+def figure_dip(run_folder):
+    folders = [event_folder(corner, code) for corner in CORNERS for code in DIP_CODES]
+    source = run_source(run_folder, "dip", folders)
+    figure, axes = new_panels(len(DIP_CODES))
+    for axis, code in zip(axes, DIP_CODES):
+        for corner in CORNERS:
+            path = run_file(run_folder, "dip", event_folder(corner, code), "dip.dat")
+            times, levels, supply, events = read_event(path, code)
+            peak, recover = measure.dip_figures(times, levels, supply, code)
+            start = events[1][0]
+            before = measure.interpolate(times, levels, start)
+            print(f"dip {corner} code {code}: peak {peak:.2f} mV above the level before, back in {recover:.1f} us")
+            window = [(t, v) for t, v in zip(times, levels) if start - 20e-6 <= t <= start + 250e-6]
+            axis.plot([1e6 * (t - start) for t, _ in window], [1e3 * (v - before) for _, v in window],
+                      linewidth=1, color=STYLES[corner], label=f"{corner}, peak {peak:.1f} mV")
+        axis.set_title(f"code {code}", fontsize=9)
+        axis.set_xlabel("time from the dip (us)", fontsize=8)
+        axis.legend(fontsize=6, loc="lower right")
+    axes[0].set_ylabel("OUT minus its level before the dip (mV)", fontsize=8)
+    figure.suptitle(f"OUT through a 20 us dip of VDD to 1.0 V, {source}", fontsize=10)
+    caption(figure, run_command("dip", CORNERS) + " --at code=2,63")
+    return figure
+
+
+def figure_line_step(run_folder):
+    source = run_source(run_folder, "line_step", CORNERS)
+    figure, axis = new_axes()
+    for corner in CORNERS:
+        path = run_file(run_folder, "line_step", corner, "line_step.dat")
+        times, levels, supply, events = read_event(path, 63)
+        move = measure.line_step_mv(times, levels, supply)
+        start = events[1][0]
+        before = measure.interpolate(times, levels, start)
+        print(f"line step {corner}: OUT moves by {move:.2f} mV at most")
+        window = [(t, v) for t, v in zip(times, levels) if t >= start - 20e-6]
+        axis.plot([1e6 * t for t, _ in window], [1e3 * (v - before) for _, v in window], linewidth=1,
+                  color=STYLES[corner], label=f"{corner}, {move:.1f} mV at most")
+    axis.set_xlabel("time (us), VDD 1.62 to 1.98 V at 400 us and back at 600 us")
+    axis.set_ylabel("OUT minus its level before the step (mV)")
+    axis.set_title(f"OUT through 1 us supply steps at code 63, {source}", fontsize=10)
+    axis.legend(fontsize=8)
+    caption(figure, run_command("line_step", CORNERS))
+    return figure
+
+
 FIGURES = {
     "transfer": figure_transfer,
     "drift": figure_drift,
     "startup": figure_startup,
     "psrr": figure_psrr,
     "noise": figure_noise,
+    "powerup": figure_powerup,
+    "dip": figure_dip,
+    "line_step": figure_line_step,
 }
 
 

@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import plot_figures  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 EXTRACTED = "* The cells of bench {bench}\n* vref_core, extracted by Magic\n.subckt vref_core VDD VSS VREF IBREF IBOUT\n"
@@ -26,14 +27,29 @@ DATA = {
     "startup": ("startup", "startup.dat", "figures_startup.dat", list(plot_figures.CORNERS)),
     "psrr": ("psrr", "psrr.dat", "figures_psrr.dat", list(plot_figures.CORNERS)),
     "noise": ("model", "noise_density.csv", "noise_density.csv", ["tt"]),
+    "line_step": ("line_step", "line_step.dat", "figures_line_step.dat", list(plot_figures.CORNERS)),
+    "powerup": ("powerup", "powerup.dat", None, list(plot_figures.CORNERS)),
+    "dip": ("dip", "dip.dat", None, list(plot_figures.CORNERS)),
 }
 
 
+def case_folders(figure):
+    """Run folders of a figure with the case file that each one holds."""
+    bench, _, case, corners = DATA[figure]
+    if figure == "powerup":
+        return [(plot_figures.event_folder(corner, code, "1e-05"), f"figures_powerup_{code}.dat")
+                for corner in corners for code in plot_figures.POWERUP_CODES]
+    if figure == "dip":
+        return [(plot_figures.event_folder(corner, code), f"figures_dip_{code}.dat")
+                for corner in corners for code in plot_figures.DIP_CODES]
+    return [(corner, case) for corner in corners]
+
+
 def make_run(folder, figure, cells=EXTRACTED):
-    """Lay out a run folder as signoff sim leaves it, from one case file."""
-    bench, name, case, corners = DATA[figure]
-    for corner in corners:
-        place = folder / "spec" / bench / corner
+    """Lay out a run folder as signoff sim leaves it, from the case files."""
+    bench, name, _, _ = DATA[figure]
+    for run, case in case_folders(figure):
+        place = folder / "spec" / bench / run
         place.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / case, place / name)
         if bench != "model":
@@ -85,10 +101,24 @@ def test_startup_reads_first_order_rise():
 
 def test_psrr_curve_sign_and_frequency():
     freqs, rejection, at_1k = plot_figures.read_psrr(CASES / "figures_psrr.dat")
-    assert freqs[0] == 10 and freqs[-1] == 1e6
+    assert freqs[0] == 10 and freqs[-1] == 1e7
     assert rejection[0] == pytest.approx(26.02, abs=0.01)
-    assert rejection[-1] == pytest.approx(-13.98, abs=0.01)
+    assert rejection[-1] == pytest.approx(-33.98, abs=0.01)
     assert at_1k == pytest.approx(25.98, abs=0.01)
+
+
+def test_event_reads_supply_events():
+    times, levels, supply, events = plot_figures.read_event(CASES / "figures_dip_63.dat", 63)
+    assert len(events) == 3
+    assert events[1][0] == pytest.approx(400e-6, abs=2.1e-6)
+    peak, _ = measure.dip_figures(times, levels, supply, 63)
+    assert peak == pytest.approx(4.0 * math.exp(-1 / 30), abs=0.01)
+    times, levels, supply, _ = plot_figures.read_event(CASES / "figures_powerup_32.dat", 32)
+    peak, settle = measure.powerup_figures(times, levels, supply, 32)
+    assert peak == pytest.approx(3.0, abs=0.1)
+    assert 235 < settle < 250
+    times, levels, supply, _ = plot_figures.read_event(CASES / "figures_line_step.dat", 63)
+    assert measure.line_step_mv(times, levels, supply) == pytest.approx(5.0 * math.exp(-0.1), abs=0.02)
 
 
 def test_noise_reads_known_density():
@@ -107,6 +137,7 @@ def test_noise_reads_known_density():
     (plot_figures.read_psrr, "garbled_psrr.dat"),
     (plot_figures.read_noise, "garbled_noise_density.csv"),
     (plot_figures.read_noise, "figures_psrr.dat"),
+    (lambda path: plot_figures.read_event(path, 63), "garbled_power_event.dat"),
 ])
 def test_reader_fails_on_garbled_file(reader, case):
     with pytest.raises(MeasureError):
@@ -132,7 +163,7 @@ def test_noise_fails_on_bad_rows(tmp_path, content):
 
 @pytest.mark.parametrize("reader", [plot_figures.read_transfer, plot_figures.read_drift,
                                     plot_figures.read_startup, plot_figures.read_psrr,
-                                    plot_figures.read_noise])
+                                    plot_figures.read_noise, lambda path: plot_figures.read_event(path, 2)])
 def test_reader_fails_on_missing_file(tmp_path, reader):
     with pytest.raises(MeasureError, match="missing"):
         reader(tmp_path / "absent.dat")
@@ -166,7 +197,8 @@ def test_source_fails_on_mixed_or_missing_cells(tmp_path):
 def test_figure_names_run_and_source(tmp_path, figure):
     drawn = plot_figures.FIGURES[figure](make_run(tmp_path, figure))
     axis = drawn.axes[0]
-    words = axis.get_title() + " " + " ".join(text.get_text() for text in axis.get_legend().get_texts())
+    title = drawn._suptitle.get_text() if drawn._suptitle is not None else axis.get_title()
+    words = title + " " + " ".join(text.get_text() for text in axis.get_legend().get_texts())
     expected = "model" if figure == "noise" else "extracted core"
     assert expected in words
     assert any(f"signoff sim signoff/kaulin.toml {DATA[figure][0]}" in text.get_text() for text in drawn.texts)

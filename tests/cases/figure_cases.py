@@ -32,9 +32,62 @@ def startup_rows():
 def psrr_rows():
     # OUT ripple of 0.05 (1 + j f / 10 kHz) for a unit supply ripple
     yield " frequency       vout            vout            vsupply         vsupply"
-    for decade in range(1, 7):
+    for decade in range(1, 8):
         freq = 10.0 ** decade
         yield f" {freq:.6e}  {0.05:.6e}  {0.05 * freq / 1e4:.6e}  {1.0:.6e}  {0.0:.6e}"
+
+
+def supply_at(time, points):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def powerup_rows(code):
+    # Rise with 20 us time constant from the end of a 10 us ramp, and a 3 mV bump at 250 us
+    def rows():
+        final = 0.008 * code
+        yield " time            vout            vsupply"
+        for step in range(256):
+            time = step * 2e-6
+            level = final * (1 - math.exp(-max(0.0, time - 10e-6) / 20e-6))
+            level += 0.003 * math.exp(-((time - 250e-6) / 6e-6) ** 2)
+            yield f" {time:.6e}  {level:.6e}  {1.8 * min(1.0, time / 10e-6):.6e}"
+    return rows
+
+
+DIP_SUPPLY = [(0, 0), (10e-6, 1.8), (400e-6, 1.8), (401e-6, 1.0), (421e-6, 1.0), (431e-6, 1.8), (1, 1.8)]
+
+
+def dip_rows(code):
+    # Level of the code, a 4 mV rise after the dip that decays with 30 us
+    def rows():
+        final = 0.008 * code
+        yield " time            vout            vsupply"
+        for step in range(366):
+            time = step * 2e-6
+            level = final * (1 - math.exp(-time / 20e-6))
+            if time >= 431e-6:
+                level += 0.004 * math.exp(-(time - 431e-6) / 30e-6)
+            yield f" {time:.6e}  {level:.6e}  {supply_at(time, DIP_SUPPLY):.6e}"
+    return rows
+
+
+LINE_SUPPLY = [(0, 0), (10e-6, 1.62), (400e-6, 1.62), (401e-6, 1.98), (600e-6, 1.98), (601e-6, 1.62), (1, 1.62)]
+
+
+def line_step_rows():
+    # Full scale, 2 mV up after the rising step, 5 mV down after the falling one
+    yield " time            vout            vsupply"
+    for step in range(401):
+        time = step * 2e-6
+        level = 0.504 * (1 - math.exp(-time / 20e-6))
+        if time >= 401e-6:
+            level += 0.002 * math.exp(-(time - 401e-6) / 10e-6)
+        if time >= 601e-6:
+            level -= 0.005 * math.exp(-(time - 601e-6) / 10e-6)
+        yield f" {time:.6e}  {level:.6e}  {supply_at(time, LINE_SUPPLY):.6e}"
 
 
 CASES = {
@@ -42,6 +95,12 @@ CASES = {
     "figures_drift.dat": drift_rows,
     "figures_startup.dat": startup_rows,
     "figures_psrr.dat": psrr_rows,
+    "figures_powerup_2.dat": powerup_rows(2),
+    "figures_powerup_32.dat": powerup_rows(32),
+    "figures_powerup_63.dat": powerup_rows(63),
+    "figures_dip_2.dat": dip_rows(2),
+    "figures_dip_63.dat": dip_rows(63),
+    "figures_line_step.dat": line_step_rows,
 }
 
 
