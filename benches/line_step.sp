@@ -3,18 +3,18 @@ Kaulin output through supply steps
 
 .param code=63 vlow=1.62 vhigh=1.98
 
-* power-up to vlow, up to vhigh at 400 us and back at 600 us, 1 us each way
-* The steps span the whole supply range at every corner, so the corner's own
-* supply is not used here.
-VDD vdd 0 PWL(0 0 10u {vlow} 400u {vlow} 401u {vhigh} 600u {vhigh} 601u {vlow})
+* power-up to the corner's supply, to vlow at 300 us, up to vhigh at 400 us and back at 600 us, 1 us each way
+* The steps span the whole supply range at every corner. At a corner whose supply is vlow
+* the first move is no step at all.
+VDD vdd 0 PWL(0 0 10u {vdd} 300u {vdd} 301u {vlow} 400u {vlow} 401u {vhigh} 600u {vhigh} 601u {vlow})
 
 * code pins through 1 kOhm, driven from the same supply
-VB0 drive0 0 PWL(0 0 10u {vlow*(floor(code/1)-2*floor(code/2))} 400u {vlow*(floor(code/1)-2*floor(code/2))} 401u {vhigh*(floor(code/1)-2*floor(code/2))} 600u {vhigh*(floor(code/1)-2*floor(code/2))} 601u {vlow*(floor(code/1)-2*floor(code/2))})
-VB1 drive1 0 PWL(0 0 10u {vlow*(floor(code/2)-2*floor(code/4))} 400u {vlow*(floor(code/2)-2*floor(code/4))} 401u {vhigh*(floor(code/2)-2*floor(code/4))} 600u {vhigh*(floor(code/2)-2*floor(code/4))} 601u {vlow*(floor(code/2)-2*floor(code/4))})
-VB2 drive2 0 PWL(0 0 10u {vlow*(floor(code/4)-2*floor(code/8))} 400u {vlow*(floor(code/4)-2*floor(code/8))} 401u {vhigh*(floor(code/4)-2*floor(code/8))} 600u {vhigh*(floor(code/4)-2*floor(code/8))} 601u {vlow*(floor(code/4)-2*floor(code/8))})
-VB3 drive3 0 PWL(0 0 10u {vlow*(floor(code/8)-2*floor(code/16))} 400u {vlow*(floor(code/8)-2*floor(code/16))} 401u {vhigh*(floor(code/8)-2*floor(code/16))} 600u {vhigh*(floor(code/8)-2*floor(code/16))} 601u {vlow*(floor(code/8)-2*floor(code/16))})
-VB4 drive4 0 PWL(0 0 10u {vlow*(floor(code/16)-2*floor(code/32))} 400u {vlow*(floor(code/16)-2*floor(code/32))} 401u {vhigh*(floor(code/16)-2*floor(code/32))} 600u {vhigh*(floor(code/16)-2*floor(code/32))} 601u {vlow*(floor(code/16)-2*floor(code/32))})
-VB5 drive5 0 PWL(0 0 10u {vlow*(floor(code/32)-2*floor(code/64))} 400u {vlow*(floor(code/32)-2*floor(code/64))} 401u {vhigh*(floor(code/32)-2*floor(code/64))} 600u {vhigh*(floor(code/32)-2*floor(code/64))} 601u {vlow*(floor(code/32)-2*floor(code/64))})
+EB0 drive0 0 vdd 0 {floor(code/1)-2*floor(code/2)}
+EB1 drive1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+EB2 drive2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+EB3 drive3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
+EB4 drive4 0 vdd 0 {floor(code/16)-2*floor(code/32)}
+EB5 drive5 0 vdd 0 {floor(code/32)-2*floor(code/64)}
 RB0 drive0 code0 1k
 RB1 drive1 code1 1k
 RB2 drive2 code2 1k
