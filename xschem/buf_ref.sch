@@ -52,26 +52,26 @@ N 880 -320 1020 -320 {lab=TAIL}
 N 1020 -320 1160 -320 {lab=TAIL}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -240 0 0 {name=MP2_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 140 -240 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 140 -240 0 1 {name=l6 sig_type=std_logic lab=WELL}
 N 140 -270 140 -320 {lab=TAIL}
 N 100 -240 100 -180 {lab=INN}
 N 140 -210 140 -120 {lab=MIR}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -240 0 0 {name=MP2_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 -240 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 -240 0 1 {name=l7 sig_type=std_logic lab=WELL}
 N 280 -270 280 -320 {lab=TAIL}
 N 240 -240 240 -180 {lab=INN}
 N 280 -210 280 -120 {lab=MIR}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -240 0 0 {name=MP2_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -240 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -240 0 1 {name=l8 sig_type=std_logic lab=WELL}
 N 420 -270 420 -320 {lab=TAIL}
 N 380 -240 380 -180 {lab=INN}
 N 420 -210 420 -120 {lab=MIR}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -240 0 0 {name=MP2_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 560 -240 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 560 -240 0 1 {name=l9 sig_type=std_logic lab=WELL}
 N 560 -270 560 -320 {lab=TAIL}
 N 520 -240 520 -180 {lab=INN}
 N 560 -210 560 -120 {lab=MIR}
-T {bulk at VDD lifts TAIL and gives the pair more V_SD} 100 -360 0 0 0.2 0.2 {}
+T {bulk on WELL, VDD at DC, lifts TAIL and gives the pair more V_SD} 100 -360 0 0 0.2 0.2 {}
 
 N -20 -180 100 -180 {lab=INN}
 N 100 -180 240 -180 {lab=INN}
@@ -79,22 +79,22 @@ N 240 -180 380 -180 {lab=INN}
 N 380 -180 520 -180 {lab=INN}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -240 0 0 {name=MP1_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 740 -240 0 1 {name=l10 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 -240 0 1 {name=l10 sig_type=std_logic lab=WELL}
 N 740 -270 740 -320 {lab=TAIL}
 N 700 -240 700 -150 {lab=INP}
 N 740 -210 740 -120 {lab=X1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -240 0 0 {name=MP1_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 -240 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 -240 0 1 {name=l11 sig_type=std_logic lab=WELL}
 N 880 -270 880 -320 {lab=TAIL}
 N 840 -240 840 -150 {lab=INP}
 N 880 -210 880 -120 {lab=X1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -240 0 0 {name=MP1_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -240 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 -240 0 1 {name=l12 sig_type=std_logic lab=WELL}
 N 1020 -270 1020 -320 {lab=TAIL}
 N 980 -240 980 -150 {lab=INP}
 N 1020 -210 1020 -120 {lab=X1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -240 0 0 {name=MP1_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -240 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1160 -240 0 1 {name=l13 sig_type=std_logic lab=WELL}
 N 1160 -270 1160 -320 {lab=TAIL}
 N 1120 -240 1120 -150 {lab=INP}
 N 1160 -210 1160 -120 {lab=X1}
@@ -180,3 +180,72 @@ N 1560 -120 1560 -40 {lab=X1}
 N 1560 -40 1600 -40 {lab=X1}
 N 1640 -10 1640 10 {lab=VSS}
 T {5/2 puts X1 near V(MIR), for low systematic offset} 1560 50 0 0 0.2 0.2 {}
+
+T {pair well filter} -1000 -700 0 0 0.3 0.3 {}
+T {ten 0.35/200 segments, about 2 MOhm, a 4 kHz low-pass with the gates below.} -1000 -480 0 0 0.2 0.2 {}
+T {Above it, supply ripple no longer moves the pair's threshold and TAIL with it,} -1000 -460 0 0 0.2 0.2 {}
+T {which coupled into VREF through the gates of MP1. The well draws only leakage.} -1000 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1000 -560 0 0 {name=RW_0 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1020 -560 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1000 -610 0 0 {name=l42 sig_type=std_logic lab=VDD}
+N -1000 -590 -1000 -610 {lab=VDD}
+N -1000 -530 -920 -530 {lab=net1}
+C {sky130_fd_pr/res_high_po.sym} -920 -560 0 0 {name=RW_1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -940 -560 0 0 {name=l43 sig_type=std_logic lab=VSS}
+N -920 -590 -840 -590 {lab=net2}
+C {sky130_fd_pr/res_high_po.sym} -840 -560 0 0 {name=RW_2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -860 -560 0 0 {name=l44 sig_type=std_logic lab=VSS}
+N -840 -530 -760 -530 {lab=net3}
+C {sky130_fd_pr/res_high_po.sym} -760 -560 0 0 {name=RW_3 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -780 -560 0 0 {name=l45 sig_type=std_logic lab=VSS}
+N -760 -590 -680 -590 {lab=net4}
+C {sky130_fd_pr/res_high_po.sym} -680 -560 0 0 {name=RW_4 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -700 -560 0 0 {name=l46 sig_type=std_logic lab=VSS}
+N -680 -530 -600 -530 {lab=net5}
+C {sky130_fd_pr/res_high_po.sym} -600 -560 0 0 {name=RW_5 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -620 -560 0 0 {name=l47 sig_type=std_logic lab=VSS}
+N -600 -590 -520 -590 {lab=net6}
+C {sky130_fd_pr/res_high_po.sym} -520 -560 0 0 {name=RW_6 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -540 -560 0 0 {name=l48 sig_type=std_logic lab=VSS}
+N -520 -530 -440 -530 {lab=net7}
+C {sky130_fd_pr/res_high_po.sym} -440 -560 0 0 {name=RW_7 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -460 -560 0 0 {name=l49 sig_type=std_logic lab=VSS}
+N -440 -590 -360 -590 {lab=net8}
+C {sky130_fd_pr/res_high_po.sym} -360 -560 0 0 {name=RW_8 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -380 -560 0 0 {name=l50 sig_type=std_logic lab=VSS}
+N -360 -530 -280 -530 {lab=net9}
+C {sky130_fd_pr/res_high_po.sym} -280 -560 0 0 {name=RW_9 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -300 -560 0 0 {name=l51 sig_type=std_logic lab=VSS}
+N -280 -590 -280 -610 {lab=WELL}
+C {devices/lab_pin.sym} -280 -610 0 1 {name=l52 sig_type=std_logic lab=WELL}
+T {six 20/20 gates, about 20 pF, a quarter of the area of a MIM} -1000 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 -360 0 0 {name=MCW_0 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1020 -360 0 0 {name=l53 sig_type=std_logic lab=WELL}
+N -980 -390 -980 -360 {lab=VSS}
+N -980 -360 -980 -330 {lab=VSS}
+C {devices/lab_pin.sym} -980 -330 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -870 -360 0 0 {name=MCW_1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -890 -360 0 0 {name=l55 sig_type=std_logic lab=WELL}
+N -850 -390 -850 -360 {lab=VSS}
+N -850 -360 -850 -330 {lab=VSS}
+C {devices/lab_pin.sym} -850 -330 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -740 -360 0 0 {name=MCW_2 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -760 -360 0 0 {name=l57 sig_type=std_logic lab=WELL}
+N -720 -390 -720 -360 {lab=VSS}
+N -720 -360 -720 -330 {lab=VSS}
+C {devices/lab_pin.sym} -720 -330 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -610 -360 0 0 {name=MCW_3 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -630 -360 0 0 {name=l59 sig_type=std_logic lab=WELL}
+N -590 -390 -590 -360 {lab=VSS}
+N -590 -360 -590 -330 {lab=VSS}
+C {devices/lab_pin.sym} -590 -330 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -480 -360 0 0 {name=MCW_4 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -500 -360 0 0 {name=l61 sig_type=std_logic lab=WELL}
+N -460 -390 -460 -360 {lab=VSS}
+N -460 -360 -460 -330 {lab=VSS}
+C {devices/lab_pin.sym} -460 -330 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -350 -360 0 0 {name=MCW_5 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -370 -360 0 0 {name=l63 sig_type=std_logic lab=WELL}
+N -330 -390 -330 -360 {lab=VSS}
+N -330 -360 -330 -330 {lab=VSS}
+C {devices/lab_pin.sym} -330 -330 0 1 {name=l64 sig_type=std_logic lab=VSS}
