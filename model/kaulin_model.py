@@ -421,15 +421,18 @@ def run_block(name, folder, files):
     text = (DECKS / f"{name}.sp").read_text()
     for key, value in files.items():
         text = text.replace(key, str(value))
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck, log, notes = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.err.log"
     deck.write_text(text)
     print(f"running block {name}", flush=True)
     start = time.monotonic()
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+
+    # Keep ngspice's messages apart from its figures.
+    # Its unbuffered notes on stderr landed inside a buffered echo line of stdout and cut a figure.
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     print(f"block {name} took {time.monotonic() - start:.0f} s", flush=True)
     output = log.read_text(errors="replace")
-    check_log(name, done.returncode, output, log)
+    check_log(name, done.returncode, output + "\n" + notes.read_text(errors="replace"), log)
     return output
 
 
