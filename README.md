@@ -12,6 +12,10 @@ amplifier copies VREF onto the top of a 64-segment res_high_po string, an NMOS
 pass-transistor tree picks tap k, and a second Miller amplifier, compensated for 10 pF,
 drives OUT.
 
+Supply ripple is kept off the path: the first amplifier takes VREF through a 0.4 MΩ RC
+filter and has its input pair in a well filtered from VDD, and the decoder that drives the
+tree's gates runs from VDD through its own RC filter.
+
 ```
         +-----------+ VREF +---------+ VTOP +---------+ T0..T63 +----------+ VSEL +---------+
  VDD -->| vref_core |----->| buf_ref |----->| rstring |-------->| tap_tree |----->| buf_out |--> OUT

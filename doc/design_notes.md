@@ -73,6 +73,10 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | the planted short of the buf_out nulling resistor (`tests/faults/bout_nulling_short.patch`) is not caught by pm_out | without RZ, pm_out falls from 75.3° to 60.1° at tt, from 80.5° to 62.6° at ss_cold and from 68.3° to 55.3° at ff_hot (`signoff run signoff/kaulin.toml --only faults`), still above the 55° limit. The unity-gain frequency stays at 376 kHz at tt. With RZ (about 3.8/g_m of MN6) the zero sits near the load pole, and without it the right-half-plane zero lies near 5 MHz, so the loop loses only 13 to 18° | buf_out keeps its margin, and the short stays listed as not caught. A second slip in the same compensation, CC typed with L = 4.2 for 42 µm (`tests/faults/bout_cc_small.patch`), gives pm_out 0 to 4.2° at the five corners of signoff/kaulin.toml (same run), and pm_out catches it |
 | OUT rises to 431 mV at 25 µs after the start of a 10 µs supply ramp, falls back to 247 mV and then settles at 504 mV at tt (492 mV and 285 mV at ss_cold), in `make figures` | VREF rises to 0.11 V while the start-up is on, returns to near 0 V from 12 to 35 µs and rises only then (`signoff sim signoff/vref_core.toml core --corner tt`). Meanwhile the small early bias lets the output sources of the buffers lift OUT, with nothing to hold it at VREF | none. OUT never rises above its final value, so overshoot and settle are met, and the datasheet tells you to let the regulator follow OUT only after the settling time |
 | PSRR falls to 25.5 to 26.4 dB between 110 and 220 kHz at tt, ss_cold and ff_hot, in `make figures` | the loops of both buffers and the core lose gain above about 6 kHz | none. The limit of 26 dB applies at 1 kHz, where PSRR is 41.4 dB at worst, and the datasheet gives the whole curve |
+| the worst PSRR of OUT from 10 Hz to 10 MHz read 26.2 to 27.7 dB and a 0.36 V step of VDD in 1 µs moved OUT by 12.3 to 13.6 mV on the schematic | VDD reached VREF through the bulk and tail of buf_ref's input pair, whose gate charge VREF held with CV alone, and reached VSEL through the decoder's outputs on the tree's gates and through buf_out's pair bulk | buf_ref's pair sits in a well filtered by 2 MΩ and 20 pF, buf_ref takes VREF through 0.4 MΩ with 8 to 10 pF of gates to VSS, and the decoder runs from VDD through 0.4 MΩ with 12.5 pF. VREF rejects 39 to 45 dB at worst (`signoff sim benches/ripple.toml ripple_nodes`), the step moves OUT by 2.7 to 4.1 mV, and OUT's worst PSRR is 26.2 to 28.2 dB. In split-supply runs of the psrr deck, 83 to 98 % of OUT's ripple at its worst frequency (1.3 to 10 MHz) comes through buf_out's pair bulk, and with that bulk held quiet the rest gives 38.0 to 40.2 dB |
+| with the input filter of buf_ref, OUT settled 25 to 31 µs later after a 10 µs ramp at code 63 (66 µs at tt, 103 µs at ss_cold) | the filter's gates load the core's VREF node through 0.4 MΩ, close to the 0.5 MΩ of R3, so VREF at the core settles 20 to 27 µs later, and buf_ref's input follows it within 4 µs | none. The settling stays within 200 µs at every corner |
+| the model bench stopped in its core block on every schematic run with `missing rhead_xr1_0` | an ngspice note on stderr landed inside an echoed figure of stdout in the block's log | the block runs write stderr to NAME.err.log, which is searched for failures with the log |
+| signoff refuses the line_step bench | the deck steps VDD between 1.62 and 1.98 V at every corner and never uses {vdd}, which the corners set | none yet. The figures above come from ngspice runs of the same deck with the header and cells of a psrr run |
 | a DC sweep of the M4 replicas in the core's operating-point deck took 90 s at tt | with the core in the same deck, ngspice stepped gmin at every sweep point | the replicas are swept by ramps during the power-up transient that benches/core/op.sp runs anyway, and the deck takes 1.4 s |
 | the threshold check of benches/core/sens.sp stopped at MSU_4, whose threshold moved by 0.85 of the delvto offset | the stacked pull-up moves its own source when one of its devices shifts, which adds body effect | the check accepts half to one and a half times the offset, which still catches an offset that ngspice ignores |
 
