@@ -76,7 +76,7 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | the worst PSRR of OUT from 10 Hz to 10 MHz read 26.2 to 27.7 dB and a 0.36 V step of VDD in 1 µs moved OUT by 12.3 to 13.6 mV on the schematic | VDD reached VREF through the bulk and tail of buf_ref's input pair, whose gate charge VREF held with CV alone, and reached VSEL through the decoder's outputs on the tree's gates and through buf_out's pair bulk | buf_ref's pair sits in a well filtered by 2 MΩ and 20 pF, buf_ref takes VREF through 0.4 MΩ with 8 to 10 pF of gates to VSS, and the decoder runs from VDD through 0.4 MΩ with 12.5 pF. VREF rejects 39 to 45 dB at worst (`signoff sim benches/ripple.toml ripple_nodes`), the step moves OUT by 2.7 to 4.1 mV, and OUT's worst PSRR is 26.2 to 28.2 dB. In split-supply runs of the psrr deck, 83 to 98 % of OUT's ripple at its worst frequency (1.3 to 10 MHz) comes through buf_out's pair bulk, and with that bulk held quiet the rest gives 38.0 to 40.2 dB |
 | with the input filter of buf_ref, OUT settled 25 to 31 µs later after a 10 µs ramp at code 63 (66 µs at tt, 103 µs at ss_cold) | the filter's gates load the core's VREF node through 0.4 MΩ, close to the 0.5 MΩ of R3, so VREF at the core settles 20 to 27 µs later, and buf_ref's input follows it within 4 µs | none. The settling stays within 200 µs at every corner |
 | the model bench stopped in its core block on every schematic run with `missing rhead_xr1_0` | an ngspice note on stderr landed inside an echoed figure of stdout in the block's log | the block runs write stderr to NAME.err.log, which is searched for failures with the log |
-| signoff refuses the line_step bench | the deck steps VDD between 1.62 and 1.98 V at every corner and never uses {vdd}, which the corners set | none yet. The figures above come from ngspice runs of the same deck with the header and cells of a psrr run |
+| signoff refuses the line_step bench | the deck steps VDD between 1.62 and 1.98 V at every corner and never uses {vdd}, which the corners set | the deck powers up to the corner's supply and moves to 1.62 V at 300 µs before its steps, and drives the code pins from VDD through voltage-controlled sources. The figures above came from ngspice runs of the earlier deck with the header and cells of a psrr run |
 | a DC sweep of the M4 replicas in the core's operating-point deck took 90 s at tt | with the core in the same deck, ngspice stepped gmin at every sweep point | the replicas are swept by ramps during the power-up transient that benches/core/op.sp runs anyway, and the deck takes 1.4 s |
 | the threshold check of benches/core/sens.sp stopped at MSU_4, whose threshold moved by 0.85 of the delvto offset | the stacked pull-up moves its own source when one of its devices shifts, which adds body effect | the check accepts half to one and a half times the offset, which still catches an offset that ngspice ignores |
 
