@@ -27,9 +27,15 @@ set mse {w 8 l 1}
 set ms1 {w 1 l 8}
 set ms2 {w 4 l 4}
 set msb {w 1 l 20}
+set msk {w 4 l 1}
+set msp1 {w 3 l 4}
+set msn1 {w 2.5 l 10}
+set sense_n {w 1 l 16}
+set logic {w 1 l 1}
+set pull {w 1 l 8}
 
 # Capacitors from the bottom edge up: name, side, plates
-set caps {CF 50 BNF VSS CV 50 VREF VSS C2 80 D4P VDD C1 80 D4N VSS}
+set caps {CF 50 BNF VSS CV 50 VREF VSS C2 80 D4P VDD C1 80 D4N VSS CK 6 CLAMP VDD CH 30 HOLDP VDD}
 
 # Nets of each group
 set drain_p {MP1 VRN MP2 D4N MP3 GPN MP4 VREF MP5 BN}
@@ -52,8 +58,8 @@ set r_turn {R1 1 R2 -1 R3 1 R4 1 RF 1}
 # Devices reach horizontal metal2 tracks by vertical metal1 stubs, and the tracks
 # reach vertical metal3 trunks in a channel on the left.
 set pitch 0.8
-set trunk_nets {VSS VDD VREF IBREF IBOUT VRN VRP GPN GNP D4N D4P BN BNF S3N VRT}
-set ports {VDD VSS VREF IBREF IBOUT}
+set trunk_nets {VSS VDD VREF IBREF IBOUT HOLD VRN VRP GPN GNP D4N D4P BN BNF S3N VRT PRDY NRDY NBAD CLAMP HOLDP}
+set ports {VDD VSS VREF IBREF IBOUT HOLD}
 
 drc off
 units microns
@@ -123,6 +129,16 @@ proto mse pfet_01v8 p [concat $mse $mos_g]
 proto ms1 nfet_01v8 n [concat $ms1 $mos_g]
 proto ms2 nfet_01v8 n [concat $ms2 $mos_g]
 proto msb nfet_01v8 n [concat $msb $mos_g]
+proto msk pfet_01v8 p [concat $msk $mos_g]
+proto msp1 pfet_01v8 p [concat $msp1 $mos_g]
+proto msn1 pfet_01v8 p [concat $msn1 $mos_g]
+proto sn nfet_01v8 n [concat $sense_n $mos_g]
+proto pullp pfet_01v8 p [concat $pull $mos_g]
+proto ln nfet_01v8 n [concat $logic $mos_g]
+proto lp pfet_01v8 p [concat $logic $mos_g]
+proto lpv pfet_01v8_lvt p [concat $logic $mos_g]
+proto pullv pfet_01v8_lvt p [concat $pull $mos_g]
+proto pulln nfet_01v8 n [concat $pull $mos_g]
 proto rseg res_high_po_0p69 r [list w 0.69 l $r_unit nx 1 guard 0]
 foreach {r n} $r_trim {
     if {$n > 0} { proto trim$r res_high_po_0p69 r [list w 0.69 l $n nx 1 guard 0] }
@@ -376,12 +392,14 @@ dev sink MB [step sink] BN VSS BN
 for {set k 0} {$k < $n_ibref} {incr k} { dev sink MBR_$k [step sink] IBREF VSS BNF }
 for {set k 0} {$k < $n_ibout} {incr k} { dev sink MBO_$k [step sink] IBOUT VSS BNF }
 dev msb MSB [step msb] BN VDD SU
-dev msd MSD2 [step msd] VSS SUX GNP
+dev msd MSD3 [step msd] SUY VSS NRDY
+dev msd MSD2 [step msd] SUY SUX PRDY
 dev msd MSD1 [step msd] SU SUX VRN
 dev msc MSC1 [step msc] SU SUC SU
 dev msc MSC2 [step msc] VSS SUC SUC down
 dev ms2 MS2 [step ms2] D4P VSS SUC down
-dev ms1 MS1 [step ms1 2.0] SUE D4N SU
+dev ms1 MS1 [step ms1 2.0] D4N SUK SU
+dev msk MSK [step msk 1.5] SUE SUK NRDY
 dev mse MSE [step mse 1.5] SUE VDD VRP
 # The pull-up stack runs from VDD up through SUP_1 .. SUP_4 to SU, turning at each device.
 set below VDD
@@ -398,15 +416,59 @@ set width [expr {$x - $x0}]
 set r [row_end $ybase]
 set ybase [dict get $r ymax]
 set local_at {}
-foreach key {up,SU down,SUC down,SUX up,SUE} {
+foreach key {up,SU down,SUC down,SUX up,SUE up,SUY down,SUK} {
+    lappend local_at [lindex [split $key ,] 1] [dict get [dict get $r spans] $key]
+}
+
+# Generator sense
+puts "vref_core: generator sense"
+row_begin
+set x [expr {$x0 + 2}]
+dev sn MSP2 [step sn] PRDY PRDS GNP
+dev sn MSP3 [step sn] VSS PRDS GNP
+dev msn1 MSN1 [step msn1 1.5] NBAD VDD GPN
+dev pullp MSN3 [step pullp 1.5] NBAD VDD VRP
+dev lpv MSI1 [step lpv 1.5] NRDY VDD NBAD
+dev ln MSI2 [step ln] NRDY VSS NBAD
+set r [row_end $ybase]
+set ybase [dict get $r ymax]
+
+# Reference clamp and output hold
+# Each series stack turns at every device, so that its inner nets stay on one side.
+puts "vref_core: clamp and hold"
+row_begin
+set x [expr {$x0 + 2}]
+dev pullv MHA [step pullv 1.5] CLAMP VDD PRDY
+dev pullv MHB [step pullv 1.5] CLAMP VDD NRDY
+dev ln MHD1 [step ln] CLAMP CLX NRDY
+dev ln MHD2 [step ln] CLY CLX PRDY
+dev sn MHD3 [step sn] CLY CLZ GNP
+dev sn MHD4 [step sn] VSS CLZ GNP
+dev pulln MVC [step pulln] VREF VSS CLAMP
+dev lpv MCP [step lpv 1.5] FREE VDD CLAMP
+dev ln MCN [step ln] FREE VSS CLAMP
+dev pullv MHU [step pullv 1.5] HOLDP VDD FREE
+dev ln MHE [step ln] HOLDP HOLDY FREE
+dev sn MHS1 [step sn] HOLDZ HOLDY GNP
+dev sn MHS2 [step sn] HOLDZ VSS GNP
+dev lp MHP1 [step lp 1.5] RDY VDD HOLDP
+dev ln MHN1 [step ln] RDY VSS HOLDP
+dev lpv MHP2 [step lpv 1.5] HOLD VDD RDY
+dev ln MHN2 [step ln] HOLD VSS RDY
+set width [expr {max($width, $x - $x0)}]
+set r [row_end $ybase]
+set ybase [dict get $r ymax]
+foreach key {up,CLY down,CLX down,CLZ up,FREE down,HOLDY up,HOLDZ up,RDY} {
     lappend local_at [lindex [split $key ,] 1] [dict get [dict get $r spans] $key]
 }
 
 # CTAT devices of the PMOS generator, beside its mirror
-puts "vref_core: M4P and M3P"
+# MSP1 copies M4P for the PMOS sense, so it sits beside it.
+puts "vref_core: M4P, M3P and MSP1"
 row_begin
 set x [expr {$x0 + 2}]
 dev m4p M4P [step m4p 1.5] D4P VDD VRP
+dev msp1 MSP1 [step msp1 1.5] PRDY VDD VRP
 dev m3p M3P [step m3p 1.5] GNP VDD D4P
 set r [row_end $ybase]
 set ybase [dict get $r ymax]
@@ -418,10 +480,12 @@ lassign [mirror_pair up $count_p $drain_p VDD GPN [expr {$ybase + 1}]] ybase xr
 set width [expr {max($width, $xr - $x0)}]
 
 # CTAT devices of the NMOS generator, beside its mirror
-puts "vref_core: M4N and M3N"
+# MSN2 senses V_Gn as M4N does, so it sits beside it.
+puts "vref_core: M4N, MSN2 and M3N"
 row_begin
 set x [expr {$x0 + 2}]
 dev m4n M4N [step m4n] D4N VSS VRN
+dev pulln MSN2 [step pulln] NBAD VSS VRN
 dev m3n M3N [step m3n] GPN S3N D4N
 set r [row_end [expr {$ybase + 1}]]
 set ybase [dict get $r ymax]
