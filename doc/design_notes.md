@@ -31,6 +31,10 @@ schematic. Circuit figures come from `signoff sim` or `signoff run` on the schem
 | VREF sigma of the core alone is 1.10 % by the root sum of its device sensitivities and 1.096 % in a 300-sample mismatch run (`make core-budget`, benches/core/sens.sp and mismatch.sp), above the 1.0 % share of the full-scale sigma budget | the loop holds the sum of the four MP1 units at V_Gn/R1, so a unit that carries more takes its excess from the others and every copy of GPN falls with them. MP1 (−2.06 V/V a unit) and MP4 (1.73 V/V) give 5.3 of the 5.6 mV | none yet |
 | the released start-up device MS2 takes 84 pA from D4P at ff_hot, 0.064 % of the M4P branch current, and 0.086 % at ff, 1.62 V, 125 C with high resistors (benches/core/op.sp), above the 0.05 % of the plan | MS2 4/4 sits with its gate near VSS and passes 40 pA of channel current and 45 pA through its drain junction at 125 C, against an M4P branch of only 0.13 µA | none yet. Shutting its channel in the same deck moves VREF by 3.3 µV at ff_hot |
 | M3N keeps 76 mV above V_DSAT at ss, 1.62 V, −40 C with low resistors (benches/core/headroom.sp), below the 100 mV that the plan asks at ss_cold, where it keeps 124 mV | low resistors raise the generator currents by 35 to 40 %, so V_DS of M3N falls from 0.209 to 0.173 V and its V_DSAT rises from 0.085 to 0.098 V | none yet |
+| after a supply dip to 1.0 V, VREF stood 28 mV above its value at tt with the first PMOS sense, in the core-alone dip deck (`signoff sim signoff/vref_core.toml core_dip --schematic`) | SU, held high by PRDY, kept the NMOS kick on after V_Gn was back, so V_Gn rose to 1.0 V, and VREF rose while V_Gp was still low | MSK stops the NMOS kick once NRDY is high, and MVC holds VREF at VSS until CLAMP falls, about 3 µs after PRDY and NRDY are both high. VREF then rises once, from VSS |
+| with VREF released at once by PRDY and NRDY, VREF fell from 0.36 V back to 0.19 V during power-up at tt | when the PMOS kick stops, V_Gp dips by about 5 % for a few µs and PRDY falls with it | CK delays the release of CLAMP by about 3 µs, longer than the dip of PRDY. A larger CK costs start-up time one for one: 10 µs of delay gave 96.8 µs of core_startup at ss_cold against the limit of 100 µs |
+| core_ringing rose from 11.0 % to 19.3 % at ss_cold with the first sense devices (extracted) | MSN2 (1/20) added half of M4N's gate area to VRN, and MSP1 (6/4) and MSN3 (1/20) added as much again to VRP, which lowers the second pole of each loop | MSN2 and MSN3 are 1/8 and MSP1 is 3/4, with MSN1 and the series pair MSP2, MSP3 resized to keep both sense ratios. It reads 15.4 % at ss_cold |
+| NRDY stayed low at fs_hv_hot and SU never let go, with MSN2 and MSN3 drawn 0.42 µm wide | the narrow devices shift their threshold differently from the wide ones that they are compared with | no sense device is narrower than 1 µm |
 
 ## Core layout
 
