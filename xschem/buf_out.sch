@@ -76,36 +76,36 @@ N 1440 -440 1580 -440 {lab=TAIL}
 N 1580 -440 1720 -440 {lab=TAIL}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -360 0 0 {name=MP2_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 160 -360 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 160 -360 0 1 {name=l12 sig_type=std_logic lab=WELL}
 N 160 -390 160 -440 {lab=TAIL}
 N 120 -360 120 -290 {lab=INN}
 N 160 -330 160 -200 {lab=FA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -360 0 0 {name=MP2_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 300 -360 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 -360 0 1 {name=l13 sig_type=std_logic lab=WELL}
 N 300 -390 300 -440 {lab=TAIL}
 N 260 -360 260 -290 {lab=INN}
 N 300 -330 300 -200 {lab=FA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -360 0 0 {name=MP2_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 440 -360 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 440 -360 0 1 {name=l14 sig_type=std_logic lab=WELL}
 N 440 -390 440 -440 {lab=TAIL}
 N 400 -360 400 -290 {lab=INN}
 N 440 -330 440 -200 {lab=FA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -360 0 0 {name=MP2_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 -360 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 -360 0 1 {name=l15 sig_type=std_logic lab=WELL}
 N 580 -390 580 -440 {lab=TAIL}
 N 540 -360 540 -290 {lab=INN}
 N 580 -330 580 -200 {lab=FA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -360 0 0 {name=MP2_4 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 -360 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 -360 0 1 {name=l16 sig_type=std_logic lab=WELL}
 N 720 -390 720 -440 {lab=TAIL}
 N 680 -360 680 -290 {lab=INN}
 N 720 -330 720 -200 {lab=FA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -360 0 0 {name=MP2_5 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 -360 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 -360 0 1 {name=l17 sig_type=std_logic lab=WELL}
 N 860 -390 860 -440 {lab=TAIL}
 N 820 -360 820 -290 {lab=INN}
 N 860 -330 860 -200 {lab=FA}
-T {bulk at VDD raises abs(V_TP), so V_SG stays near 0.55 V at 16 mV and ff_hot} 140 -490 0 0 0.2 0.2 {}
+T {bulk on WELL, VDD at DC, raises abs(V_TP), so V_SG stays near 0.55 V at 16 mV and ff_hot} 140 -490 0 0 0.2 0.2 {}
 
 N 40 -290 120 -290 {lab=INN}
 N 120 -290 260 -290 {lab=INN}
@@ -115,32 +115,32 @@ N 540 -290 680 -290 {lab=INN}
 N 680 -290 820 -290 {lab=INN}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -360 0 0 {name=MP1_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -360 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 -360 0 1 {name=l18 sig_type=std_logic lab=WELL}
 N 1020 -390 1020 -440 {lab=TAIL}
 N 980 -360 980 -260 {lab=INP}
 N 1020 -330 1020 -170 {lab=FB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -360 0 0 {name=MP1_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -360 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1160 -360 0 1 {name=l19 sig_type=std_logic lab=WELL}
 N 1160 -390 1160 -440 {lab=TAIL}
 N 1120 -360 1120 -260 {lab=INP}
 N 1160 -330 1160 -170 {lab=FB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -360 0 0 {name=MP1_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -360 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 -360 0 1 {name=l20 sig_type=std_logic lab=WELL}
 N 1300 -390 1300 -440 {lab=TAIL}
 N 1260 -360 1260 -260 {lab=INP}
 N 1300 -330 1300 -170 {lab=FB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -360 0 0 {name=MP1_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1440 -360 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1440 -360 0 1 {name=l21 sig_type=std_logic lab=WELL}
 N 1440 -390 1440 -440 {lab=TAIL}
 N 1400 -360 1400 -260 {lab=INP}
 N 1440 -330 1440 -170 {lab=FB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -360 0 0 {name=MP1_4 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -360 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 -360 0 1 {name=l22 sig_type=std_logic lab=WELL}
 N 1580 -390 1580 -440 {lab=TAIL}
 N 1540 -360 1540 -260 {lab=INP}
 N 1580 -330 1580 -170 {lab=FB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -360 0 0 {name=MP1_5 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -360 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 -360 0 1 {name=l23 sig_type=std_logic lab=WELL}
 N 1720 -390 1720 -440 {lab=TAIL}
 N 1680 -360 1680 -260 {lab=INP}
 N 1720 -330 1720 -170 {lab=FB}
@@ -256,3 +256,99 @@ N 2760 -360 2760 -40 {lab=X1}
 N 2760 -40 2800 -40 {lab=X1}
 N 2840 -10 2840 10 {lab=VSS}
 T {wide, weak inversion, gain near 0.5 in triode at 16 mV} 2760 50 0 0 0.2 0.2 {}
+
+T {pair well filter} 0 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 60 320 0 0 {name=RW_0 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 60 290 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 60 350 0 1 {name=l102 sig_type=std_logic lab=WF1}
+C {devices/lab_pin.sym} 40 320 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 220 320 0 0 {name=RW_1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 220 290 0 1 {name=l104 sig_type=std_logic lab=WF1}
+C {devices/lab_pin.sym} 220 350 0 1 {name=l105 sig_type=std_logic lab=WF2}
+C {devices/lab_pin.sym} 200 320 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 380 320 0 0 {name=RW_2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 290 0 1 {name=l107 sig_type=std_logic lab=WF2}
+C {devices/lab_pin.sym} 380 350 0 1 {name=l108 sig_type=std_logic lab=WF3}
+C {devices/lab_pin.sym} 360 320 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 540 320 0 0 {name=RW_3 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 540 290 0 1 {name=l110 sig_type=std_logic lab=WF3}
+C {devices/lab_pin.sym} 540 350 0 1 {name=l111 sig_type=std_logic lab=WF4}
+C {devices/lab_pin.sym} 520 320 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=RW_4 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 290 0 1 {name=l113 sig_type=std_logic lab=WF4}
+C {devices/lab_pin.sym} 700 350 0 1 {name=l114 sig_type=std_logic lab=WELL}
+C {devices/lab_pin.sym} 680 320 0 0 {name=l115 sig_type=std_logic lab=VSS}
+T {five 0.35/200 segments, about 1 MOhm} 0 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 320 0 0 {name=MCW L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 290 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 320 0 0 {name=l117 sig_type=std_logic lab=WELL}
+C {devices/lab_pin.sym} 920 350 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 320 0 1 {name=l119 sig_type=std_logic lab=VSS}
+T {20/20 gate, about 3.4 pF} 860 380 0 0 0.2 0.2 {}
+T {The low-pass at about 50 kHz keeps supply ripple off the pair bulk, whose gate-bulk} 0 420 0 0 0.2 0.2 {}
+T {capacitance coupled it into INP through the tap tree. The well draws only leakage.} 0 440 0 0 0.2 0.2 {}
+
+T {output hold} 3100 -780 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3140 -680 0 0 {name=MHIP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 -710 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3120 -680 0 0 {name=l121 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 3160 -650 0 1 {name=l122 sig_type=std_logic lab=HOLDB}
+C {devices/lab_pin.sym} 3160 -680 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 -580 0 0 {name=MHIN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 -610 0 1 {name=l124 sig_type=std_logic lab=HOLDB}
+C {devices/lab_pin.sym} 3120 -580 0 0 {name=l125 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 3160 -550 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3160 -580 0 1 {name=l127 sig_type=std_logic lab=VSS}
+T {inverter, minimum size} 3060 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -680 0 0 {name=MHPC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -710 0 1 {name=l128 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3380 -680 0 0 {name=l129 sig_type=std_logic lab=HOLDB}
+C {devices/lab_pin.sym} 3420 -650 0 1 {name=l130 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3420 -680 0 1 {name=l131 sig_type=std_logic lab=VDD}
+T {charges HG to VDD while held} 3360 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -560 0 0 {name=MHS_0 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -590 0 1 {name=l201 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3380 -560 0 0 {name=l202 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 3420 -530 0 1 {name=l203 sig_type=std_logic lab=HS1}
+C {devices/lab_pin.sym} 3420 -560 0 1 {name=l204 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3490 -560 0 0 {name=MHS_1 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3510 -590 0 1 {name=l205 sig_type=std_logic lab=HS1}
+C {devices/lab_pin.sym} 3470 -560 0 0 {name=l206 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 3510 -530 0 1 {name=l207 sig_type=std_logic lab=HS2}
+C {devices/lab_pin.sym} 3510 -560 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 -560 0 0 {name=MHS_2 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 -590 0 1 {name=l209 sig_type=std_logic lab=HS2}
+C {devices/lab_pin.sym} 3560 -560 0 0 {name=l210 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 3600 -530 0 1 {name=l211 sig_type=std_logic lab=HS3}
+C {devices/lab_pin.sym} 3600 -560 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3670 -560 0 0 {name=MHS_3 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3690 -590 0 1 {name=l213 sig_type=std_logic lab=HS3}
+C {devices/lab_pin.sym} 3650 -560 0 0 {name=l214 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 3690 -530 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3690 -560 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {four copies of MNBC in series sink a quarter of its current and ramp HG down} 3360 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -420 0 0 {name=MHC L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -450 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3380 -420 0 0 {name=l137 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3420 -390 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 -420 0 1 {name=l139 sig_type=std_logic lab=VSS}
+T {20/20 gate, about 3.4 pF} 3360 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -680 0 0 {name=MHX L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -710 0 1 {name=l140 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3880 -680 0 0 {name=l141 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3920 -650 0 1 {name=l142 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 3920 -680 0 1 {name=l143 sig_type=std_logic lab=VSS}
+T {follower holds X1 one V_GS below HG, so MN6 sinks MP7 and OUT stays at VSS.} 3860 -740 0 0 0.2 0.2 {}
+T {As HG ramps down, OUT rises once and slowly, and the loop takes X1 over without a slew overshoot.} 3860 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -520 0 0 {name=MHF L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -550 0 1 {name=l144 sig_type=std_logic lab=TOPA}
+C {devices/lab_pin.sym} 3880 -520 0 0 {name=l145 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 3920 -490 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3920 -520 0 1 {name=l147 sig_type=std_logic lab=VSS}
+T {grounds the fold mirror gate while held, so the first stage sinks nothing from X1 and MHX draws nothing} 3860 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 -340 0 0 {name=MHO L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -370 0 1 {name=l148 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3880 -340 0 0 {name=l149 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 3920 -310 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3920 -340 0 1 {name=l151 sig_type=std_logic lab=VSS}
+T {lvt switch holds OUT while VDD is too low for the follower} 3860 -280 0 0 0.2 0.2 {}
