@@ -1,10 +1,11 @@
 Kaulin output buffer alone through a held power-up
 * buf_out alone, with its bias sink, its input and HOLD from sources, into 10 pF. The
 * supply ramps in tramp, the input reaches the tap of code at tin, and HOLD, high at CMOS
-* level from VDD = 0.5 V on, falls at trel.
+* level from VDD = von on, falls at trel. hold_ua is what the hold adds to the supply
+* current, and peak_mv how far OUT rises above its final value after the release.
 .include $ROOT/cells/kaulin.spice
 
-.param code=2 tramp=10u tin=20u trel=40u tstop=400u
+.param code=2 tramp=10u tin=20u trel=40u tstop=400u von=0.5
 
 * supply ramp
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
@@ -16,8 +17,8 @@ BIBIAS ibias 0 I = 1u * min(1, time / {tramp}) * min(1, max(v(ibias), 0) / 0.1)
 * tap of code, arriving at tin in 5 us
 VIN inp 0 PWL(0 0 {tin} 0 {tin+5u} {code*0.512/64})
 
-* hold, high from VDD = 0.5 V, falling at trel in 100 ns
-BHOLD hold 0 V = v(vdd) * (v(vdd) > 0.5 ? 1 : 0) * min(1, max(0, ({trel} + 100n - time) / 100n))
+* hold, high from VDD = von, falling at trel in 100 ns
+BHOLD hold 0 V = v(vdd) * (v(vdd) > {von} ? 1 : 0) * min(1, max(0, ({trel} + 100n - time) / 100n))
 
 XBOUT vdd 0 inp out out ibias hold buf_out
 * regulator input
@@ -31,6 +32,8 @@ CLOAD out 0 10p
 .meas tran idd_free avg i(vdd) from={tstop-50u} to={tstop}
 .meas tran out_final find v(out) at={tstop-1u}
 .meas tran out_max max v(out) from={trel} to={tstop}
+.meas tran hold_ua param='(idd_free - idd_held) * 1e6'
+.meas tran peak_mv param='(out_max - out_final) * 1e3'
 
 .control
 save v(out) v(inp) v(hold) v(vdd) i(vdd) v(xbout.x1) v(xbout.hg)

@@ -1,10 +1,10 @@
 Kaulin output at power-up with the hold the core is to give
-* The powerup bench with buf_out's HOLD from a source: high at CMOS level from VDD = 0.5 V
+* The powerup bench with buf_out's HOLD from a source: high at CMOS level from VDD = von
 * until trel, and after that whenever the core's own HOLD is high. It stands in for the
 * core's HOLD until the core drives it so, and writes what the powerup bench writes.
 .include $ROOT/cells/kaulin.spice
 
-.param code=63 tramp=10u trel={tramp+30u}
+.param code=63 tramp=10u trel={tramp+30u} von=0.5
 
 .subckt kaulin_held VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 OUT HOLD_CORE HOLD
 xcore VDD VSS VREF IBREF IBOUT HOLD_CORE vref_core
@@ -35,8 +35,8 @@ cw_sn5 SN5 VSS 15f
 * supply ramp
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
 
-* hold, high from VDD = 0.5 V to trel, or while the core holds
-BHOLD hold 0 V = v(vdd) * (v(vdd) > 0.5 ? 1 : 0) * (time < {trel} ? 1 : (v(hold_core) > 0.5 * v(vdd) ? 1 : 0))
+* hold, high from VDD = von to trel, or while the core holds
+BHOLD hold 0 V = v(vdd) * (v(vdd) > {von} ? 1 : 0) * (time < {trel} ? 1 : (v(hold_core) > 0.5 * v(vdd) ? 1 : 0))
 * code pins through 1 kOhm, ramped with the supply
 VB0 drive0 0 PWL(0 0 {tramp} {vdd*(floor(code/1)-2*floor(code/2))})
 VB1 drive1 0 PWL(0 0 {tramp} {vdd*(floor(code/2)-2*floor(code/4))})
