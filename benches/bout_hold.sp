@@ -26,20 +26,31 @@ CLOAD out 0 10p
 
 .tran 0.1u {tstop} 0 0.5u
 
-* measure the hold, the supply current held and released, and the end
-.meas tran out_held max v(out) from=0 to={trel}
-.meas tran idd_held avg i(vdd) from={trel-10u} to={trel}
-.meas tran idd_free avg i(vdd) from={tstop-50u} to={tstop}
-.meas tran out_final find v(out) at={tstop-1u}
-.meas tran out_max max v(out) from={trel} to={tstop}
-.meas tran hold_ua param='(idd_free - idd_held) * 1e6'
-.meas tran peak_mv param='(out_max - out_final) * 1e3'
+* times for the measures below
+.csparam trel={trel}
+.csparam tstop={tstop}
 
 .control
 save v(out) v(inp) v(hold) v(vdd) i(vdd) v(xbout.x1) v(xbout.hg)
 run
 
-* write output, input, hold, supply and the gate of MN6
+* measure the hold, the supply current held and released, and the end
+let t_held = trel - 10u
+let t_free = tstop - 50u
+let t_end = tstop - 1u
+meas tran out_held max v(out) from=0 to=$&trel
+meas tran idd_held avg i(vdd) from=$&t_held to=$&trel
+meas tran idd_free avg i(vdd) from=$&t_free to=$&tstop
+meas tran out_final find v(out) at=$&t_end
+meas tran out_max max v(out) from=$&trel to=$&tstop
+
+* report the hold's supply current and the rise above the final value
+let hold_ua = (idd_free - idd_held) * 1e6
+let peak_mv = (out_max - out_final) * 1e3
+echo "hold_ua = $&hold_ua"
+echo "peak_mv = $&peak_mv"
+
+* write output, input, hold, supply and the gates of MN6 and MHX
 let vout = v(out)
 let vin = v(inp)
 let vhold = v(hold)
