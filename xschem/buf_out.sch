@@ -305,50 +305,44 @@ C {devices/lab_pin.sym} 3420 -710 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3380 -680 0 0 {name=l129 sig_type=std_logic lab=HOLDB}
 C {devices/lab_pin.sym} 3420 -650 0 1 {name=l130 sig_type=std_logic lab=HG}
 C {devices/lab_pin.sym} 3420 -680 0 1 {name=l131 sig_type=std_logic lab=VDD}
-T {charges HG to VDD while held} 3360 -740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 -560 0 0 {name=MHS_0 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3420 -590 0 1 {name=l201 sig_type=std_logic lab=HG}
-C {devices/lab_pin.sym} 3380 -560 0 0 {name=l202 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 3420 -530 0 1 {name=l203 sig_type=std_logic lab=HS1}
-C {devices/lab_pin.sym} 3420 -560 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3490 -560 0 0 {name=MHS_1 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3510 -590 0 1 {name=l205 sig_type=std_logic lab=HS1}
-C {devices/lab_pin.sym} 3470 -560 0 0 {name=l206 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 3510 -530 0 1 {name=l207 sig_type=std_logic lab=HS2}
-C {devices/lab_pin.sym} 3510 -560 0 1 {name=l208 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3580 -560 0 0 {name=MHS_2 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 -590 0 1 {name=l209 sig_type=std_logic lab=HS2}
-C {devices/lab_pin.sym} 3560 -560 0 0 {name=l210 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 3600 -530 0 1 {name=l211 sig_type=std_logic lab=HS3}
-C {devices/lab_pin.sym} 3600 -560 0 1 {name=l212 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3670 -560 0 0 {name=MHS_3 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3690 -590 0 1 {name=l213 sig_type=std_logic lab=HS3}
-C {devices/lab_pin.sym} 3650 -560 0 0 {name=l214 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 3690 -530 0 1 {name=l215 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3690 -560 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {four copies of MNBC in series sink a quarter of its current and ramp HG down} 3360 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 -420 0 0 {name=MHC L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3420 -450 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3380 -420 0 0 {name=l137 sig_type=std_logic lab=HG}
-C {devices/lab_pin.sym} 3420 -390 0 1 {name=l138 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3420 -420 0 1 {name=l139 sig_type=std_logic lab=VSS}
-T {20/20 gate, about 3.4 pF} 3360 -360 0 0 0.2 0.2 {}
+T {charges HG to VDD at once while held} 3360 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -680 0 0 {name=MHX L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 -710 0 1 {name=l140 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3880 -680 0 0 {name=l141 sig_type=std_logic lab=HG}
 C {devices/lab_pin.sym} 3920 -650 0 1 {name=l142 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 3920 -680 0 1 {name=l143 sig_type=std_logic lab=VSS}
-T {follower holds X1 one V_GS below HG, so MN6 sinks MP7 and OUT stays at VSS.} 3860 -740 0 0 0.2 0.2 {}
-T {As HG ramps down, OUT rises once and slowly, and the loop takes X1 over without a slew overshoot.} 3860 -720 0 0 0.2 0.2 {}
+T {follower lifts X1 while HG is high, so MN6 sinks MP7 and OUT stays at VSS.} 3860 -740 0 0 0.2 0.2 {}
+T {As HG falls, its pull on X1 fades, OUT rises once, and the loop takes X1 over without a slew overshoot.} 3860 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -520 0 0 {name=MHF L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 -550 0 1 {name=l144 sig_type=std_logic lab=TOPA}
 C {devices/lab_pin.sym} 3880 -520 0 0 {name=l145 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 3920 -490 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3920 -520 0 1 {name=l147 sig_type=std_logic lab=VSS}
 T {grounds the fold mirror gate while held, so the first stage sinks nothing from X1 and MHX draws nothing} 3860 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 -340 0 0 {name=MHO L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -340 0 0 {name=MHO L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 -370 0 1 {name=l148 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3880 -340 0 0 {name=l149 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 3920 -310 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3920 -340 0 1 {name=l151 sig_type=std_logic lab=VSS}
-T {lvt switch holds OUT while VDD is too low for the follower} 3860 -280 0 0 0.2 0.2 {}
+T {switch holds OUT while VDD is too low for the follower, W=4 for 5 uA at a few mV} 3860 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3420 -540 0 0 {name=RH W=0.35 L=6000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3420 -570 0 1 {name=l301 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3420 -510 0 1 {name=l302 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 3400 -540 0 0 {name=l303 sig_type=std_logic lab=VSS}
+T {about 6 MOhm to HOLD, with the gates below a 60 us fall of HG after the release} 3360 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -400 0 0 {name=MHC_0 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -430 0 1 {name=l304 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3380 -400 0 0 {name=l305 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3420 -370 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 -400 0 1 {name=l307 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3510 -400 0 0 {name=MHC_1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3530 -430 0 1 {name=l308 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3490 -400 0 0 {name=l309 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3530 -370 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3530 -400 0 1 {name=l311 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 -400 0 0 {name=MHC_2 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3640 -430 0 1 {name=l312 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3600 -400 0 0 {name=l313 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3640 -370 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3640 -400 0 1 {name=l315 sig_type=std_logic lab=VSS}
+T {three 20/20 gates, about 10 pF} 3360 -340 0 0 0.2 0.2 {}
