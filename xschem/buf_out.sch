@@ -319,12 +319,12 @@ C {devices/lab_pin.sym} 3880 -520 0 0 {name=l145 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 3920 -490 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3920 -520 0 1 {name=l147 sig_type=std_logic lab=VSS}
 T {grounds the fold mirror gate while held, so the first stage sinks nothing from X1 and MHX draws nothing} 3860 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 -340 0 0 {name=MHO L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -340 0 0 {name=MHO L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 -370 0 1 {name=l148 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3880 -340 0 0 {name=l149 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 3920 -310 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3920 -340 0 1 {name=l151 sig_type=std_logic lab=VSS}
-T {switch holds OUT while VDD is too low for the follower, W=4 for 5 uA at a few mV} 3860 -280 0 0 0.2 0.2 {}
+T {switch holds OUT while VDD is too low for the follower, wide to conduct from HOLD of 0.3 V} 3860 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3420 -540 0 0 {name=RH W=0.35 L=6000 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3420 -570 0 1 {name=l301 sig_type=std_logic lab=HG}
 C {devices/lab_pin.sym} 3420 -510 0 1 {name=l302 sig_type=std_logic lab=HOLD}
