@@ -311,14 +311,14 @@ C {devices/lab_pin.sym} 3920 -710 0 1 {name=l140 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3880 -680 0 0 {name=l141 sig_type=std_logic lab=HG}
 C {devices/lab_pin.sym} 3920 -650 0 1 {name=l142 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 3920 -680 0 1 {name=l143 sig_type=std_logic lab=VSS}
-T {follower lifts X1 while HG is high, so MN6 sinks MP7 and OUT stays at VSS.} 3860 -740 0 0 0.2 0.2 {}
+T {small follower lifts X1 while HG is high, so MN6 sinks MP7 and OUT stays at VSS.} 3860 -740 0 0 0.2 0.2 {}
 T {As HG falls, its pull on X1 fades, OUT rises once, and the loop takes X1 over without a slew overshoot.} 3860 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -520 0 0 {name=MHF L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 -550 0 1 {name=l144 sig_type=std_logic lab=TOPA}
 C {devices/lab_pin.sym} 3880 -520 0 0 {name=l145 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 3920 -490 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3920 -520 0 1 {name=l147 sig_type=std_logic lab=VSS}
-T {grounds the fold mirror gate while held, so the first stage sinks nothing from X1 and MHX draws nothing} 3860 -460 0 0 0.2 0.2 {}
+T {small switch grounds the fold mirror gate while held, so the first stage sinks nothing from X1 and MHX draws nothing} 3860 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -340 0 0 {name=MHO L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 -370 0 1 {name=l148 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3880 -340 0 0 {name=l149 sig_type=std_logic lab=HOLD}

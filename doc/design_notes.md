@@ -60,7 +60,7 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | buf_ref second stage only 1.96 times the string current at ff_hot | nine units against a 4.4 µA string | ten units, 2.17 times |
 | first buf_out with a PMOS diode mirror on top | the top node fell to about 0.3 V at ss_cold, or the mirror pole was slow | mirror moved to the folded NMOS sinks, top devices are plain current sources |
 | on a 10 µs ramp OUT rose to 426 mV at code 2 before it settled at 16 mV (design review 14) | MP7 sources OUT while the input is still at 0 V, and nothing pulls OUT down | while HOLD is high, the follower MHX lifts X1 so that MN6 sinks MP7, and the switch MHO holds OUT at a supply too low for the follower. With HOLD from VDD = 0.5 V until 30 µs after a 10 µs ramp, OUT rises at most 0.1 mV above its final value at codes 2, 32 and 63 and settles within 96 µs of the ramp's end (`signoff sim benches/buf_out.toml bout_hold_chain`) |
-| with MHX gated by HOLD itself, OUT overshot by 16 mV at ff_hot and code 63 after the release, and the hold drew 1.0 µA at code 63 | X1 fell at the first stage's slew rate and undershot its final value, and while held the first stage sank its whole tail current from X1 against MHX | MHX follows HG, which MHPC charges to VDD while held and which falls through 6 MΩ into about 10 pF of gates (60 µs) after the release, so MHX's pull on X1 fades slowly; MHF grounds TOPA while held, so the first stage sinks nothing from X1. OUT rises at most 0.07 mV above its final value after the release, and the hold lowers the supply current by 0.13 to 0.16 µA (`bout_hold`, five corners, codes 2 and 63) |
+| with MHX gated by HOLD itself, OUT overshot by 16 mV at ff_hot and code 63 after the release, and the hold drew 1.0 µA at code 63 | X1 fell at the first stage's slew rate and undershot its final value, and while held the first stage sank its whole tail current from X1 against MHX | MHX follows HG, which MHPC charges to VDD while held and which falls through 6 MΩ into about 10 pF of gates (60 µs) after the release, so MHX's pull on X1 fades slowly; MHF grounds TOPA while held, so the first stage sinks nothing from X1. OUT rises at most 0.08 mV above its final value after the release, and the hold lowers the supply current by 0.13 to 0.16 µA (`bout_hold`, five corners, codes 2 and 63) |
 | a first ramp of HG on four series copies of MNBC in 0.42/20 µm units stopped ngspice with a Pclm error at ss_cold | the model bin of nfet_01v8 at W = 0.42 µm, L = 20 µm is broken, like that of pfet_01v8 | the RC ramp above, which draws nothing and needs no bias |
 | the model's block run of buf_out (`benches/model/buf_out.sp`) reads the all-off core at its second operating point at tt, and stops | its repeated DC solutions fail true gmin stepping and then reach the all-off core by source stepping or by the transient fallback. Which start they find changes with small netlist changes: the run passed with 3 MΩ in RH and failed with 6 MΩ, and it passed with the hold or the well filter alone | none yet. The deck should take its base point and each offset from the powered-up working point |
 | with ripple on buf_out's supply alone, the worst PSRR was 27.8 dB at 10 MHz and VSEL moved by −7.5 dB | the gate-bulk capacitance of the input pair carries the well's ripple into INP, which the tree drives through tens of kΩ | the pair's well sits behind 1 MΩ of res_high_po and a 20/20 gate. With ripple on buf_out's supply alone, the worst PSRR is 43.3 to 45.3 dB (`bout_ripple`), and a 0.36 V step of buf_out's supply moves OUT by 0.8 to 1.1 mV, down from 2.5 to 3.6 mV |
