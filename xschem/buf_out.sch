@@ -327,9 +327,9 @@ C {devices/lab_pin.sym} 3920 -340 0 1 {name=l151 sig_type=std_logic lab=VSS}
 T {switch holds OUT while VDD is too low for the follower, wide to conduct from HOLD of 0.3 V} 3860 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3420 -540 0 0 {name=RH W=0.35 L=6000 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3420 -570 0 1 {name=l301 sig_type=std_logic lab=HG}
-C {devices/lab_pin.sym} 3420 -510 0 1 {name=l302 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 3420 -510 0 1 {name=l302 sig_type=std_logic lab=HOLDD}
 C {devices/lab_pin.sym} 3400 -540 0 0 {name=l303 sig_type=std_logic lab=VSS}
-T {about 6 MOhm to HOLD, with the gates below a 60 us fall of HG after the release} 3360 -480 0 0 0.2 0.2 {}
+T {about 6 MOhm to HOLDD, with the gates below a 60 us fall of HG after the release} 3360 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -400 0 0 {name=MHC_0 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3420 -430 0 1 {name=l304 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3380 -400 0 0 {name=l305 sig_type=std_logic lab=HG}
@@ -346,3 +346,21 @@ C {devices/lab_pin.sym} 3600 -400 0 0 {name=l313 sig_type=std_logic lab=HG}
 C {devices/lab_pin.sym} 3640 -370 0 1 {name=l314 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3640 -400 0 1 {name=l315 sig_type=std_logic lab=VSS}
 T {three 20/20 gates, about 10 pF} 3360 -340 0 0 0.2 0.2 {}
+
+T {HOLD buffer and pull-up} 4300 -780 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4340 -680 0 0 {name=MHDP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4360 -710 0 1 {name=l401 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4320 -680 0 0 {name=l402 sig_type=std_logic lab=HOLDB}
+C {devices/lab_pin.sym} 4360 -650 0 1 {name=l403 sig_type=std_logic lab=HOLDD}
+C {devices/lab_pin.sym} 4360 -680 0 1 {name=l404 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4340 -580 0 0 {name=MHDN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4360 -610 0 1 {name=l405 sig_type=std_logic lab=HOLDD}
+C {devices/lab_pin.sym} 4320 -580 0 0 {name=l406 sig_type=std_logic lab=HOLDB}
+C {devices/lab_pin.sym} 4360 -550 0 1 {name=l407 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4360 -580 0 1 {name=l408 sig_type=std_logic lab=VSS}
+T {MHDP, MHDN: HOLDD drives RH, so that HOLD carries gates alone} 4300 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 -380 0 0 {name=CHU model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4340 -410 0 1 {name=l409 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 4340 -350 0 1 {name=l410 sig_type=std_logic lab=VDD}
+T {CHU 20x20 MIM, about 0.8 pF: HOLD follows VDD through it from the start of a ramp,} 4300 -300 0 0 0.2 0.2 {}
+T {while the core's logic is still too weak at 0.3 V and -40 C to drive it, so that MHO holds OUT early} 4300 -280 0 0 0.2 0.2 {}

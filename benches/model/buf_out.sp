@@ -13,8 +13,10 @@ RIN drive inp 1k
 * core as the bias source
 XCORE vdd 0 vref ibref ibout hold vref_core
 
-* buffer at unity gain into the regulator input
-XBOUT vdd 0 inp out out ibout hold buf_out
+* buffer at unity gain into the regulator input, released
+* HOLD is tied low as after the core's release. With HOLD on the core, the DC sweep down
+* in temperature fell to the all-off core at -20 C at tt.
+XBOUT vdd 0 inp out out ibout 0 buf_out
 CLOAD out 0 10p
 
 * loads of VREF and IBREF, as in benches/core/loads.spice
