@@ -35,7 +35,7 @@ set logic {w 1 l 1}
 set pull {w 1 l 8}
 
 # Capacitors from the bottom edge up: name, side, plates
-set caps {CF 50 BNF VSS CV 50 VREF VSS C2 80 D4P VDD C1 80 D4N VSS CK 6 CLAMP VDD CH 30 HOLDP VDD}
+set caps {CF 50 BNF VSS CV 50 VREF VSS C2 80 D4P VDD C1 80 D4N VSS CK 6 CLAMP VDD CH 20 HOLDP VDD}
 
 # Nets of each group
 set drain_p {MP1 VRN MP2 D4N MP3 GPN MP4 VREF MP5 BN}
@@ -433,9 +433,9 @@ dev ln MSI2 [step ln] NRDY VSS NBAD
 set r [row_end $ybase]
 set ybase [dict get $r ymax]
 
-# Reference clamp and output hold
+# Release delay and output hold
 # Each series stack turns at every device, so that its inner nets stay on one side.
-puts "vref_core: clamp and hold"
+puts "vref_core: release delay and hold"
 row_begin
 set x [expr {$x0 + 2}]
 dev pullv MHA [step pullv 1.5] CLAMP VDD PRDY
@@ -444,7 +444,6 @@ dev ln MHD1 [step ln] CLAMP CLX NRDY
 dev ln MHD2 [step ln] CLY CLX PRDY
 dev sn MHD3 [step sn] CLY CLZ GNP
 dev sn MHD4 [step sn] VSS CLZ GNP
-dev pulln MVC [step pulln] VREF VSS CLAMP
 dev lpv MCP [step lpv 1.5] FREE VDD CLAMP
 dev ln MCN [step ln] FREE VSS CLAMP
 dev pullv MHU [step pullv 1.5] HOLDP VDD FREE

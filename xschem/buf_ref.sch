@@ -252,11 +252,11 @@ N -330 -360 -330 -330 {lab=VSS}
 C {devices/lab_pin.sym} -330 -330 0 1 {name=l64 sig_type=std_logic lab=VSS}
 
 T {input filter} -1000 -200 0 0 0.3 0.3 {}
-T {two 0.35/200 segments, 0.4 MOhm, a 40 kHz low-pass with the gates below.} -1000 20 0 0 0.2 0.2 {}
+T {two 0.35/200 segments, 0.4 MOhm, an 80 kHz low-pass with the gates below.} -1000 20 0 0 0.2 0.2 {}
 T {It takes out the core's own supply ripple on VREF above it, and the gates hold} -1000 40 0 0 0.2 0.2 {}
 T {INP_FILTERED against the pair's gate charge, which VREF saw through CV alone.} -1000 60 0 0 0.2 0.2 {}
 T {No current flows in it, so it adds no offset. With the core's 0.5 MOhm output} -1000 80 0 0 0.2 0.2 {}
-T {resistance, INP_FILTERED follows VREF with a time constant near 8 us.} -1000 100 0 0 0.2 0.2 {}
+T {resistance, INP_FILTERED follows VREF with a time constant near 4 us.} -1000 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1000 -110 0 0 {name=l66 sig_type=std_logic lab=INP}
 N -1000 -90 -1000 -110 {lab=INP}
 C {sky130_fd_pr/res_high_po.sym} -1000 -60 0 0 {name=RFILTER_0 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
@@ -266,7 +266,7 @@ C {sky130_fd_pr/res_high_po.sym} -920 -60 0 0 {name=RFILTER_1 W=0.35 L=200 model
 C {devices/lab_pin.sym} -940 -60 0 0 {name=l68 sig_type=std_logic lab=VSS}
 N -920 -90 -920 -110 {lab=INP_FILTERED}
 C {devices/lab_pin.sym} -920 -110 0 1 {name=l71 sig_type=std_logic lab=INP_FILTERED}
-T {four 20/20 gates, 8 to 10 pF at 0.5 V, eight times the pair's gate capacitance} -1000 260 0 0 0.2 0.2 {}
+T {two 20/20 gates, 4 to 5 pF at 0.5 V, four times the pair's gate capacitance; more slows the core's start-up} -1000 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 200 0 0 {name=CFILTER_0 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1020 200 0 0 {name=l72 sig_type=std_logic lab=INP_FILTERED}
 N -980 170 -980 200 {lab=VSS}
@@ -277,13 +277,3 @@ C {devices/lab_pin.sym} -890 200 0 0 {name=l74 sig_type=std_logic lab=INP_FILTER
 N -850 170 -850 200 {lab=VSS}
 N -850 200 -850 230 {lab=VSS}
 C {devices/lab_pin.sym} -850 230 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -740 200 0 0 {name=CFILTER_2 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 200 0 0 {name=l76 sig_type=std_logic lab=INP_FILTERED}
-N -720 170 -720 200 {lab=VSS}
-N -720 200 -720 230 {lab=VSS}
-C {devices/lab_pin.sym} -720 230 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -610 200 0 0 {name=CFILTER_3 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -630 200 0 0 {name=l78 sig_type=std_logic lab=INP_FILTERED}
-N -590 170 -590 200 {lab=VSS}
-N -590 200 -590 230 {lab=VSS}
-C {devices/lab_pin.sym} -590 230 0 1 {name=l79 sig_type=std_logic lab=VSS}

@@ -31,10 +31,11 @@ schematic. Circuit figures come from `signoff sim` or `signoff run` on the schem
 | VREF sigma of the core alone is 1.10 % by the root sum of its device sensitivities and 1.096 % in a 300-sample mismatch run (`make core-budget`, benches/core/sens.sp and mismatch.sp), above the 1.0 % share of the full-scale sigma budget | the loop holds the sum of the four MP1 units at V_Gn/R1, so a unit that carries more takes its excess from the others and every copy of GPN falls with them. MP1 (−2.06 V/V a unit) and MP4 (1.73 V/V) give 5.3 of the 5.6 mV | none yet |
 | the released start-up device MS2 takes 84 pA from D4P at ff_hot, 0.064 % of the M4P branch current, and 0.086 % at ff, 1.62 V, 125 C with high resistors (benches/core/op.sp), above the 0.05 % of the plan | MS2 4/4 sits with its gate near VSS and passes 40 pA of channel current and 45 pA through its drain junction at 125 C, against an M4P branch of only 0.13 µA | none yet. Shutting its channel in the same deck moves VREF by 3.3 µV at ff_hot |
 | M3N keeps 76 mV above V_DSAT at ss, 1.62 V, −40 C with low resistors (benches/core/headroom.sp), below the 100 mV that the plan asks at ss_cold, where it keeps 124 mV | low resistors raise the generator currents by 35 to 40 %, so V_DS of M3N falls from 0.209 to 0.173 V and its V_DSAT rises from 0.085 to 0.098 V | none yet |
-| after a supply dip to 1.0 V, VREF stood 28 mV above its value at tt with the first PMOS sense, in the core-alone dip deck (`signoff sim signoff/vref_core.toml core_dip --schematic`) | SU, held high by PRDY, kept the NMOS kick on after V_Gn was back, so V_Gn rose to 1.0 V, and VREF rose while V_Gp was still low | MSK stops the NMOS kick once NRDY is high, and MVC holds VREF at VSS until CLAMP falls, about 3 µs after PRDY and NRDY are both high. VREF then rises once, from VSS |
+| after a supply dip to 1.0 V, VREF stood 28 mV above its value at tt with the first PMOS sense, in the core-alone dip deck (`signoff sim benches/core_dip.toml core_dip --schematic`) | SU, held high by PRDY, kept the NMOS kick on after V_Gn was back, so V_Gn rose to 1.0 V, and VREF rose while V_Gp was still low | MSK stops the NMOS kick once NRDY is high, and MVC held VREF at VSS until CLAMP fell, about 3 µs after PRDY and NRDY were both high, so that VREF rose once, from VSS. MVC was removed again once buf_out held OUT (see the next rows) |
 | with VREF released at once by PRDY and NRDY, VREF fell from 0.36 V back to 0.19 V during power-up at tt | when the PMOS kick stops, V_Gp dips by about 5 % for a few µs and PRDY falls with it | CK delays the release of CLAMP by about 3 µs, longer than the dip of PRDY. A larger CK costs start-up time one for one: 10 µs of delay gave 96.8 µs of core_startup at ss_cold against the limit of 100 µs |
 | core_ringing rose from 11.0 % to 19.3 % at ss_cold with the first sense devices (extracted) | MSN2 (1/20) added half of M4N's gate area to VRN, and MSP1 (6/4) and MSN3 (1/20) added as much again to VRP, which lowers the second pole of each loop | MSN2 and MSN3 are 1/8 and MSP1 is 3/4, with MSN1 and the series pair MSP2, MSP3 resized to keep both sense ratios. It reads 15.4 % at ss_cold |
 | NRDY stayed low at fs_hv_hot and SU never let go, with MSN2 and MSN3 drawn 0.42 µm wide | the narrow devices shift their threshold differently from the wide ones that they are compared with | no sense device is narrower than 1 µm |
+| with buf_out's hold and buf_ref's input filter in place, core_startup read 109.8 µs at ss_cold against the limit of 100 µs, powerup_settle 199.8 µs at fs_hv_hot and code 2 against 200 µs, and the startup bench 172.7 µs (`signoff run signoff/kaulin.toml`) | MVC held VREF at VSS until CLAMP fell, and VREF then charged CV and the four gates of the filter (8 to 10 pF) through R3. HOLD fell 40 µs after CLAMP, and buf_out's release ramp came on top of that | MVC is removed, because HOLD keeps OUT at VSS until VREF has settled, the filter keeps two gates, and CH shrinks from 30 × 30 to 20 × 20 µm (18 µs). On the schematic core_startup reads 87.9 µs at ss_cold, powerup_settle 136.3 µs at worst and the startup bench 120.9 µs, and the line step moves OUT by 4.5 mV at ss_cold |
 
 ## Core layout
 
@@ -66,9 +67,10 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | on a 10 µs ramp OUT rose to 426 mV at code 2 before it settled at 16 mV (design review 14) | MP7 sources OUT while the input is still at 0 V, and nothing pulls OUT down | while HOLD is high, the follower MHX lifts X1 so that MN6 sinks MP7, and the switch MHO holds OUT at a supply too low for the follower. With HOLD from VDD = 0.5 V until 30 µs after a 10 µs ramp, OUT rises at most 0.1 mV above its final value at codes 2, 32 and 63 and settles within 96 µs of the ramp's end (`signoff sim benches/buf_out.toml bout_hold_chain`) |
 | with MHX gated by HOLD itself, OUT overshot by 16 mV at ff_hot and code 63 after the release, and the hold drew 1.0 µA at code 63 | X1 fell at the first stage's slew rate and undershot its final value, and while held the first stage sank its whole tail current from X1 against MHX | MHX follows HG, which MHPC charges to VDD while held and which falls through 6 MΩ into about 10 pF of gates (60 µs) after the release, so MHX's pull on X1 fades slowly; MHF grounds TOPA while held, so the first stage sinks nothing from X1. OUT rises at most 0.08 mV above its final value after the release, and the hold lowers the supply current by 0.13 to 0.16 µA (`bout_hold`, five corners, codes 2 and 63) |
 | a first ramp of HG on four series copies of MNBC in 0.42/20 µm units stopped ngspice with a Pclm error at ss_cold | the model bin of nfet_01v8 at W = 0.42 µm, L = 20 µm is broken, like that of pfet_01v8 | the RC ramp above, which draws nothing and needs no bias |
-| the model's block run of buf_out (`benches/model/buf_out.sp`) reads the all-off core at its second operating point at tt, and stops | its repeated DC solutions fail true gmin stepping and then reach the all-off core by source stepping or by the transient fallback. Which start they find changes with small netlist changes: the run passed with 3 MΩ in RH and failed with 6 MΩ, and it passed with the hold or the well filter alone | none yet. The deck should take its base point and each offset from the powered-up working point |
+| the model's block run of buf_out (`benches/model/buf_out.sp`) reads the all-off core at its second operating point at tt, and stops | its repeated DC solutions fail true gmin stepping and then reach the all-off core by source stepping or by the transient fallback. Which start they find changes with small netlist changes: the run passed with 3 MΩ in RH and failed with 6 MΩ, and it passed with the hold or the well filter alone | the deck ties buf_out's HOLD to VSS, as after the core's release. With HOLD on the core, the temperature sweep down from 25 C still fell to the all-off core at −20 C at tt. With HOLD tied low the run keeps the core's working point at every temperature, and model_spread reads 1.141 % (`signoff sim signoff/kaulin.toml model --corner tt`) |
 | with ripple on buf_out's supply alone, the worst PSRR was 27.8 dB at 10 MHz and VSEL moved by −7.5 dB | the gate-bulk capacitance of the input pair carries the well's ripple into INP, which the tree drives through tens of kΩ | the pair's well sits behind 1 MΩ of res_high_po and a 20/20 gate. With ripple on buf_out's supply alone, the worst PSRR is 43.3 to 45.3 dB (`bout_ripple`), and a 0.36 V step of buf_out's supply moves OUT by 0.8 to 1.1 mV, down from 2.5 to 3.6 mV |
-| on a 1 ms ramp OUT at code 2 still rose 10.2 mV (tt) and 12.3 mV (ss_cold) above its final value with HOLD high from VDD = 0.5 V | below the point where HOLD rises, OUT and X1 follow about 5.7 % of VDD through device capacitances, and no device in buf_out conducts enough to hold them | MHO of 20 µm conducts from a HOLD of 0.3 to 0.4 V. With HOLD from VDD = 0.4 V, OUT rises at most 7.3 mV above its final value (ss_cold) at the five corners (`bout_hold_chain` with `--at tramp=1e-3 --at von=0.4`), so the core's HOLD has to rise by then |
+| on a 1 ms ramp OUT at code 2 still rose 10.2 mV (tt) and 12.3 mV (ss_cold) above its final value with HOLD high from VDD = 0.5 V | below the point where HOLD rises, OUT and X1 follow about 5.7 % of VDD through device capacitances, and no device in buf_out conducts enough to hold them | MHO of 20 µm conducts from a HOLD of 0.3 to 0.4 V. With HOLD from VDD = 0.4 V, OUT rises at most 7.3 mV above its final value (ss_cold) at the five corners (`bout_hold_chain` with `--at tramp=1e-3 --at von=0.4`), so the core's HOLD has to rise by then (see the next row) |
+| on a 1 ms ramp at ss_cold and code 2, OUT still rose 15.8 mV above its final value with the core driving HOLD (`signoff sim signoff/kaulin.toml powerup --corner ss_cold --at code=2 --at tramp=1e-3`) | RH tied HOLD to the 10 pF on HG, so HOLD stayed near VSS until VDD reached 0.58 V. Without that load the core's logic lifts HOLD only from about 0.43 V at −40 C, where the capacitive currents of a 1 ms ramp outweigh its subthreshold currents | RH hangs from HOLDD, which MHDP and MHDN buffer inside buf_out, so HOLD carries gates alone, and CHU (0.8 pF MIM) from HOLD to VDD lifts HOLD with the supply from the start of the ramp. OUT then rises at most 6.4 mV above its final value at ss_cold (same run) |
 
 ## Whole circuit and benches
 
@@ -81,7 +83,7 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | with supply and code ramps written into the small-signal decks, psrr, pm_ref and pm_out read the all-off core at sf_lv_cold, sf_hv_cold and fs_lv_cold | the DC solution fails there, and with the ramps in place ngspice's fallback, a transient operating point, landed on the all-off state. A transient analysis also starts from the DC values of the sources unless it runs with `uic` | the decks keep plain DC sources, add the ramps with `alter` after the small-signal run, and start the power-up transient with `uic` |
 | with the new working-point check, psrr, pm_ref or pm_out were refused at sf_hv_cold, fs_lv_cold and fs_hv_cold, with V_Gp 0.11 to 0.24 V off its powered-up value | the DC iterations fail at these cold skewed corners, and the fallback transient of ngspice stops after 10 µs, before the core settles | `optran 1 1 1 100n 300u 0` in the small-signal decks, after which V_Gp agrees with its powered-up value within 0.1 mV there |
 | the planted short of the buf_out nulling resistor (`tests/faults/bout_nulling_short.patch`) is not caught by pm_out | without RZ, pm_out falls from 75.3° to 60.1° at tt, from 80.5° to 62.6° at ss_cold and from 68.3° to 55.3° at ff_hot (`signoff run signoff/kaulin.toml --only faults`), still above the 55° limit. The unity-gain frequency stays at 376 kHz at tt. With RZ (about 3.8/g_m of MN6) the zero sits near the load pole, and without it the right-half-plane zero lies near 5 MHz, so the loop loses only 13 to 18° | buf_out keeps its margin, and the short stays listed as not caught. A second slip in the same compensation, CC typed with L = 4.2 for 42 µm (`tests/faults/bout_cc_small.patch`), gives pm_out 0 to 4.2° at the five corners of signoff/kaulin.toml (same run), and pm_out catches it |
-| OUT rises to 431 mV at 25 µs after the start of a 10 µs supply ramp, falls back to 247 mV and then settles at 504 mV at tt (492 mV and 285 mV at ss_cold), in `make figures` | VREF rises to 0.11 V while the start-up is on, returns to near 0 V from 12 to 35 µs and rises only then (`signoff sim signoff/vref_core.toml core --corner tt`). Meanwhile the small early bias lets the output sources of the buffers lift OUT, with nothing to hold it at VREF | none. OUT never rises above its final value, so overshoot and settle are met, and the datasheet tells you to let the regulator follow OUT only after the settling time |
+| OUT rises to 431 mV at 25 µs after the start of a 10 µs supply ramp, falls back to 247 mV and then settles at 504 mV at tt (492 mV and 285 mV at ss_cold), in `make figures` | VREF rises to 0.11 V while the start-up is on, returns to near 0 V from 12 to 35 µs and rises only then (`signoff sim signoff/vref_core.toml core --corner tt`). Meanwhile the small early bias lets the output sources of the buffers lift OUT, with nothing to hold it at VREF | none at first, since OUT never rose above its final value at code 63. At codes 2 and 32 the same hump stood far above the final value, and the output hold of buf_out (see Amplifiers) now keeps OUT at VSS until the core is ready |
 | PSRR falls to 25.5 to 26.4 dB between 110 and 220 kHz at tt, ss_cold and ff_hot, in `make figures` | the loops of both buffers and the core lose gain above about 6 kHz | none. The limit of 26 dB applies at 1 kHz, where PSRR is 41.4 dB at worst, and the datasheet gives the whole curve |
 | the worst PSRR of OUT from 10 Hz to 10 MHz read 26.2 to 27.7 dB and a 0.36 V step of VDD in 1 µs moved OUT by 12.3 to 13.6 mV on the schematic | VDD reached VREF through the bulk and tail of buf_ref's input pair, whose gate charge VREF held with CV alone, and reached VSEL through the decoder's outputs on the tree's gates and through buf_out's pair bulk | buf_ref's pair sits in a well filtered by 2 MΩ and 20 pF, buf_ref takes VREF through 0.4 MΩ with 8 to 10 pF of gates to VSS, and the decoder runs from VDD through 0.4 MΩ with 12.5 pF. VREF rejects 39 to 45 dB at worst (`signoff sim benches/ripple.toml ripple_nodes`), the step moves OUT by 2.7 to 4.1 mV, and OUT's worst PSRR is 26.2 to 28.2 dB. In split-supply runs of the psrr deck, 83 to 98 % of OUT's ripple at its worst frequency (1.3 to 10 MHz) comes through buf_out's pair bulk, and with that bulk held quiet the rest gives 38.0 to 40.2 dB |
 | with the input filter of buf_ref, OUT settled 25 to 31 µs later after a 10 µs ramp at code 63 (66 µs at tt, 103 µs at ss_cold) | the filter's gates load the core's VREF node through 0.4 MΩ, close to the 0.5 MΩ of R3, so VREF at the core settles 20 to 27 µs later, and buf_ref's input follows it within 4 µs | none. The settling stays within 200 µs at every corner |
