@@ -9,7 +9,10 @@ Cases 12 to 16 came from a reading of the plan's sections on the process crossin
 drawn core and the model, after the first cut of the circuit had been run at the
 crossings (``make crossings`` on the schematic of the first cut).
 Case 17 came from the run of the planted faults on the drawn core
-(``signoff run signoff/kaulin.toml --only faults``).
+(``signoff run signoff/kaulin.toml --only faults``). Cases 18 to 22 came from a reading of
+the signed-off circuit at power events, with runs of the project's decks on the extracted
+core; their rows are the project's own, in ``signoff/kaulin.toml``. Cases 21 and 22 are
+still open.
 
 .. list-table::
    :header-rows: 1
@@ -169,9 +172,9 @@ Case 17 came from the run of the planted faults on the drawn core
      - The model's bias is measured once against a 300-sample mismatch run, from a
        make target whose result is recorded. Systematic terms are removed until the
        bias is a few per cent, and the model is never tuned to the 40-sample draw.
-     - model_sigma_error (0.018 at tt) and the 300-sample run of ``make
-       spread-long`` (``doc/spread_long.md``), 1.166 %, which the model's 1.141 %
-       lies 2.1 % below (``doc/model.md``).
+     - model_sigma_error (0.101 at tt) and the 300-sample run of ``make
+       spread-long`` (``doc/spread_long.md``), 1.101 %, which the model's 1.141 %
+       lies 3.7 % above (``doc/model.md``).
    * - 16
      - The core mirrors have odd unit counts (MP1 5, MP2 1, MP5 3, MN4 3), which
        cannot all share the centre of one row pair. The single MP2 unit, whose
@@ -196,3 +199,63 @@ Case 17 came from the run of the planted faults on the drawn core
      - ``tests/faults/bout_cc_small.patch``, caught by pm_out (0 to 4.2° at five
        corners); ``tests/faults/bout_nulling_short.patch``, listed in
        signoff/pending.
+   * - 18
+     - Power-up at low codes. On a 10 µs ramp OUT at code 2 (16 mV) rose to 426 mV at
+       tt and 490 mV at ss_cold before it settled, at code 32 to 428 mV against
+       256 mV, and a 1 ms ramp still gave 353 mV. buf_out's class-A output source
+       lifted OUT while its input was at 0 V, and the overshoot row, taken at code 63
+       only, read 0.0 %.
+     - high
+     - The core drives HOLD from early in the ramp until both generators are in range
+       and VREF has settled. While HOLD is high, buf_out lifts X1 so that MN6 sinks
+       its output source, and MHO holds OUT at VSS. After the release OUT rises once,
+       as the follower's pull fades over about 60 µs. CHU lifts HOLD with the supply,
+       so that OUT is held on a slow ramp at −40 C too.
+     - powerup_peak and powerup_settle at codes 2, 32 and 63 on 10 µs and 1 ms ramps,
+       every corner: at most 6.3 mV above the final value, settled within
+       144 µs.
+   * - 19
+     - Recovery from a supply dip. VDD to 1.0 V for 20 µs and back in 10 µs lifted OUT
+       49 mV (tt) and 89 mV (ss_cold) above its value at code 63. C1 restores V_Gn
+       within 3 µs while C2 restores V_Gp over about 40 µs, and the start-up released
+       anyway, since MSD2 sensed GNP, which never falls.
+     - high
+     - PRDY compares a replica of M4P at V_Gp with a GNP copy, and NRDY the NMOS
+       generator with a GPN copy. The start-up lets go only when VRN carries current
+       and both are in range, MSK stops the NMOS kick once NRDY rises, and HOLD keeps
+       OUT at VSS while either generator is out of range and for about
+       21 µs after both are back.
+     - dip_peak and dip_recover at codes 2 and 63, every corner: at most 0.70 mV
+       above the level before the dip, back within 106 µs. The planted
+       ``tests/faults/release_blind_vgp.patch`` (PRDY and the release on GNP again)
+       is aimed at dip_peak but not caught. With it dip_peak reads at most 1.52 mV,
+       because NRDY falls in the dip too and HOLD outlasts the slow return of V_Gp.
+       It is listed in signoff/pending.
+   * - 20
+     - Supply rejection above 100 kHz. The worst PSRR from 10 Hz to 10 MHz was 26.4 dB
+       (tt) and 25.5 dB (ff_hot), and a 0.36 V step of VDD in 1 µs moved OUT by up to
+       14.6 mV. buf_ref's input pair, bulk at VDD, coupled its tail into VREF, and
+       the tree's gate drive and buf_out's pair bulk carried VDD to VSEL.
+     - high
+     - buf_ref takes VREF through a 0.4 MΩ RC, and the input pairs of both amplifiers
+       sit in wells filtered from VDD (2 MΩ and 20 pF in buf_ref, 1 MΩ and 3.4 pF in
+       buf_out). The decoder runs from VDD through 0.4 MΩ with 12.5 pF.
+     - psrr_worst and line_step at every corner: at least 36.9 dB, at most
+       7.0 mV.
+   * - 21
+     - Full scale under mismatch at the skewed corners. At fs_hv_hot mean + 3σ of 100
+       samples reaches 0.557 V, above the 0.55 V window, and at sf_lv_hot mean − 3σ lies
+       near 0.451 V. The 40-sample spread row has a margin of about one standard error
+       of its sigma, so a netlist change that redraws the samples can cross it.
+     - high
+     - Open. The mirror units MP1 and MP4, which carry 5.3 of the core's 5.6 mV, are to
+       move to a lower g_m/I_D and a larger area, for a full-scale σ/μ of 0.5 % at tt.
+     - not yet covered. fullscale_spread reads 1.040 % on the samples of this
+       circuit.
+   * - 22
+     - Load on OUT. Phase margin into 30 pF falls below 50° at ff_hot and to about 28°
+       into 100 pF, and no load range is stated.
+     - medium
+     - Open. The datasheet is to state the load range, and a row is to hold 45° or more
+       into 30 pF.
+     - not yet covered.

@@ -8,7 +8,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "benches" / "crossings.toml"
 ROWS = ["taps_range", "function_corners", "pm_ref", "pm_out", "psrr", "core_ringing",
-        "core_startup", "settle", "overshoot"]
+        "core_startup", "settle", "overshoot", "psrr_worst", "line_step"]
 
 
 class ReportError(Exception):

@@ -12,9 +12,13 @@ amplifier copies VREF onto the top of a 64-segment res_high_po string, an NMOS
 pass-transistor tree picks tap k, and a second Miller amplifier, compensated for 10 pF,
 drives OUT.
 
-Supply ripple is kept off the path: the first amplifier takes VREF through a 0.4 MΩ RC
-filter and has its input pair in a well filtered from VDD, and the decoder that drives the
-tree's gates runs from VDD through its own RC filter.
+A regulator follows OUT at every moment, so OUT never stands above its set-point at
+power events. The core senses both threshold generators and drives an internal HOLD
+signal, which keeps OUT at VSS from early in a supply ramp, and again after a supply dip,
+until both generators are in range and VREF has settled. OUT then rises once to its
+set-point. Supply ripple is kept off the path: the first amplifier takes VREF through a
+0.4 MΩ RC filter, the input pairs of both amplifiers sit in wells filtered from VDD, and the
+decoder that drives the tree's gates runs from VDD through its own RC filter.
 
 ```
         +-----------+ VREF +---------+ VTOP +---------+ T0..T63 +----------+ VSEL +---------+
@@ -52,23 +56,29 @@ of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_lv_hot | fs_hv_hot |
 |---|---|---|---|---|---|---|
-| Supply current (µA) | ≤ 40 | 27.6 | | | | |
-| Full-scale drift, box (ppm/C) | ≤ 200 (stretch 100) | 7.5 | 16.7 | 37.9 | 20.5 | 19.8 |
-| DNL, 20 mismatch samples (LSB) | ≤ 0.5 | 0.027 worst | | | | |
-| INL, 20 mismatch samples (LSB) | ≤ 1 | 0.094 worst | | | | |
-| Full-scale sigma/mean, 40 samples | ≤ 1.333 % | 1.163 % | | | | |
+| Supply current (µA) | ≤ 40 | 27.9 | | | | |
+| Full-scale drift, box (ppm/C) | ≤ 200 (stretch 100) | 7.5 | 16.6 | 37.8 | 20.5 | 19.8 |
+| DNL, 20 mismatch samples (LSB) | ≤ 0.5 | 0.028 worst | | | | |
+| INL, 20 mismatch samples (LSB) | ≤ 1 | 0.105 worst | | | | |
+| Full-scale sigma/mean, 40 samples | ≤ 1.333 % | 1.036 % | | | | |
 | Model full-scale sigma/mean | ≤ 1.333 % | 1.141 % | | | | |
-| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.018 | | | | |
-| PSRR at 1 kHz (dB) | ≥ 26 | 44.5 | 41.4 | 48.0 | 47.3 | 47.8 |
-| Output buffer phase margin (deg) | ≥ 55 | 75.4 | 80.6 | 68.3 | 71.0 | 72.5 |
-| Settling after a 10 µs ramp (µs) | ≤ 200 | 52.9 | 92.8 | 38.3 | 67.8 | 42.5 |
-| Start-up overshoot of OUT (%) | ≤ 5 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.101 | | | | |
+| PSRR at 1 kHz (dB) | ≥ 26 | 43.9 | 40.9 | 47.3 | 46.3 | 46.9 |
+| Output buffer phase margin (deg) | ≥ 55 | 75.3 | 80.5 | 68.2 | 70.9 | 72.4 |
+| Settling after a 10 µs ramp (µs) | ≤ 200 | 98.4 | 122.9 | 104.2 | 126.5 | 118.6 |
+| Start-up overshoot of OUT (%) | ≤ 5 | 0.12 | 0.06 | 0.08 | 0.06 | 0.07 |
 | Worst error at codes 2, 32, 63 (% of 504 mV) | ≤ 2 | 0.059 | | | | |
-| Codes 2 and 32 against the full-scale line (LSB) | ≤ 1 | 0.0011 | 0.0010 | 0.0085 | 0.0093 | 0.0488 |
+| Codes 2 and 32 against the full-scale line (LSB) | ≤ 1 | 0.0011 | 0.0010 | 0.0085 | 0.0095 | 0.0490 |
 | Full-scale output (V) | 0.45 to 0.55 | 0.5037 | 0.5077 | 0.5050 | 0.4662 | 0.5401 |
-| Reference buffer phase margin (deg) | ≥ 45 | 69.8 | 73.7 | 64.9 | 68.4 | 67.9 |
-| Core loop ringing (%) | ≤ 23 | 7.3 | 11.0 | 3.3 | 2.0 | 2.7 |
-| Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 42.4 / 0 | 82.2 / 0 | 27.9 / 0 | 57.3 / 0 | 32.0 / 0 |
+| Reference buffer phase margin (deg) | ≥ 45 | 69.9 | 73.8 | 65.0 | 68.5 | 68.0 |
+| Core loop ringing (%) | ≤ 23 | 11.2 | 15.4 | 6.4 | 4.5 | 5.5 |
+| Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 52.2 / 0 | 91.7 / 0 | 38.3 / 0 | 69.4 / 0 | 43.9 / 0 |
+| Power-up peak of OUT above its final value, codes 2, 32, 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.66 | 6.35 | 0.39 | 0.38 | 0.40 |
+| Power-up settling of OUT from the ramp's end, same cases (µs) | ≤ 200 | 99.6 | 132.4 | 99.7 | 125.5 | 143.6 |
+| Dip peak of OUT above its value before the dip, codes 2 and 63 (mV) | ≤ 8 | 0.60 | 0.70 | 0.38 | 0.35 | 0.42 |
+| Dip recovery of OUT from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 65.2 | 66.4 | 66.7 | 77.5 | 105.3 |
+| Line step, largest move of OUT (mV) | ≤ 8 | 4.8 | 7.0 | 3.4 | 3.8 | 3.5 |
+| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.9 | 37.3 | 37.0 | 36.9 | 37.2 |
 
 The decoder rows run once, with no process corner.
 
@@ -79,26 +89,32 @@ The decoder rows run once, with no process corner.
 | Decoder setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 18.08 |
 | Decoder hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.33 |
 
-The overshoot row is the project's own. The core alone, extracted, is signed off by
+The overshoot row and the six rows of power events below it are the project's own. The
+power-up and dip rows give the worst case over their codes and ramps at each corner; the
+power-up peak at ss_cold is that of code 2 on the 1 ms ramp, and every other power-up peak
+is below 0.7 mV. The core alone, extracted, is signed off by
 `signoff run signoff/vref_core.toml`: DRC, LVS and extraction pass, and the core settles
-within 45.0, 84.9 and 30.3 µs after a 10 µs ramp at tt, ss_cold and ff_hot (0 µs after a
-1 ms ramp), with VREF loaded by buf_ref's input devices and the bias outputs by the
-buffers' bias diodes. The layout is 213.9 × 296.1 µm.
+within 45.3, 85.4, 29.4, 60.1 and 34.7 µs after a 10 µs ramp at tt, ss_cold, ff_hot,
+sf_lv_hot and fs_hv_hot (0 µs after a 1 ms ramp), with VREF loaded by buf_ref's input
+devices and the bias outputs by the buffers' bias diodes. The layout is 234.3 × 352.8 µm.
 
 The model's figures come from its command bench at tt (`doc/model.md`), which runs the
 block decks of `benches/model/` on the same extracted core. Against a 300-sample mismatch
-run of the whole circuit (`make spread-long`, 1.166 %), the model lies 2.1 % low.
+run of the whole circuit (`make spread-long`, 1.101 %), the model lies 3.7 % high.
 
 Four planted faults are caught: an input pair of buf_ref typed ten times too small
 (model_spread reads 2.26 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
-(pm_out 0 to 4.2°), a swapped S3 and SN3 in the decoder's RTL (65 failures of the logic
+(pm_out 0 to 3.5° at tt, ss_cold, sf_lv_hot and fs_hv_hot, while the measurement reads
+151.7° at ff_hot), a swapped S3 and SN3 in the decoder's RTL (65 failures of the logic
 bench), and a common-centroid unit of the core layout wired to the wrong device (lvs of
 `signoff/vref_core.toml`).
 
-Items that are not met are listed in `signoff/pending`, which CI prints. The planted
-short of buf_out's nulling resistor is not caught, because the phase margin without that
-resistor stays above 55° (60.1° at tt, 55.3° at ff_hot), and it is listed there as a
-miss.
+Items that are not met are listed in `signoff/pending`, which CI prints. Two planted
+faults are not caught and are listed there as misses. Without buf_out's nulling resistor
+the phase margin stays above 55° (60.0° at tt, 55.2° at ff_hot). With the start-up release
+and the PMOS sense of the core blind to V_Gp (`tests/faults/release_blind_vgp.patch`),
+OUT still rises at most 1.52 mV in the dip, because the NMOS sense falls in the dip as well
+and the hold outlasts the slow return of V_Gp.
 
 ![OUT against code at tt](doc/transfer_tt.png)
 
@@ -132,21 +148,22 @@ pending list.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the linearity bench at typical and plots OUT against code to `doc/transfer_tt.png` |
-| `make figures` | does what `make sim` does, then runs the drift, startup and psrr benches at tt, ss_cold and ff_hot and the model bench at tt, each in its own folder under `build/figures/` on 2 cores, draws the curves of `doc/datasheet.md` with `scripts/plot_figures.py`, and redraws the core layout picture (about 5 minutes) |
+| `make figures` | does what `make sim` does, then runs the drift, startup, psrr, powerup (codes 2, 32 and 63, 10 µs ramp), dip (codes 2 and 63) and line_step benches at tt, ss_cold and ff_hot and the model bench at tt, each in its own folder under `build/figures/` on 2 cores, draws the curves of `doc/datasheet.md` with `scripts/plot_figures.py`, and redraws the core layout picture (about 10 minutes) |
 | `make model` | runs the model bench at typical into `build/model` (about 2.5 minutes on one core) |
-| `make spread-long` | runs the spread bench with 300 mismatch samples at typical and writes `doc/spread_long.md` (about 3 minutes with `SPREAD_CORES=6`) |
+| `make spread-long` | runs the spread bench with 300 mismatch samples at typical and writes `doc/spread_long.md` (about 4 minutes with `SPREAD_CORES=7`) |
 | `make test` | builds every netlist, the decoder's synthesised netlist and the core layout from source, and runs the tests of the measurements, curves, model and decoder scripts |
 | `make layout` | draws the core layout into `build/layout/vref_core.gds` |
 | `make picture` | writes `doc/vref_core_layout.png` from that layout |
-| `make crossings` | runs the process crossings and writes `doc/crossings.md` (about 5 minutes on 8 cores) |
+| `make crossings` | runs the process crossings and writes `doc/crossings.md` (about 10 minutes with `make -j 3 crossings CROSSING_CORES=2`) |
 | `make core-budget` | runs the core's block decks in `benches/core/` for `doc/error_budget.md` |
 | `make check` | runs what CI runs (`.ci/run`): installs missing tools, `make test`, `signoff run` on every configuration, and prints `signoff/pending` |
 
-A whole `signoff run signoff/kaulin.toml` takes about 8.5 minutes on 8 cores, 3 minutes of it for the planted faults, and the whole of CI about 9.5 minutes.
+A whole `signoff run signoff/kaulin.toml` takes about 9.5 minutes on 8 cores, 3 minutes of it for the planted faults, and the whole of CI about {CI_MIN} minutes. The power events add 45 runs on one core each: the powerup bench 30 times (three codes, two ramps, five corners; 3 to 5 s a run for the 10 µs ramp and 4 to 7.5 s for the 1 ms ramp, whose steps are at most 1 µs), the dip bench 10 times (5 to 8.5 s) and the line step bench 5 times (5 to 6.5 s), in the sign-off run of this README's results. The planted blind release reruns the dip row at every corner, about 2 minutes of the fault time.
 
 ## Benches
 
-Every bench drives the code pins through 1 kΩ with 1 ns edges and loads OUT with 10 pF.
+Every bench drives the code pins through 1 kΩ, with 1 ns edges or following the supply, and
+loads OUT with 10 pF.
 Figures that need more than a node value are computed by `scripts/measure.py` from the
 data that the deck writes, and `tests/test_measure.py` checks those measurements on
 known signals.
@@ -157,7 +174,10 @@ known signals.
 | drift | drift_ppm | full scale after a power-up at every 5 C from −40 to 125 C, (max − min)/(V at 27 C × 165 C), on the extracted core |
 | linearity | dnl_lsb, inl_lsb | codes 2 to 63 stepped every 20 µs after power-up, end-point LSB |
 | spread | vfs_v | full scale after power-up, one value a mismatch sample |
-| psrr | psrr_db | −20·log10 of OUT over VDD ripple at 1 kHz |
+| psrr | psrr_db, psrr_worst_db | −20·log10 of OUT over VDD ripple at 1 kHz, and its lowest value from 10 Hz to 10 MHz |
+| powerup | peak_mv, settle_us | VDD and the code pins ramped from zero in 10 µs or 1 ms, at codes 2, 32 and 63: the largest excursion of OUT above its final value, and the last time after the ramp that OUT lies outside 1 % of its final value (1 LSB at code 2) |
+| dip | peak_mv, recover_us | VDD from the corner's value to 1.0 V in 1 µs at 400 µs, 20 µs there and back in 10 µs, the code pins following it, at codes 2 and 63: the largest excursion of OUT above its value before the dip, and the last time after the dip that OUT lies outside 1 % of that value (1 LSB at code 2) |
+| line_step | move_mv | VDD from the corner's value to 1.62 V, up to 1.98 V at 400 µs and back at 600 µs, 1 µs each way, code 63: the largest move of OUT from its value before each step |
 | stab_out, stab_ref | pm_deg | loop broken at the amplifier output by a series source, 180° plus the unwrapped loop phase at unity gain, 0 outside 0 to 180° |
 | startup | settle_us, overshoot_pct | last time OUT lies outside 1 % of its final value after a 10 µs ramp (the run length if the final OUT is outside 0.45 to 0.55 V), and the largest excursion of OUT above its final value as a share of it |
 | function | err_pct, code_err_lsb, vfs_v | codes 63, 32 and 2 in one transient, 200 µs each |
@@ -167,6 +187,11 @@ known signals.
 | model | vfs_sigma_rel and the model's other figures | `model/kaulin_model.py` runs the block decks of `benches/model/` and sums each device's sensitivity times its Pelgrom sigma (`doc/model.md`) |
 | logic | failures | `scripts/logic_bench.py` runs the self-checking Icarus bench `rtl/code_decoder_tb.sv` over every code, with the reset test (`doc/decoder.md`) |
 | flow | route_violations, setup_slack_ns, hold_slack_ns | `flow/run.sh` runs the stock OpenROAD flow on sky130hd, its KLayout DRC and the timing at the slow and fast corners with a 5 % derate |
+
+Three more configurations hold design decks that run outside CI, each with `signoff sim
+CONFIG BENCH`: `benches/ripple.toml` gives the supply rejection of VREF, VTOP, VSEL and OUT
+apart, `benches/buf_out.toml` runs buf_out's hold and its ripple path alone, and
+`benches/core_dip.toml` follows VREF, HOLD and the generator sense through a dip.
 
 The small-signal benches record the DC working point and refuse it when the PMOS
 generator voltage differs by more than 20 mV from its value after a power-up transient, or

@@ -6,23 +6,23 @@ vref_core extracted from its layout, the other cells as schematics).
 Do not edit it. Each value is the figure of the row at that corner and whether it meets
 the row's limit, as `signoff sim` judged it.
 
-| Corner | Conditions | taps_range | function_corners | pm_ref | pm_out | psrr | core_ringing | core_startup | settle | overshoot |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C, res nominal | 0.5037 met | 0.0011346 met | 69.761 met | 75.391 met | 44.456 met | 7.2586 met | 42.382 met | 52.924 met | 1.2904e-06 met |
-| ss_cold | ss, 1.62 V, -40 C, res high | 0.50767 met | 0.00093958 met | 73.668 met | 80.645 met | 41.361 met | 10.984 met | 82.275 met | 92.78 met | 0 met |
-| ff_hot | ff, 1.98 V, 125 C, res low | 0.50498 met | 0.0084519 met | 64.905 met | 68.326 met | 48.035 met | 3.3329 met | 27.907 met | 38.331 met | 6.733e-08 met |
-| sf_lv_hot | sf, 1.62 V, 125 C, res nominal | 0.46616 met | 0.0092822 met | 68.407 met | 71.035 met | 47.274 met | 1.9625 met | 57.292 met | 67.816 met | 2.3812e-07 met |
-| fs_hv_hot | fs, 1.98 V, 125 C, res nominal | 0.54013 met | 0.048753 met | 67.933 met | 72.455 met | 47.793 met | 2.6652 met | 31.966 met | 42.51 met | 1.1664e-07 met |
-| ss_cold_rlow | ss, 1.62 V, -40 C, res low | 0.5371 met | 0.00096853 met | 66.819 met | 74.005 met | 42.486 met | 14.665 met | 65.638 met | 75.957 met | 0 met |
-| ff_hot_lv | ff, 1.62 V, 125 C, res low | 0.50358 met | 0.026476 met | 64.708 met | 68.113 met | 48.228 met | 3.2974 met | 43.414 met | 53.872 met | 1.118e-06 met |
-| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, res high | 0.46574 met | 0.012414 met | 71.448 met | 73.969 met | 47.252 met | 1.3957 met | 55.541 met | 66.314 met | 5.969e-07 met |
-| sf_typ | sf, 1.8 V, 27 C, res nominal | 0.46874 met | 0.0011428 met | 70.263 met | 74.85 met | 44.172 met | 6.7914 met | 46.785 met | 57.325 met | 0 met |
-| sf_lv_cold | sf, 1.62 V, -40 C, res nominal | 0.4677 met | 0.0010122 met | 71.246 met | 76.716 met | 41.353 met | 12.462 met | 75.794 met | 86.215 met | 1.6463e-06 met |
-| sf_hv_cold | sf, 1.98 V, -40 C, res nominal | 0.47064 met | 0.00097016 met | 71.603 met | 77.099 met | 41.896 met | 12.721 met | 35.819 met | 46.338 met | 2.607 met |
-| sf_hv_hot | sf, 1.98 V, 125 C, res nominal | 0.46769 met | 0.0093416 met | 68.701 met | 71.27 met | 47.23 met | 1.9846 met | 36.176 met | 46.764 met | 0 met |
-| fs_typ | fs, 1.8 V, 27 C, res nominal | 0.53868 met | 0.0013947 met | 69.242 met | 75.903 met | 44.764 met | 7.6755 met | 39.696 met | 50.27 met | 0 met |
-| fs_lv_cold | fs, 1.62 V, -40 C, res nominal | 0.53576 met | 0.0010208 met | 70.32 met | 77.71 met | 42.135 met | 13.622 met | 63.815 met | 74.234 met | 0 met |
-| fs_hv_cold | fs, 1.98 V, -40 C, res nominal | 0.53852 met | 0.00090192 met | 70.653 met | 78.34 met | 42.356 met | 13.754 met | 31.208 met | 41.702 met | 2.453e-06 met |
-| fs_lv_hot | fs, 1.62 V, 125 C, res nominal | 0.53868 met | 0.13518 met | 67.971 met | 72.048 met | 47.683 met | 2.6421 met | 48.816 met | 59.403 met | 0 met |
+| Corner | Conditions | taps_range | function_corners | pm_ref | pm_out | psrr | core_ringing | core_startup | settle | overshoot | psrr_worst | line_step |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt, 1.8 V, 27 C, res nominal | 0.5037 met | 0.0011261 met | 69.904 met | 75.285 met | 43.873 met | 11.191 met | 52.189 met | 98.446 met | 0.12396 met | 37.89 met | 4.7884 met |
+| ss_cold | ss, 1.62 V, -40 C, res high | 0.50767 met | 0.00095199 met | 73.838 met | 80.477 met | 40.865 met | 15.417 met | 91.671 met | 122.85 met | 0.058051 met | 37.332 met | 6.9903 met |
+| ff_hot | ff, 1.98 V, 125 C, res low | 0.50497 met | 0.0085114 met | 64.998 met | 68.233 met | 47.285 met | 6.366 met | 38.266 met | 104.25 met | 0.0792 met | 36.979 met | 3.4369 met |
+| sf_lv_hot | sf, 1.62 V, 125 C, res nominal | 0.46616 met | 0.0095483 met | 68.535 met | 70.925 met | 46.306 met | 4.4729 met | 69.449 met | 126.46 met | 0.055497 met | 36.891 met | 3.7556 met |
+| fs_hv_hot | fs, 1.98 V, 125 C, res nominal | 0.54013 met | 0.048986 met | 68.041 met | 72.356 met | 46.912 met | 5.5007 met | 43.942 met | 118.57 met | 0.067123 met | 37.225 met | 3.5238 met |
+| ss_cold_rlow | ss, 1.62 V, -40 C, res low | 0.5371 met | 0.00096853 met | 66.976 met | 73.708 met | 42.129 met | 19.576 met | 73.689 met | 94.971 met | 0.043858 met | 37.495 met | 5.466 met |
+| ff_hot_lv | ff, 1.62 V, 125 C, res low | 0.50358 met | 0.027014 met | 64.808 met | 67.982 met | 47.39 met | 6.3111 met | 54.699 met | 101.24 met | 0.066787 met | 36.513 met | 3.4054 met |
+| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, res high | 0.46573 met | 0.013054 met | 71.568 met | 73.884 met | 46.083 met | 3.6499 met | 69.077 met | 140.08 met | 0.062446 met | 37.11 met | 3.6801 met |
+| sf_typ | sf, 1.8 V, 27 C, res nominal | 0.46874 met | 0.0011471 met | 70.409 met | 74.757 met | 43.592 met | 10.614 met | 56.53 met | 106.43 met | 0.11224 met | 37.988 met | 4.8761 met |
+| sf_lv_cold | sf, 1.62 V, -40 C, res nominal | 0.4677 met | 0.0010391 met | 71.424 met | 76.591 met | 40.933 met | 17.066 met | 84.469 met | 116.49 met | 0.065474 met | 37.23 met | 6.2317 met |
+| sf_hv_cold | sf, 1.98 V, -40 C, res nominal | 0.47064 met | 0.00097016 met | 71.764 met | 77.007 met | 41.492 met | 17.402 met | 44.045 met | 100.47 met | 0.15038 met | 38.079 met | 6.2539 met |
+| sf_hv_hot | sf, 1.98 V, 125 C, res nominal | 0.46769 met | 0.0096068 met | 68.817 met | 71.188 met | 46.349 met | 4.5126 met | 47.362 met | 126.36 met | 0.071869 met | 37.354 met | 3.8015 met |
+| fs_typ | fs, 1.8 V, 27 C, res nominal | 0.53868 met | 0.0014101 met | 69.379 met | 75.782 met | 44.176 met | 11.703 met | 49.82 met | 92.095 met | 0.12834 met | 37.752 met | 4.6634 met |
+| fs_lv_cold | fs, 1.62 V, -40 C, res nominal | 0.53576 met | 0.0010208 met | 70.479 met | 77.49 met | 41.705 met | 18.406 met | 72.7 met | 98.096 met | 0.075944 met | 37.554 met | 6.0031 met |
+| fs_hv_cold | fs, 1.98 V, -40 C, res nominal | 0.53852 met | 0.00090563 met | 70.812 met | 78.23 met | 41.954 met | 18.582 met | 40.636 met | 116.65 met | 0.074284 met | 38.111 met | 6.026 met |
+| fs_lv_hot | fs, 1.62 V, 125 C, res nominal | 0.53868 met | 0.13561 met | 68.08 met | 71.881 met | 46.778 met | 5.4583 met | 61.584 met | 112.06 met | 0.055971 met | 36.834 met | 3.479 met |
 
 Every row is met at every corner above.

@@ -3,14 +3,14 @@
 Kaulin is a 6-bit programmable set-point reference for the regulators of a PMIC, on
 SKY130 with MOS devices and poly resistors only. You set a static 6-bit code, and OUT
 gives code × 8 mV (504 mV at code 63) into the 10 pF input of a regulator. It runs from
-1.62 to 1.98 V over −40 to 125 C and draws 27.6 µA at typical.
+1.62 to 1.98 V over −40 to 125 C and draws 27.9 µA at typical.
 
 A CTAT-CTAT reference core makes VREF = 0.512 V from an nfet_01v8 and a pfet_01v8
 threshold generator whose temperature slopes cancel. A unity-gain Miller amplifier
 (buf_ref) copies VREF onto the top of a 64-segment res_high_po string, an NMOS
 pass-transistor tree picks the tap that the code selects, and a second Miller amplifier
 (buf_out), compensated for 10 pF, drives OUT. The core is drawn in Magic, with its mirrors
-in common-centroid rows, and its layout is 213.9 × 296.1 µm. The amplifiers, the string,
+in common-centroid rows, and its layout is 234.3 × 352.8 µm. The amplifiers, the string,
 the tree and the code decoder are schematics. Every output is untrimmed.
 
 ## Ports
@@ -34,7 +34,7 @@ the tree and the code decoder are schematics. Every output is untrimmed.
 
 Each code pin enters a sky130_fd_sc_hd buf_4 and an inv_1 of the decoder, as synthesis
 mapped it (doc/decoder.md). Every bench drives them through
-1 kΩ with 1 ns edges and loads OUT with 10 pF alone, so a resistive load on OUT is not
+1 kΩ, with 1 ns edges or following the supply, and loads OUT with 10 pF alone, so a resistive load on OUT is not
 characterised.
 
 The figures below are taken at these corners. The first three are those of the
@@ -52,13 +52,19 @@ scale moves most with the process skew.
 ## Using Kaulin
 
 Connect VDD and VSS, tie each code pin to VSS or VDD, and connect OUT to the regulator's
-input. After the supply comes up, OUT lies within 1 % of its final value 52.9 µs after the
-start of a 10 µs supply ramp at tt, and within 92.8 µs at ss_cold, the slowest corner. You
-should let the regulator follow OUT only after that time, because OUT does not rise
-monotonically (see the start-up curve). It holds near 80 mV until the core starts, rises
-to 431 mV at 25 µs at tt (492 mV at 37.5 µs at ss_cold), falls back to 247 mV (285 mV at
-ss_cold) and then settles. At the three corners of the specification it rises above its
-final value by less than 0.00001 %.
+input. While the supply comes up, OUT is held at VSS until both threshold generators of
+the core are in range and VREF has settled, and it then rises once to its set-point. On
+10 µs and 1 ms supply ramps at codes 2, 32 and 63, OUT never stands more than 6.4 mV
+above its final value, and it lies within 1 % of that value (1 LSB at code 2) at most
+144 µs after the end of the ramp (see the power-up curves). Your regulator can
+therefore follow OUT from the start, because the set-point that it sees is never high.
+
+If the supply dips far enough for either generator to leave its range, OUT is held at VSS
+again and rises once the generators are back. After a dip from the corner's supply to
+1.0 V for 20 µs, OUT stands at most 0.7 mV above its value before the dip and is
+back within 1 % after at most 106 µs. A step of the supply between 1.62 and 1.98 V in
+1 µs moves OUT by at most 7.0 mV, and supply ripple from 10 Hz to 10 MHz reaches OUT
+attenuated by at least 36.9 dB.
 
 Full scale is untrimmed. It lies within 0.8 % of 504 mV at tt, ss_cold and ff_hot, and
 moves with the process skew to 0.466 V at sf and 0.540 V at fs. OUT follows the code on
@@ -88,47 +94,53 @@ OpenROAD flow.
 | long spread | `make spread-long` (see doc/spread_long.md) | extracted core |
 | core runs | `signoff sim signoff/vref_core.toml core --corner tt,ss_cold,ff_hot` and `signoff run signoff/vref_core.toml --only drc,lvs`, on the same circuits | the core alone, extracted |
 | core budget | `make core-budget` (see doc/error_budget.md) | the core alone, schematic |
-| crossings | `make crossings` (see doc/crossings.md) | extracted core, with the decoder of buf_1 and inv_1 cells that came before the synthesised one |
+| crossings | `make crossings` (see doc/crossings.md) | extracted core |
 
-The curves run gave the same drift, PSRR and settling figures as the sign-off at tt,
-ss_cold and ff_hot, to every printed digit. The decoder's cells hold static levels, and
-the supply, drift, PSRR and settling figures were the same with the earlier decoder.
+The curves run gave the same drift, PSRR, settling, power-up, dip and line step figures
+as the sign-off at tt, ss_cold and ff_hot, to every printed digit.
 
 ## Electrical characteristics
 
 Each value is at full-scale code (63) unless the figure says otherwise. Mismatch rows
-use fixed seeds at tt. Limits are the specification's, except the overshoot row, which is
-the project's own.
+use fixed seeds at tt. Limits are the specification's, except the overshoot row and the
+six rows of power events, which are the project's own. The power-up and dip rows give the
+worst case over their codes and ramps at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_lv_hot | fs_hv_hot | Run, bench |
 |---|---|---|---|---|---|---|---|
-| Supply current (µA) | ≤ 40 | 27.6 | | | | | sign-off, supply |
-| Full-scale drift, box method, −40 to 125 C (ppm/C) | ≤ 200 (stretch 100) | 7.5 | 16.7 | 37.9 | 20.5 | 19.8 | sign-off, drift |
-| DNL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 0.5 | 0.027 | | | | | sign-off, linearity |
-| INL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 1 | 0.094 | | | | | sign-off, linearity |
-| DNL and INL without mismatch (LSB) | | 0.0003, 0.0007 | | | | | curves, linearity |
-| Full-scale sigma over mean, 40 mismatch samples | ≤ 1.333 % | 1.163 % | | | | | sign-off, spread |
-| PSRR at 1 kHz (dB) | ≥ 26 | 44.5 | 41.4 | 48.0 | 47.3 | 47.8 | sign-off, psrr |
-| Output buffer phase margin into 10 pF (°) | ≥ 55 | 75.4 | 80.6 | 68.3 | 71.0 | 72.5 | sign-off, stab_out |
-| Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 52.9 | 92.8 | 38.3 | 67.8 | 42.5 | sign-off, startup |
-| Start-up overshoot of OUT (%) | ≤ 5 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | sign-off, startup |
+| Supply current (µA) | ≤ 40 | 27.9 | | | | | sign-off, supply |
+| Full-scale drift, box method, −40 to 125 C (ppm/C) | ≤ 200 (stretch 100) | 7.5 | 16.6 | 37.8 | 20.5 | 19.8 | sign-off, drift |
+| DNL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 0.5 | 0.028 | | | | | sign-off, linearity |
+| INL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 1 | 0.105 | | | | | sign-off, linearity |
+| DNL and INL without mismatch (LSB) | | 0.0004, 0.0008 | | | | | curves, linearity |
+| Full-scale sigma over mean, 40 mismatch samples | ≤ 1.333 % | 1.036 % | | | | | sign-off, spread |
+| PSRR at 1 kHz (dB) | ≥ 26 | 43.9 | 40.9 | 47.3 | 46.3 | 46.9 | sign-off, psrr |
+| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.9 | 37.3 | 37.0 | 36.9 | 37.2 | sign-off, psrr |
+| Output buffer phase margin into 10 pF (°) | ≥ 55 | 75.3 | 80.5 | 68.2 | 70.9 | 72.4 | sign-off, stab_out |
+| Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 98.4 | 122.9 | 104.2 | 126.5 | 118.6 | sign-off, startup |
+| Start-up overshoot of OUT (%) | ≤ 5 | 0.12 | 0.06 | 0.08 | 0.06 | 0.07 | sign-off, startup |
+| Power-up peak of OUT above its final value, codes 2, 32 and 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.66 | 6.35 | 0.39 | 0.38 | 0.40 | sign-off, powerup |
+| Power-up settling within 1 % (1 LSB at code 2) from the ramp's end, same cases (µs) | ≤ 200 | 99.6 | 132.4 | 99.7 | 125.5 | 143.6 | sign-off, powerup |
+| Dip peak of OUT above its value before a dip to 1.0 V, codes 2 and 63 (mV) | ≤ 8 | 0.60 | 0.70 | 0.38 | 0.35 | 0.42 | sign-off, dip |
+| Dip recovery within 1 % from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 65.2 | 66.4 | 66.7 | 77.5 | 105.3 | sign-off, dip |
+| Largest move of OUT for supply steps between 1.62 and 1.98 V in 1 µs (mV) | ≤ 8 | 4.8 | 7.0 | 3.4 | 3.8 | 3.5 | sign-off, line_step |
 | Worst error at codes 2, 32 and 63 (% of 504 mV) | ≤ 2 | 0.059 | | | | | sign-off, function |
-| Codes 2 and 32 against the line from zero to code 63 (LSB) | ≤ 1 | 0.0011 | 0.0010 | 0.0085 | 0.0093 | 0.0488 | sign-off, function |
+| Codes 2 and 32 against the line from zero to code 63 (LSB) | ≤ 1 | 0.0011 | 0.0010 | 0.0085 | 0.0095 | 0.0490 | sign-off, function |
 | Full-scale output (V) | 0.45 to 0.55 | 0.5037 | 0.5077 | 0.5050 | 0.4662 | 0.5401 | sign-off, function |
-| Reference buffer phase margin (°) | ≥ 45 | 69.8 | 73.7 | 64.9 | 68.4 | 67.9 | sign-off, stab_ref |
-| Core loop ringing after a 20 nA step (%) | ≤ 23 | 7.3 | 11.0 | 3.3 | 2.0 | 2.7 | sign-off, stab_core |
-| Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 42.4, 0 | 82.2, 0 | 27.9, 0 | 57.3, 0 | 32.0, 0 | sign-off, startup_core |
+| Reference buffer phase margin (°) | ≥ 45 | 69.9 | 73.8 | 65.0 | 68.5 | 68.0 | sign-off, stab_ref |
+| Core loop ringing after a 20 nA step (%) | ≤ 23 | 11.2 | 15.4 | 6.4 | 4.5 | 5.5 | sign-off, stab_core |
+| Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 52.2, 0 | 91.7, 0 | 38.3, 0 | 69.4, 0 | 43.9, 0 | sign-off, startup_core |
 | Full-scale sigma over mean, model | ≤ 1.333 % | 1.141 % | | | | | model, model bench |
-| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.018 | | | | | model and sign-off, goal model_sigma_error |
-| Full-scale sigma over mean, 300 mismatch samples | | 1.166 % | | | | | long spread, spread |
+| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.101 | | | | | model and sign-off, goal model_sigma_error |
+| Full-scale sigma over mean, 300 mismatch samples | | 1.101 % | | | | | long spread, spread |
 | Offset sigma of buf_ref and of buf_out (mV) | | 1.16, 1.00 | | | | | model, model bench |
 | Sigma of the string INL, largest over codes (LSB) | | 0.032 at code 32 | | | | | model, model bench |
 | Full-scale drift, model (ppm/C) | | 7.5 | | | | | model, model bench |
-| Output noise density at 1 kHz, estimate from .noise (nV/√Hz) | | 738 | | | | | model, model bench |
+| Output noise density at 1 kHz, estimate from .noise (nV/√Hz) | | 742 | | | | | model, model bench |
 | Output noise from 0.1 to 10 Hz, estimate from .noise (µV rms) | | 33.2 | | | | | model, model bench |
 
 Every row is met at every corner where it is taken. The stretch limit of 100 ppm/C on
-drift is met too. The model lies 2.1 % below the 300-sample run, within the ±6.7 % that a
+drift is met too. The model lies 3.7 % above the 300-sample run, within the ±6.7 % that a
 300-sample sigma scatters (doc/model.md). The core brings 94 % of the low-frequency noise
 power. Both noise figures are estimates from .noise of the core and buffers, not
 measurements of a transient.
@@ -148,12 +160,15 @@ diodes. Its layout has no error in the kit's DRC and matches its schematic in LV
 
 | Figure of the core alone | Limit | tt | ss_cold | ff_hot | Run | Netlist |
 |---|---|---|---|---|---|---|
-| VREF settling after a 10 µs supply ramp (µs) | ≤ 100 | 45.0 | 84.9 | 30.3 | core runs | extracted |
+| VREF settling after a 10 µs supply ramp (µs) | ≤ 100 | 45.3 | 85.4 | 29.4 | core runs | extracted |
 | VREF settling after a 1 ms supply ramp (µs) | ≤ 100 | 0 | 0 | 0 | core runs | extracted |
-| VREF overshoot on the 1 ms ramp (%) | | 0.24 | 0.22 | 0.25 | core runs | extracted |
+| VREF overshoot on the 1 ms ramp (%) | | 0.24 | 0.25 | 0.25 | core runs | extracted |
 | VREF after start-up (V) | | 0.5117 | 0.5157 | 0.5130 | core runs | extracted |
 | VREF sigma over mean, 300 mismatch samples | | 1.096 % | | | core budget | schematic |
 | Core supply current with both bias sinks (µA) | | 9.75 | 9.26 | 10.07 | core budget | schematic |
+
+The two core budget rows come from the core before its generator sense and output hold were
+added, and `make core-budget` has not been run again since.
 
 ## Process crossings
 
@@ -163,27 +178,29 @@ runs the shortest bench of every block at these crossings, outside CI, on the ex
 core. Every row is met at every crossing. doc/crossings.md holds every figure, and the
 main ones are below.
 
-| Crossing | Conditions | Full scale (V) | PSRR at 1 kHz (dB) | Output buffer phase margin (°) | Settling (µs) | Overshoot (%) |
-|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C, nominal resistors | 0.5037 | 44.5 | 75.4 | 52.9 | 0.0 |
-| ss_cold | ss, 1.62 V, −40 C, high resistors | 0.5077 | 41.4 | 80.6 | 92.8 | 0.0 |
-| ff_hot | ff, 1.98 V, 125 C, low resistors | 0.5050 | 48.0 | 68.3 | 38.3 | 0.0 |
-| sf_lv_hot | sf, 1.62 V, 125 C, nominal resistors | 0.4662 | 47.3 | 71.0 | 67.8 | 0.0 |
-| fs_hv_hot | fs, 1.98 V, 125 C, nominal resistors | 0.5401 | 47.8 | 72.5 | 42.5 | 0.0 |
-| ss_cold_rlow | ss, 1.62 V, −40 C, low resistors | 0.5371 | 42.5 | 74.0 | 76.0 | 0.0 |
-| ff_hot_lv | ff, 1.62 V, 125 C, low resistors | 0.5036 | 48.2 | 68.1 | 53.9 | 0.0 |
-| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, high resistors | 0.4657 | 47.3 | 74.0 | 66.3 | 0.0 |
-| sf_typ | sf, 1.8 V, 27 C, nominal resistors | 0.4687 | 44.2 | 74.9 | 57.3 | 0.0 |
-| sf_lv_cold | sf, 1.62 V, −40 C, nominal resistors | 0.4677 | 41.4 | 76.7 | 86.2 | 0.0 |
-| sf_hv_cold | sf, 1.98 V, −40 C, nominal resistors | 0.4706 | 41.9 | 77.1 | 46.3 | 2.6 |
-| sf_hv_hot | sf, 1.98 V, 125 C, nominal resistors | 0.4677 | 47.2 | 71.3 | 46.8 | 0.0 |
-| fs_typ | fs, 1.8 V, 27 C, nominal resistors | 0.5387 | 44.8 | 75.9 | 50.3 | 0.0 |
-| fs_lv_cold | fs, 1.62 V, −40 C, nominal resistors | 0.5358 | 42.1 | 77.7 | 74.2 | 0.0 |
-| fs_hv_cold | fs, 1.98 V, −40 C, nominal resistors | 0.5385 | 42.4 | 78.3 | 41.7 | 0.0 |
-| fs_lv_hot | fs, 1.62 V, 125 C, nominal resistors | 0.5387 | 47.7 | 72.0 | 59.4 | 0.0 |
+| Crossing | Conditions | Full scale (V) | PSRR at 1 kHz (dB) | Worst PSRR to 10 MHz (dB) | Output buffer phase margin (°) | Settling (µs) | Overshoot (%) | Line step (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt, 1.8 V, 27 C, nominal resistors | 0.5037 | 43.9 | 37.9 | 75.3 | 98.4 | 0.12 | 4.8 |
+| ss_cold | ss, 1.62 V, −40 C, high resistors | 0.5077 | 40.9 | 37.3 | 80.5 | 122.8 | 0.06 | 7.0 |
+| ff_hot | ff, 1.98 V, 125 C, low resistors | 0.5050 | 47.3 | 37.0 | 68.2 | 104.2 | 0.08 | 3.4 |
+| sf_lv_hot | sf, 1.62 V, 125 C, nominal resistors | 0.4662 | 46.3 | 36.9 | 70.9 | 126.5 | 0.06 | 3.8 |
+| fs_hv_hot | fs, 1.98 V, 125 C, nominal resistors | 0.5401 | 46.9 | 37.2 | 72.4 | 118.6 | 0.07 | 3.5 |
+| ss_cold_rlow | ss, 1.62 V, −40 C, low resistors | 0.5371 | 42.1 | 37.5 | 73.7 | 95.0 | 0.04 | 5.5 |
+| ff_hot_lv | ff, 1.62 V, 125 C, low resistors | 0.5036 | 47.4 | 36.5 | 68.0 | 101.2 | 0.07 | 3.4 |
+| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, high resistors | 0.4657 | 46.1 | 37.1 | 73.9 | 140.1 | 0.06 | 3.7 |
+| sf_typ | sf, 1.8 V, 27 C, nominal resistors | 0.4687 | 43.6 | 38.0 | 74.8 | 106.4 | 0.11 | 4.9 |
+| sf_lv_cold | sf, 1.62 V, −40 C, nominal resistors | 0.4677 | 40.9 | 37.2 | 76.6 | 116.5 | 0.07 | 6.2 |
+| sf_hv_cold | sf, 1.98 V, −40 C, nominal resistors | 0.4706 | 41.5 | 38.1 | 77.0 | 100.5 | 0.15 | 6.3 |
+| sf_hv_hot | sf, 1.98 V, 125 C, nominal resistors | 0.4677 | 46.3 | 37.4 | 71.2 | 126.4 | 0.07 | 3.8 |
+| fs_typ | fs, 1.8 V, 27 C, nominal resistors | 0.5387 | 44.2 | 37.8 | 75.8 | 92.1 | 0.13 | 4.7 |
+| fs_lv_cold | fs, 1.62 V, −40 C, nominal resistors | 0.5358 | 41.7 | 37.6 | 77.5 | 98.1 | 0.08 | 6.0 |
+| fs_hv_cold | fs, 1.98 V, −40 C, nominal resistors | 0.5385 | 42.0 | 38.1 | 78.2 | 116.7 | 0.07 | 6.0 |
+| fs_lv_hot | fs, 1.62 V, 125 C, nominal resistors | 0.5387 | 46.8 | 36.8 | 71.9 | 112.1 | 0.06 | 3.5 |
 
 Full scale spans 0.466 to 0.540 V over all crossings, inside the 0.45 to 0.55 V window.
-The largest start-up overshoot is 2.6 % at sf_hv_cold, against the limit of 5 %.
+The largest start-up overshoot is 0.15 % at sf_hv_cold, against the limit of 5 %, the worst
+PSRR to 10 MHz is 36.5 dB at ff_hot_lv, and the line step moves OUT by 7.0 mV at most, at
+ss_cold.
 
 ## Curves
 
@@ -205,16 +222,41 @@ extracted core. Each point is the end of its own 300 µs power-up at that temper
 ![Start-up of OUT at tt, ss_cold and ff_hot](startup.png)
 
 OUT after a 10 µs supply ramp at tt, ss_cold and ff_hot, with the code pins ramped with
-the supply, from the startup bench on the extracted core. The run lasts 600 µs, and the
-picture shows the first 200 µs, after which OUT stays flat.
+the supply, from the startup bench on the extracted core. OUT stays at VSS until the core
+releases HOLD, about 90 µs after the start of the ramp at tt and ff_hot and 120 µs at
+ss_cold, and then rises once to its final value. The run lasts
+600 µs, and the picture shows the first 200 µs, after which OUT stays flat.
+
+![Power-up of OUT at codes 2, 32 and 63](powerup.png)
+
+OUT after a 10 µs supply ramp at codes 2, 32 and 63, at tt, ss_cold and ff_hot, from the
+powerup bench on the extracted core (`make figures`). At every code OUT is held at VSS and
+then rises once. In the first microseconds of the ramp, before the hold takes it, OUT
+follows the supply through device capacitances by up to 17 mV at ss_cold, which at code 2
+is 1.0 mV above its final value. The 1 ms ramps of the sign-off are not drawn; their worst
+case is 6.3 mV above the final value at code 2 and ss_cold.
+
+![OUT through a supply dip](dip.png)
+
+OUT at codes 63 and 2 while VDD falls from the corner's value to 1.0 V in 1 µs at 400 µs,
+stays there for 20 µs and returns in 10 µs, at tt, ss_cold and ff_hot, from the dip bench
+on the extracted core. The generators leave their range in the dip, so HOLD pulls OUT to
+VSS, and OUT rises again once both are back.
+
+![OUT through supply steps](line_step.png)
+
+OUT at code 63 while VDD moves from the corner's value to 1.62 V at 300 µs, steps to
+1.98 V at 400 µs and back at 600 µs, 1 µs each way, at tt, ss_cold and ff_hot, from the
+line_step bench on the extracted core. OUT moves by at most 7.0 mV (ss_cold) and settles
+within about 100 µs, about 3 mV higher at 1.98 V than at 1.62 V at ss_cold.
 
 ![PSRR at tt, ss_cold and ff_hot](psrr.png)
 
-PSRR against frequency from 10 Hz to 1 MHz at tt, ss_cold and ff_hot, from the psrr bench
+PSRR against frequency from 10 Hz to 10 MHz at tt, ss_cold and ff_hot, from the psrr bench
 on the extracted core. It is −20·log10 of the ratio of OUT to the VDD ripple. The rejection
-is 3 dB below its low-frequency value at 5.6 to 7.9 kHz, has its minimum of 25.5 to 26.4 dB
-between 110 and 220 kHz and rises again near 700 kHz. The specification's limit of 26 dB
-holds at 1 kHz, and at ff_hot the rejection dips 0.5 dB below it near 220 kHz.
+falls from its low-frequency value to a first minimum of 37.3 to 41.8 dB near 10 kHz,
+peaks near 100 kHz, where two ripple paths cancel, and has its lowest value, 37.0 to
+37.9 dB, near 1 MHz, before it rises again toward 10 MHz.
 
 ![Output noise density at tt](noise_tt.png)
 
@@ -225,22 +267,23 @@ the core, which brings 94 % of the noise power from 0.1 to 10 Hz.
 
 ![Reference core layout](vref_core_layout.png)
 
-The reference core as `make layout` draws it from layout/vref_core.tcl, 213.9 × 296.1 µm,
+The reference core as `make layout` draws it from layout/vref_core.tcl, 234.3 × 352.8 µm,
 with its mirrors in common-centroid row pairs and its resistors in one interleaved array.
 `make figures` redraws the picture with `make picture`.
 
 ## Not met
 
-The sign-off plants four slips in copies of the design and checks that a row catches
-each: an input pair of buf_ref typed ten times too small (model_spread), the Miller
-capacitor of buf_out typed with L = 4.2 for 42 µm (pm_out), a swapped S3 and SN3 in the
-decoder's RTL (logic_bench), and a common-centroid unit of the core layout wired to the
-wrong device (lvs of signoff/vref_core.toml). One more planted slip is not caught. It
-stands in signoff/pending, which CI prints.
+The sign-off plants six slips in copies of the design and checks that a row catches
+each. Four are caught: an input pair of buf_ref typed ten times too small (model_spread),
+the Miller capacitor of buf_out typed with L = 4.2 for 42 µm (pm_out), a swapped S3 and
+SN3 in the decoder's RTL (logic_bench), and a common-centroid unit of the core layout
+wired to the wrong device (lvs of signoff/vref_core.toml). Two are not caught. They stand
+in signoff/pending, which CI prints.
 
 | Item | State | Reason |
 |---|---|---|
-| Planted short of buf_out's nulling resistor | not caught | with the resistor shorted, the output buffer phase margin still reads 60.1° at tt, 62.6° at ss_cold, 55.3° at ff_hot, 58.4° at sf_lv_hot and 58.3° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it |
+| Planted short of buf_out's nulling resistor | not caught | with the resistor shorted, the output buffer phase margin still reads 60.0° at tt, 62.5° at ss_cold, 55.2° at ff_hot, 58.3° at sf_lv_hot and 58.2° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it |
+| Planted start-up release and PMOS sense blind to V_Gp | not caught | with MSD2 on GNP and PRDY comparing the NMOS current with a GNP copy, the dip peak reads at most 1.52 mV (ss_cold, code 63) against 8 mV. The NMOS sense falls in the dip as well, and HOLD keeps OUT at VSS until about 21 µs after the NMOS generator is back, by when V_Gp has returned. The hold is not shortened to catch it |
 
 The core budget also records three targets of the design plan that the core misses,
 though no row of the specification depends on them. The core's share of the full-scale

@@ -82,6 +82,7 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | psrr, pm_ref and pm_out gave no figure at sf_typ, sf_lv_hot, sf_hv_hot and every fs crossing (`make crossings`) | the working-point check refused a VREF outside 0.457 to 0.559 V, which is the range of taps_range and not a sign of a wrong operating point. A floor on V_Gp can't replace it: at fs_hv_hot the PMOS generator settles after power-up at V_Gp 0.219 V with the start-up released, below the 0.25 V floor of the plan and close to the 0.23 V of the unstable point | the small-signal benches also take V_Gp at the end of a 200 µs power-up transient, and the measurement refuses a working point whose V_Gp differs from it by more than 20 mV or whose start-up is still on. psrr, pm_ref and pm_out now read 55.4 dB, 59.4° and 72.8° at fs_hv_hot (`signoff sim benches/crossings.toml` with each bench) |
 | with supply and code ramps written into the small-signal decks, psrr, pm_ref and pm_out read the all-off core at sf_lv_cold, sf_hv_cold and fs_lv_cold | the DC solution fails there, and with the ramps in place ngspice's fallback, a transient operating point, landed on the all-off state. A transient analysis also starts from the DC values of the sources unless it runs with `uic` | the decks keep plain DC sources, add the ramps with `alter` after the small-signal run, and start the power-up transient with `uic` |
 | with the new working-point check, psrr, pm_ref or pm_out were refused at sf_hv_cold, fs_lv_cold and fs_hv_cold, with V_Gp 0.11 to 0.24 V off its powered-up value | the DC iterations fail at these cold skewed corners, and the fallback transient of ngspice stops after 10 µs, before the core settles | `optran 1 1 1 100n 300u 0` in the small-signal decks, after which V_Gp agrees with its powered-up value within 0.1 mV there |
+| the planted release blind to V_Gp (`tests/faults/release_blind_vgp.patch`) is not caught by dip_peak | with MSD2 on GNP and PRDY comparing the NMOS current with a GNP copy, dip_peak reads 0.05 to 1.52 mV at the five corners (`signoff run signoff/kaulin.toml`, faults). The NMOS generator also leaves its range in the dip to 1.0 V, so NRDY lifts CLAMP and HOLD, and HOLD falls about 21 µs after NRDY is back, by when V_Gp has returned. With MSD3 and MSK also made blind to NRDY, the peak stays at 2.1 mV on the schematic | none. The hold is not shortened to catch the fault, which stays listed as not caught |
 | the planted short of the buf_out nulling resistor (`tests/faults/bout_nulling_short.patch`) is not caught by pm_out | without RZ, pm_out falls from 75.3° to 60.1° at tt, from 80.5° to 62.6° at ss_cold and from 68.3° to 55.3° at ff_hot (`signoff run signoff/kaulin.toml --only faults`), still above the 55° limit. The unity-gain frequency stays at 376 kHz at tt. With RZ (about 3.8/g_m of MN6) the zero sits near the load pole, and without it the right-half-plane zero lies near 5 MHz, so the loop loses only 13 to 18° | buf_out keeps its margin, and the short stays listed as not caught. A second slip in the same compensation, CC typed with L = 4.2 for 42 µm (`tests/faults/bout_cc_small.patch`), gives pm_out 0 to 4.2° at the five corners of signoff/kaulin.toml (same run), and pm_out catches it |
 | OUT rises to 431 mV at 25 µs after the start of a 10 µs supply ramp, falls back to 247 mV and then settles at 504 mV at tt (492 mV and 285 mV at ss_cold), in `make figures` | VREF rises to 0.11 V while the start-up is on, returns to near 0 V from 12 to 35 µs and rises only then (`signoff sim signoff/vref_core.toml core --corner tt`). Meanwhile the small early bias lets the output sources of the buffers lift OUT, with nothing to hold it at VREF | none at first, since OUT never rose above its final value at code 63. At codes 2 and 32 the same hump stood far above the final value, and the output hold of buf_out (see Amplifiers) now keeps OUT at VSS until the core is ready |
 | PSRR falls to 25.5 to 26.4 dB between 110 and 220 kHz at tt, ss_cold and ff_hot, in `make figures` | the loops of both buffers and the core lose gain above about 6 kHz | none. The limit of 26 dB applies at 1 kHz, where PSRR is 41.4 dB at worst, and the datasheet gives the whole curve |

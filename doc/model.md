@@ -120,7 +120,7 @@ carries `_est` in its name.
 | drift_ppm | 7.53 ppm/C | full-scale drift, box method |
 | core_drift_ppm | 7.83 ppm/C | VREF drift, box method |
 | bref_offset_drift_uv_per_c, bout_offset_drift_uv_per_c | 0.21, 0.10 µV/C | spread of each systematic offset over 165 C |
-| noise_1khz_nv_rthz_est | 738 nV/√Hz | output noise density at 1 kHz |
+| noise_1khz_nv_rthz_est | 742 nV/√Hz | output noise density at 1 kHz |
 | noise_lf_uv_rms_est | 33.2 µV rms | output noise from 0.1 to 10 Hz |
 | noise_lf_core_share_est, bref, bout | 94 %, 3 %, 3 % | shares of that noise power |
 
@@ -136,17 +136,20 @@ of the 1.00 mV of buf_out. `sigma_terms.csv` lists every device. The core also b
 `make spread-long` runs the spread bench at tt with 300 mismatch samples on the extracted
 core, `signoff sim signoff/kaulin.toml spread --corner tt --samples 300 -j 3 --out
 build/spread_long`, and `scripts/spread_long.py` writes the result into
-`doc/spread_long.md`. It takes about 3 minutes on 6 cores (`make spread-long
-SPREAD_CORES=6`).
+`doc/spread_long.md`. It takes about 4 minutes on 7 cores (`make spread-long
+SPREAD_CORES=7`).
 
 | Run | Full-scale sigma over mean | Model over run |
 |---|---|---|
-| spread, 300 samples (seeds 1 to 300) | 1.166 % | 0.979 |
-| spread, 40 samples (seeds 1 to 40, the fullscale_spread row of CI) | 1.163 % | 0.982 |
+| spread, 300 samples (seeds 1 to 300) | 1.101 % | 1.037 |
+| spread, 40 samples (seeds 1 to 40, the fullscale_spread row of CI) | 1.036 % | 1.101 |
 
-The model lies 2.1 % below the 300-sample run. The 90 % interval of a 300-sample sigma is
+The model lies 3.7 % above the 300-sample run. The 90 % interval of a 300-sample sigma is
 ±6.7 %, so this bias cannot be told from zero, and no term was removed or changed after
-the comparison. The comparison was first made while the circuit still had the earlier
+the comparison. The run above is of the circuit with the output hold, the generator sense
+and the ripple filters. Before them the long run gave 1.166 % and the model lay 2.1 % below
+it; the new devices change the mismatch draw of every sample, and the model's figure
+stayed at 1.141 %. The comparison was first made while the circuit still had the earlier
 decoder netlist of buf_1 and inv_1 cells. That long run gave 1.182 %, and the model lay
 3.5 % below it. The decoder typed out from synthesis brings other cells into the
 netlist, which changes the mismatch draw of every sample, and the model's figure stayed
@@ -154,8 +157,8 @@ at 1.141 %. The model covers every device that carries DC
 current on the path to OUT. The kit's mismatch terms that act at DC are delvto of each
 transistor and the body and head resistance of each resistor, and the model takes all of
 them. The MIM capacitors also vary, but they carry no DC current. The tap tree and the decoder carry no DC current at code 63 and are left out.
-The goal model_sigma_error, |model_spread/fullscale_spread − 1|, is 0.018 against its
-bound of 0.25 in the sign-off run of CI.
+The goal model_sigma_error, |model_spread/fullscale_spread − 1|, is 0.101 against its
+bound of 0.25 in the sign-off run of CI, where the 40-sample draw reads 1.036 %.
 
 The other figures agree with the transistor benches of the same netlists. The drift
 bench gives 7.5 ppm/C at tt against the model's 7.53 ppm/C. The linearity bench gives
