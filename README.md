@@ -158,7 +158,7 @@ pending list.
 | `make core-budget` | runs the core's block decks in `benches/core/` for `doc/error_budget.md` |
 | `make check` | runs what CI runs (`.ci/run`): installs missing tools, `make test`, `signoff run` on every configuration, and prints `signoff/pending` |
 
-A whole `signoff run signoff/kaulin.toml` takes about 9.5 minutes on 8 cores, 3 minutes of it for the planted faults, and the whole of CI about {CI_MIN} minutes. The power events add 45 runs on one core each: the powerup bench 30 times (three codes, two ramps, five corners; 3 to 5 s a run for the 10 µs ramp and 4 to 7.5 s for the 1 ms ramp, whose steps are at most 1 µs), the dip bench 10 times (5 to 8.5 s) and the line step bench 5 times (5 to 6.5 s), in the sign-off run of this README's results. The planted blind release reruns the dip row at every corner, about 2 minutes of the fault time.
+A whole `signoff run signoff/kaulin.toml` takes about 9.5 minutes on 8 cores, 3 minutes of it for the planted faults, and the whole of CI about 12 minutes on a clean clone. The power events add 45 runs on one core each: the powerup bench 30 times (three codes, two ramps, five corners; 3 to 5 s a run for the 10 µs ramp and 4 to 7.5 s for the 1 ms ramp, whose steps are at most 1 µs), the dip bench 10 times (5 to 8.5 s) and the line step bench 5 times (5 to 6.5 s), in the sign-off run of this README's results. The planted blind release reruns the dip row at every corner, about 2 minutes of the fault time.
 
 ## Benches
 
