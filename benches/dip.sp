@@ -7,12 +7,12 @@ Kaulin output through a supply dip
 VDD vdd 0 PWL(0 0 10u {vdd} 400u {vdd} 401u {vdip} 421u {vdip} 431u {vdd})
 
 * code pins through 1 kOhm, driven from the same supply
-VB0 drive0 0 PWL(0 0 10u {vdd*(floor(code/1)-2*floor(code/2))} 400u {vdd*(floor(code/1)-2*floor(code/2))} 401u {vdip*(floor(code/1)-2*floor(code/2))} 421u {vdip*(floor(code/1)-2*floor(code/2))} 431u {vdd*(floor(code/1)-2*floor(code/2))})
-VB1 drive1 0 PWL(0 0 10u {vdd*(floor(code/2)-2*floor(code/4))} 400u {vdd*(floor(code/2)-2*floor(code/4))} 401u {vdip*(floor(code/2)-2*floor(code/4))} 421u {vdip*(floor(code/2)-2*floor(code/4))} 431u {vdd*(floor(code/2)-2*floor(code/4))})
-VB2 drive2 0 PWL(0 0 10u {vdd*(floor(code/4)-2*floor(code/8))} 400u {vdd*(floor(code/4)-2*floor(code/8))} 401u {vdip*(floor(code/4)-2*floor(code/8))} 421u {vdip*(floor(code/4)-2*floor(code/8))} 431u {vdd*(floor(code/4)-2*floor(code/8))})
-VB3 drive3 0 PWL(0 0 10u {vdd*(floor(code/8)-2*floor(code/16))} 400u {vdd*(floor(code/8)-2*floor(code/16))} 401u {vdip*(floor(code/8)-2*floor(code/16))} 421u {vdip*(floor(code/8)-2*floor(code/16))} 431u {vdd*(floor(code/8)-2*floor(code/16))})
-VB4 drive4 0 PWL(0 0 10u {vdd*(floor(code/16)-2*floor(code/32))} 400u {vdd*(floor(code/16)-2*floor(code/32))} 401u {vdip*(floor(code/16)-2*floor(code/32))} 421u {vdip*(floor(code/16)-2*floor(code/32))} 431u {vdd*(floor(code/16)-2*floor(code/32))})
-VB5 drive5 0 PWL(0 0 10u {vdd*(floor(code/32)-2*floor(code/64))} 400u {vdd*(floor(code/32)-2*floor(code/64))} 401u {vdip*(floor(code/32)-2*floor(code/64))} 421u {vdip*(floor(code/32)-2*floor(code/64))} 431u {vdd*(floor(code/32)-2*floor(code/64))})
+EB0 drive0 0 vdd 0 {floor(code/1)-2*floor(code/2)}
+EB1 drive1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+EB2 drive2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+EB3 drive3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
+EB4 drive4 0 vdd 0 {floor(code/16)-2*floor(code/32)}
+EB5 drive5 0 vdd 0 {floor(code/32)-2*floor(code/64)}
 RB0 drive0 code0 1k
 RB1 drive1 code1 1k
 RB2 drive2 code2 1k

@@ -430,6 +430,7 @@ dev msn1 MSN1 [step msn1 1.5] NBAD VDD GPN
 dev pullp MSN3 [step pullp 1.5] NBAD VDD VRP
 dev lpv MSI1 [step lpv 1.5] NRDY VDD NBAD
 dev ln MSI2 [step ln] NRDY VSS NBAD
+set width [expr {max($width, $x - $x0)}]
 set r [row_end $ybase]
 set ybase [dict get $r ymax]
 

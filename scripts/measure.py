@@ -281,13 +281,13 @@ def dip_figures(times, vout, supply, code):
     if times[-1] < dip_end + 250e-6:
         raise MeasureError(f"run ends {(times[-1] - dip_end) * 1e6:.3g} us after the dip, need 250 us")
     before = interpolate(times, vout, dip_start)
-    after = [v for t, v in zip(times, vout) if t >= dip_start]
-    peak = peak_above_mv(after, before)
+    late = [(t, v) for t, v in zip(times, vout) if t >= dip_start]
+    late_times, late_levels = [t for t, _ in late], [v for _, v in late]
+    peak = peak_above_mv(late_levels, before)
     low, high = code_window(code)
     if not low <= before <= high:
         return peak, times[-1] * 1e6
-    late = [(t, v) for t, v in zip(times, vout) if t >= dip_start]
-    last = last_outside([t for t, _ in late], [v for _, v in late], before, code_band(code, before))
+    last = last_outside(late_times, late_levels, before, code_band(code, before))
     return peak, max(0.0, last - dip_end) * 1e6
 
 
@@ -353,35 +353,29 @@ def function_figures(levels):
     return err_pct, code_err_lsb, full_scale
 
 
-def psrr_db(freqs, out, supply, at=1e3):
-    """-20 log10 of the supply-to-output gain at one frequency."""
+def rejections_db(freqs, out, supply):
+    """-20 log10 of the supply-to-output gain at each frequency."""
     if not len(freqs) == len(out) == len(supply):
         raise MeasureError("column lengths differ")
-    gains = []
-    for o, s in zip(out, supply):
-        if s == 0:
-            raise MeasureError("supply stimulus is zero")
-        gains.append(abs(o / s))
+    if 0 in supply:
+        raise MeasureError("supply stimulus is zero")
+    return [-20 * math.log10(max(abs(o / s), 1e-30)) for o, s in zip(out, supply)]
+
+
+def psrr_db(freqs, out, supply, at=1e3):
+    """PSRR at one frequency, interpolated on a log frequency axis."""
+    rejections = rejections_db(freqs, out, supply)
     if not freqs[0] <= at <= freqs[-1]:
         raise MeasureError(f"{at} Hz outside the sweep {freqs[0]:.3g} to {freqs[-1]:.3g} Hz")
-    logs = [math.log10(f) for f in freqs]
-    gain = 10 ** interpolate(logs, [math.log10(max(g, 1e-30)) for g in gains], math.log10(at))
-    return -20 * math.log10(gain)
+    return interpolate([math.log10(f) for f in freqs], rejections, math.log10(at))
 
 
 def psrr_worst_db(freqs, out, supply, low=10.0, high=10e6):
     """Lowest PSRR over low to high, which the sweep must span."""
-    if not len(freqs) == len(out) == len(supply):
-        raise MeasureError("column lengths differ")
+    rejections = rejections_db(freqs, out, supply)
     if freqs[0] > low * (1 + 1e-6) or freqs[-1] < high * (1 - 1e-6):
         raise MeasureError(f"sweep {freqs[0]:.3g} to {freqs[-1]:.3g} Hz does not span {low:.3g} to {high:.3g} Hz")
-    rejections = []
-    for f, o, s in zip(freqs, out, supply):
-        if s == 0:
-            raise MeasureError("supply stimulus is zero")
-        if low * (1 - 1e-6) <= f <= high * (1 + 1e-6):
-            rejections.append(-20 * math.log10(max(abs(o / s), 1e-30)))
-    return min(rejections)
+    return min(r for f, r in zip(freqs, rejections) if low * (1 - 1e-6) <= f <= high * (1 + 1e-6))
 
 
 def average(times, values, start, stop):

@@ -81,30 +81,25 @@ def read_startup(path):
     return times, levels, settle, measure.overshoot_pct(levels)
 
 
-def read_event(path, code):
+def read_event(path):
     """Time, OUT and supply of a power-event bench, with the supply events found in it."""
     table = measure.read_table(path)
     times, levels = measure.scale(table), measure.column(table, "vout")
     supply = measure.column(table, "vsupply")
-    measure.code_window(code)
     return times, levels, supply, measure.supply_events(times, supply)
 
 
 def read_psrr(path):
-    """Frequencies and PSRR in dB of the psrr bench, with its value at 1 kHz."""
+    """Frequencies and PSRR in dB of the psrr bench, with its values at 1 kHz and at worst."""
     table = measure.read_table(path)
     freqs = measure.scale(table)
     out, supply = measure.column(table, "vout"), measure.column(table, "vsupply")
     if min(freqs) <= 0:
         raise MeasureError(f"{path}: frequency {min(freqs)} is not positive")
-    at_1k = measure.psrr_db(freqs, out, supply)
-    rejection = []
-    for o, s in zip(out, supply):
-        gain = abs(o / s)
-        if gain == 0:
-            raise MeasureError(f"{path}: OUT carries no ripple")
-        rejection.append(-20 * math.log10(gain))
-    return freqs, rejection, at_1k
+    if 0 in out:
+        raise MeasureError(f"{path}: OUT carries no ripple")
+    rejection = measure.rejections_db(freqs, out, supply)
+    return freqs, rejection, measure.psrr_db(freqs, out, supply), measure.psrr_worst_db(freqs, out, supply)
 
 
 def read_noise(path):
@@ -208,8 +203,7 @@ def figure_psrr(run_folder):
     source = run_source(run_folder, "psrr", CORNERS)
     figure, axis = new_axes()
     for corner in CORNERS:
-        freqs, rejection, at_1k = read_psrr(run_file(run_folder, "psrr", corner, "psrr.dat"))
-        lowest = min(rejection)
+        freqs, rejection, at_1k, lowest = read_psrr(run_file(run_folder, "psrr", corner, "psrr.dat"))
         print(f"psrr {corner}: {len(freqs)} frequencies, {at_1k:.1f} dB at 1 kHz, {lowest:.1f} dB at worst")
         axis.semilogx(freqs, rejection, linewidth=1, color=STYLES[corner],
                       label=f"{corner}, {at_1k:.1f} dB at 1 kHz, {lowest:.1f} dB at worst")
@@ -263,7 +257,7 @@ def figure_powerup(run_folder):
     for axis, code in zip(axes, POWERUP_CODES):
         for corner in CORNERS:
             path = run_file(run_folder, "powerup", event_folder(corner, code, "1e-05"), "powerup.dat")
-            times, levels, supply, _ = read_event(path, code)
+            times, levels, supply, _ = read_event(path)
             peak, settle = measure.powerup_figures(times, levels, supply, code)
             print(f"powerup {corner} code {code}: peak {peak:.2f} mV above final, settles {settle:.1f} us after the ramp")
             axis.plot([1e6 * t for t in times], [1e3 * v for v in levels], linewidth=1,
@@ -285,7 +279,7 @@ def figure_dip(run_folder):
     for axis, code in zip(axes, DIP_CODES):
         for corner in CORNERS:
             path = run_file(run_folder, "dip", event_folder(corner, code), "dip.dat")
-            times, levels, supply, events = read_event(path, code)
+            times, levels, supply, events = read_event(path)
             peak, recover = measure.dip_figures(times, levels, supply, code)
             start = events[1][0]
             before = measure.interpolate(times, levels, start)
@@ -307,7 +301,7 @@ def figure_line_step(run_folder):
     figure, axis = new_axes()
     for corner in CORNERS:
         path = run_file(run_folder, "line_step", corner, "line_step.dat")
-        times, levels, supply, events = read_event(path, 63)
+        times, levels, supply, events = read_event(path)
         move = measure.line_step_mv(times, levels, supply)
         start = events[1][0]
         before = measure.interpolate(times, levels, start)

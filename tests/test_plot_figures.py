@@ -100,24 +100,25 @@ def test_startup_reads_first_order_rise():
 
 
 def test_psrr_curve_sign_and_frequency():
-    freqs, rejection, at_1k = plot_figures.read_psrr(CASES / "figures_psrr.dat")
+    freqs, rejection, at_1k, worst = plot_figures.read_psrr(CASES / "figures_psrr.dat")
     assert freqs[0] == 10 and freqs[-1] == 1e7
     assert rejection[0] == pytest.approx(26.02, abs=0.01)
     assert rejection[-1] == pytest.approx(-33.98, abs=0.01)
     assert at_1k == pytest.approx(25.98, abs=0.01)
+    assert worst == pytest.approx(-33.98, abs=0.01)
 
 
 def test_event_reads_supply_events():
-    times, levels, supply, events = plot_figures.read_event(CASES / "figures_dip_63.dat", 63)
+    times, levels, supply, events = plot_figures.read_event(CASES / "figures_dip_63.dat")
     assert len(events) == 3
     assert events[1][0] == pytest.approx(400e-6, abs=2.1e-6)
     peak, _ = measure.dip_figures(times, levels, supply, 63)
     assert peak == pytest.approx(4.0 * math.exp(-1 / 30), abs=0.01)
-    times, levels, supply, _ = plot_figures.read_event(CASES / "figures_powerup_32.dat", 32)
+    times, levels, supply, _ = plot_figures.read_event(CASES / "figures_powerup_32.dat")
     peak, settle = measure.powerup_figures(times, levels, supply, 32)
     assert peak == pytest.approx(3.0, abs=0.1)
     assert 235 < settle < 250
-    times, levels, supply, _ = plot_figures.read_event(CASES / "figures_line_step.dat", 63)
+    times, levels, supply, _ = plot_figures.read_event(CASES / "figures_line_step.dat")
     assert measure.line_step_mv(times, levels, supply) == pytest.approx(5.0 * math.exp(-0.1), abs=0.02)
 
 
@@ -137,7 +138,7 @@ def test_noise_reads_known_density():
     (plot_figures.read_psrr, "garbled_psrr.dat"),
     (plot_figures.read_noise, "garbled_noise_density.csv"),
     (plot_figures.read_noise, "figures_psrr.dat"),
-    (lambda path: plot_figures.read_event(path, 63), "garbled_power_event.dat"),
+    (plot_figures.read_event, "garbled_power_event.dat"),
 ])
 def test_reader_fails_on_garbled_file(reader, case):
     with pytest.raises(MeasureError):
@@ -163,7 +164,7 @@ def test_noise_fails_on_bad_rows(tmp_path, content):
 
 @pytest.mark.parametrize("reader", [plot_figures.read_transfer, plot_figures.read_drift,
                                     plot_figures.read_startup, plot_figures.read_psrr,
-                                    plot_figures.read_noise, lambda path: plot_figures.read_event(path, 2)])
+                                    plot_figures.read_noise, plot_figures.read_event])
 def test_reader_fails_on_missing_file(tmp_path, reader):
     with pytest.raises(MeasureError, match="missing"):
         reader(tmp_path / "absent.dat")
