@@ -2,20 +2,26 @@
 
 # Sizes and counts of the core schematic
 # Every mirror group must have an even count.
-set unit_p {w 3.5 l 10}
-set unit_n {w 1 l 16}
+set unit_p {w 6 l 20}
+set unit_n {w 1 l 20}
+set diode_p {w 2 l 20}
+set diode_n {w 0.5 l 20}
 set count_p {MP1 4 MP2 2 MP3 4 MP4 4 MP5 2}
 set count_n {MN1 16 MN2 2 MN3 8 MN4 4 MN5 2}
+# Devices in series in each unit, from the rail to the drain
+set stack_p {MP1 {up up up} MP2 {up up up} MP3 dp MP4 {up up up} MP5 {up up up}}
+set stack_n {MN1 {un un} MN2 {un un} MN3 dn MN4 {un un} MN5 {un un}}
 set m4n {w 2 l 20}
 set m3n {w 4 l 4}
 set m4p {w 8 l 4}
 set m3p {w 1 l 20}
 set r_unit 100
-set r_count {R1 12 R2 17 R3 10 R4 2}
+set r_count {R1 12 R2 17 R3 10 R4 1}
 set r_trim {R1 0 R2 60 R3 10 R4 0}
 # VRT sits r1_tap pieces of R1 above VSS.
 set r1_tap 4
 set rf_count 10
+set rz_count 2
 set sink {w 4 l 4}
 set n_ibref 2
 set n_ibout 2
@@ -24,23 +30,24 @@ set n_msu 5
 set msc {w 1 l 4}
 set msd {w 4 l 1}
 set mse {w 8 l 1}
-set ms1 {w 1 l 8}
-set ms2 {w 4 l 4}
+set ms1 {w 8 l 4}
+set ms2 {w 8 l 4}
 set msb {w 1 l 20}
 set msk {w 4 l 1}
 set msp1 {w 3 l 4}
-set msn1 {w 2.5 l 10}
-set sense_n {w 1 l 16}
+set msn1 {w 4.3 l 20}
+set n_msn1 3
+set sense_n {w 0.5 l 20}
 set logic {w 1 l 1}
 set pull {w 1 l 8}
 
 # Capacitors from the bottom edge up: name, side, plates
-set caps {CF 50 BNF VSS CV 50 VREF VSS C2 80 D4P VDD C1 80 D4N VSS CK 6 CLAMP VDD CH 20 HOLDP VDD}
+set caps {CF 50 BNF VSS CV 50 VREF VSS C2 80 C2TOP VDD C1 120 C1TOP VSS CK 6 CLAMP VDD CH 20 HOLDP VDD}
 
 # Nets of each group
 set drain_p {MP1 VRN MP2 D4N MP3 GPN MP4 VREF MP5 BN}
 set drain_n {MN1 VRP MN2 D4P MN3 GNP MN4 VREF MN5 BN}
-set chain_nets {R1 {VRN VSS} R2 {VDD VRP} R3 {VREF VSS} R4 {S3N VSS} RF {BN BNF}}
+set chain_nets {R1 {VRN VSS} R2 {VDD VRP} R3 {VREF VSS} R4 {S3N VSS} RF {BN BNF} RZ1 {D4N C1TOP} RZ2 {D4P C2TOP}}
 
 # Kit geometry of a device turned by 90 degrees
 # Gate strips and guard rings sit this far beyond the channel edge, and the
@@ -52,13 +59,13 @@ set res_end 1.0
 set res_pitch 1.17
 
 # Resistor chains run left to right (1) or right to left (-1), ending at their trim.
-set r_turn {R1 1 R2 -1 R3 1 R4 1 RF 1}
+set r_turn {R1 1 R2 -1 R3 1 R4 1 RF 1 RZ1 1 RZ2 1}
 
 # Wiring grid
 # Devices reach horizontal metal2 tracks by vertical metal1 stubs, and the tracks
 # reach vertical metal3 trunks in a channel on the left.
 set pitch 0.8
-set trunk_nets {VSS VDD VREF IBREF IBOUT HOLD VRN VRP GPN GNP D4N D4P BN BNF S3N VRT PRDY NRDY NBAD CLAMP HOLDP}
+set trunk_nets {VSS VDD VREF IBREF IBOUT HOLD VRN VRP GPN GNP D4N D4P BN BNF S3N VRT PRDY NRDY NBAD CLAMP HOLDP C1TOP C2TOP}
 set ports {VDD VSS VREF IBREF IBOUT HOLD}
 
 drc off
@@ -117,6 +124,8 @@ set mos_p {nf 1 m 1 guard 0}
 set mos_g {nf 1 m 1 guard 1 viagb 100}
 proto up pfet_01v8 p [concat $unit_p $mos_p]
 proto un nfet_01v8 n [concat $unit_n $mos_p]
+proto dp pfet_01v8 p [concat $diode_p $mos_p]
+proto dn nfet_01v8 n [concat $diode_n $mos_p]
 proto m4n nfet_01v8 n [concat $m4n $mos_g]
 proto m3n nfet_01v8 n [concat $m3n $mos_g]
 proto m4p pfet_01v8 p [concat $m4p $mos_g]
@@ -317,37 +326,65 @@ proc spread {counts} {
 # Mirror row pair
 # The top row takes half of each group and the bottom row is the top row
 # reversed, so every group is point-symmetric about the centre of the pair.
-# Sources face the inner tracks between the rows, drains the outer tracks.
-proc mirror_pair {key counts drains rail gate ybase} {
+# A unit is a stack of devices in series side by side, each turning so that its
+# inner nets stay on one side. The drain faces the outer tracks, and the rail
+# takes the inner tracks where a stack has an odd count and the outer ones otherwise.
+proc mirror_pair {key counts stacks drains rail gate ybase} {
     set half {}
     foreach {g n} $counts {
         if {$n % 2} { error "mirror: $g has an odd count $n, so it cannot be point-symmetric" }
         lappend half $g [expr {$n / 2}]
     }
     set top_slots [spread $half]
-    set slots(top) $top_slots
     puts "vref_core: mirror $key, top row [join $top_slots { }]"
-    set slots(bottom) [lreverse $top_slots]
-    set gx [expr {[geo $key w] / 2.0 + $::gate_gap($::kind($key))}]
-    set p [expr {2 * $gx}]
+
+    # List the devices of the top row
+    # Neighbours share their gate strips, so each centre sits half of both widths and two gate gaps on.
+    set gap $::gate_gap($::kind($key))
+    set p [expr {[geo $key w] + 2 * $gap}]
     set xfirst [expr {$::x0 + [geo $key hw] + 1.5 + $p + 0.6}]
-    set xlast [expr {$xfirst + ([llength $top_slots] - 1) * $p}]
+    set x $xfirst
+    set w_before {}
+    set units(top) {}
+    foreach g $top_slots {
+        set n [incr seen($g)]
+        set stack [dict get $stacks $g]
+        for {set j 0} {$j < [llength $stack]} {incr j} {
+            set k [lindex $stack $j]
+            if {$w_before ne ""} { set x [expr {$x + ($w_before + [geo $k w]) / 2.0 + 2 * $gap}] }
+            set w_before [geo $k w]
+            lappend units(top) [list $k $g $n $j [llength $stack] $x]
+        }
+    }
+    set xlast $x
+
+    # Mirror the top row into the bottom row
+    set units(bottom) {}
+    foreach u [lreverse $units(top)] {
+        lassign $u k g n j m x
+        lappend units(bottom) [list $k $g [expr {$n + [dict get $half $g]}] $j $m [expr {$xfirst + $xlast - $x}]]
+    }
+
     foreach row {bottom top} {
         row_begin
         set inner [expr {$row eq "top" ? "down" : "up"}]
+        set outer [expr {$row eq "top" ? "up" : "down"}]
         dummy $key ${key}_${row}_dummy_left [expr {$xfirst - $p - 0.6}] $rail $inner -1
         dummy $key ${key}_${row}_dummy_right [expr {$xlast + $p + 0.6}] $rail $inner 1
-        set c 0
-        foreach g $slots($row) {
-            set x [expr {$xfirst + $c * $p}]
-            set outer [dict get $drains $g]
-            set n [incr seen($g)]
-            if {$row eq "top"} {
-                dev $key ${g}_$n $x $outer $rail $gate line
+        foreach u $units($row) {
+            lassign $u k g n j m x
+            set nodes [list $rail]
+            for {set i 1} {$i < $m} {incr i} { lappend nodes ${g}_${n}_$i }
+            lappend nodes [dict get $drains $g]
+            set a [lindex $nodes $j]
+            set b [lindex $nodes [expr {$j + 1}]]
+            set a_side [expr {($m - $j) % 2 ? $inner : $outer}]
+            set name [expr {$m > 1 ? "${g}_${n}_$j" : "${g}_$n"}]
+            if {$a_side eq "down"} {
+                dev $k $name $x $b $a $gate line
             } else {
-                dev $key ${g}_$n $x $rail $outer $gate line
+                dev $k $name $x $a $b $gate line
             }
-            incr c
         }
         if {$row eq "bottom"} {
             set r($row) [row_end $ybase 2.5 0.4]
@@ -426,7 +463,17 @@ row_begin
 set x [expr {$x0 + 2}]
 dev sn MSP2 [step sn] PRDY PRDS GNP
 dev sn MSP3 [step sn] VSS PRDS GNP
-dev msn1 MSN1 [step msn1 1.5] NBAD VDD GPN
+# MSN1 runs from VDD up through MSN1_1 and MSN1_2 to NBAD, turning at each device.
+set below VDD
+for {set k 0} {$k < $n_msn1} {incr k} {
+    set above [expr {$k == $n_msn1 - 1 ? "NBAD" : "MSN1_[expr {$k + 1}]"}]
+    if {$k % 2 == 0} {
+        dev msn1 MSN1_$k [step msn1 1.5] $above $below GPN
+    } else {
+        dev msn1 MSN1_$k [step msn1 1.5] $below $above GPN
+    }
+    set below $above
+}
 dev pullp MSN3 [step pullp 1.5] NBAD VDD VRP
 dev lpv MSI1 [step lpv 1.5] NRDY VDD NBAD
 dev ln MSI2 [step ln] NRDY VSS NBAD
@@ -474,9 +521,9 @@ set r [row_end $ybase]
 set ybase [dict get $r ymax]
 
 # NMOS mirror on GNP, then PMOS mirror on GPN
-lassign [mirror_pair un $count_n $drain_n VSS GNP $ybase] ybase xr
+lassign [mirror_pair un $count_n $stack_n $drain_n VSS GNP $ybase] ybase xr
 set width [expr {max($width, $xr - $x0)}]
-lassign [mirror_pair up $count_p $drain_p VDD GPN [expr {$ybase + 1}]] ybase xr
+lassign [mirror_pair up $count_p $stack_p $drain_p VDD GPN [expr {$ybase + 1}]] ybase xr
 set width [expr {max($width, $xr - $x0)}]
 
 # CTAT devices of the NMOS generator, beside its mirror
@@ -493,7 +540,7 @@ set ybase [dict get $r ymax]
 # Resistor array
 # The 100 um segments are interleaved so that each resistor's centroid lies at the
 # centre slot, with a dummy at each end and the trim segments beyond the dummies.
-# RF is not matched, and its segments sit beyond the trims on the right.
+# RF, RZ1 and RZ2 are not matched, and their segments sit beyond the trims on the right.
 set half {}
 set odd {}
 set total 0
@@ -502,7 +549,8 @@ foreach {r n} $r_count {
     if {$n % 2} { lappend odd $r }
     incr total $n
 }
-if {[llength $odd] > 1} { error "resistor array: more than one resistor with an odd segment count" }
+# Two odd segments sit side by side at the centre, so each of those two centroids lies half a slot off.
+if {[llength $odd] > 2} { error "resistor array: more than two resistors with an odd segment count" }
 set side [spread $half]
 set slots [concat [lreverse $side] $odd $side]
 puts "vref_core: resistor array [join $slots { }]"
@@ -512,7 +560,7 @@ foreach {r n} $r_count {
     if {[dict get $r_trim $r] == 0} continue
     if {[dict get $r_turn $r] < 0} { lappend trims_left trim$r } else { lappend trims_right trim$r }
 }
-set order [concat $trims_left DUMMY $slots DUMMY $trims_right [lrepeat $rf_count RF]]
+set order [concat $trims_left DUMMY $slots DUMMY $trims_right [lrepeat $rf_count RF] [lrepeat $rz_count RZ1] [lrepeat $rz_count RZ2]]
 row_begin
 set k 0
 foreach r $order {
@@ -528,13 +576,13 @@ foreach r $order {
 }
 # Each chain runs through its slots in order and ends in its trim segment.
 # The pieces turn at each end, so a piece joins its neighbours on alternate sides.
-foreach {r n} [concat $r_count RF $rf_count] {
+foreach {r n} [concat $r_count RF $rf_count RZ1 $rz_count RZ2 $rz_count] {
     lassign [dict get $chain_nets $r] first last
     set xsorted [lsort -real $at($r)]
     if {[dict get $r_turn $r] < 0} { set xsorted [lreverse $xsorted] }
     set pieces {}
     foreach x $xsorted { lappend pieces [list rseg $x 0] }
-    set tl [dict get [concat $r_trim RF 0] $r]
+    set tl [dict get [concat $r_trim RF 0 RZ1 0 RZ2 0] $r]
     if {$tl > 0} { lappend pieces [list trim$r $trim_x($r) [expr {($tl - $r_unit) / 2.0}]] }
     set m [llength $pieces]
     set nodes [list $first]
@@ -559,7 +607,7 @@ set ybase [dict get $r ymax]
 proc cap {name side top bottom x y} {
     # The generator stops at 30 um a side unless told otherwise, and the rules set no maximum.
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 proto_$name w $side l $side wmax 100 lmax 100
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 proto_$name w $side l $side wmax $side lmax $side
     set def [instance list celldef proto_$name]
     select cell proto_$name
     delete
