@@ -15,6 +15,7 @@ from kaulin_model import ModelError, fet_sigma, read_kit, segment_sigma, size  #
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 INSTANCE = re.compile(r"^(x\w+)\s+(.*?)\s+(sky130_fd_pr__\w+)\s+(.*)$", re.IGNORECASE)
 GROUP = re.compile(r"^x(\w+?)(_\d+)?$")
+STACKED = re.compile(r"^x([a-z]+\d+)(_\d+)?[a-c]$")
 
 OP_NAMES = ["vref_v", "vgn_v", "vgp_v", "su_v", "startup_drive_v", "in_ua", "i_m4n_ua", "i_m3n_ua",
             "ip_ua", "i_m4p_ua", "i_m3p_ua", "i_mp4_ua", "i_mn4_ua", "i_r3_ua", "i_mp5_ua",
@@ -26,12 +27,13 @@ OP_NAMES = ["vref_v", "vgn_v", "vgp_v", "su_v", "startup_drive_v", "in_ua", "i_m
             "vref_shift_ms2_uv"]
 HEADROOM_DEVICES = ["mp1", "mp2", "m4n", "mp3", "m3n", "mn1", "mn2", "m4p", "mn3", "m3p", "mp4",
                     "mn4", "mp5", "mn5", "mb", "mbr", "mbo"]
+HEADROOM_STACKS = ["mp1", "mp2", "mp4", "mp5", "mn1", "mn2", "mn4", "mn5"]
 RING_NAMES = ["ring_vrn_pct", "ring_gpn_pct", "ring_d4n_pct", "ring_vref_n_pct", "ring_n_pct",
               "ring_vrp_pct", "ring_gnp_pct", "ring_d4p_pct", "ring_vref_p_pct", "ring_p_pct"]
 STARTUP_NAMES = ["vref_final_v", "vref_overshoot_pct", "startup_drive_final_v", "release_us",
                  "settle_us"]
 MISMATCH_NAMES = ["vref_v", "vgn_v", "vgp_v"]
-RESISTOR_SEGMENTS = ["xr1_0", "xr2_0", "xr2_17", "xr3_0", "xr3_10", "xr4_0", "xrf_0"]
+RESISTOR_SEGMENTS = ["xr1_0", "xr2_0", "xr2_17", "xr3_0", "xr3_10", "xr4_0", "xrf_0", "xrz1_0", "xrz2_0"]
 
 # The kit's Pelgrom arithmetic lives in the model, and the budget raises the model's error.
 BudgetError = ModelError
@@ -107,7 +109,11 @@ def read_netlist(path):
 
 
 def group_of(name):
-    return GROUP.match(name).group(1).upper()
+    """Group of an instance: xmp1_0c of a stacked unit and xmsn1a both fall in their mirror's group."""
+    match = STACKED.match(name) or GROUP.match(name)
+    if not match:
+        raise BudgetError(f"instance name {name} names no group")
+    return match.group(1).upper()
 
 
 # Budget
@@ -171,7 +177,7 @@ def write(budget, netlist, out):
     sens_runs = read_runs(budget, "sens", "core_sens", sens_names)
     headroom = read_runs(budget, "headroom", "core_headroom",
                          [f"{kind}_{device}" for device in HEADROOM_DEVICES for kind in ("vds", "vdsat", "headroom")]
-                         + ["headroom_min"])
+                         + [f"vds_stack_{device}" for device in HEADROOM_STACKS] + ["headroom_min"])
     ring = read_runs(budget, "ring", "core_ring", RING_NAMES)
     startup = read_runs(budget, "startup", "core_startup", STARTUP_NAMES)
     mismatch = read_runs(budget, "mismatch", "core_mismatch", MISMATCH_NAMES)
@@ -231,7 +237,11 @@ def write(budget, netlist, out):
                                          f"{number(headroom[c]['headroom_' + device], 3)}" for c in corners])
     rows.append(["smallest"] + [number(headroom[c]["headroom_min"], 3) for c in corners])
     parts.append("\n## Headroom, V_DS / V_DSAT / V_DS - V_DSAT in V (benches/core/headroom.sp)\n\n")
+    parts.append("A stacked unit is read at its drain-side device.\n\n")
     parts.append(table(["Device"] + corners, rows))
+    parts.append("\n## V_DS of each whole stack in V (benches/core/headroom.sp)\n\n")
+    parts.append(table(["Stack"] + corners, [[device.upper()] + [number(headroom[c]["vds_stack_" + device], 3) for c in corners]
+                                             for device in HEADROOM_STACKS]))
 
     # ringing
     corners = list(ring)

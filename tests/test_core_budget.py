@@ -58,6 +58,57 @@ def test_group_variance_sums_squares_of_unequal_terms():
     assert groups["MP1"]["var"] == pytest.approx((2.0e-3) ** 2 + (0.5e-3) ** 2, rel=1e-9)
 
 
+def test_stacked_units_fall_in_their_mirror_group():
+    assert core_budget.group_of("xmp1_0a") == "MP1"
+    assert core_budget.group_of("xmp1_3c") == "MP1"
+    assert core_budget.group_of("xmn1_10b") == "MN1"
+    assert core_budget.group_of("xmsn1c") == "MSN1"
+
+
+def test_single_devices_keep_their_own_group():
+    assert core_budget.group_of("xmsb") == "MSB"
+    assert core_budget.group_of("xmha") == "MHA"
+    assert core_budget.group_of("xmb") == "MB"
+    assert core_budget.group_of("xmbr_1") == "MBR"
+    assert core_budget.group_of("xm4n") == "M4N"
+    assert core_budget.group_of("xr3_10") == "R3"
+
+
+def test_stack_variance_sums_every_device_of_every_unit():
+    devices = {"xmp1_0a": ("pfet_01v8", {"w": "4", "l": "9"}),
+               "xmp1_0c": ("pfet_01v8", {"w": "4", "l": "9"}),
+               "xmp1_1b": ("pfet_01v8", {"w": "4", "l": "9"}),
+               "xmsb": ("nfet_01v8", {"w": "1", "l": "16"})}
+    sens = {"s_xmp1_0a": -3.0, "s_xmp1_0c": 0.5, "s_xmp1_1b": 1.0, "s_xmsb": 0.0}
+    groups = core_budget.budget_rows(sens, devices, TERMS)
+    assert sorted(groups) == ["MP1", "MSB"]
+    assert groups["MP1"]["count"] == 3
+    assert groups["MP1"]["var"] == pytest.approx((3.0e-3) ** 2 + (0.5e-3) ** 2 + (1.0e-3) ** 2, rel=1e-9)
+    assert groups["MSB"]["var"] == 0.0
+
+
+def test_one_measured_segment_stands_for_its_resistor():
+    devices = {"xrz1_0": ("res_high_po", {"w": "1", "l": "4"}),
+               "xrz1_1": ("res_high_po", {"w": "1", "l": "4"}),
+               "xr4_0": ("res_high_po", {"w": "1", "l": "4"})}
+    sens = {"s_xrz1_0": 2.0e-6, "rbody_xrz1_0": 3000.0, "rhead_xrz1_0": 400.0,
+            "s_xr4_0": -1.0e-6, "rbody_xr4_0": 3000.0, "rhead_xr4_0": 400.0}
+    groups = core_budget.budget_rows(sens, devices, TERMS)
+    sigma = math.hypot(3000 * 0.02 / 2, 400 * 0.01)
+    assert groups["RZ1"]["count"] == 2
+    assert groups["RZ1"]["var"] == pytest.approx(2 * (2.0e-6 * sigma) ** 2, rel=1e-9)
+    assert groups["R4"]["count"] == 1
+    assert groups["R4"]["var"] == pytest.approx((1.0e-6 * sigma) ** 2, rel=1e-9)
+
+
+def test_segment_of_unmeasured_length_fails():
+    devices = {"xrz1_0": ("res_high_po", {"w": "1", "l": "4"}),
+               "xrz1_1": ("res_high_po", {"w": "1", "l": "2"})}
+    sens = {"s_xrz1_0": 2.0e-6, "rbody_xrz1_0": 3000.0, "rhead_xrz1_0": 400.0}
+    with pytest.raises(BudgetError):
+        core_budget.budget_rows(sens, devices, TERMS)
+
+
 def test_missing_sensitivity_fails():
     devices = {"xmp1_0": ("pfet_01v8", {"w": "4", "l": "9"})}
     with pytest.raises(BudgetError):

@@ -23,13 +23,17 @@ let drive = v(xcore.su) - v(xcore.vrt)
 * V_DS and V_DSAT of one device of each branch
 * R1, M4N and GPN diode branches: MP1, MP2, M4N, MP3, M3N. R2, M4P and GNP diode
 * branches: MN1, MN2, M4P, MN3, M3P. Summing branch: MP4, MN4. Bias copy, diode and
-* sinks: MP5, MN5, MB, MBR, MBO. The start-up devices work as switches and are left out.
-let vds_mp1 = abs(@m.xcore.xmp1_0.msky130_fd_pr__pfet_01v8[vds])
-let vdsat_mp1 = abs(@m.xcore.xmp1_0.msky130_fd_pr__pfet_01v8[vdsat])
+* sinks: MP5, MN5, MB, MBR, MBO. The start-up, sense and hold devices work as switches
+* and are left out. The V_DS of a stacked unit is that of its drain-side device, and
+* vds_stack gives the V_DS of the whole stack.
+let vds_mp1 = abs(@m.xcore.xmp1_0c.msky130_fd_pr__pfet_01v8[vds])
+let vdsat_mp1 = abs(@m.xcore.xmp1_0c.msky130_fd_pr__pfet_01v8[vdsat])
 let headroom_mp1 = vds_mp1 - vdsat_mp1
-let vds_mp2 = abs(@m.xcore.xmp2_0.msky130_fd_pr__pfet_01v8[vds])
-let vdsat_mp2 = abs(@m.xcore.xmp2_0.msky130_fd_pr__pfet_01v8[vdsat])
+let vds_stack_mp1 = abs(@m.xcore.xmp1_0a.msky130_fd_pr__pfet_01v8[vds]) + abs(@m.xcore.xmp1_0b.msky130_fd_pr__pfet_01v8[vds]) + abs(@m.xcore.xmp1_0c.msky130_fd_pr__pfet_01v8[vds])
+let vds_mp2 = abs(@m.xcore.xmp2_0c.msky130_fd_pr__pfet_01v8[vds])
+let vdsat_mp2 = abs(@m.xcore.xmp2_0c.msky130_fd_pr__pfet_01v8[vdsat])
 let headroom_mp2 = vds_mp2 - vdsat_mp2
+let vds_stack_mp2 = abs(@m.xcore.xmp2_0a.msky130_fd_pr__pfet_01v8[vds]) + abs(@m.xcore.xmp2_0b.msky130_fd_pr__pfet_01v8[vds]) + abs(@m.xcore.xmp2_0c.msky130_fd_pr__pfet_01v8[vds])
 let vds_m4n = abs(@m.xcore.xm4n.msky130_fd_pr__nfet_01v8[vds])
 let vdsat_m4n = abs(@m.xcore.xm4n.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_m4n = vds_m4n - vdsat_m4n
@@ -39,12 +43,14 @@ let headroom_mp3 = vds_mp3 - vdsat_mp3
 let vds_m3n = abs(@m.xcore.xm3n.msky130_fd_pr__nfet_01v8[vds])
 let vdsat_m3n = abs(@m.xcore.xm3n.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_m3n = vds_m3n - vdsat_m3n
-let vds_mn1 = abs(@m.xcore.xmn1_0.msky130_fd_pr__nfet_01v8[vds])
-let vdsat_mn1 = abs(@m.xcore.xmn1_0.msky130_fd_pr__nfet_01v8[vdsat])
+let vds_mn1 = abs(@m.xcore.xmn1_0b.msky130_fd_pr__nfet_01v8[vds])
+let vdsat_mn1 = abs(@m.xcore.xmn1_0b.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_mn1 = vds_mn1 - vdsat_mn1
-let vds_mn2 = abs(@m.xcore.xmn2_0.msky130_fd_pr__nfet_01v8[vds])
-let vdsat_mn2 = abs(@m.xcore.xmn2_0.msky130_fd_pr__nfet_01v8[vdsat])
+let vds_stack_mn1 = abs(@m.xcore.xmn1_0a.msky130_fd_pr__nfet_01v8[vds]) + abs(@m.xcore.xmn1_0b.msky130_fd_pr__nfet_01v8[vds])
+let vds_mn2 = abs(@m.xcore.xmn2_0b.msky130_fd_pr__nfet_01v8[vds])
+let vdsat_mn2 = abs(@m.xcore.xmn2_0b.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_mn2 = vds_mn2 - vdsat_mn2
+let vds_stack_mn2 = abs(@m.xcore.xmn2_0a.msky130_fd_pr__nfet_01v8[vds]) + abs(@m.xcore.xmn2_0b.msky130_fd_pr__nfet_01v8[vds])
 let vds_m4p = abs(@m.xcore.xm4p.msky130_fd_pr__pfet_01v8[vds])
 let vdsat_m4p = abs(@m.xcore.xm4p.msky130_fd_pr__pfet_01v8[vdsat])
 let headroom_m4p = vds_m4p - vdsat_m4p
@@ -54,18 +60,22 @@ let headroom_mn3 = vds_mn3 - vdsat_mn3
 let vds_m3p = abs(@m.xcore.xm3p.msky130_fd_pr__pfet_01v8_lvt[vds])
 let vdsat_m3p = abs(@m.xcore.xm3p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom_m3p = vds_m3p - vdsat_m3p
-let vds_mp4 = abs(@m.xcore.xmp4_0.msky130_fd_pr__pfet_01v8[vds])
-let vdsat_mp4 = abs(@m.xcore.xmp4_0.msky130_fd_pr__pfet_01v8[vdsat])
+let vds_mp4 = abs(@m.xcore.xmp4_0c.msky130_fd_pr__pfet_01v8[vds])
+let vdsat_mp4 = abs(@m.xcore.xmp4_0c.msky130_fd_pr__pfet_01v8[vdsat])
 let headroom_mp4 = vds_mp4 - vdsat_mp4
-let vds_mn4 = abs(@m.xcore.xmn4_0.msky130_fd_pr__nfet_01v8[vds])
-let vdsat_mn4 = abs(@m.xcore.xmn4_0.msky130_fd_pr__nfet_01v8[vdsat])
+let vds_stack_mp4 = abs(@m.xcore.xmp4_0a.msky130_fd_pr__pfet_01v8[vds]) + abs(@m.xcore.xmp4_0b.msky130_fd_pr__pfet_01v8[vds]) + abs(@m.xcore.xmp4_0c.msky130_fd_pr__pfet_01v8[vds])
+let vds_mn4 = abs(@m.xcore.xmn4_0b.msky130_fd_pr__nfet_01v8[vds])
+let vdsat_mn4 = abs(@m.xcore.xmn4_0b.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_mn4 = vds_mn4 - vdsat_mn4
-let vds_mp5 = abs(@m.xcore.xmp5_0.msky130_fd_pr__pfet_01v8[vds])
-let vdsat_mp5 = abs(@m.xcore.xmp5_0.msky130_fd_pr__pfet_01v8[vdsat])
+let vds_stack_mn4 = abs(@m.xcore.xmn4_0a.msky130_fd_pr__nfet_01v8[vds]) + abs(@m.xcore.xmn4_0b.msky130_fd_pr__nfet_01v8[vds])
+let vds_mp5 = abs(@m.xcore.xmp5_0c.msky130_fd_pr__pfet_01v8[vds])
+let vdsat_mp5 = abs(@m.xcore.xmp5_0c.msky130_fd_pr__pfet_01v8[vdsat])
 let headroom_mp5 = vds_mp5 - vdsat_mp5
-let vds_mn5 = abs(@m.xcore.xmn5_0.msky130_fd_pr__nfet_01v8[vds])
-let vdsat_mn5 = abs(@m.xcore.xmn5_0.msky130_fd_pr__nfet_01v8[vdsat])
+let vds_stack_mp5 = abs(@m.xcore.xmp5_0a.msky130_fd_pr__pfet_01v8[vds]) + abs(@m.xcore.xmp5_0b.msky130_fd_pr__pfet_01v8[vds]) + abs(@m.xcore.xmp5_0c.msky130_fd_pr__pfet_01v8[vds])
+let vds_mn5 = abs(@m.xcore.xmn5_0b.msky130_fd_pr__nfet_01v8[vds])
+let vdsat_mn5 = abs(@m.xcore.xmn5_0b.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_mn5 = vds_mn5 - vdsat_mn5
+let vds_stack_mn5 = abs(@m.xcore.xmn5_0a.msky130_fd_pr__nfet_01v8[vds]) + abs(@m.xcore.xmn5_0b.msky130_fd_pr__nfet_01v8[vds])
 let vds_mb = abs(@m.xcore.xmb.msky130_fd_pr__nfet_01v8[vds])
 let vdsat_mb = abs(@m.xcore.xmb.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_mb = vds_mb - vdsat_mb
@@ -107,7 +117,7 @@ foreach name headroom_mp1 headroom_mp2 headroom_m4n headroom_mp3 headroom_m3n he
 end
 
 * print the figures
-foreach name vref_v vds_mp1 vdsat_mp1 headroom_mp1 vds_mp2 vdsat_mp2 headroom_mp2 vds_m4n vdsat_m4n headroom_m4n vds_mp3 vdsat_mp3 headroom_mp3 vds_m3n vdsat_m3n headroom_m3n vds_mn1 vdsat_mn1 headroom_mn1 vds_mn2 vdsat_mn2 headroom_mn2 vds_m4p vdsat_m4p headroom_m4p vds_mn3 vdsat_mn3 headroom_mn3 vds_m3p vdsat_m3p headroom_m3p vds_mp4 vdsat_mp4 headroom_mp4 vds_mn4 vdsat_mn4 headroom_mn4 vds_mp5 vdsat_mp5 headroom_mp5 vds_mn5 vdsat_mn5 headroom_mn5 vds_mb vdsat_mb headroom_mb vds_mbr vdsat_mbr headroom_mbr vds_mbo vdsat_mbo headroom_mbo headroom_min
+foreach name vref_v vds_mp1 vdsat_mp1 headroom_mp1 vds_mp2 vdsat_mp2 headroom_mp2 vds_m4n vdsat_m4n headroom_m4n vds_mp3 vdsat_mp3 headroom_mp3 vds_m3n vdsat_m3n headroom_m3n vds_mn1 vdsat_mn1 headroom_mn1 vds_mn2 vdsat_mn2 headroom_mn2 vds_m4p vdsat_m4p headroom_m4p vds_mn3 vdsat_mn3 headroom_mn3 vds_m3p vdsat_m3p headroom_m3p vds_mp4 vdsat_mp4 headroom_mp4 vds_mn4 vdsat_mn4 headroom_mn4 vds_mp5 vdsat_mp5 headroom_mp5 vds_mn5 vdsat_mn5 headroom_mn5 vds_mb vdsat_mb headroom_mb vds_mbr vdsat_mbr headroom_mbr vds_mbo vdsat_mbo headroom_mbo vds_stack_mp1 vds_stack_mp2 vds_stack_mp4 vds_stack_mp5 vds_stack_mn1 vds_stack_mn2 vds_stack_mn4 vds_stack_mn5 headroom_min
   let value = $name
   echo "$name = $&value"
 end

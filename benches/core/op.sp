@@ -34,17 +34,18 @@ let su_v = v(xcore.su)
 let startup_drive_v = v(xcore.su) - v(xcore.vrt)
 
 * branch currents
-let in_ua = 1e6 * abs(@m.xcore.xmp1_0.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp1_1.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp1_2.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp1_3.msky130_fd_pr__pfet_01v8[id])
+* Each stacked unit is read at its drain-side device, which carries the unit's current.
+let in_ua = 1e6 * abs(@m.xcore.xmp1_0c.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp1_1c.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp1_2c.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp1_3c.msky130_fd_pr__pfet_01v8[id])
 let i_m4n_ua = 1e6 * @m.xcore.xm4n.msky130_fd_pr__nfet_01v8[id]
 let i_m3n_ua = 1e6 * @m.xcore.xm3n.msky130_fd_pr__nfet_01v8[id]
-let ip_ua = 1e6 * (@m.xcore.xmn1_0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_3.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_4.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_5.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_6.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_7.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_8.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_9.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_10.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_11.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_12.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_13.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_14.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_15.msky130_fd_pr__nfet_01v8[id])
+let ip_ua = 1e6 * (@m.xcore.xmn1_0b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_1b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_2b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_3b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_4b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_5b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_6b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_7b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_8b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_9b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_10b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_11b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_12b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_13b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_14b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_15b.msky130_fd_pr__nfet_01v8[id])
 let i_m4p_ua = 1e6 * abs(@m.xcore.xm4p.msky130_fd_pr__pfet_01v8[id])
 let i_m3p_ua = 1e6 * abs(@m.xcore.xm3p.msky130_fd_pr__pfet_01v8_lvt[id])
-let i_mp4_ua = 1e6 * abs(@m.xcore.xmp4_0.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp4_1.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp4_2.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp4_3.msky130_fd_pr__pfet_01v8[id])
-let i_mn4_ua = 1e6 * (@m.xcore.xmn4_0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn4_1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn4_2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn4_3.msky130_fd_pr__nfet_01v8[id])
+let i_mp4_ua = 1e6 * abs(@m.xcore.xmp4_0c.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp4_1c.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp4_2c.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp4_3c.msky130_fd_pr__pfet_01v8[id])
+let i_mn4_ua = 1e6 * (@m.xcore.xmn4_0b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn4_1b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn4_2b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn4_3b.msky130_fd_pr__nfet_01v8[id])
 let i_r3_ua = 1e6 * abs(@r.xcore.xr3_0.rbody[i])
-let i_mp5_ua = 1e6 * abs(@m.xcore.xmp5_0.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp5_1.msky130_fd_pr__pfet_01v8[id])
-let i_mn5_ua = 1e6 * (@m.xcore.xmn5_0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn5_1.msky130_fd_pr__nfet_01v8[id])
+let i_mp5_ua = 1e6 * abs(@m.xcore.xmp5_0c.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp5_1c.msky130_fd_pr__pfet_01v8[id])
+let i_mn5_ua = 1e6 * (@m.xcore.xmn5_0b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn5_1b.msky130_fd_pr__nfet_01v8[id])
 let i_mb_ua = 1e6 * @m.xcore.xmb.msky130_fd_pr__nfet_01v8[id]
 let ibref_ua = 1e6 * (@m.xcore.xmbr_0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmbr_1.msky130_fd_pr__nfet_01v8[id])
 let ibout_ua = 1e6 * (@m.xcore.xmbo_0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmbo_1.msky130_fd_pr__nfet_01v8[id])

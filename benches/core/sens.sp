@@ -47,13 +47,33 @@ set base = $curplot
 let vref_v = v(vref)
 echo "vref_v = $&vref_v"
 
+* list the transistors by model
+* The lists name every transistor of the core, each unit of a stack on its own, because
+* scripts/core_budget.py asks for a figure of each one in the netlist.
+set pfets = ( xmp1_0a xmp1_0b xmp1_0c xmp1_1a xmp1_1b xmp1_1c xmp1_2a xmp1_2b xmp1_2c )
+set pfets = ( $pfets xmp1_3a xmp1_3b xmp1_3c xmp2_0a xmp2_0b xmp2_0c xmp2_1a xmp2_1b xmp2_1c )
+set pfets = ( $pfets xmp3_0 xmp3_1 xmp3_2 xmp3_3 xmp4_0a xmp4_0b xmp4_0c xmp4_1a xmp4_1b xmp4_1c )
+set pfets = ( $pfets xmp4_2a xmp4_2b xmp4_2c xmp4_3a xmp4_3b xmp4_3c xmp5_0a xmp5_0b xmp5_0c )
+set pfets = ( $pfets xmp5_1a xmp5_1b xmp5_1c xm4p xmsu_0 xmsu_1 xmsu_2 xmsu_3 xmsu_4 xmse xmsk )
+set pfets = ( $pfets xmsp1 xmsn1a xmsn1b xmsn1c xmsn3 xmhp1 )
+set lvtfets = ( xm3p xmsi1 xmha xmhb xmcp xmhu xmhp2 )
+set nfets = ( xm4n xm3n xmn1_0a xmn1_0b xmn1_1a xmn1_1b xmn1_2a xmn1_2b xmn1_3a xmn1_3b )
+set nfets = ( $nfets xmn1_4a xmn1_4b xmn1_5a xmn1_5b xmn1_6a xmn1_6b xmn1_7a xmn1_7b xmn1_8a )
+set nfets = ( $nfets xmn1_8b xmn1_9a xmn1_9b xmn1_10a xmn1_10b xmn1_11a xmn1_11b xmn1_12a xmn1_12b )
+set nfets = ( $nfets xmn1_13a xmn1_13b xmn1_14a xmn1_14b xmn1_15a xmn1_15b xmn2_0a xmn2_0b xmn2_1a )
+set nfets = ( $nfets xmn2_1b xmn3_0 xmn3_1 xmn3_2 xmn3_3 xmn3_4 xmn3_5 xmn3_6 xmn3_7 xmn4_0a )
+set nfets = ( $nfets xmn4_0b xmn4_1a xmn4_1b xmn4_2a xmn4_2b xmn4_3a xmn4_3b xmn5_0a xmn5_0b )
+set nfets = ( $nfets xmn5_1a xmn5_1b xmb xmbr_0 xmbr_1 xmbo_0 xmbo_1 xmsc1 xmsc2 xmsd1 xmsd2 )
+set nfets = ( $nfets xmsd3 xms1 xms2 xmsb xmsp2 xmsp3 xmsn2 xmsi2 xmhd1 xmhd2 xmhd3 xmhd4 xmcn )
+set nfets = ( $nfets xmhe xmhs1 xmhs2 xmhn1 xmhn2 )
+
 * offset each transistor by +-1 mV of the kit's delvto, one at a time
 * Each figure is dVREF/d(delvto) in V/V. delvto adds to the threshold of an nfet and
 * subtracts from the threshold magnitude of a pfet. A device whose threshold moves by
 * less than half or more than one and a half times the offset stops the run. The window
 * is that wide because the stacked start-up devices move their own source voltage.
 set step = 1e-3
-foreach dev xmp1_0 xmp1_1 xmp1_2 xmp1_3 xmp2_0 xmp2_1 xmp3_0 xmp3_1 xmp3_2 xmp3_3 xmp4_0 xmp4_1 xmp4_2 xmp4_3 xmp5_0 xmp5_1 xm4p xmsu_0 xmsu_1 xmsu_2 xmsu_3 xmsu_4 xmse
+foreach dev $pfets
   setplot $base
   let start = @m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[delvto]
   alter @m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[delvto] = start + $step
@@ -81,7 +101,7 @@ foreach dev xmp1_0 xmp1_1 xmp1_2 xmp1_3 xmp2_0 xmp2_1 xmp3_0 xmp3_1 xmp3_2 xmp3_
   destroy $plus $minus
 end
 
-foreach dev xm3p
+foreach dev $lvtfets
   setplot $base
   let start = @m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[delvto]
   alter @m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[delvto] = start + $step
@@ -109,7 +129,7 @@ foreach dev xm3p
   destroy $plus $minus
 end
 
-foreach dev xm4n xm3n xmn1_0 xmn1_1 xmn1_2 xmn1_3 xmn1_4 xmn1_5 xmn1_6 xmn1_7 xmn1_8 xmn1_9 xmn1_10 xmn1_11 xmn1_12 xmn1_13 xmn1_14 xmn1_15 xmn2_0 xmn2_1 xmn3_0 xmn3_1 xmn3_2 xmn3_3 xmn3_4 xmn3_5 xmn3_6 xmn3_7 xmn4_0 xmn4_1 xmn4_2 xmn4_3 xmn5_0 xmn5_1 xmb xmbr_0 xmbr_1 xmbo_0 xmbo_1 xmsc1 xmsc2 xmsd1 xmsd2 xms1 xms2 xmsb
+foreach dev $nfets
   setplot $base
   let start = @m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[delvto]
   alter @m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[delvto] = start + $step
@@ -139,9 +159,10 @@ end
 
 * change the body of one segment of each resistor by +-0.1 %, one at a time
 * Each figure is dVREF/dR in V per ohm, with the segment's body and head resistance. The
-* segments of one resistor carry one current, so one segment stands for each of them.
+* segments of one resistor carry one current, so one segment of each length stands for
+* each of them. RZ1 and RZ2 carry no DC current, and their figures show it.
 set rstep = 1e-3
-foreach seg xr1_0 xr2_0 xr2_17 xr3_0 xr3_10 xr4_0 xrf_0
+foreach seg xr1_0 xr2_0 xr2_17 xr3_0 xr3_10 xr4_0 xrf_0 xrz1_0 xrz2_0
   setplot $base
   let start = @r.xcore.{$seg}.rbody[resistance]
   let head = @r.xcore.{$seg}.rhead[resistance]
