@@ -38,6 +38,8 @@ set msp1 {w 3 l 4}
 set msn1 {w 4.3 l 20}
 set n_msn1 3
 set sense_n {w 0.5 l 20}
+set mrp {w 1 l 20}
+set mrn {w 0.5 l 8}
 set logic {w 1 l 1}
 set pull {w 1 l 8}
 
@@ -142,6 +144,8 @@ proto msk pfet_01v8 p [concat $msk $mos_g]
 proto msp1 pfet_01v8 p [concat $msp1 $mos_g]
 proto msn1 pfet_01v8 p [concat $msn1 $mos_g]
 proto sn nfet_01v8 n [concat $sense_n $mos_g]
+proto mrp pfet_01v8 p [concat $mrp $mos_g]
+proto mrn nfet_01v8 n [concat $mrn $mos_g]
 proto pullp pfet_01v8 p [concat $pull $mos_g]
 proto ln nfet_01v8 n [concat $logic $mos_g]
 proto lp pfet_01v8 p [concat $logic $mos_g]
@@ -481,14 +485,18 @@ set width [expr {max($width, $x - $x0)}]
 set r [row_end $ybase]
 set ybase [dict get $r ymax]
 
-# Release delay and output hold
+# Headroom sense, release delay and output hold
 # Each series stack turns at every device, so that its inner nets stay on one side.
-puts "vref_core: release delay and hold"
+puts "vref_core: headroom sense, release delay and hold"
 row_begin
 set x [expr {$x0 + 2}]
+dev mrp MRP [step mrp 1.5] RD VDD GPN
+dev mrn MRN [step mrn] RD S3N D4N
 dev pullv MHA [step pullv 1.5] CLAMP VDD PRDY
 dev pullv MHB [step pullv 1.5] CLAMP VDD NRDY
-dev ln MHD1 [step ln] CLAMP CLX NRDY
+dev pullv MHC [step pullv 1.5] CLAMP VDD RD
+dev ln MHD5 [step ln] CLW CLAMP RD
+dev ln MHD1 [step ln] CLW CLX NRDY
 dev ln MHD2 [step ln] CLY CLX PRDY
 dev sn MHD3 [step sn] CLY CLZ GNP
 dev sn MHD4 [step sn] VSS CLZ GNP
@@ -505,7 +513,7 @@ dev ln MHN2 [step ln] HOLD VSS RDY
 set width [expr {max($width, $x - $x0)}]
 set r [row_end $ybase]
 set ybase [dict get $r ymax]
-foreach key {up,CLY down,CLX down,CLZ up,FREE down,HOLDY up,HOLDZ up,RDY} {
+foreach key {up,RD up,CLW up,CLY down,CLX down,CLZ up,FREE down,HOLDY up,HOLDZ up,RDY} {
     lappend local_at [lindex [split $key ,] 1] [dict get [dict get $r spans] $key]
 }
 

@@ -94,9 +94,9 @@ power-up and dip rows give the worst case over their codes and ramps at each cor
 power-up peak at ss_cold is that of code 2 on the 1 ms ramp, and every other power-up peak
 is below 0.7 mV. The core alone, extracted, is signed off by
 `signoff run signoff/vref_core.toml`: DRC, LVS and extraction pass, and the core settles
-within 47.5, 81.9, 28.8, 57.1 and 34.1 µs after a 10 µs ramp at tt, ss_cold, ff_hot,
+within 47.7, 82.9, 29.1, 57.8 and 34.1 µs after a 10 µs ramp at tt, ss_cold, ff_hot,
 sf_lv_hot and fs_hv_hot (0 µs after a 1 ms ramp), with VREF loaded by buf_ref's input
-devices and the bias outputs by the buffers' bias diodes. The layout is 297.3 × 397.6 µm.
+devices and the bias outputs by the buffers' bias diodes. The layout is 297.3 × 400.8 µm.
 
 The model's figures come from its command bench at tt (`doc/model.md`), which runs the
 block decks of `benches/model/` on the same extracted core. Against a 300-sample mismatch

@@ -10,7 +10,7 @@ threshold generator whose temperature slopes cancel. A unity-gain Miller amplifi
 (buf_ref) copies VREF onto the top of a 64-segment res_high_po string, an NMOS
 pass-transistor tree picks the tap that the code selects, and a second Miller amplifier
 (buf_out), compensated for 10 pF, drives OUT. The core is drawn in Magic, with its mirrors
-in common-centroid rows, and its layout is 297.3 × 397.6 µm. The amplifiers, the string,
+in common-centroid rows, and its layout is 297.3 × 400.8 µm. The amplifiers, the string,
 the tree and the code decoder are schematics. Every output is untrimmed.
 
 ## Ports
@@ -160,9 +160,9 @@ diodes. Its layout has no error in the kit's DRC and matches its schematic in LV
 
 | Figure of the core alone | Limit | tt | ss_cold | ff_hot | Run | Netlist |
 |---|---|---|---|---|---|---|
-| VREF settling after a 10 µs supply ramp (µs) | ≤ 100 | 47.5 | 81.9 | 28.8 | core runs | extracted |
+| VREF settling after a 10 µs supply ramp (µs) | ≤ 100 | 47.7 | 82.9 | 29.1 | core runs | extracted |
 | VREF settling after a 1 ms supply ramp (µs) | ≤ 100 | 0 | 0 | 0 | core runs | extracted |
-| VREF overshoot on the 1 ms ramp (%) | | 9.93 | 2.62 | 14.15 | core runs | extracted |
+| VREF overshoot on the 1 ms ramp (%) | | 11.29 | 4.39 | 14.11 | core runs | extracted |
 | VREF after start-up (V) | | 0.5114 | 0.5166 | 0.5121 | core runs | extracted |
 | VREF sigma over mean, 300 mismatch samples | | 1.096 % | | | core budget | schematic |
 | Core supply current with both bias sinks (µA) | | 9.75 | 9.26 | 10.07 | core budget | schematic |
@@ -267,7 +267,7 @@ the core, which brings 94 % of the noise power from 0.1 to 10 Hz.
 
 ![Reference core layout](vref_core_layout.png)
 
-The reference core as `make layout` draws it from layout/vref_core.tcl, 297.3 × 397.6 µm,
+The reference core as `make layout` draws it from layout/vref_core.tcl, 297.3 × 400.8 µm,
 with its mirrors in common-centroid row pairs and its resistors in one interleaved array.
 `make figures` redraws the picture with `make picture`.
 
