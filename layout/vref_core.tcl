@@ -2,9 +2,9 @@
 
 # Sizes and counts of the core schematic
 # Every mirror group must have an even count.
-set unit_p {w 6 l 20}
+set unit_p {w 10 l 20}
 set unit_n {w 1 l 20}
-set diode_p {w 2 l 20}
+set diode_p {w 3.33 l 20}
 set diode_n {w 0.5 l 20}
 set count_p {MP1 4 MP2 2 MP3 4 MP4 4 MP5 2}
 set count_n {MN1 16 MN2 2 MN3 8 MN4 4 MN5 2}
@@ -12,7 +12,7 @@ set count_n {MN1 16 MN2 2 MN3 8 MN4 4 MN5 2}
 set stack_p {MP1 {up up up} MP2 {up up up} MP3 dp MP4 {up up up} MP5 {up up up}}
 set stack_n {MN1 {un un} MN2 {un un} MN3 dn MN4 {un un} MN5 {un un}}
 set m4n {w 2 l 20}
-set m3n {w 4 l 4}
+set m3n {w 8 l 4}
 set m4p {w 8 l 4}
 set m3p {w 1 l 20}
 set r_unit 100
@@ -30,12 +30,12 @@ set n_msu 5
 set msc {w 1 l 4}
 set msd {w 4 l 1}
 set mse {w 8 l 1}
-set ms1 {w 8 l 4}
+set ms1 {w 8 l 2}
 set ms2 {w 8 l 4}
 set msb {w 1 l 20}
 set msk {w 4 l 1}
 set msp1 {w 3 l 4}
-set msn1 {w 4.3 l 20}
+set msn1 {w 7.2 l 20}
 set n_msn1 3
 set sense_n {w 0.5 l 20}
 set mrp {w 1 l 20}
