@@ -1,7 +1,7 @@
-Kaulin output buffer loop gain into 10 pF
+Kaulin output buffer loop gain
 .include $ROOT/cells/kaulin.spice
 
-.param code=63
+.param code=63 cload=10p
 
 VDD vdd 0 {vdd}
 
@@ -23,7 +23,7 @@ RB5 drive5 code5 1k
 XDUT vdd 0 code0 code1 code2 code3 code4 code5 out sense vtop vtop kaulin_chain
 VINJ sense out dc 0 ac 1
 * regulator input
-CLOAD out 0 10p
+CLOAD out 0 {cload}
 
 .control
 save v(out) v(sense) v(xdut.vref) v(xdut.xcore.vrp) v(vdd) v(xdut.xcore.su) v(xdut.xcore.vrt)
