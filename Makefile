@@ -10,7 +10,8 @@ DECODER_SYNTH := build/flow/synth/results/sky130hd/code_decoder/base/1_2_yosys.v
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/vref_core.gds
 
-.PHONY: all netlist layout picture test sim figures check signoff crossings core-budget model spread-long clean
+.PHONY: all netlist layout picture test sim figures check signoff crossings core-budget model spread-long \
+	load-range code-steps clean
 
 all: netlist
 
@@ -176,6 +177,35 @@ spread-long: netlist layout
 	-signoff sim signoff/kaulin.toml spread --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_CORES) \
 		--out $(SPREAD_LONG)
 	$(PYTHON) scripts/spread_long.py $(SPREAD_LONG) $(SPREAD_SAMPLES) doc/spread_long.md
+
+# Phase margin against load, outside CI
+# pm_out and pm_out_30pf miss at the largest loads, which makes signoff sim exit 1, so the table
+# and the curve are drawn from the runs themselves, and both stop on any run that is missing.
+LOAD_RANGE := build/load_range
+LOADS := 5e-12,1e-11,2e-11,3e-11,5e-11,1e-10
+TABLES := $(VENV)/bin/python scripts/datasheet_tables.py
+
+load-range: netlist layout $(VENV)/bin/matplotlib.stamp
+	@rm -rf $(LOAD_RANGE)
+	@echo "phase margin at $(LOADS) F"
+	-$(FIGURE_SIM) stab_out --corner $(FIGURE_CORNERS) --at cload=$(LOADS) --out $(LOAD_RANGE)
+	$(TABLES) load_range $(LOAD_RANGE) doc/load_range.md
+	$(PLOT) pm_load $(LOAD_RANGE) doc/pm_load.png
+
+# Code steps outside CI, each step in its own run folder
+# The bench has no row, so a run that fails makes signoff sim exit 1 and stops the target.
+CODE_STEPS := build/code_steps
+CODE_STEP_SIM := signoff sim benches/code_step.toml code_step --corner $(FIGURE_CORNERS) --samples 0 -j 2
+
+code-steps: netlist layout $(VENV)/bin/matplotlib.stamp
+	@rm -rf $(CODE_STEPS)
+	@for step in 2:63 32:63 2:32 63:2 63:32 32:2; do \
+		before=$${step%:*}; after=$${step#*:}; \
+		echo "code step $$before to $$after"; \
+		$(CODE_STEP_SIM) --at code_before=$$before --at code_after=$$after \
+			--out $(CODE_STEPS)/$${before}_to_$$after || exit 1; \
+	done
+	$(TABLES) code_steps $(CODE_STEPS) doc/code_steps.md
 
 check:
 	bash .ci/run

@@ -308,6 +308,53 @@ def line_step_mv(times, vout, supply, window=(0.45, 0.55)):
     return worst(moves)
 
 
+# Code steps
+
+def code_step_time(times, codes):
+    """Time of the last sample at the old code, with the codes before and after the step.
+
+    The first sample, at zero supply, reads code 0 and is skipped. The rest
+    must hold one code and then another.
+    """
+    if len(times) != len(codes) or len(times) < 4:
+        raise MeasureError("time and code lengths differ or are too short")
+    levels = [round(code) for code in codes[1:]]
+    if any(abs(code - level) > 1e-6 or not 0 <= level <= 63 for code, level in zip(codes[1:], levels)):
+        raise MeasureError("code column holds a value that is not a code from 0 to 63")
+    changes = [index for index in range(1, len(levels)) if levels[index] != levels[index - 1]]
+    if len(changes) != 1:
+        raise MeasureError(f"the code changes {len(changes)} times after power-up, need one step")
+    change = changes[0]
+    return times[change], levels[change - 1], levels[change]
+
+
+def code_step_figures(times, vout, codes, tail=100e-6):
+    """Settling in us to half an LSB of the final value, and the overshoot beyond it in mV and %.
+
+    The overshoot lies above the final value on an upward step and below it on
+    a downward one, as a share of the move of OUT from its level at the step.
+    """
+    if len(times) != len(vout):
+        raise MeasureError("time and OUT lengths differ")
+    start, before, after = code_step_time(times, codes)
+    if times[-1] < start + tail * (1 - 1e-9):
+        raise MeasureError(f"run ends {(times[-1] - start) * 1e6:.3g} us after the step, need {tail * 1e6:.3g} us")
+    level = interpolate(times, vout, start)
+    final = vout[-1]
+    for code, value, when in ((before, level, "at the step"), (after, final, "at the end")):
+        low, high = code_window(code)
+        if not low <= value <= high:
+            raise MeasureError(f"OUT is {value:.4g} V {when}, outside {low:.4g} to {high:.4g} V of code {code}")
+    direction = 1 if after > before else -1
+    if (final - level) * direction <= 0:
+        raise MeasureError(f"OUT moves from {level:.4g} to {final:.4g} V on a step from code {before} to {after}")
+    late = [(t, v) for t, v in zip(times, vout) if t >= start]
+    late_times, late_levels = [t for t, _ in late], [v for _, v in late]
+    settle = max(0.0, last_outside(late_times, late_levels, final, LSB_NOMINAL / 2) - start)
+    beyond = max(0.0, max(direction * (v - final) for v in late_levels))
+    return before, after, settle * 1e6, beyond * 1e3, beyond / abs(final - level) * 100
+
+
 # Static figures
 
 def drift_ppm(temps, values):
@@ -408,6 +455,26 @@ def check_working_point(vgp, vgp_powerup, startup_drive, tolerance=0.02, release
                            f"not below {release} V")
 
 
+def read_working_point(path):
+    """Working point of a small-signal run from its op.dat, refused off the powered-up state."""
+    table = read_table(path, min_rows=1)
+    vref, vgp = column(table, "vref")[0], column(table, "vgp")[0]
+    vgp_powerup, startup_drive = column(table, "vgp_powerup")[0], column(table, "startup_drive")[0]
+    print(f"working point: VREF {vref:.4f} V, V_Gp {vgp:.4f} V ({vgp_powerup:.4f} V after power-up), "
+          f"V(SU) - V(VRT) {startup_drive:.4f} V")
+    check_working_point(vgp, vgp_powerup, startup_drive)
+    return vref
+
+
+def read_loop(path):
+    """Frequencies and loop gain of a broken loop from its loop.dat, drive over sense."""
+    table = read_table(path)
+    driven, returned = column(table, "drive"), column(table, "sense")
+    if any(r == 0 for r in returned):
+        raise MeasureError("sense node carries no signal")
+    return scale(table), [-d / r for d, r in zip(driven, returned)]
+
+
 # Command line
 
 def data_path(name):
@@ -425,12 +492,7 @@ def main(argv):
     figure, args = argv[0], argv[1:]
 
     if figure in ("psrr", "pm"):
-        table = read_table(data_path("op.dat"), min_rows=1)
-        vref, vgp = column(table, "vref")[0], column(table, "vgp")[0]
-        vgp_powerup, startup_drive = column(table, "vgp_powerup")[0], column(table, "startup_drive")[0]
-        print(f"working point: VREF {vref:.4f} V, V_Gp {vgp:.4f} V ({vgp_powerup:.4f} V after power-up), "
-              f"V(SU) - V(VRT) {startup_drive:.4f} V")
-        check_working_point(vgp, vgp_powerup, startup_drive)
+        read_working_point(data_path("op.dat"))
 
     if figure == "idd":
         table = read_table(data_path("supply.dat"))
@@ -455,12 +517,8 @@ def main(argv):
         report("psrr_worst_db", psrr_worst_db(freqs, vout, vsupply))
 
     elif figure == "pm":
-        table = read_table(data_path("loop.dat"))
-        driven, returned = column(table, "drive"), column(table, "sense")
-        if any(r == 0 for r in returned):
-            raise MeasureError("sense node carries no signal")
-        gains = [-d / r for d, r in zip(driven, returned)]
-        report("pm_deg", pm_deg(scale(table), gains))
+        freqs, gains = read_loop(data_path("loop.dat"))
+        report("pm_deg", pm_deg(freqs, gains))
 
     elif figure == "ring":
         if not args:
@@ -498,6 +556,19 @@ def main(argv):
     elif figure == "line_step":
         table = read_table(data_path("line_step.dat"))
         report("move_mv", line_step_mv(scale(table), column(table, "vout"), column(table, "vsupply")))
+
+    elif figure == "code_step":
+        table = read_table(data_path("code_step.dat"))
+        before, after, settle, beyond_mv, beyond_pct = code_step_figures(
+            scale(table), column(table, "vout"), column(table, "code"))
+        for name, code in (("CODE_BEFORE", before), ("CODE_AFTER", after)):
+            given = os.environ.get(f"SIGNOFF_{name}")
+            if given is not None and round(float(given)) != code:
+                raise MeasureError(f"the pins read code {code}, SIGNOFF_{name} is {given}")
+        print(f"step from code {before} to code {after}")
+        report("settle_us", settle)
+        report("overshoot_mv", beyond_mv)
+        report("overshoot_pct", beyond_pct)
 
     elif figure == "startup_core":
         table = read_table(data_path("startup_core.dat"))

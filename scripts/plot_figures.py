@@ -102,6 +102,13 @@ def read_psrr(path):
     return freqs, rejection, measure.psrr_db(freqs, out, supply), measure.psrr_worst_db(freqs, out, supply)
 
 
+def read_margin(folder):
+    """Phase margin in degrees of one stab_out or stab_ref run, from its op.dat and loop.dat."""
+    measure.read_working_point(os.path.join(folder, "op.dat"))
+    freqs, gains = measure.read_loop(os.path.join(folder, "loop.dat"))
+    return measure.pm_deg(freqs, gains)
+
+
 def read_noise(path):
     """Frequencies and output noise density in V/rtHz from the model's CSV file."""
     if not os.path.isfile(path):
@@ -317,6 +324,45 @@ def figure_line_step(run_folder):
     return figure
 
 
+LOADS = ("5e-12", "1e-11", "2e-11", "3e-11", "5e-11", "1e-10")
+
+
+def load_folder(corner, load):
+    """Run folder name that signoff sim gives a corner with a swept load."""
+    return f"{corner}_cload_{float(load)!r}"
+
+
+def margins_against_load(run_folder, corners=CORNERS):
+    """Phase margin of buf_out at each load of LOADS, a list for each corner."""
+    margins = {}
+    for corner in corners:
+        margins[corner] = []
+        for load in LOADS:
+            margin = read_margin(os.path.join(run_folder, "spec", "stab_out", load_folder(corner, load)))
+            print(f"pm_load {corner} {float(load) * 1e12:g} pF: {margin:.1f} deg")
+            margins[corner].append(margin)
+    return margins
+
+
+def figure_pm_load(run_folder):
+    source = run_source(run_folder, "stab_out", [load_folder(corner, load) for corner in CORNERS for load in LOADS])
+    margins = margins_against_load(run_folder)
+    loads_pf = [float(load) * 1e12 for load in LOADS]
+    figure, axis = new_axes()
+    for corner in CORNERS:
+        axis.semilogx(loads_pf, margins[corner], "-o", markersize=3, linewidth=1, color=STYLES[corner],
+                      label=f"{corner}, {min(margins[corner]):.1f} to {max(margins[corner]):.1f} deg")
+    axis.axhline(45, linewidth=0.8, linestyle="--", color="0.4", label="45 deg, limit into 30 pF")
+    axis.set_xticks(loads_pf)
+    axis.set_xticklabels([f"{load:g}" for load in loads_pf])
+    axis.set_xlabel("load on OUT (pF)")
+    axis.set_ylabel("phase margin (deg)")
+    axis.set_title(f"Output buffer phase margin against load at code 63, {source}", fontsize=10)
+    axis.legend(fontsize=8)
+    caption(figure, run_command("stab_out", CORNERS) + f" --at cload={','.join(LOADS)}")
+    return figure
+
+
 FIGURES = {
     "transfer": figure_transfer,
     "drift": figure_drift,
@@ -326,6 +372,7 @@ FIGURES = {
     "powerup": figure_powerup,
     "dip": figure_dip,
     "line_step": figure_line_step,
+    "pm_load": figure_pm_load,
 }
 
 

@@ -344,6 +344,113 @@ def test_psrr_worst_needs_the_whole_sweep():
         measure.psrr_worst_db(freqs, [0.01] * len(freqs), [1.0] * len(freqs))
 
 
+# Code steps
+
+def step_trace(before, after, bumps=((5e-6, 0.020),), kick=0.0):
+    """Power-up at one code, a step at 300 us, a 0.5 us move and Gaussian bumps beyond the new level.
+
+    A negative bump lies on the near side of the new level. kick moves OUT
+    against the step right at the edge.
+    """
+    times = [0.0, 1e-9, 100e-6, 300e-6] + [300e-6 + k * 20e-9 for k in range(1, 1001)]
+    times += [320e-6 + k * 2e-6 for k in range(1, 66)]
+    start, final = 0.008 * before, 0.008 * after
+    direction = 1 if after > before else -1
+    vout, codes = [], []
+    for t in times:
+        if t <= 300e-6:
+            vout.append(start)
+            codes.append(before if t > 0 else 0)
+            continue
+        delay = t - 300e-6
+        level = final + (start - final) * math.exp(-delay / 0.5e-6)
+        level -= direction * kick * math.exp(-delay / 20e-9)
+        for centre, height in bumps:
+            level += direction * height * math.exp(-((delay - centre) / 0.5e-6) ** 2)
+        vout.append(level)
+        codes.append(after)
+    return times, vout, codes
+
+
+def bump_settle_us(centre, height):
+    """Last time a Gaussian bump of 0.5 us width lies above 4 mV, from the step."""
+    return (centre + 0.5e-6 * math.sqrt(math.log(height / 0.004))) * 1e6
+
+
+def test_code_step_up_known_answer():
+    before, after, settle, beyond_mv, beyond_pct = measure.code_step_figures(*step_trace(2, 63))
+    assert (before, after) == (2, 63)
+    assert settle == pytest.approx(bump_settle_us(5e-6, 0.020), abs=0.02)
+    assert beyond_mv == pytest.approx(20.0, abs=0.05)
+    assert beyond_pct == pytest.approx(20.0 / 488 * 100, abs=0.02)
+
+
+def test_code_step_down_known_answer():
+    before, after, settle, beyond_mv, beyond_pct = measure.code_step_figures(*step_trace(63, 32, ((6e-6, 0.012),)))
+    assert (before, after) == (63, 32)
+    assert settle == pytest.approx(bump_settle_us(6e-6, 0.012), abs=0.02)
+    assert beyond_mv == pytest.approx(12.0, abs=0.05)
+    assert beyond_pct == pytest.approx(12.0 / 248 * 100, abs=0.02)
+
+
+def test_code_step_down_overshoot_lies_below():
+    times, vout, codes = step_trace(63, 2, ((5e-6, 0.020),))
+    assert min(vout) < 0.016 - 0.019
+    assert measure.code_step_figures(times, vout, codes)[3] == pytest.approx(20.0, abs=0.05)
+
+
+@pytest.mark.parametrize("before, after", [(2, 63), (63, 2)])
+def test_code_step_near_side_is_no_overshoot(before, after):
+    times, vout, codes = step_trace(before, after, ((5e-6, -0.020),), kick=0.003)
+    _, _, settle, beyond_mv, beyond_pct = measure.code_step_figures(times, vout, codes)
+    assert beyond_mv == pytest.approx(0.0, abs=1e-3)
+    assert beyond_pct == pytest.approx(0.0, abs=1e-3)
+    assert settle == pytest.approx(bump_settle_us(5e-6, 0.020), abs=0.02)
+
+
+def test_code_step_picks_larger_bump_in_both_orders():
+    for bumps in (((5e-6, 0.012), (9e-6, 0.030)), ((5e-6, 0.030), (9e-6, 0.012))):
+        _, _, settle, beyond_mv, _ = measure.code_step_figures(*step_trace(2, 32, bumps))
+        assert beyond_mv == pytest.approx(30.0, abs=0.05)
+        assert settle == pytest.approx(bump_settle_us(9e-6, bumps[1][1]), abs=0.02)
+
+
+def test_code_step_without_bump_settles_on_the_move():
+    _, _, settle, beyond_mv, _ = measure.code_step_figures(*step_trace(2, 63, ()))
+    assert settle == pytest.approx(0.5 * math.log(0.488 / 0.004), abs=0.02)
+    assert beyond_mv == pytest.approx(0.0, abs=1e-6)
+
+
+def test_code_step_refuses_no_step_or_two():
+    times, vout, codes = step_trace(2, 63)
+    with pytest.raises(MeasureError, match="changes 0 times"):
+        measure.code_step_figures(times, vout, [0] + [2] * (len(codes) - 1))
+    codes[-10:] = [32] * 10
+    with pytest.raises(MeasureError, match="changes 2 times"):
+        measure.code_step_figures(times, vout, codes)
+    codes[-10:] = [62.5] * 10
+    with pytest.raises(MeasureError, match="not a code"):
+        measure.code_step_figures(times, vout, codes)
+
+
+def test_code_step_refuses_wrong_levels_and_short_run():
+    times, vout, codes = step_trace(2, 63)
+    with pytest.raises(MeasureError, match="at the end"):
+        measure.code_step_figures(times, [v if t <= 300e-6 else 0.5 * v for t, v in zip(times, vout)], codes)
+    with pytest.raises(MeasureError, match="at the step"):
+        measure.code_step_figures(times, [0.030 if t <= 300e-6 else v for t, v in zip(times, vout)], codes)
+    with pytest.raises(MeasureError, match="after the step"):
+        cut = [index for index, t in enumerate(times) if t <= 350e-6]
+        measure.code_step_figures(times[:len(cut)], vout[:len(cut)], codes[:len(cut)])
+
+
+def test_code_step_refuses_move_against_the_code():
+    times, vout, codes = step_trace(62, 63, ())
+    falling = [0.008 * 62 + (0.008 * 62 - v) for v in vout]
+    with pytest.raises(MeasureError, match="moves from"):
+        measure.code_step_figures(times, falling, codes)
+
+
 # Static figures
 
 def test_drift_of_linear_slope():
@@ -586,6 +693,45 @@ def test_command_startup_core_stuck_device(tmp_path):
     assert float(result.stdout.splitlines()[-1].split("=")[1]) == pytest.approx(600.0)
 
 
+def write_step(folder, before=2, after=63):
+    times, vout, codes = step_trace(before, after)
+    write(folder, "code_step.dat", ["time", "vout", "code"], list(zip(times, vout, codes)))
+
+
+def test_command_code_step_prints_three_figures(tmp_path):
+    write_step(tmp_path, 63, 2)
+    result = run_measure(tmp_path, "code_step", env_extra={"SIGNOFF_CODE_BEFORE": "63.0",
+                                                           "SIGNOFF_CODE_AFTER": "2.0"})
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["settle_us"]) == pytest.approx(bump_settle_us(5e-6, 0.020), abs=0.02)
+    assert float(figures["overshoot_mv"]) == pytest.approx(20.0, abs=0.05)
+    assert float(figures["overshoot_pct"]) == pytest.approx(20.0 / 488 * 100, abs=0.02)
+    assert "step from code 63 to code 2" in result.stdout
+
+
+def test_command_code_step_refuses_other_codes_than_the_run(tmp_path):
+    write_step(tmp_path, 2, 63)
+    result = run_measure(tmp_path, "code_step", env_extra={"SIGNOFF_CODE_BEFORE": "32.0"})
+    assert result.returncode != 0
+    assert "SIGNOFF_CODE_BEFORE" in result.stderr
+
+
+def test_command_code_step_fails_on_garbled_or_missing_column(tmp_path):
+    write_step(tmp_path)
+    lines = (tmp_path / "code_step.dat").read_text().splitlines()
+    lines[500] = lines[500].replace(lines[500].split()[1], "1.0e-3x")
+    (tmp_path / "code_step.dat").write_text("\n".join(lines) + "\n")
+    result = run_measure(tmp_path, "code_step")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+    times, vout, _ = step_trace(2, 63)
+    write(tmp_path, "code_step.dat", ["time", "vout"], list(zip(times, vout)))
+    result = run_measure(tmp_path, "code_step")
+    assert result.returncode != 0
+    assert "column code missing" in result.stderr
+
+
 @pytest.mark.parametrize("case, figure", [
     ("garbled_loop.dat", "pm"),
     ("short_row_startup.dat", "startup"),
@@ -601,7 +747,7 @@ def test_command_fails_on_garbled_input(tmp_path, case, figure):
 
 
 @pytest.mark.parametrize("figure", ["idd", "drift", "linearity", "psrr", "pm", "startup", "function",
-                                    "powerup", "dip", "line_step"])
+                                    "powerup", "dip", "line_step", "code_step"])
 def test_command_fails_on_missing_file(tmp_path, figure):
     result = run_measure(tmp_path, figure, env_extra={"SIGNOFF_CODE": "63"})
     assert result.returncode != 0

@@ -30,6 +30,7 @@ DATA = {
     "line_step": ("line_step", "line_step.dat", "figures_line_step.dat", list(plot_figures.CORNERS)),
     "powerup": ("powerup", "powerup.dat", None, list(plot_figures.CORNERS)),
     "dip": ("dip", "dip.dat", None, list(plot_figures.CORNERS)),
+    "pm_load": ("stab_out", "loop.dat", None, list(plot_figures.CORNERS)),
 }
 
 
@@ -42,7 +43,16 @@ def case_folders(figure):
     if figure == "dip":
         return [(plot_figures.event_folder(corner, code), f"figures_dip_{code}.dat")
                 for corner in corners for code in plot_figures.DIP_CODES]
+    if figure == "pm_load":
+        return [(plot_figures.load_folder(corner, load), loop_case(corner, load))
+                for corner in corners for load in plot_figures.LOADS]
     return [(corner, case) for corner in corners]
+
+
+def loop_case(corner, load):
+    """Loop of 45 degrees at ff_hot from 30 pF and elsewhere from 50 pF, of 80.3 degrees below."""
+    top = 3e-11 if corner == "ff_hot" else 5e-11
+    return "figures_loop_45.dat" if float(load) >= top else "figures_loop_80.dat"
 
 
 def make_run(folder, figure, cells=EXTRACTED):
@@ -52,6 +62,8 @@ def make_run(folder, figure, cells=EXTRACTED):
         place = folder / "spec" / bench / run
         place.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / case, place / name)
+        if bench == "stab_out":
+            shutil.copy(CASES / "figures_op.dat", place / "op.dat")
         if bench != "model":
             (place / "cells.spice").write_text(cells.format(bench=bench))
     return folder
@@ -128,6 +140,58 @@ def test_noise_reads_known_density():
     assert densities[2] == pytest.approx(2.2e-7)
     assert plot_figures.density_at(freqs, densities, 1e3) == pytest.approx(2.2e-7)
     assert plot_figures.density_at(freqs, densities, math.sqrt(1e3 * 1e4)) == pytest.approx(math.sqrt(2.2e-7 * 1.1e-7))
+
+
+def stab_folder(folder, loop="figures_loop_45.dat", op="figures_op.dat"):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / loop, folder / "loop.dat")
+    shutil.copy(CASES / op, folder / "op.dat")
+    return folder
+
+
+def test_margin_reads_known_loops(tmp_path):
+    assert plot_figures.read_margin(stab_folder(tmp_path / "a")) == pytest.approx(45.0, abs=0.3)
+    assert plot_figures.read_margin(stab_folder(tmp_path / "b", "figures_loop_80.dat")) == pytest.approx(80.3, abs=0.3)
+
+
+@pytest.mark.parametrize("loop, op", [
+    ("garbled_loop.dat", "figures_op.dat"),
+    ("figures_loop_45.dat", "garbled_op.dat"),
+    ("figures_loop_45.dat", "figures_loop_80.dat"),
+])
+def test_margin_fails_on_garbled_loop_or_working_point(tmp_path, loop, op):
+    with pytest.raises(MeasureError):
+        plot_figures.read_margin(stab_folder(tmp_path, loop, op))
+
+
+def test_margin_refuses_working_point_off_power_up(tmp_path):
+    folder = stab_folder(tmp_path)
+    (folder / "op.dat").write_text("vref vgp vgp_powerup startup_drive\n0.587 0.231 0.742 -0.19\n")
+    with pytest.raises(MeasureError, match="after power-up"):
+        plot_figures.read_margin(folder)
+
+
+@pytest.mark.parametrize("missing", ["loop.dat", "op.dat"])
+def test_margin_fails_on_missing_file(tmp_path, missing):
+    folder = stab_folder(tmp_path)
+    (folder / missing).unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        plot_figures.read_margin(folder)
+
+
+def test_load_folder_matches_signoff_names():
+    assert plot_figures.load_folder("tt", "3e-11") == "tt_cload_3e-11"
+    assert plot_figures.load_folder("ff_hot", "1e-10") == "ff_hot_cload_1e-10"
+    assert plot_figures.load_folder("ss_cold", "5e-12") == "ss_cold_cload_5e-12"
+
+
+def test_margins_against_load_follow_the_loads(tmp_path):
+    margins = plot_figures.margins_against_load(make_run(tmp_path, "pm_load"))
+    loads = [float(load) for load in plot_figures.LOADS]
+    for corner in plot_figures.CORNERS:
+        top = 3e-11 if corner == "ff_hot" else 5e-11
+        for load, margin in zip(loads, margins[corner]):
+            assert margin == pytest.approx(45.0 if load >= top else 80.3, abs=0.3)
 
 
 @pytest.mark.parametrize("reader, case", [

@@ -90,6 +90,52 @@ def line_step_rows():
         yield f" {time:.6e}  {level:.6e}  {supply_at(time, LINE_SUPPLY):.6e}"
 
 
+def loop_rows(zeta):
+    # Two-pole loop of 1 MHz natural frequency, written as stab_out writes drive and sense
+    def rows():
+        omega = 2 * math.pi * 1e6
+        yield " frequency       drive           drive           sense           sense"
+        for step in range(241):
+            freq = 1e3 * 10 ** (step / 40)
+            s = 1j * 2 * math.pi * freq
+            gain = omega ** 2 / (s * (s + 2 * zeta * omega))
+            yield f" {freq:.6e}  {-gain.real:.9e}  {-gain.imag:.9e}  {1.0:.6e}  {0.0:.6e}"
+    return rows
+
+
+def op_rows():
+    # Working point of a powered-up core
+    yield "vref vgp vgp_powerup startup_drive"
+    yield "0.512 0.636 0.636 -0.19"
+
+
+CODE_STEP_BUMPS_MV = {(2, 63): 40.0, (32, 63): 25.0, (2, 32): 10.0,
+                      (63, 2): 6.0, (63, 32): -15.0, (32, 2): 12.0}
+
+
+def code_step_rows(before, after):
+    # Code levels of 8 mV, an exponential move of 0.5 us from the step at 300 us, and a bump of
+    # 0.5 us width at 5 us beyond the new level (a negative bump lies on the near side)
+    def rows():
+        start, final = 0.008 * before, 0.008 * after
+        direction = 1 if after > before else -1
+        bump = CODE_STEP_BUMPS_MV[(before, after)] * 1e-3 * direction
+        times = [0.0, 1e-9, 10e-6, 100e-6, 200e-6, 300e-6]
+        times += [300e-6 + k * 50e-9 for k in range(1, 201)]
+        times += [310e-6 + k * 5e-6 for k in range(1, 29)]
+        yield " time            vout            code"
+        for time in times:
+            if time <= 300e-6:
+                level, code = start, (before if time > 0 else 0)
+            else:
+                delay = time - 300e-6
+                level = final + (start - final) * math.exp(-delay / 0.5e-6)
+                level += bump * math.exp(-((delay - 5e-6) / 0.5e-6) ** 2)
+                code = after
+            yield f" {time:.9e}  {level:.9e}  {code:.1f}"
+    return rows
+
+
 CASES = {
     "figures_linearity.dat": linearity_rows,
     "figures_drift.dat": drift_rows,
@@ -101,7 +147,12 @@ CASES = {
     "figures_dip_2.dat": dip_rows(2),
     "figures_dip_63.dat": dip_rows(63),
     "figures_line_step.dat": line_step_rows,
+    "figures_loop_45.dat": loop_rows(0.42),
+    "figures_loop_80.dat": loop_rows(1.2),
+    "figures_op.dat": op_rows,
 }
+CASES.update({f"figures_code_step_{before}_{after}.dat": code_step_rows(before, after)
+              for before, after in CODE_STEP_BUMPS_MV})
 
 
 def text(name):
