@@ -43,7 +43,7 @@ The picture comes from `make picture` (the layout that `make layout` draws).
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 | CODE0 .. CODE5 | input | static set-point code, CODE0 is the LSB, CMOS levels |
-| OUT | output | code × 8 mV, for a capacitive load of 10 pF |
+| OUT | output | code × 8 mV, for a capacitive load of 5 to 30 pF (10 pF typical) |
 
 ## Results
 
@@ -65,6 +65,7 @@ of the specification.
 | Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.101 | | | | |
 | PSRR at 1 kHz (dB) | ≥ 26 | 43.9 | 40.9 | 47.3 | 46.3 | 46.9 |
 | Output buffer phase margin (deg) | ≥ 55 | 75.3 | 80.5 | 68.2 | 70.9 | 72.4 |
+| Output buffer phase margin into 30 pF (deg) | ≥ 45 | 55.9 | 61.3 | 48.5 | 51.6 | 52.8 |
 | Settling after a 10 µs ramp (µs) | ≤ 200 | 98.4 | 122.9 | 104.2 | 126.5 | 118.6 |
 | Start-up overshoot of OUT (%) | ≤ 5 | 0.12 | 0.06 | 0.08 | 0.06 | 0.07 |
 | Worst error at codes 2, 32, 63 (% of 504 mV) | ≤ 2 | 0.059 | | | | |
@@ -89,7 +90,10 @@ The decoder rows run once, with no process corner.
 | Decoder setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 18.08 |
 | Decoder hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.33 |
 
-The overshoot row and the six rows of power events below it are the project's own. The
+The overshoot row, the six rows of power events below it and the phase margin into 30 pF
+are the project's own. The 30 pF row holds the top of the load range that the datasheet
+gives. Its figures come from `signoff sim signoff/kaulin.toml stab_out --corner C --at
+cload=3e-11 -j 1` at each corner, on the deck and netlists of the sign-off. The
 power-up and dip rows give the worst case over their codes and ramps at each corner; the
 power-up peak at ss_cold is that of code 2 on the 1 ms ramp, and every other power-up peak
 is below 0.7 mV. The core alone, extracted, is signed off by
@@ -151,19 +155,22 @@ pending list.
 | `make figures` | does what `make sim` does, then runs the drift, startup, psrr, powerup (codes 2, 32 and 63, 10 µs ramp), dip (codes 2 and 63) and line_step benches at tt, ss_cold and ff_hot and the model bench at tt, each in its own folder under `build/figures/` on 2 cores, draws the curves of `doc/datasheet.md` with `scripts/plot_figures.py`, and redraws the core layout picture (about 10 minutes) |
 | `make model` | runs the model bench at typical into `build/model` (about 2.5 minutes on one core) |
 | `make spread-long` | runs the spread bench with 300 mismatch samples at typical and writes `doc/spread_long.md` (about 4 minutes with `SPREAD_CORES=7`) |
-| `make test` | builds every netlist, the decoder's synthesised netlist and the core layout from source, and runs the tests of the measurements, curves, model and decoder scripts |
+| `make test` | builds every netlist, the decoder's synthesised netlist and the core layout from source, and runs the tests of the measurements, curves, tables, model and decoder scripts |
 | `make layout` | draws the core layout into `build/layout/vref_core.gds` |
 | `make picture` | writes `doc/vref_core_layout.png` from that layout |
 | `make crossings` | runs the process crossings and writes `doc/crossings.md` (about 10 minutes with `make -j 3 crossings CROSSING_CORES=2`) |
 | `make core-budget` | runs the core's block decks in `benches/core/` for `doc/error_budget.md` |
+| `make load-range` | runs stab_out at loads of 5, 10, 20, 30, 50 and 100 pF at tt, ss_cold and ff_hot in `build/load_range` on 2 cores, and writes `doc/load_range.md` and `doc/pm_load.png` (about 2 minutes) |
+| `make code-steps` | runs the code_step bench of `benches/code_step.toml` for the steps 2 to 63, 32 to 63, 2 to 32 and back down at tt, ss_cold and ff_hot, each step in its own folder under `build/code_steps/` on 2 cores, and writes `doc/code_steps.md` (about 1.5 minutes) |
 | `make check` | runs what CI runs (`.ci/run`): installs missing tools, `make test`, `signoff run` on every configuration, and prints `signoff/pending` |
 
-A whole `signoff run signoff/kaulin.toml` takes about 9.5 minutes on 8 cores, 3 minutes of it for the planted faults, and the whole of CI about 12 minutes on a clean clone. The power events add 45 runs on one core each: the powerup bench 30 times (three codes, two ramps, five corners; 3 to 5 s a run for the 10 µs ramp and 4 to 7.5 s for the 1 ms ramp, whose steps are at most 1 µs), the dip bench 10 times (5 to 8.5 s) and the line step bench 5 times (5 to 6.5 s), in the sign-off run of this README's results. The planted blind release reruns the dip row at every corner, about 2 minutes of the fault time.
+A whole `signoff run signoff/kaulin.toml` takes about 9.5 minutes on 8 cores, 3 minutes of it for the planted faults, and the whole of CI about 12 minutes on a clean clone. The power events add 45 runs on one core each: the powerup bench 30 times (three codes, two ramps, five corners; 3 to 5 s a run for the 10 µs ramp and 4 to 7.5 s for the 1 ms ramp, whose steps are at most 1 µs), the dip bench 10 times (5 to 8.5 s) and the line step bench 5 times (5 to 6.5 s), in the sign-off run of this README's results. The planted blind release reruns the dip row at every corner, about 2 minutes of the fault time. The 30 pF row came after that run. It adds five stab_out runs of about 8 s on one core each to a sign-off, and one at each corner of `make crossings`.
 
 ## Benches
 
 Every bench drives the code pins through 1 kΩ, with 1 ns edges or following the supply, and
-loads OUT with 10 pF.
+loads OUT with 10 pF. The stab_out bench takes its load from the parameter cload, which
+the 30 pF row and `make load-range` set.
 Figures that need more than a node value are computed by `scripts/measure.py` from the
 data that the deck writes, and `tests/test_measure.py` checks those measurements on
 known signals.
@@ -179,6 +186,7 @@ known signals.
 | dip | peak_mv, recover_us | VDD from the corner's value to 1.0 V in 1 µs at 400 µs, 20 µs there and back in 10 µs, the code pins following it, at codes 2 and 63: the largest excursion of OUT above its value before the dip, and the last time after the dip that OUT lies outside 1 % of that value (1 LSB at code 2) |
 | line_step | move_mv | VDD from the corner's value to 1.62 V, up to 1.98 V at 400 µs and back at 600 µs, 1 µs each way, code 63: the largest move of OUT from its value before each step |
 | stab_out, stab_ref | pm_deg | loop broken at the amplifier output by a series source, 180° plus the unwrapped loop phase at unity gain, 0 outside 0 to 180° |
+| code_step (benches/code_step.toml) | settle_us, overshoot_mv, overshoot_pct | power-up at code_before, the code pins stepped to code_after at 300 µs: the last time OUT lies more than 4 mV from its final value, counted from the step, and its largest excursion beyond that value in the step's direction, in mV and as a share of the move of OUT |
 | startup | settle_us, overshoot_pct | last time OUT lies outside 1 % of its final value after a 10 µs ramp (the run length if the final OUT is outside 0.45 to 0.55 V), and the largest excursion of OUT above its final value as a share of it |
 | function | err_pct, code_err_lsb, vfs_v | codes 63, 32 and 2 in one transient, 200 µs each |
 | stab_core | ring_pct | 20 nA steps into VRN and VRP, ringing on VRN, GPN, VRP and GNP, worst of the four |
@@ -188,10 +196,11 @@ known signals.
 | logic | failures | `scripts/logic_bench.py` runs the self-checking Icarus bench `rtl/code_decoder_tb.sv` over every code, with the reset test (`doc/decoder.md`) |
 | flow | route_violations, setup_slack_ns, hold_slack_ns | `flow/run.sh` runs the stock OpenROAD flow on sky130hd, its KLayout DRC and the timing at the slow and fast corners with a 5 % derate |
 
-Three more configurations hold design decks that run outside CI, each with `signoff sim
+Four more configurations hold design decks that run outside CI, each with `signoff sim
 CONFIG BENCH`: `benches/ripple.toml` gives the supply rejection of VREF, VTOP, VSEL and OUT
-apart, `benches/buf_out.toml` runs buf_out's hold and its ripple path alone, and
-`benches/core_dip.toml` follows VREF, HOLD and the generator sense through a dip.
+apart, `benches/buf_out.toml` runs buf_out's hold and its ripple path alone,
+`benches/core_dip.toml` follows VREF, HOLD and the generator sense through a dip, and
+`benches/code_step.toml` steps the code while OUT runs (`make code-steps`).
 
 The small-signal benches record the DC working point and refuse it when the PMOS
 generator voltage differs by more than 20 mV from its value after a power-up transient, or
@@ -208,6 +217,8 @@ the PMOS generator that power-up never reaches (see `doc/design_notes.md`).
 | `doc/decoder.md` | the decoder's RTL, bench, flow and transistor netlist |
 | `doc/error_budget.md` | core sizing, error gain, mismatch budget, headroom at ss_cold, operating points at ff, 125 C |
 | `doc/crossings.md` | the process crossings, generated by `make crossings` |
+| `doc/load_range.md` | buf_out's phase margin against load, generated by `make load-range` |
+| `doc/code_steps.md` | settling and overshoot of OUT after code steps, generated by `make code-steps` |
 | `doc/attempts/crossings-1.md` | the re-centring of the core for the crossings |
 | `doc/attempts/dip_peak-1.md`, `dip_peak-2.md` | the generator sense and the stopped NMOS kick, for the dip rows |
 | `doc/attempts/powerup_peak-1.md`, `powerup_peak-2.md` | the output hold of buf_out and the free HOLD, for the power-up rows |

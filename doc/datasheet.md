@@ -2,8 +2,9 @@
 
 Kaulin is a 6-bit programmable set-point reference for the regulators of a PMIC, on
 SKY130 with MOS devices and poly resistors only. You set a static 6-bit code, and OUT
-gives code × 8 mV (504 mV at code 63) into the 10 pF input of a regulator. It runs from
-1.62 to 1.98 V over −40 to 125 C and draws 27.9 µA at typical.
+gives code × 8 mV (504 mV at code 63) into the 10 pF input of a regulator, and stays stable
+with any load from 5 to 30 pF. It runs from 1.62 to 1.98 V over −40 to 125 C and draws
+27.9 µA at typical.
 
 A CTAT-CTAT reference core makes VREF = 0.512 V from an nfet_01v8 and a pfet_01v8
 threshold generator whose temperature slopes cancel. A unity-gain Miller amplifier
@@ -20,7 +21,7 @@ the tree and the code decoder are schematics. Every output is untrimmed.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 | CODE0 .. CODE5 | input | static set-point code, CODE0 is the LSB |
-| OUT | output | code × 8 mV, for a capacitive load of 10 pF |
+| OUT | output | code × 8 mV, for a capacitive load of 5 to 30 pF (10 pF typical) |
 
 ## Operating conditions
 
@@ -28,14 +29,14 @@ the tree and the code decoder are schematics. Every output is untrimmed.
 |---|---|
 | Supply VDD | 1.62 to 1.98 V, 1.8 V typical |
 | Temperature | −40 to 125 C |
-| Load on OUT | 10 pF to VSS, with no DC current |
+| Load on OUT | 5 to 30 pF to VSS, 10 pF typical, with no DC current |
 | CODE0 .. CODE5 | CMOS levels, low at VSS and high at VDD, held static |
 | Code range | 2 to 63 |
 
 Each code pin enters a sky130_fd_sc_hd buf_4 and an inv_1 of the decoder, as synthesis
 mapped it (doc/decoder.md). Every bench drives them through
-1 kΩ, with 1 ns edges or following the supply, and loads OUT with 10 pF alone, so a resistive load on OUT is not
-characterised.
+1 kΩ, with 1 ns edges or following the supply, and loads OUT with a capacitor alone (10 pF,
+and 5 to 100 pF in the load runs), so a resistive load on OUT is not characterised.
 
 The figures below are taken at these corners. The first three are those of the
 specification. The two skewed ones run beside them in every sign-off, because the full
@@ -73,8 +74,68 @@ divided by 63, which is 7.40 mV at sf_lv_hot and 8.57 mV at fs_hv_hot.
 
 Codes 0 and 1 lie outside the range that is characterised. buf_out recovers slowly from
 them, and in a stepped run during the design code 2 read 0.59 mV low right after codes 0
-and 1 (doc/design_notes.md). The code is a static pin, and the settling of OUT after a
-code change is not characterised.
+and 1 (doc/design_notes.md). The code is meant as a static pin. If you change it while
+Kaulin runs, OUT settles at the new set-point within 14 µs, as the section on code changes
+below gives.
+
+## Load range
+
+buf_out is compensated for the 10 pF input of a regulator. If you add a filter capacitor
+on that input, keep the whole load on OUT between 5 and 30 pF. Over that range buf_out
+keeps a phase margin of at least 48.5° at tt, ss_cold and ff_hot, and into 30 pF at least
+48.5° at all five corners (ff_hot is the lowest). The sign-off holds the margin into 30 pF
+to at least 45° at every corner (row pm_out_30pf), beside the 55° into 10 pF of the
+specification. Above 30 pF the margin keeps falling, to 39.0° at 50 pF and 28.3° at
+100 pF at ff_hot, and such a load is not supported.
+
+| Load (pF) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 5 | 82.4 | 87.1 | 76.2 |
+| 10 | 75.3 | 80.5 | 68.2 |
+| 20 | 63.9 | 69.4 | 56.3 |
+| 30 | 55.9 | 61.3 | 48.5 |
+| 50 | 45.6 | 50.6 | 39.0 |
+| 100 | 33.5 | 37.4 | 28.3 |
+
+The table gives the phase margin in degrees at code 63, from the stab_out bench on the
+extracted core with the load as the only change. `make load-range` runs it and writes
+doc/load_range.md and the curve below. At sf_lv_hot and fs_hv_hot the margin reads 78.3°
+and 79.7° at 5 pF (`signoff sim signoff/kaulin.toml stab_out --corner sf_lv_hot,fs_hv_hot
+--at cload=5e-12`) and 51.6° and 52.8° at 30 pF (the load row). At the eleven process
+crossings of benches/crossings.toml it is at least 48.4° into 30 pF, at ff_hot_lv
+(`signoff sim benches/crossings.toml stab_out --at cload=3e-11` at those corners).
+
+![Phase margin of buf_out against load](pm_load.png)
+
+## Code changes
+
+If you step the code while Kaulin runs, OUT moves to the new set-point and settles within
+half an LSB (4 mV) of its final value after at most 3.2 µs on an upward step and 13.5 µs on
+a downward one. An upward step overshoots the new set-point, by up to 41.2 mV at ff_hot on
+a step from code 2 to 63 (9.2 % of the step at most, from 32 to 63), 12.7 mV at tt and
+0.4 mV at ss_cold. A downward step comes down on its new set-point with at most 0.8 mV
+below it. A regulator that follows OUT sees the overshoot of an upward step until OUT has
+settled, for 3.2 µs at most.
+
+| Step | Settling, tt (µs) | Overshoot, tt (mV, %) | Settling, ss_cold (µs) | Overshoot, ss_cold (mV, %) | Settling, ff_hot (µs) | Overshoot, ff_hot (mV, %) |
+|---|---|---|---|---|---|---|
+| 2 to 63 | 3.04 | 12.67, 2.60 | 2.77 | 0.37, 0.08 | 3.20 | 41.22, 8.43 |
+| 32 to 63 | 1.86 | 6.96, 2.81 | 1.61 | 0.00, 0.00 | 2.02 | 22.73, 9.15 |
+| 2 to 32 | 1.96 | 4.90, 2.04 | 1.77 | 0.00, 0.00 | 2.26 | 17.51, 7.28 |
+| 63 to 2 | 11.85 | 0.00, 0.00 | 13.51 | 0.00, 0.00 | 11.02 | 0.00, 0.00 |
+| 63 to 32 | 5.11 | 0.00, 0.00 | 6.14 | 0.00, 0.00 | 4.06 | 0.79, 0.32 |
+| 32 to 2 | 6.76 | 0.00, 0.00 | 7.30 | 0.00, 0.00 | 7.06 | 0.00, 0.00 |
+
+Each figure comes from the code_step bench (benches/code_step.sp) on the extracted core,
+which `make code-steps` runs once for each step with `signoff sim benches/code_step.toml
+code_step --corner tt,ss_cold,ff_hot --at code_before=A --at code_after=B`, and writes
+doc/code_steps.md. The bench powers up at the first code with a 10 µs supply ramp, steps
+the code pins through 1 kΩ with 1 ns edges at 300 µs, and follows OUT into 10 pF for
+150 µs more. Settling counts from the step until OUT stays within 4 mV of its final value.
+Overshoot is how far OUT goes beyond that final value, above it on an upward step and below
+it on a downward one, in mV and as a share of the move of OUT. A downward step takes
+longer because OUT falls at a steady rate, about 50 mV/µs at tt, so its time grows with
+the size of the step.
 
 ## Where the figures come from
 
@@ -95,6 +156,9 @@ OpenROAD flow.
 | core runs | `signoff sim signoff/vref_core.toml core --corner tt,ss_cold,ff_hot` and `signoff run signoff/vref_core.toml --only drc,lvs`, on the same circuits | the core alone, extracted |
 | core budget | `make core-budget` (see doc/error_budget.md) | the core alone, schematic |
 | crossings | `make crossings` (see doc/crossings.md) | extracted core |
+| load row | `signoff sim signoff/kaulin.toml stab_out --corner C --at cload=3e-11 -j 1`, once at each of the five corners, the deck and netlists of the sign-off | extracted core |
+| load range | `make load-range` (see doc/load_range.md) | extracted core |
+| code steps | `make code-steps` (see doc/code_steps.md) | extracted core |
 
 The curves run gave the same drift, PSRR, settling, power-up, dip and line step figures
 as the sign-off at tt, ss_cold and ff_hot, to every printed digit.
@@ -102,8 +166,8 @@ as the sign-off at tt, ss_cold and ff_hot, to every printed digit.
 ## Electrical characteristics
 
 Each value is at full-scale code (63) unless the figure says otherwise. Mismatch rows
-use fixed seeds at tt. Limits are the specification's, except the overshoot row and the
-six rows of power events, which are the project's own. The power-up and dip rows give the
+use fixed seeds at tt. Limits are the specification's, except the overshoot row, the
+six rows of power events and the phase margin into 30 pF, which are the project's own. The power-up and dip rows give the
 worst case over their codes and ramps at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_lv_hot | fs_hv_hot | Run, bench |
@@ -117,6 +181,7 @@ worst case over their codes and ramps at each corner.
 | PSRR at 1 kHz (dB) | ≥ 26 | 43.9 | 40.9 | 47.3 | 46.3 | 46.9 | sign-off, psrr |
 | Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.9 | 37.3 | 37.0 | 36.9 | 37.2 | sign-off, psrr |
 | Output buffer phase margin into 10 pF (°) | ≥ 55 | 75.3 | 80.5 | 68.2 | 70.9 | 72.4 | sign-off, stab_out |
+| Output buffer phase margin into 30 pF (°) | ≥ 45 | 55.9 | 61.3 | 48.5 | 51.6 | 52.8 | load row, stab_out |
 | Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 98.4 | 122.9 | 104.2 | 126.5 | 118.6 | sign-off, startup |
 | Start-up overshoot of OUT (%) | ≤ 5 | 0.12 | 0.06 | 0.08 | 0.06 | 0.07 | sign-off, startup |
 | Power-up peak of OUT above its final value, codes 2, 32 and 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.66 | 6.35 | 0.39 | 0.38 | 0.40 | sign-off, powerup |
