@@ -198,7 +198,8 @@ still open.
        L = 4.2 for 42 µm, stands beside it as the circuit fault on pm_out.
      - ``tests/faults/bout_cc_small.patch``, caught by pm_out (0 to 4.2° at five
        corners); ``tests/faults/bout_nulling_short.patch``, listed in
-       signoff/pending.
+       signoff/pending against pm_out, and caught by pm_out_30pf (37.7 to 42.9° at
+       four corners of five, 45.7° at ss_cold).
    * - 18
      - Power-up at low codes. On a 10 µs ramp OUT at code 2 (16 mV) rose to 426 mV at
        tt and 490 mV at ss_cold before it settled, at code 32 to 428 mV against

@@ -106,16 +106,20 @@ The model's figures come from its command bench at tt (`doc/model.md`), which ru
 block decks of `benches/model/` on the same extracted core. Against a 300-sample mismatch
 run of the whole circuit (`make spread-long`, 1.101 %), the model lies 3.7 % high.
 
-Four planted faults are caught: an input pair of buf_ref typed ten times too small
+Five planted faults are caught: an input pair of buf_ref typed ten times too small
 (model_spread reads 2.26 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
 (pm_out 0 to 3.5° at tt, ss_cold, sf_lv_hot and fs_hv_hot, while the measurement reads
-151.7° at ff_hot), a swapped S3 and SN3 in the decoder's RTL (65 failures of the logic
-bench), and a common-centroid unit of the core layout wired to the wrong device (lvs of
-`signoff/vref_core.toml`).
+151.7° at ff_hot), buf_out's nulling resistor shorted, aimed at the 30 pF row
+(pm_out_30pf reads 42.9° at tt, 37.7° at ff_hot, 41.0° at sf_lv_hot and 40.9° at
+fs_hv_hot, and 45.7° at ss_cold), a swapped S3 and SN3 in the decoder's RTL (65 failures
+of the logic bench), and a common-centroid unit of the core layout wired to the wrong
+device (lvs of `signoff/vref_core.toml`). The 30 pF entry was checked with
+`signoff run signoff/kaulin.toml --only faults -j 2`, whose clean run met all 27 rows.
 
 Items that are not met are listed in `signoff/pending`, which CI prints. Two planted
 faults are not caught and are listed there as misses. Without buf_out's nulling resistor
-the phase margin stays above 55° (60.0° at tt, 55.2° at ff_hot). With the start-up release
+the phase margin into 10 pF stays above 55° (60.0° at tt, 55.2° at ff_hot), so pm_out
+misses the short that the 30 pF row catches. With the start-up release
 and the PMOS sense of the core blind to V_Gp (`tests/faults/release_blind_vgp.patch`),
 OUT still rises at most 1.52 mV in the dip, because the NMOS sense falls in the dip as well
 and the hold outlasts the slow return of V_Gp.
@@ -164,7 +168,7 @@ pending list.
 | `make code-steps` | runs the code_step bench of `benches/code_step.toml` for the steps 2 to 63, 32 to 63, 2 to 32 and back down at tt, ss_cold and ff_hot, each step in its own folder under `build/code_steps/` on 2 cores, and writes `doc/code_steps.md` (about 1.5 minutes) |
 | `make check` | runs what CI runs (`.ci/run`): installs missing tools, `make test`, `signoff run` on every configuration, and prints `signoff/pending` |
 
-A whole `signoff run signoff/kaulin.toml` takes about 9.5 minutes on 8 cores, 3 minutes of it for the planted faults, and the whole of CI about 12 minutes on a clean clone. The power events add 45 runs on one core each: the powerup bench 30 times (three codes, two ramps, five corners; 3 to 5 s a run for the 10 µs ramp and 4 to 7.5 s for the 1 ms ramp, whose steps are at most 1 µs), the dip bench 10 times (5 to 8.5 s) and the line step bench 5 times (5 to 6.5 s), in the sign-off run of this README's results. The planted blind release reruns the dip row at every corner, about 2 minutes of the fault time. The 30 pF row came after that run. It adds five stab_out runs of about 8 s on one core each to a sign-off, and one at each corner of `make crossings`.
+A whole `signoff run signoff/kaulin.toml` takes about 9.5 minutes on 8 cores, 3 minutes of it for the planted faults, and the whole of CI about 12 minutes on a clean clone. The power events add 45 runs on one core each: the powerup bench 30 times (three codes, two ramps, five corners; 3 to 5 s a run for the 10 µs ramp and 4 to 7.5 s for the 1 ms ramp, whose steps are at most 1 µs), the dip bench 10 times (5 to 8.5 s) and the line step bench 5 times (5 to 6.5 s), in the sign-off run of this README's results. The planted blind release reruns the dip row at every corner, about 2 minutes of the fault time. The 30 pF row came after that run. It adds five stab_out runs of about 8 s on one core each to a sign-off, five more for the nulling short planted against it, and one at each corner of `make crossings`.
 
 ## Benches
 

@@ -339,15 +339,16 @@ with its mirrors in common-centroid row pairs and its resistors in one interleav
 ## Not met
 
 The sign-off plants six slips in copies of the design and checks that a row catches
-each. Four are caught: an input pair of buf_ref typed ten times too small (model_spread),
-the Miller capacitor of buf_out typed with L = 4.2 for 42 µm (pm_out), a swapped S3 and
-SN3 in the decoder's RTL (logic_bench), and a common-centroid unit of the core layout
-wired to the wrong device (lvs of signoff/vref_core.toml). Two are not caught. They stand
-in signoff/pending, which CI prints.
+each, one of them against two rows. Five are caught: an input pair of buf_ref typed ten
+times too small (model_spread), the Miller capacitor of buf_out typed with L = 4.2 for
+42 µm (pm_out), buf_out's nulling resistor shorted (pm_out_30pf, 37.7° at ff_hot), a
+swapped S3 and SN3 in the decoder's RTL (logic_bench), and a common-centroid unit of the
+core layout wired to the wrong device (lvs of signoff/vref_core.toml). Two are not caught
+by the row that they aim at. They stand in signoff/pending, which CI prints.
 
 | Item | State | Reason |
 |---|---|---|
-| Planted short of buf_out's nulling resistor | not caught | with the resistor shorted, the output buffer phase margin still reads 60.0° at tt, 62.5° at ss_cold, 55.2° at ff_hot, 58.3° at sf_lv_hot and 58.2° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it |
+| Planted short of buf_out's nulling resistor, against pm_out | not caught | with the resistor shorted, the output buffer phase margin into 10 pF still reads 60.0° at tt, 62.5° at ss_cold, 55.2° at ff_hot, 58.3° at sf_lv_hot and 58.2° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it. The margin into 30 pF falls to 37.7° at ff_hot, and pm_out_30pf catches the short |
 | Planted start-up release and PMOS sense blind to V_Gp | not caught | with MSD2 on GNP and PRDY comparing the NMOS current with a GNP copy, the dip peak reads at most 1.52 mV (ss_cold, code 63) against 8 mV. The NMOS sense falls in the dip as well, and HOLD keeps OUT at VSS until about 21 µs after the NMOS generator is back, by when V_Gp has returned. The hold is not shortened to catch it |
 
 The core budget also records three targets of the design plan that the core misses,
