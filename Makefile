@@ -10,7 +10,7 @@ DECODER_SYNTH := build/flow/synth/results/sky130hd/code_decoder/base/1_2_yosys.v
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/vref_core.gds
 
-.PHONY: all netlist layout picture test sim figures check signoff crossings core-budget model spread-long clean
+.PHONY: all netlist layout picture test sim figures check signoff crossings core-budget model spread-long spread-corners clean
 
 all: netlist
 
@@ -176,6 +176,29 @@ spread-long: netlist layout
 	-signoff sim signoff/kaulin.toml spread --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_CORES) \
 		--out $(SPREAD_LONG)
 	$(PYTHON) scripts/spread_long.py $(SPREAD_LONG) $(SPREAD_SAMPLES) doc/spread_long.md
+
+# Full-scale spread at four corners, outside CI, each corner in its own run folder
+# A corner that misses the fullscale_spread row makes signoff sim exit 1, so the table is written
+# from the samples themselves, and the script stops on any sample that is missing or unreadable.
+SPREAD_CORNERS := sf_lv_hot fs_hv_hot ss_cold ff_hot
+SPREAD_CORNER_OUT := build/spread_corners
+SPREAD_CORNER_SAMPLES := 100
+SPREAD_CORNER_CORES ?= 2
+SPREAD_CORNER_SIM := signoff sim signoff/kaulin.toml spread --samples $(SPREAD_CORNER_SAMPLES) \
+	-j $(SPREAD_CORNER_CORES)
+
+spread-corners: netlist layout
+	@rm -rf $(SPREAD_CORNER_OUT)
+	@echo "spread at sf_lv_hot"
+	-$(SPREAD_CORNER_SIM) --corner sf_lv_hot --out $(SPREAD_CORNER_OUT)/sf_lv_hot
+	@echo "spread at fs_hv_hot"
+	-$(SPREAD_CORNER_SIM) --corner fs_hv_hot --out $(SPREAD_CORNER_OUT)/fs_hv_hot
+	@echo "spread at ss_cold"
+	-$(SPREAD_CORNER_SIM) --corner ss_cold --out $(SPREAD_CORNER_OUT)/ss_cold
+	@echo "spread at ff_hot"
+	-$(SPREAD_CORNER_SIM) --corner ff_hot --out $(SPREAD_CORNER_OUT)/ff_hot
+	$(PYTHON) scripts/spread_corners.py $(SPREAD_CORNER_OUT) $(SPREAD_CORNER_SAMPLES) \
+		doc/spread_corners.md $(SPREAD_CORNERS)
 
 check:
 	bash .ci/run
