@@ -95,6 +95,7 @@ OpenROAD flow.
 | core runs | `signoff sim signoff/vref_core.toml core --corner tt,ss_cold,ff_hot` and `signoff run signoff/vref_core.toml --only drc,lvs`, on the same circuits | the core alone, extracted |
 | core budget | `make core-budget` (see doc/error_budget.md) | the core alone, schematic |
 | crossings | `make crossings` (see doc/crossings.md) | extracted core |
+| resistor noise | `signoff sim benches/res_noise.toml res_noise --corner tt,ss_cold,ff_hot --samples 0` | the kit's model of one res_high_po unit |
 
 The curves run gave the same drift, PSRR, settling, power-up, dip and line step figures
 as the sign-off at tt, ss_cold and ff_hot, to every printed digit.
@@ -264,6 +265,23 @@ Output noise density at code 63 and tt from 0.1 Hz to 1 MHz, from the model benc
 an estimate from .noise of the core and of both buffers, each carried to OUT through the
 gains that follow it. Below about 1 kHz the density falls as 1/√f, the flicker noise of
 the core, which brings 94 % of the noise power from 0.1 to 10 Hz.
+
+The estimate leaves out the flicker noise of the poly resistors, because the kit's model
+gives them thermal noise only. signoff loads res_high_po from the kit's combined library,
+where `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice` builds it
+from a head and a body resistor of ngspice. Their models set the sheet resistance, its
+mismatch and its temperature coefficients, but no flicker noise parameters (kf and af),
+which ngspice's resistor would accept. The file's voltage coefficient models are commented
+out, so the resistance does not change with the voltage across it, and the linearity
+figures leave out any bending of the string from it. The files that the corners add
+(`continuous/parameters_res_nom.spice` and `rescap/res_typical__cap_typical.spice` with
+its `__lin` file, or their high and low versions) set only parameters such as sheet and
+contact resistances, and add nothing to the resistor's model. The run `signoff sim benches/res_noise.toml res_noise --corner tt,ss_cold,ff_hot
+--samples 0` confirms this on one core unit (W 0.69 µm, L 100 µm, 47.6 kΩ at tt) with
+20 µA through it. At each corner its density is the same at 1 Hz and at 10 kHz, and equals
+that of an ideal resistor of the same value (28.1 nV/√Hz at tt). Its resistance changes
+by less than 1e-8 ppm/V from 0.1 V to the supply. A drawn poly resistor has flicker noise
+that grows with its current, so the 0.1 to 10 Hz figure may read low by the resistors' share.
 
 ![Reference core layout](vref_core_layout.png)
 

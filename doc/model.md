@@ -179,6 +179,11 @@ fault is caught.
 The sensitivities are first-order, taken at the working point of the corner, and the
 model runs at tt in CI. The noise figures are estimates from .noise, because ngspice's
 devices are silent in transient. They include the 1 kΩ source resistor of each buffer
-run, which adds 4 nV/√Hz, and leave out the on-resistance of the tap tree. The drift is
+run, which adds 4 nV/√Hz, and leave out the on-resistance of the tap tree. They also
+leave out the flicker noise of the poly resistors. The kit's res_high_po model in
+`$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice` sets no flicker
+noise parameters and no voltage coefficient, so its resistors make thermal noise only, as
+the run `signoff sim benches/res_noise.toml res_noise --corner tt --samples 0` shows
+(doc/datasheet.md). The drift is
 that of the nominal circuit, and does not include the spread of the offset drift from
 mismatch.
