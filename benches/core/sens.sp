@@ -55,8 +55,8 @@ set pfets = ( $pfets xmp1_3a xmp1_3b xmp1_3c xmp2_0a xmp2_0b xmp2_0c xmp2_1a xmp
 set pfets = ( $pfets xmp3_0 xmp3_1 xmp3_2 xmp3_3 xmp4_0a xmp4_0b xmp4_0c xmp4_1a xmp4_1b xmp4_1c )
 set pfets = ( $pfets xmp4_2a xmp4_2b xmp4_2c xmp4_3a xmp4_3b xmp4_3c xmp5_0a xmp5_0b xmp5_0c )
 set pfets = ( $pfets xmp5_1a xmp5_1b xmp5_1c xm4p xmsu_0 xmsu_1 xmsu_2 xmsu_3 xmsu_4 xmse xmsk )
-set pfets = ( $pfets xmsp1 xmsn1a xmsn1b xmsn1c xmsn3 xmhp1 )
-set lvtfets = ( xm3p xmsi1 xmha xmhb xmcp xmhu xmhp2 )
+set pfets = ( $pfets xmsp1 xmsn1a xmsn1b xmsn1c xmsn3 xmhp1 xmrp )
+set lvtfets = ( xm3p xmsi1 xmha xmhb xmhc xmcp xmhu xmhp2 )
 set nfets = ( xm4n xm3n xmn1_0a xmn1_0b xmn1_1a xmn1_1b xmn1_2a xmn1_2b xmn1_3a xmn1_3b )
 set nfets = ( $nfets xmn1_4a xmn1_4b xmn1_5a xmn1_5b xmn1_6a xmn1_6b xmn1_7a xmn1_7b xmn1_8a )
 set nfets = ( $nfets xmn1_8b xmn1_9a xmn1_9b xmn1_10a xmn1_10b xmn1_11a xmn1_11b xmn1_12a xmn1_12b )
@@ -65,7 +65,7 @@ set nfets = ( $nfets xmn2_1b xmn3_0 xmn3_1 xmn3_2 xmn3_3 xmn3_4 xmn3_5 xmn3_6 xm
 set nfets = ( $nfets xmn4_0b xmn4_1a xmn4_1b xmn4_2a xmn4_2b xmn4_3a xmn4_3b xmn5_0a xmn5_0b )
 set nfets = ( $nfets xmn5_1a xmn5_1b xmb xmbr_0 xmbr_1 xmbo_0 xmbo_1 xmsc1 xmsc2 xmsd1 xmsd2 )
 set nfets = ( $nfets xmsd3 xms1 xms2 xmsb xmsp2 xmsp3 xmsn2 xmsi2 xmhd1 xmhd2 xmhd3 xmhd4 xmcn )
-set nfets = ( $nfets xmhe xmhs1 xmhs2 xmhn1 xmhn2 )
+set nfets = ( $nfets xmhe xmhs1 xmhs2 xmhn1 xmhn2 xmrn xmhd5 )
 
 * offset each transistor by +-1 mV of the kit's delvto, one at a time
 * Each figure is dVREF/d(delvto) in V/V. delvto adds to the threshold of an nfet and
