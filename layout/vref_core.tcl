@@ -44,7 +44,7 @@ set logic {w 1 l 1}
 set pull {w 1 l 8}
 
 # Capacitors from the bottom edge up: name, side, plates
-set caps {CF 50 BNF VSS CV 50 VREF VSS C2 80 C2TOP VDD C1 120 C1TOP VSS CK 6 CLAMP VDD CH 20 HOLDP VDD}
+set caps {CF 50 BNF VSS CV 50 VREF VSS C2 100 C2TOP VDD C1 120 C1TOP VSS CK 6 CLAMP VDD CH 20 HOLDP VDD}
 
 # Nets of each group
 set drain_p {MP1 VRN MP2 D4N MP3 GPN MP4 VREF MP5 BN}
