@@ -22,7 +22,7 @@ You run everything with one target, outside CI.
 make core-budget
 ```
 
-It takes about 12 minutes on 2 cores (12 min 3 s with `make core-budget BUDGET_CORES=2`
+It takes about 11 minutes on 2 cores (11 min 7 s with `make core-budget BUDGET_CORES=2`
 in the run that gave the figures here), most of it for the sensitivities of every device
 and the 300 mismatch samples. Each deck runs in its own folder under
 build/core_budget/, and scripts/core_budget.py then collects the printed figures into
@@ -71,10 +71,10 @@ sinks MBR (IBREF) and MBO (IBOUT) through the filter RF and CF, so that each sin
 a copy of VREF/R3.
 
 Every mirror unit is long and in strong inversion, to cut its mismatch. A unit on GPN is
-three pfet_01v8 6/20 in series, named for example MP1_0A (at VDD), MP1_0B and MP1_0C (at
+three pfet_01v8 10/20 in series, named for example MP1_0A (at VDD), MP1_0B and MP1_0C (at
 the drain net). A unit on GNP is two nfet_01v8 1/20 in series, for example MN1_0A (at VSS)
 and MN1_0B (at the drain net). The diodes MP3 and MN3 are single devices of about the
-units' W/L, pfet_01v8 2/20 and nfet_01v8 0.5/20. Every resistor is res_high_po 0.69 µm
+units' W/L, pfet_01v8 3.33/20 and nfet_01v8 0.5/20. Every resistor is res_high_po 0.69 µm
 wide, in 100 µm segments with one trim segment where needed.
 
 | Net | Meaning |
@@ -88,23 +88,26 @@ wide, in 100 µm segments with one trim segment where needed.
 | SU, SUC, SUE, SUK | start-up control, clamp tap, the supply fed by MSE and its copy through MSK |
 | PRDY, NBAD, NRDY | sense outputs: PMOS generator in range, NMOS generator out of range and its inverse |
 | CLAMP, FREE, HOLDP, RDY, HOLD | the two hold delays, their inverses and the HOLD output |
+| S3N | source of M3N, the top of R4 |
+| RD, CLW | headroom sense output, low while M3N lacks headroom, and the node between MHD5 and MHD1 |
 | VRT | tap of R1, four segments above VSS, used to read whether the start-up is on |
 
 | Group | Units | Role |
 |---|---|---|
-| MP1, MP2, MP4, MP5 | 4, 2, 4, 2 units, each 3 × pfet_01v8 6/20 in series | R1 master, M4N slave, α_n copy, bias copy |
-| MP3 | 4 × pfet_01v8 2/20 | GPN diode |
+| MP1, MP2, MP4, MP5 | 4, 2, 4, 2 units, each 3 × pfet_01v8 10/20 in series | R1 master, M4N slave, α_n copy, bias copy |
+| MP3 | 4 × pfet_01v8 3.33/20 | GPN diode |
 | MN1, MN2, MN4, MN5 | 16, 2, 4, 2 units, each 2 × nfet_01v8 1/20 in series | R2 master, M4P slave, α_p copy, bias copy |
 | MN3 | 8 × nfet_01v8 0.5/20 | GNP diode |
 | M4N, M4P | nfet_01v8 2/20, pfet_01v8 8/4 | generator devices |
-| M3N, M3P | nfet_01v8 4/4 over R4, pfet_01v8_lvt 1/20 | loop gain stages |
+| M3N, M3P | nfet_01v8 8/4 over R4, pfet_01v8_lvt 1/20 | loop gain stages |
 | R1, R2, R3, R4, RF | 12, 17 + 60 µm, 10 + 10 µm, 1, 10 segments | generator, output, degeneration and filter resistors |
 | RZ1, RZ2 | 2, 2 segments | zero resistors in series with C1 and C2 |
-| C1, C2, CV, CF | MIM 120 × 120, 80 × 80, 50 × 50, 50 × 50 µm | loop poles, VREF and bias filter |
+| C1, C2, CV, CF | MIM 120 × 120, 100 × 100, 50 × 50, 50 × 50 µm | loop poles, VREF and bias filter |
 | MB, MBR, MBO | nfet_01v8 4/4, 2 × 4/4, 2 × 4/4 | bias diode and sinks |
 | MSU, MSC1, MSC2, MSD1, MSD2, MSD3, MSE, MSK, MS1, MS2, MSB | see Start-up | start-up |
 | MSP1, MSP2, MSP3, MSN1, MSN2, MSN3, MSI1, MSI2 | see Start-up | generator sense |
 | MHA, MHB, MHD1 to MHD4, CK, MCP, MCN, MHU, MHE, MHS1, MHS2, CH, MHP1, MHN1, MHP2, MHN2 | see Start-up | output hold |
+| MRP, MRN, MHC, MHD5 | see Start-up | headroom sense of M3N |
 
 ## Sizing from inversion levels
 
@@ -127,29 +130,29 @@ the peak g_m/I_D, and solves i_f = (2·peak/(g_m/I_D) − 1)² − 1.
 | M4 | nfet_01v8 2/20 | pfet_01v8 8/4 |
 | N (master units over slave units) | 2 (MP1 4, MP2 2) | 8 (MN1 16, MN2 2) |
 | R | R1 = 571 kΩ | R2 = 838 kΩ |
-| generator current | I_n = 1.361 µA | I_p = 1.211 µA |
+| generator current | I_n = 1.362 µA | I_p = 1.211 µA |
 | M4 current | 0.681 µA | 0.151 µA |
-| V_G | V_Gn = 0.7779 V | V_Gp = 1.0155 V |
-| g_m/I_D of M4, peak of its replica | 7.92 /V, 26.9 /V | 17.2 /V, 31.2 /V |
+| V_G | V_Gn = 0.7782 V | V_Gp = 1.0155 V |
+| g_m/I_D of M4, peak of its replica | 7.91 /V, 26.9 /V | 17.2 /V, 31.2 /V |
 | i_f of M4 | 32.5 | 5.83 |
 | α | 1 (MP4 4 over MP1 4) | 1/4 (MN4 4 over MN1 16) |
-| K = α·R3/R | K_n = 0.844 | K_p = 0.143 |
+| K = α·R3/R | K_n = 0.845 | K_p = 0.143 |
 
 The figures are from op.sp at tt (1.8 V, 27 C). R3 is 481 kΩ, the summing branch carries
-1.062 µA, and VREF is 0.5115 V. K_n/K_p is 5.91. IBREF and IBOUT are 1.063 µA each, 1.0009
-times VREF/R3, and the core draws 10.47 µA from VDD with both sinks. K is taken as the
+1.065 µA, and VREF is 0.5126 V. K_n/K_p is 5.92. IBREF and IBOUT are 1.065 µA each, 1.0004
+times VREF/R3, and the core draws 10.46 µA from VDD with both sinks. K is taken as the
 measured current ratio times R3/V_G, so it includes the mirrors' V_DS errors.
 
 | Figure (op.sp) | tt | ss_cold | ff_hot | ss_cold_rlow |
 |---|---|---|---|---|
-| VREF (V) | 0.5115 | 0.5166 | 0.5122 | 0.5465 |
+| VREF (V) | 0.5126 | 0.5181 | 0.5131 | 0.5480 |
 | V_Gn, V_Gp (V) | 0.778, 1.016 | 0.808, 1.150 | 0.745, 0.817 | 0.846, 1.164 |
-| I_n, I_p (µA) | 1.361, 1.211 | 1.299, 1.260 | 1.418, 1.060 | 1.816, 1.703 |
-| i_f of M4N, M4P | 32.5, 5.83 | 38.3, 6.29 | 24.9, 4.33 | 56.4, 6.73 |
-| K_n, K_p | 0.844, 0.143 | 0.844, 0.144 | 0.843, 0.142 | 0.844, 0.144 |
+| I_n, I_p (µA) | 1.362, 1.211 | 1.299, 1.260 | 1.418, 1.060 | 1.817, 1.703 |
+| i_f of M4N, M4P | 32.5, 5.83 | 38.4, 6.29 | 25.0, 4.33 | 56.5, 6.73 |
+| K_n, K_p | 0.845, 0.143 | 0.846, 0.144 | 0.844, 0.142 | 0.845, 0.144 |
 | error gain G | 1.28 | 1.32 | 1.23 | 1.31 |
-| IBREF = IBOUT (µA) | 1.063 | 0.955 | 1.185 | 1.347 |
-| supply current with both sinks (µA) | 10.47 | 9.94 | 10.87 | 13.68 |
+| IBREF = IBOUT (µA) | 1.065 | 0.956 | 1.187 | 1.350 |
+| supply current with both sinks (µA) | 10.46 | 9.95 | 10.85 | 13.71 |
 
 ## Error gain
 
@@ -187,34 +190,38 @@ from the simulator instead, so that the mirrors' V_DS errors and the loops are i
 
 | Group | Devices | Sensitivity per device | σ per device | σ(VREF) of the group | Share of VREF |
 |---|---|---|---|---|---|
-| MP1 | 4 units of 3 | −0.248, −0.321, −0.636 V/V (A, B, C) | 0.535 mV | 0.807 mV | 0.158 % |
-| MP4 | 4 units of 3 | 0.208 to 0.532 V/V | 0.535 mV | 0.676 mV | 0.132 % |
-| M4N | 1 | 1.020 V/V | 0.575 mV | 0.586 mV | 0.115 % |
-| R1 | 12 segments | −1.359 µV/Ω | 121 Ω | 0.571 mV | 0.112 % |
-| MN4 | 4 units of 2 | 0.138 to 0.254 V/V | 0.905 mV | 0.524 mV | 0.102 % |
-| R3 | 10 segments and trim | 1.053 µV/Ω | 121 Ω, 49 Ω | 0.407 mV | 0.080 % |
-| MN1 | 16 units of 2 | −0.037 to −0.067 V/V | 0.905 mV | 0.278 mV | 0.054 % |
-| MP2 | 2 units of 3 | 0.081 to 0.208 V/V | 0.535 mV | 0.186 mV | 0.036 % |
-| M4P | 1 | 0.156 V/V | 1.035 mV | 0.161 mV | 0.032 % |
+| MP1 | 4 units of 3 | −0.320, −0.412, −0.769 V/V (A, B, C) | 0.414 mV | 0.770 mV | 0.150 % |
+| MP4 | 4 units of 3 | 0.269 to 0.641 V/V | 0.414 mV | 0.643 mV | 0.125 % |
+| M4N | 1 | 1.023 V/V | 0.575 mV | 0.588 mV | 0.115 % |
+| R1 | 12 segments | −1.357 µV/Ω | 121 Ω | 0.570 mV | 0.111 % |
+| MN4 | 4 units of 2 | 0.137 to 0.254 V/V | 0.905 mV | 0.522 mV | 0.102 % |
+| R3 | 10 segments and trim | 1.052 µV/Ω | 121 Ω, 49 Ω | 0.407 mV | 0.079 % |
+| MN1 | 16 units of 2 | −0.037 to −0.067 V/V | 0.905 mV | 0.277 mV | 0.054 % |
+| MP2 | 2 units of 3 | 0.105 to 0.252 V/V | 0.414 mV | 0.178 mV | 0.035 % |
+| M4P | 1 | 0.155 V/V | 1.035 mV | 0.161 mV | 0.031 % |
 | R2 | 17 segments and trim | 0.182 µV/Ω | 121 Ω, 96 Ω | 0.093 mV | 0.018 % |
-| MN2 | 2 units of 2 | 0.017 to 0.032 V/V | 0.905 mV | 0.046 mV | 0.009 % |
-| M3N, MP3, R4, MN3, M3P | | | | each below 0.003 mV | below 0.001 % |
-| MS2 and the other start-up and sense devices | | below 6e-7 V/V | | below 1e-6 mV | below 1e-6 % |
-| MP5, MN5, MB, MBR, MBO, RF, RZ1, RZ2, MSB, hold devices | | 0 | | 0 | 0 |
-| Root sum | | | | 1.538 mV | 0.301 % |
+| MN2 | 2 units of 2 | 0.017 to 0.031 V/V | 0.905 mV | 0.046 mV | 0.009 % |
+| M3N, MP3, R4, MN3, MRN, M3P | | | | each below 0.003 mV | below 0.001 % |
+| MS2, MRP, MHC and the other start-up and sense devices | | below 6e-7 V/V | | below 1e-6 mV | below 1e-6 % |
+| MP5, MN5, MB, MBR, MBO, RF, RZ1, RZ2, MSB, MHD5 and the other hold devices | | 0 | | 0 | 0 |
+| Root sum | | | | 1.503 mV | 0.293 % |
 
-In a stacked unit the drain-side device counts most, 1.8 to 2.6 times the device at the rail.
-The mismatch run of mismatch.sp gives, over 300 samples with the kit's mismatch and fixed
-seeds, a mean VREF of 0.5115 V and σ = 1.509 mV, so σ/mean = 0.295 % (row core_sigma,
-0.002951). The 90 % interval of a 300-sample sigma is about ±6.7 %, and the root sum lies
-1.9 % above the run, well inside it.
+In a stacked unit the drain-side device counts most, 1.8 to 2.4 times the device at the rail.
+MRN, whose source shares S3N with M3N, has a sensitivity of 1.9e-4 V/V, and its share
+stays below 0.0001 %. The mismatch run of mismatch.sp gives, over 300
+samples with the kit's mismatch and fixed seeds, a mean VREF of 0.5126 V and σ = 1.474 mV,
+so σ/mean = 0.288 % (row core_sigma, 0.002875). The 90 % interval of a 300-sample sigma is
+about ±6.7 %, and the root sum lies 2.0 % above the run, well inside it.
 
 The PMOS mirror on GPN still sets the largest part. The loop holds the sum of the four MP1
 units at V_Gn/R1, so a unit of MP1 that carries more takes its excess from the other
 three, and every copy of GPN (MP2, MP4, MP5) falls with them. MP4 follows, because VREF
-carries G = 1.28 times its current. M4N, R1, MN4 and R3 now come close behind, so no single
-group dominates. The plan gives the core 1.0 % of the full-scale sigma budget, and this
-core uses 0.301 % (root sum) or 0.295 % (300 samples), which meets it.
+carries G = 1.28 times its current. M4N, R1, MN4 and R3 come close behind, so no single
+group dominates. The wider PMOS units (10/20 for 6/20) cut the sigma of each device from
+0.535 to 0.414 mV, but the share of MP1 only from 0.158 to 0.150 %, because the wider units
+run at a lower overdrive, where an offset of the threshold moves their current more. The plan gives the core 1.0 % of the
+full-scale sigma budget, and this core uses 0.293 % (root sum) or 0.288 % (300 samples),
+which meets it.
 
 ## Headroom at ss_cold
 
@@ -228,30 +235,32 @@ generator currents by 35 to 40 %.
 
 | Branch | Device | V_DS (V) | V_DSAT (V) | Headroom at ss_cold (V) | Headroom at ss_cold_rlow (V) | V_DS of the stack, ss_cold, ss_cold_rlow (V) |
 |---|---|---|---|---|---|---|
-| R1 | MP1_0C | 0.708 | 0.142 | 0.566 | 0.487 | 0.812, 0.774 |
-| M4N | MP2_0C | 0.702 | 0.142 | 0.560 | 0.464 | 0.806, 0.751 |
-| M4N | M4N | 0.814 | 0.171 | 0.643 | 0.669 | |
-| GPN diode | MP3 | 1.430 | 0.266 | 1.163 | 1.174 | |
-| GPN diode | M3N (over R4) | 0.106 | 0.095 | 0.011 | −0.080 | |
+| R1 | MP1_0C | 0.729 | 0.112 | 0.617 | 0.548 | 0.812, 0.773 |
+| M4N | MP2_0C | 0.769 | 0.112 | 0.657 | 0.609 | 0.852, 0.834 |
+| M4N | M4N | 0.768 | 0.171 | 0.597 | 0.585 | |
+| GPN diode | MP3 | 1.370 | 0.209 | 1.161 | 1.170 | |
+| GPN diode | M3N (over R4) | 0.165 | 0.070 | 0.095 | 0.043 | |
 | R2 | MN1_0B | 0.427 | 0.100 | 0.328 | 0.295 | 0.470, 0.456 |
 | M4P | MN2_0B | 0.301 | 0.100 | 0.201 | 0.096 | 0.343, 0.257 |
 | M4P | M4P | 1.277 | 0.052 | 1.224 | 1.305 | |
 | GNP diode | MN3 | 0.764 | 0.145 | 0.618 | 0.625 | |
 | GNP diode | M3P | 0.856 | 0.480 | 0.375 | 0.282 | |
-| summing | MP4_0C | 0.999 | 0.142 | 0.857 | 0.787 | 1.103, 1.073 |
-| summing | MN4_0B | 0.474 | 0.100 | 0.375 | 0.385 | 0.517, 0.546 |
-| bias copy | MP5_0C | 0.870 | 0.142 | 0.728 | 0.672 | 0.974, 0.959 |
-| bias copy | MN5_0B | 0.603 | 0.099 | 0.503 | 0.500 | 0.646, 0.661 |
-| bias diode | MB | 0.646 | 0.058 | 0.588 | 0.595 | |
-| IBREF sink | MBR | 0.341 | 0.058 | 0.283 | 0.246 | |
-| IBOUT sink | MBO | 0.341 | 0.058 | 0.283 | 0.246 | |
+| summing | MP4_0C | 1.019 | 0.112 | 0.907 | 0.846 | 1.102, 1.072 |
+| summing | MN4_0B | 0.476 | 0.100 | 0.376 | 0.387 | 0.518, 0.548 |
+| bias copy | MP5_0C | 0.891 | 0.112 | 0.779 | 0.734 | 0.974, 0.959 |
+| bias copy | MN5_0B | 0.603 | 0.099 | 0.504 | 0.500 | 0.646, 0.661 |
+| bias diode | MB | 0.646 | 0.058 | 0.588 | 0.596 | |
+| IBREF sink | MBR | 0.341 | 0.058 | 0.283 | 0.245 | |
+| IBOUT sink | MBO | 0.341 | 0.058 | 0.283 | 0.245 | |
 
-The V_DS and V_DSAT columns are those of ss_cold. The smallest headroom is M3N's, 10.8 mV
-at ss_cold (V_DS 0.106 V against V_DSAT 0.095 V), far below the 100 mV of the plan. At
-ss_cold_rlow it is −80 mV, as V_DS of M3N falls to 0.053 V and its V_DSAT rises to 0.133
-V, so M3N leaves saturation there. GPN sits one V_SG of the diode MP3 below VDD, 1.430 V
-at ss_cold, and M3N and R4 share what is left of the 1.62 V supply. Every other branch keeps 201 mV or more at ss_cold. At
-ss_cold_rlow MN2_0B keeps 96 mV. The sinks are read with their pins held by the buffers'
+The V_DS and V_DSAT columns are those of ss_cold. The smallest headroom is M3N's, 94.9 mV
+at ss_cold (V_DS 0.165 V against V_DSAT 0.070 V), just below the 100 mV of the plan. At
+ss_cold_rlow it is 43.5 mV, as V_DS of M3N falls to 0.123 V and its V_DSAT rises to 0.079
+V, so M3N stays in saturation there. GPN sits one V_SG of the diode MP3 below VDD, 1.370 V
+at ss_cold, and M3N and R4 share the 0.250 V that is left of the 1.62 V supply. M3N at 8/4
+needs less V_DSAT than at 4/4, and the wider MP3 diodes need less V_SG, which together
+bring its headroom from 10.8 to 94.9 mV at ss_cold. Every other branch keeps 201 mV or more
+at ss_cold. At ss_cold_rlow MN2_0B keeps 96 mV. The sinks are read with their pins held by the
 bias diodes. The start-up, sense and hold devices work as switches and are left out.
 
 ## Operating point at ff, 125 C
@@ -263,11 +272,11 @@ keeps its operating point. op.sp gives the three ff, 125 C corners.
 |---|---|---|---|
 | V_Gn (V) | 0.745 | 0.745 | 0.695 |
 | V_Gp (V) | 0.817 | 0.817 | 0.795 |
-| I_n, M4N current (µA) | 1.418, 0.709 | 1.418, 0.709 | 0.990, 0.495 |
+| I_n, M4N current (µA) | 1.418, 0.710 | 1.418, 0.710 | 0.991, 0.496 |
 | I_p, M4P current (µA) | 1.060, 0.132 | 1.060, 0.132 | 0.772, 0.096 |
-| g_m/I_D of M4N, M4P (/V) | 6.54, 14.2 | 6.54, 14.2 | 7.89, 14.4 |
-| i_f of M4N, M4P | 24.9, 4.33 | 24.9, 4.33 | 15.4, 4.06 |
-| VREF (V) | 0.5122 | 0.5115 | 0.4728 |
+| g_m/I_D of M4N, M4P (/V) | 6.54, 14.2 | 6.54, 14.2 | 7.88, 14.4 |
+| i_f of M4N, M4P | 25.0, 4.33 | 25.0, 4.33 | 15.5, 4.06 |
+| VREF (V) | 0.5131 | 0.5124 | 0.4737 |
 
 V_Gp stays above 0.79 V, far above the floor.
 
@@ -283,19 +292,60 @@ core_ringing row.
 
 | Ringing (%) (ring.sp) | tt | ss_cold | ff_hot | ss_cold_rlow |
 |---|---|---|---|---|
-| VRN, GPN, D4N | 0, 0.007, 0.21 | 0, 0, 9.31 | 4.57, 4.30, 68.9 | 0, 0, 0 |
-| VRP, GNP, D4P | 0.14, 0.11, 0.11 | 0.13, 0.09, 18.0 | 0.05, 0.05, 0.05 | 0.13, 0.10, 23.0 |
-| VREF after the VRN step | 0.079 | 0.067 | 0.118 | 0.058 |
-| VREF after the VRP step | 0.095 | 0.066 | 0.013 | 0.079 |
+| VRN, GPN, D4N | 6.14, 5.79, 0.75 | 6.33, 7.15, 6.61 | 10.4, 10.0, 83.2 | 11.0, 10.6, 2.76 |
+| VRP, GNP, D4P | 0.12, 0.09, 0.09 | 0.11, 0.08, 6.66 | 0.03, 0.04, 0.03 | 0.11, 0.09, 7.00 |
+| VREF after the VRN step | 0.083 | 0.074 | 1.92 | 0.081 |
+| VREF after the VRP step | 0.088 | 0.067 | 0.029 | 0.074 |
 
-D4N and D4P now sit in front of RZ1 and RZ2, so a current step moves them at once, while
-the capacitors behind the resistors follow slowly. Their figures therefore stand apart
-from those of the other loop nets. D4N gives 68.9 % at ff_hot, where VRN and GPN give 4.57
-and 4.30 %, and D4P gives 23.0 % at ss_cold_rlow and 18.0 % at ss_cold, where VRP and GNP
-stay below 0.2 %. The measure takes the first extremum as the largest deviation from the
-value at the end of the window, which for D4N can be its level before the step. You must
-read the ringing on the loop nets, not on VREF, which the summing branch and CV smooth to
-about a tenth of a per cent.
+The core_ringing row judges VRN, GPN, VRP and GNP (benches/stab_core.sp, read by
+`scripts/measure.py ring` on those four nets), not D4N and D4P. C1 and C2 hang from D4N
+and D4P behind RZ1 and RZ2, so a current step first moves D4N and D4P by the step in the
+current through RZ1 or RZ2 times that resistor, while the capacitors behind them follow
+slowly. Their figure therefore reads that resistive step and its decay, not a ringing of
+the loop. D4N gives 83.2 % at ff_hot, where VRN and GPN give 10.4 and 10.0 %, and D4P gives
+7.00 % at ss_cold_rlow, where VRP and GNP stay below 0.12 %. The measure takes the first
+extremum as the largest deviation from the value at the end of the window, which for D4N
+can be its level before the step. You must read the ringing on the loop nets, not on VREF,
+which the summing branch and CV smooth to 1.9 % at most.
+
+The NMOS loop rings 6 to 11 % on VRN and GPN at these four corners, against 0 to 4.6 %
+before the PMOS units and M3N were widened. At its worst corner it rings about half of the
+23 % of the row.
+
+### Ringing at the sixteen corners
+
+The run below repeats ring.sp on the schematic at the corners of signoff/kaulin.toml and
+benches/crossings.toml.
+
+```
+signoff sim benches/core_budget.toml core_ring --schematic --corner tt,ss_cold,ff_hot,sf_lv_hot,fs_hv_hot,ss_cold_rlow,ff_hot_lv,ff_hot_lv_rhigh,sf_typ,sf_lv_cold,sf_hv_cold,sf_hv_hot,fs_typ,fs_lv_cold,fs_hv_cold,fs_lv_hot --samples 0 -j 2 --out build/ring16
+```
+
+It takes about a minute on 2 cores. The table gives the worst of VRN and GPN and the worst
+of VRP and GNP at each corner, with the net that gives it.
+
+| Corner | Worst of VRN, GPN (%) | Worst of VRP, GNP (%) |
+|---|---|---|
+| tt | 6.14 (VRN) | 0.12 (VRP) |
+| ss_cold | 7.15 (GPN) | 0.11 (VRP) |
+| ff_hot | 10.44 (VRN) | 0.04 (GNP) |
+| sf_lv_hot | 6.90 (VRN) | 0.03 (VRP) |
+| fs_hv_hot | 5.88 (VRN) | 0.09 (VRP) |
+| ss_cold_rlow | 11.00 (VRN) | 0.11 (VRP) |
+| ff_hot_lv | 10.36 (VRN) | 0.05 (VRP) |
+| ff_hot_lv_rhigh | 2.89 (VRN) | 0.02 (VRP) |
+| sf_typ | 6.57 (VRN) | 0.10 (VRP) |
+| sf_lv_cold | 7.51 (VRN) | 0.08 (VRP) |
+| sf_hv_cold | 8.02 (VRN) | 0.06 (VRP) |
+| sf_hv_hot | 7.01 (VRN) | 0.02 (VRP) |
+| fs_typ | 5.75 (VRN) | 0.14 (VRP) |
+| fs_lv_cold | 8.99 (GPN) | 0.12 (VRP) |
+| fs_hv_cold | 9.09 (GPN) | 0.10 (VRP) |
+| fs_lv_hot | 5.85 (VRN) | 0.09 (VRP) |
+
+The NMOS loop rings 11.0 % at worst (ss_cold_rlow) and the PMOS loop 0.14 % (fs_typ), both
+within the 23 % of the core_ringing row. In the same run D4N reads 94.4 % at fs_hv_hot and
+D4P 7.00 % at ss_cold_rlow, which again are the resistive steps.
 
 ## Start-up
 
@@ -306,7 +356,7 @@ once VRN carries current and the sense says that both generators are in range. W
 is high, MS2, an 8/4 mirror of MSC2, sinks eight times the clamp current from D4P and
 starts the PMOS generator first. MSE, a pfet_01v8 8/1 with its gate on VRP, feeds the NMOS
 kick only once the PMOS generator carries current, through MSK, a pfet_01v8 4/1 with its
-gate on NRDY, which stops that kick once the NMOS generator is in range. MS1, an 8/4
+gate on NRDY, which stops that kick once the NMOS generator is in range. MS1, an 8/2
 follower from SU, then lifts D4N to one V_GS below the clamped SU, short of its working
 point. MSB puts a small bias into BN while SU is high, so that the buffers wake before
 VREF rises.
@@ -314,14 +364,26 @@ VREF rises.
 The sense compares a replica of each CTAT device, at its generator's own gate voltage,
 with a mirror copy of that generator's current. PRDY rises once MSP1 (pfet_01v8 3/4, gate
 VRP) sources more than MSP2 and MSP3 (nfet_01v8 0.5/20 on GNP, in series) sink. NBAD stays
-low while MSN2 (nfet_01v8 1/8, gate VRN) sinks more than MSN1 (three pfet_01v8 4.3/20 in
+low while MSN2 (nfet_01v8 1/8, gate VRN) sinks more than MSN1 (three pfet_01v8 7.2/20 in
 series on GPN) sources. MSN3 (pfet_01v8 1/8, gate VRP) feeds NBAD once the PMOS generator
 runs, so that NRDY stays low while the NMOS generator is off, and MSI1 and MSI2 invert
 NBAD into NRDY. The hold runs two delays in a row. MHA and MHB lift CLAMP while PRDY or
-NRDY is low, and MHD1 to MHD4 discharge it, and CK with it, once both are high, with MHD3
-and MHD4 (nfet_01v8 0.5/20 on GNP) setting the current. MCP and MCN invert CLAMP into
-FREE. MHU lifts HOLDP while FREE is low, and MHE, MHS1 and MHS2 discharge it and CH once
-FREE is high. MHP1 and MHN1 make RDY, and MHP2 and MHN2 drive HOLD.
+NRDY is low, and MHD5 and MHD1 to MHD4 discharge it, and CK with it, once both are high,
+with MHD3 and MHD4 (nfet_01v8 0.5/20 on GNP) setting the current. MCP and MCN invert CLAMP
+into FREE. MHU lifts HOLDP while FREE is low, and MHE, MHS1 and MHS2 discharge it and CH
+once FREE is high. MHP1 and MHN1 make RDY, and MHP2 and MHN2 drive HOLD.
+
+A headroom sense keeps the hold on while the NMOS loop has not unwound. On a slow supply
+ramp the NMOS generator can start while GPN still sits on its floor and M3N is out of
+saturation, so that D4N winds up on C1 and VRN overshoots later. MRP, a pfet_01v8 1/20 on
+GPN, sources a copy of the current of the MP3 diodes into RD. MRN, an nfet_01v8 0.5/8 with
+its gate on D4N and its source on S3N, is a small replica of M3N at M3N's own gate and
+source, and sinks from RD. RD therefore falls while M3N would carry more than twice its
+current in saturation, which happens when the GPN mirror is starved or D4N has wound up.
+While RD is low, MHC (pfet_01v8_lvt 1/8, gate RD) lifts CLAMP beside MHA and MHB, and MHD5
+(nfet_01v8 1/1, gate RD), in series between CLAMP and MHD1 through CLW, blocks its
+discharge. The hold then lets go only after the loop has unwound. At the working point
+M3N runs in saturation, so RD stays high, MHC is off and MHD5 conducts.
 
 benches/core.sp, the deck of the core_startup row in signoff/vref_core.toml, ramps VDD from
 0 V in tramp and runs 300 µs past the ramp. Settling is the last time VREF lies outside 1 %
@@ -331,19 +393,20 @@ time V(SU) − V(VRT) falls through −50 mV, from the start of the ramp.
 
 | Corner, ramp (core.sp) | Settling (µs) | Overshoot of VREF (%) | Release (µs) | V(SU) − V(VRT) at the end (V) |
 |---|---|---|---|---|
-| tt, 10 µs | 45.3 | 0 | 44.5 | −0.258 |
-| tt, 1 ms | 0 | 11.3 | 798 | −0.258 |
-| ss_cold, 10 µs | 78.2 | 0 | 73.5 | −0.269 |
-| ss_cold, 1 ms | 0 | 3.23 | 944 | −0.269 |
-| ff_hot, 10 µs | 27.3 | 0.58 | 32.2 | −0.245 |
-| ff_hot, 1 ms | 0 | 14.0 | 662 | −0.245 |
-| ff_hot_lv, 10 µs | 43.0 | 0 | 46.1 | −0.247 |
-| ff_hot_lv, 1 ms | 0 | 12.7 | 807 | −0.247 |
+| tt, 10 µs | 41.6 | 0.05 | 44.2 | −0.258 |
+| tt, 1 ms | 0 | 1.37 | 787 | −0.258 |
+| ss_cold, 10 µs | 79.6 | 0.001 | 76.7 | −0.268 |
+| ss_cold, 1 ms | 0 | 0.24 | 950 | −0.269 |
+| ff_hot, 10 µs | 32.1 | 5.16 | 31.7 | −0.246 |
+| ff_hot, 1 ms | 0 | 6.84 | 633 | −0.245 |
+| ff_hot_lv, 10 µs | 45.4 | 2.73 | 46.1 | −0.247 |
+| ff_hot_lv, 1 ms | 0 | 12.3 | 759 | −0.247 |
 
 The overshoot is the largest VREF above its final value as a share of it. On the 10 µs
-ramp it is 0.58 % at most (ff_hot). On the 1 ms ramp VREF rises 3.2 to 14.0 % above its
-final value, 14.0 % at ff_hot, and since the settling from the ramp's end is 0 at every
-corner, that peak comes before the ramp ends. On the 1 ms ramp the start-up also releases
+ramp it is 5.16 % at ff_hot and 2.73 % at ff_hot_lv, where it was 0.58 % at most before the
+PMOS units and M3N were widened, and 0.05 % or less at tt and ss_cold. On the 1 ms ramp
+VREF rises 0.24 % (ss_cold) to 12.3 % (ff_hot_lv) above its final value, and since the
+settling from the ramp's end is 0 at every corner, that peak comes before the ramp ends. On the 1 ms ramp the start-up also releases
 before the ramp ends, at every corner above.
 
 ### Off-state leakage at ff, 125 C
@@ -355,15 +418,15 @@ D4N, MS2 with the M4P branch on D4P and MSB with the MB diode current on BN.
 
 | Device, node (op.sp) | ff_hot | ff_hot_lv | ff_hot_lv_rhigh |
 |---|---|---|---|
-| MS1, D4N | 109.0 pA, 0.015 % | 108.9 pA, 0.015 % | 108.9 pA, 0.022 % |
-| MS2, D4P | 161.9 pA, 0.123 % | 158.9 pA, 0.120 % | 159.8 pA, 0.166 % |
+| MS1, D4N | 116.1 pA, 0.016 % | 116.0 pA, 0.016 % | 116.0 pA, 0.023 % |
+| MS2, D4P | 161.9 pA, 0.122 % | 158.9 pA, 0.120 % | 159.8 pA, 0.166 % |
 | MSB, BN | 13.2 pA, 0.0023 % | 13.2 pA, 0.0023 % | 13.2 pA, 0.0033 % |
 
 MSB leaks almost only through its source junction (channel current below 1e-5 pA,
-`leak_msb_channel_pa`). MS1, now 8/4, passes 22.0 pA of channel current at ff_hot
-(`leak_ms1_channel_pa`) and the rest through its source junction, 0.015 % of the M4N
+`leak_msb_channel_pa`). MS1, now 8/2, passes 29.0 pA of channel current at ff_hot
+(`leak_ms1_channel_pa`) and the rest through its source junction, 0.016 % of the M4N
 branch, within the 0.05 % of the plan. MS2 has its gate on SUC, which lies below SU, and SU
-is 2.8 mV above VSS at ff_hot (`su_v`). There MS2, now 8/4, passes 74.8 pA of channel
+is 2.8 mV above VSS at ff_hot (`su_v`). There MS2, 8/4, passes 74.8 pA of channel
 current (`leak_ms2_channel_pa`) and 87.1 pA through its drain junction. Its share of the
 0.13 µA M4P branch exceeds the 0.05 % of the plan at every ff, 125 C corner, although it is
 0.015 % of the PMOS generator current I_p. op.sp also solves the point again with MS2's
@@ -375,19 +438,20 @@ the shut one), 12 and 17 ppm of VREF.
 
 | Item | Figure | Plan |
 |---|---|---|
-| M3N headroom at ss_cold | 10.8 mV | 100 mV at ss_cold |
-| Headroom at ss_cold_rlow | M3N −80 mV (out of saturation), MN2_0B 96 mV | 100 mV at ss_cold |
+| M3N headroom at ss_cold | 94.9 mV | 100 mV at ss_cold |
+| Headroom at ss_cold_rlow | M3N 43.5 mV (in saturation), MN2_0B 96 mV | 100 mV at ss_cold |
 | MS2 off-state leakage at ff, 125 C | 0.120 % to 0.166 % of the M4P branch | 0.05 % of the branch current |
 
-The core's share of the full-scale sigma, 0.301 % (root sum) and 0.295 % (300 samples),
-now meets the 1.0 % of the plan.
+The core's share of the full-scale sigma, 0.293 % (root sum) and 0.288 % (300 samples),
+meets the 1.0 % of the plan.
 
 These figures are open, with no limit of the plan on them here.
 
 | Item | Figure |
 |---|---|
-| VREF overshoot on the 1 ms ramp (core.sp) | 3.2 % at ss_cold to 14.0 % at ff_hot, before the ramp ends |
-| Ringing of D4N and D4P (ring.sp) | D4N 68.9 % at ff_hot, D4P 23.0 % at ss_cold_rlow and 18.0 % at ss_cold |
+| VREF overshoot on the 10 µs ramp (core.sp) | 5.16 % at ff_hot, 2.73 % at ff_hot_lv |
+| VREF overshoot on the 1 ms ramp (core.sp) | 0.24 % at ss_cold to 12.3 % at ff_hot_lv, before the ramp ends |
+| Ringing figure of D4N and D4P, the resistive step through RZ1 and RZ2 (ring.sp) | D4N 83.2 % at ff_hot and 94.4 % at fs_hv_hot, D4P 7.00 % at ss_cold_rlow |
 
 The full-scale spread row of CI has its own limit of 1.333 % on OUT and is judged by the
 spread bench, not by this budget. The core_ringing row and the power-up rows are judged by
