@@ -29,7 +29,7 @@ CLOAD out 0 10p
 
 .control
 save v(out)
-tran 0.5u 1.44m
+tran 1u 1.44m
 
 * sample each code at the end of its slot
 echo "code vout" > linearity.dat

@@ -25,10 +25,11 @@ XDUT vdd 0 code0 code1 code2 code3 code4 code5 out kaulin
 CLOAD out 0 10p
 
 * Full scale is taken after a power-up transient rather than from .op, because the DC
-* solution can land on an unstable operating point of the PMOS generator.
+* solution can land on an unstable operating point of the PMOS generator. A 2 us largest step
+* moves the level by about 10 uV, far below the spread, and halves the run.
 .control
 save v(out)
-tran 0.5u 300u
+tran 2u 300u
 let vfs_v = v(out)[length(v(out)) - 1]
 print vfs_v
 .endc

@@ -15,7 +15,8 @@ drives OUT.
 A regulator follows OUT at every moment, so OUT never stands above its set-point at
 power events. The core senses both threshold generators and drives an internal HOLD
 signal, which keeps OUT at VSS from early in a supply ramp, and again after a supply dip,
-until both generators are in range and VREF has settled. OUT then rises once to its
+until both generators are in range, the NMOS generator's mirror has supply headroom again
+and VREF has settled. OUT then rises once to its
 set-point. Supply ripple is kept off the path: the first amplifier takes VREF through a
 0.4 MΩ RC filter, the input pairs of both amplifiers sit in wells filtered from VDD, and the
 decoder that drives the tree's gates runs from VDD through its own RC filter.
@@ -27,6 +28,11 @@ decoder that drives the tree's gates runs from VDD through its own RC filter.
           IBREF, IBOUT (1 uA bias sinks)                             ^ S[5:0] SN[5:0]
                                             CODE[5:0] --> code_decoder
 ```
+
+The core's mirror units are long stacks in strong inversion, three pfet_01v8 10/20 in
+series on GPN and two nfet_01v8 1/20 in series on GNP, which bring its share of the
+full-scale sigma to about 0.3 %. A series resistor on each loop capacitor (RZ1, RZ2) keeps
+both loops damped with the larger mirror gates.
 
 The reference core is drawn in Magic (`layout/vref_core.tcl`), with its mirrors in
 common-centroid row pairs and its resistors in one interleaved array, and every bench of
@@ -56,30 +62,30 @@ of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_lv_hot | fs_hv_hot |
 |---|---|---|---|---|---|---|
-| Supply current (µA) | ≤ 40 | 27.9 | | | | |
-| Full-scale drift, box (ppm/C) | ≤ 200 (stretch 100) | 7.5 | 16.6 | 37.8 | 20.5 | 19.8 |
-| DNL, 20 mismatch samples (LSB) | ≤ 0.5 | 0.028 worst | | | | |
-| INL, 20 mismatch samples (LSB) | ≤ 1 | 0.105 worst | | | | |
-| Full-scale sigma/mean, 40 samples | ≤ 1.333 % | 1.036 % | | | | |
+| Supply current (µA) | ≤ 40 | 28.3 | | | | |
+| Full-scale drift, box (ppm/C) | ≤ 200 (stretch 100) | 12.2 | 34.4 | 32.0 | 38.1 | 14.0 |
+| DNL, 20 mismatch samples (LSB) | ≤ 0.5 | 0.026 worst | | | | |
+| INL, 20 mismatch samples (LSB) | ≤ 1 | 0.089 worst | | | | |
+| Full-scale sigma/mean, 40 samples | ≤ 1.333 % (project ≤ 0.5 %) | 0.396 % | | | | |
 | Model full-scale sigma/mean | ≤ 1.333 % | 1.141 % | | | | |
 | Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.101 | | | | |
-| PSRR at 1 kHz (dB) | ≥ 26 | 43.9 | 40.9 | 47.3 | 46.3 | 46.9 |
+| PSRR at 1 kHz (dB) | ≥ 26 | 48.8 | 45.7 | 51.7 | 50.3 | 51.1 |
 | Output buffer phase margin (deg) | ≥ 55 | 75.3 | 80.5 | 68.2 | 70.9 | 72.4 |
 | Output buffer phase margin into 30 pF (deg) | ≥ 45 | 55.9 | 61.3 | 48.5 | 51.6 | 52.8 |
-| Settling after a 10 µs ramp (µs) | ≤ 200 | 98.4 | 122.9 | 104.2 | 126.5 | 118.6 |
-| Start-up overshoot of OUT (%) | ≤ 5 | 0.12 | 0.06 | 0.08 | 0.06 | 0.07 |
-| Worst error at codes 2, 32, 63 (% of 504 mV) | ≤ 2 | 0.059 | | | | |
-| Codes 2 and 32 against the full-scale line (LSB) | ≤ 1 | 0.0011 | 0.0010 | 0.0085 | 0.0095 | 0.0490 |
-| Full-scale output (V) | 0.45 to 0.55 | 0.5037 | 0.5077 | 0.5050 | 0.4662 | 0.5401 |
+| Settling after a 10 µs ramp (µs) | ≤ 200 | 100.3 | 122.0 | 104.2 | 123.4 | 123.4 |
+| Start-up overshoot of OUT (%) | ≤ 5 | 0.11 | 0.05 | 0.07 | 0.05 | 0.05 |
+| Worst error at codes 2, 32, 63 (% of 504 mV) | ≤ 2 | 0.113 | | | | |
+| Codes 2 and 32 against the full-scale line (LSB) | ≤ 1 | 0.0011 | 0.0009 | 0.0088 | 0.0101 | 0.0490 |
+| Full-scale output (V) | 0.45 to 0.55 | 0.5046 | 0.5100 | 0.5051 | 0.4669 | 0.5403 |
 | Reference buffer phase margin (deg) | ≥ 45 | 69.9 | 73.8 | 65.0 | 68.5 | 68.0 |
-| Core loop ringing (%) | ≤ 23 | 11.2 | 15.4 | 6.4 | 4.5 | 5.5 |
-| Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 52.2 / 0 | 91.7 / 0 | 38.3 / 0 | 69.4 / 0 | 43.9 / 0 |
-| Power-up peak of OUT above its final value, codes 2, 32, 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.66 | 6.35 | 0.39 | 0.38 | 0.40 |
-| Power-up settling of OUT from the ramp's end, same cases (µs) | ≤ 200 | 99.6 | 132.4 | 99.7 | 125.5 | 143.6 |
-| Dip peak of OUT above its value before the dip, codes 2 and 63 (mV) | ≤ 8 | 0.60 | 0.70 | 0.38 | 0.35 | 0.42 |
-| Dip recovery of OUT from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 65.2 | 66.4 | 66.7 | 77.5 | 105.3 |
-| Line step, largest move of OUT (mV) | ≤ 8 | 4.8 | 7.0 | 3.4 | 3.8 | 3.5 |
-| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.9 | 37.3 | 37.0 | 36.9 | 37.2 |
+| Core loop ringing (%) | ≤ 23 | 7.9 | 12.1 | 11.1 | 7.4 | 6.4 |
+| Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 53.5 / 0 | 89.8 / 0 | 38.9 / 0 | 67.2 / 0 | 43.0 / 0 |
+| Power-up peak of OUT above its final value, codes 2, 32, 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.58 | 6.27 | 0.56 | 1.69 | 0.46 |
+| Power-up settling of OUT from the ramp's end, same cases (µs) | ≤ 200 | 100.8 | 130.5 | 97.8 | 122.2 | 144.9 |
+| Dip peak of OUT above its value before the dip, codes 2 and 63 (mV) | ≤ 8 | 0.57 | 0.67 | 0.34 | 0.32 | 0.26 |
+| Dip recovery of OUT from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 63.3 | 64.2 | 69.4 | 74.7 | 114.4 |
+| Line step, largest move of OUT (mV) | ≤ 8 | 3.2 | 3.7 | 3.0 | 3.1 | 2.8 |
+| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.6 | 37.5 | 36.7 | 36.6 | 37.0 |
 
 The decoder rows run once, with no process corner.
 
@@ -98,9 +104,9 @@ power-up and dip rows give the worst case over their codes and ramps at each cor
 power-up peak at ss_cold is that of code 2 on the 1 ms ramp, and every other power-up peak
 is below 0.7 mV. The core alone, extracted, is signed off by
 `signoff run signoff/vref_core.toml`: DRC, LVS and extraction pass, and the core settles
-within 47.7, 82.9, 29.1, 57.8 and 34.1 µs after a 10 µs ramp at tt, ss_cold, ff_hot,
+within 43.8, 83.1, 32.8, 57.7 and 32.2 µs after a 10 µs ramp at tt, ss_cold, ff_hot,
 sf_lv_hot and fs_hv_hot (0 µs after a 1 ms ramp), with VREF loaded by buf_ref's input
-devices and the bias outputs by the buffers' bias diodes. The layout is 297.3 × 400.8 µm.
+devices and the bias outputs by the buffers' bias diodes. The layout is 379.9 × 400.8 µm.
 
 The model's figures come from its command bench at tt (`doc/model.md`), which runs the
 block decks of `benches/model/` on the same extracted core. Against a 300-sample mismatch

@@ -4,14 +4,14 @@ Kaulin is a 6-bit programmable set-point reference for the regulators of a PMIC,
 SKY130 with MOS devices and poly resistors only. You set a static 6-bit code, and OUT
 gives code × 8 mV (504 mV at code 63) into the 10 pF input of a regulator, and stays stable
 with any load from 5 to 30 pF. It runs from 1.62 to 1.98 V over −40 to 125 C and draws
-27.9 µA at typical.
+28.3 µA at typical.
 
 A CTAT-CTAT reference core makes VREF = 0.512 V from an nfet_01v8 and a pfet_01v8
 threshold generator whose temperature slopes cancel. A unity-gain Miller amplifier
 (buf_ref) copies VREF onto the top of a 64-segment res_high_po string, an NMOS
 pass-transistor tree picks the tap that the code selects, and a second Miller amplifier
 (buf_out), compensated for 10 pF, drives OUT. The core is drawn in Magic, with its mirrors
-in common-centroid rows, and its layout is 297.3 × 400.8 µm. The amplifiers, the string,
+in common-centroid rows, and its layout is 379.9 × 400.8 µm. The amplifiers, the string,
 the tree and the code decoder are schematics. Every output is untrimmed.
 
 ## Ports
@@ -55,22 +55,22 @@ scale moves most with the process skew.
 Connect VDD and VSS, tie each code pin to VSS or VDD, and connect OUT to the regulator's
 input. While the supply comes up, OUT is held at VSS until both threshold generators of
 the core are in range and VREF has settled, and it then rises once to its set-point. On
-10 µs and 1 ms supply ramps at codes 2, 32 and 63, OUT never stands more than 6.4 mV
+10 µs and 1 ms supply ramps at codes 2, 32 and 63, OUT never stands more than 6.3 mV
 above its final value, and it lies within 1 % of that value (1 LSB at code 2) at most
-144 µs after the end of the ramp (see the power-up curves). Your regulator can
+145 µs after the end of the ramp (see the power-up curves). Your regulator can
 therefore follow OUT from the start, because the set-point that it sees is never high.
 
 If the supply dips far enough for either generator to leave its range, OUT is held at VSS
 again and rises once the generators are back. After a dip from the corner's supply to
 1.0 V for 20 µs, OUT stands at most 0.7 mV above its value before the dip and is
-back within 1 % after at most 106 µs. A step of the supply between 1.62 and 1.98 V in
-1 µs moves OUT by at most 7.0 mV, and supply ripple from 10 Hz to 10 MHz reaches OUT
-attenuated by at least 36.9 dB.
+back within 1 % after at most 115 µs. A step of the supply between 1.62 and 1.98 V in
+1 µs moves OUT by at most 3.8 mV, and supply ripple from 10 Hz to 10 MHz reaches OUT
+attenuated by at least 36.6 dB.
 
-Full scale is untrimmed. It lies within 0.8 % of 504 mV at tt, ss_cold and ff_hot, and
-moves with the process skew to 0.466 V at sf and 0.540 V at fs. OUT follows the code on
+Full scale is untrimmed. It lies within 1.2 % of 504 mV at tt, ss_cold and ff_hot, and
+moves with the process skew to 0.467 V at sf and 0.540 V at fs. OUT follows the code on
 a straight line from zero to the full scale, so the step of one code is the full scale
-divided by 63, which is 7.40 mV at sf_lv_hot and 8.57 mV at fs_hv_hot.
+divided by 63, which is 7.41 mV at sf_lv_hot and 8.58 mV at fs_hv_hot.
 
 Codes 0 and 1 lie outside the range that is characterised. buf_out recovers slowly from
 them, and in a stepped run during the design code 2 read 0.59 mV low right after codes 0
@@ -173,29 +173,29 @@ worst case over their codes and ramps at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_lv_hot | fs_hv_hot | Run, bench |
 |---|---|---|---|---|---|---|---|
-| Supply current (µA) | ≤ 40 | 27.9 | | | | | sign-off, supply |
-| Full-scale drift, box method, −40 to 125 C (ppm/C) | ≤ 200 (stretch 100) | 7.5 | 16.6 | 37.8 | 20.5 | 19.8 | sign-off, drift |
-| DNL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 0.5 | 0.028 | | | | | sign-off, linearity |
-| INL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 1 | 0.105 | | | | | sign-off, linearity |
+| Supply current (µA) | ≤ 40 | 28.3 | | | | | sign-off, supply |
+| Full-scale drift, box method, −40 to 125 C (ppm/C) | ≤ 200 (stretch 100) | 12.2 | 34.4 | 32.0 | 38.1 | 14.0 | sign-off, drift |
+| DNL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 0.5 | 0.026 | | | | | sign-off, linearity |
+| INL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 1 | 0.089 | | | | | sign-off, linearity |
 | DNL and INL without mismatch (LSB) | | 0.0004, 0.0008 | | | | | curves, linearity |
-| Full-scale sigma over mean, 40 mismatch samples | ≤ 1.333 % | 1.036 % | | | | | sign-off, spread |
-| PSRR at 1 kHz (dB) | ≥ 26 | 43.9 | 40.9 | 47.3 | 46.3 | 46.9 | sign-off, psrr |
-| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.9 | 37.3 | 37.0 | 36.9 | 37.2 | sign-off, psrr |
+| Full-scale sigma over mean, 40 mismatch samples | ≤ 1.333 % (project ≤ 0.5 %) | 0.396 % | | | | | sign-off, spread |
+| PSRR at 1 kHz (dB) | ≥ 26 | 48.8 | 45.7 | 51.7 | 50.3 | 51.1 | sign-off, psrr |
+| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.6 | 37.5 | 36.7 | 36.6 | 37.0 | sign-off, psrr |
 | Output buffer phase margin into 10 pF (°) | ≥ 55 | 75.3 | 80.5 | 68.2 | 70.9 | 72.4 | sign-off, stab_out |
 | Output buffer phase margin into 30 pF (°) | ≥ 45 | 55.9 | 61.3 | 48.5 | 51.6 | 52.8 | load row, stab_out |
-| Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 98.4 | 122.9 | 104.2 | 126.5 | 118.6 | sign-off, startup |
-| Start-up overshoot of OUT (%) | ≤ 5 | 0.12 | 0.06 | 0.08 | 0.06 | 0.07 | sign-off, startup |
-| Power-up peak of OUT above its final value, codes 2, 32 and 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.66 | 6.35 | 0.39 | 0.38 | 0.40 | sign-off, powerup |
-| Power-up settling within 1 % (1 LSB at code 2) from the ramp's end, same cases (µs) | ≤ 200 | 99.6 | 132.4 | 99.7 | 125.5 | 143.6 | sign-off, powerup |
-| Dip peak of OUT above its value before a dip to 1.0 V, codes 2 and 63 (mV) | ≤ 8 | 0.60 | 0.70 | 0.38 | 0.35 | 0.42 | sign-off, dip |
-| Dip recovery within 1 % from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 65.2 | 66.4 | 66.7 | 77.5 | 105.3 | sign-off, dip |
-| Largest move of OUT for supply steps between 1.62 and 1.98 V in 1 µs (mV) | ≤ 8 | 4.8 | 7.0 | 3.4 | 3.8 | 3.5 | sign-off, line_step |
-| Worst error at codes 2, 32 and 63 (% of 504 mV) | ≤ 2 | 0.059 | | | | | sign-off, function |
-| Codes 2 and 32 against the line from zero to code 63 (LSB) | ≤ 1 | 0.0011 | 0.0010 | 0.0085 | 0.0095 | 0.0490 | sign-off, function |
-| Full-scale output (V) | 0.45 to 0.55 | 0.5037 | 0.5077 | 0.5050 | 0.4662 | 0.5401 | sign-off, function |
+| Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 100.3 | 122.0 | 104.2 | 123.4 | 123.4 | sign-off, startup |
+| Start-up overshoot of OUT (%) | ≤ 5 | 0.11 | 0.05 | 0.07 | 0.05 | 0.05 | sign-off, startup |
+| Power-up peak of OUT above its final value, codes 2, 32 and 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.58 | 6.27 | 0.56 | 1.69 | 0.46 | sign-off, powerup |
+| Power-up settling within 1 % (1 LSB at code 2) from the ramp's end, same cases (µs) | ≤ 200 | 100.8 | 130.5 | 97.8 | 122.2 | 144.9 | sign-off, powerup |
+| Dip peak of OUT above its value before a dip to 1.0 V, codes 2 and 63 (mV) | ≤ 8 | 0.57 | 0.67 | 0.34 | 0.32 | 0.26 | sign-off, dip |
+| Dip recovery within 1 % from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 63.3 | 64.2 | 69.4 | 74.7 | 114.4 | sign-off, dip |
+| Largest move of OUT for supply steps between 1.62 and 1.98 V in 1 µs (mV) | ≤ 8 | 3.2 | 3.7 | 3.0 | 3.1 | 2.8 | sign-off, line_step |
+| Worst error at codes 2, 32 and 63 (% of 504 mV) | ≤ 2 | 0.113 | | | | | sign-off, function |
+| Codes 2 and 32 against the line from zero to code 63 (LSB) | ≤ 1 | 0.0011 | 0.0009 | 0.0088 | 0.0101 | 0.0490 | sign-off, function |
+| Full-scale output (V) | 0.45 to 0.55 | 0.5046 | 0.5100 | 0.5051 | 0.4669 | 0.5403 | sign-off, function |
 | Reference buffer phase margin (°) | ≥ 45 | 69.9 | 73.8 | 65.0 | 68.5 | 68.0 | sign-off, stab_ref |
-| Core loop ringing after a 20 nA step (%) | ≤ 23 | 11.2 | 15.4 | 6.4 | 4.5 | 5.5 | sign-off, stab_core |
-| Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 52.2, 0 | 91.7, 0 | 38.3, 0 | 69.4, 0 | 43.9, 0 | sign-off, startup_core |
+| Core loop ringing after a 20 nA step (%) | ≤ 23 | 7.9 | 12.1 | 11.1 | 7.4 | 6.4 | sign-off, stab_core |
+| Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 53.5, 0 | 89.8, 0 | 38.9, 0 | 67.2, 0 | 43.0, 0 | sign-off, startup_core |
 | Full-scale sigma over mean, model | ≤ 1.333 % | 1.141 % | | | | | model, model bench |
 | Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.101 | | | | | model and sign-off, goal model_sigma_error |
 | Full-scale sigma over mean, 300 mismatch samples | | 1.101 % | | | | | long spread, spread |
@@ -226,15 +226,17 @@ diodes. Its layout has no error in the kit's DRC and matches its schematic in LV
 
 | Figure of the core alone | Limit | tt | ss_cold | ff_hot | Run | Netlist |
 |---|---|---|---|---|---|---|
-| VREF settling after a 10 µs supply ramp (µs) | ≤ 100 | 47.7 | 82.9 | 29.1 | core runs | extracted |
+| VREF settling after a 10 µs supply ramp (µs) | ≤ 100 | 43.8 | 83.1 | 32.8 | core runs | extracted |
 | VREF settling after a 1 ms supply ramp (µs) | ≤ 100 | 0 | 0 | 0 | core runs | extracted |
-| VREF overshoot on the 1 ms ramp (%) | | 11.29 | 4.39 | 14.11 | core runs | extracted |
-| VREF after start-up (V) | | 0.5114 | 0.5166 | 0.5121 | core runs | extracted |
-| VREF sigma over mean, 300 mismatch samples | | 1.096 % | | | core budget | schematic |
-| Core supply current with both bias sinks (µA) | | 9.75 | 9.26 | 10.07 | core budget | schematic |
+| VREF overshoot on the 10 µs and 1 ms ramps (%) | | 0.01, 0.93 | 0.00, 0.25 | 4.39, 5.87 | core runs | extracted |
+| VREF after start-up (V) | | 0.5126 | 0.5180 | 0.5131 | core runs | extracted |
+| VREF sigma over mean, 300 mismatch samples | | 0.288 % | | | core budget | schematic |
+| Core supply current with both bias sinks (µA) | | 10.46 | 9.95 | 10.85 | core budget | schematic |
 
-The two core budget rows come from the core before its generator sense and output hold were
-added, and `make core-budget` has not been run again since.
+The core runs are `signoff run signoff/vref_core.toml`. The core budget rows come from
+`make core-budget` on the core's schematic (doc/error_budget.md). VREF overshoots its final
+value on both ramps at ff_hot while the hold keeps OUT at VSS, so OUT never shows it (see the
+power-up rows above).
 
 ## Process crossings
 
@@ -350,7 +352,7 @@ that grows with its current, so the 0.1 to 10 Hz figure may read low by the resi
 
 ![Reference core layout](vref_core_layout.png)
 
-The reference core as `make layout` draws it from layout/vref_core.tcl, 297.3 × 400.8 µm,
+The reference core as `make layout` draws it from layout/vref_core.tcl, 379.9 × 400.8 µm,
 with its mirrors in common-centroid row pairs and its resistors in one interleaved array.
 `make figures` redraws the picture with `make picture`.
 
