@@ -11,8 +11,7 @@ crossings (``make crossings`` on the schematic of the first cut).
 Case 17 came from the run of the planted faults on the drawn core
 (``signoff run signoff/kaulin.toml --only faults``). Cases 18 to 22 came from a reading of
 the signed-off circuit at power events, with runs of the project's decks on the extracted
-core; their rows are the project's own, in ``signoff/kaulin.toml``. Cases 21 and 22 are
-still open.
+core; their rows are the project's own, in ``signoff/kaulin.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -249,14 +248,23 @@ still open.
        near 0.451 V. The 40-sample spread row has a margin of about one standard error
        of its sigma, so a netlist change that redraws the samples can cross it.
      - high
-     - Open. The mirror units MP1 and MP4, which carry 5.3 of the core's 5.6 mV, are to
-       move to a lower g_m/I_D and a larger area, for a full-scale σ/μ of 0.5 % at tt.
-     - not yet covered. fullscale_spread reads 1.040 % on the samples of this
-       circuit.
+     - Every mirror unit became a long stack in strong inversion (three pfet_01v8
+       10/20 on GPN, two nfet_01v8 1/20 on GNP), with a series resistor on each loop
+       capacitor to keep both loops damped and a headroom sense that holds OUT while
+       the longer units starve on a slow supply. The core's share fell from 1.10 % to
+       0.29 % of VREF (``make core-budget``, doc/error_budget.md).
+     - fullscale_sigma (project, 0.5 %) and fullscale_spread: 0.396 % on 40 samples in
+       ``signoff run signoff/kaulin.toml``. ``make spread-long``: 0.402 % on 300
+       samples. ``make spread-corners``: mean ± 3σ of 100 samples spans 0.4608 to
+       0.4725 V at sf_lv_hot and 0.5341 to 0.5460 V at fs_hv_hot, inside the window at
+       all four corners (doc/spread_corners.md).
    * - 22
      - Load on OUT. Phase margin into 30 pF falls below 50° at ff_hot and to about 28°
        into 100 pF, and no load range is stated.
      - medium
-     - Open. The datasheet is to state the load range, and a row is to hold 45° or more
-       into 30 pF.
-     - not yet covered.
+     - The datasheet states a load range of 5 to 30 pF, where buf_out keeps at least
+       48.5° at tt, ss_cold and ff_hot (``make load-range``, doc/load_range.md), and
+       gives the margin from 5 to 100 pF.
+     - pm_out_30pf at every corner: at least 48.5° (ff_hot) in
+       ``signoff run signoff/kaulin.toml``. The nulling short of buf_out planted against
+       it is caught at four corners.

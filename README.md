@@ -67,8 +67,8 @@ of the specification.
 | DNL, 20 mismatch samples (LSB) | ≤ 0.5 | 0.026 worst | | | | |
 | INL, 20 mismatch samples (LSB) | ≤ 1 | 0.089 worst | | | | |
 | Full-scale sigma/mean, 40 samples | ≤ 1.333 % (project ≤ 0.5 %) | 0.396 % | | | | |
-| Model full-scale sigma/mean | ≤ 1.333 % | 1.141 % | | | | |
-| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.101 | | | | |
+| Model full-scale sigma/mean | ≤ 1.333 % | 0.420 % | | | | |
+| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.061 | | | | |
 | PSRR at 1 kHz (dB) | ≥ 26 | 48.8 | 45.7 | 51.7 | 50.3 | 51.1 |
 | Output buffer phase margin (deg) | ≥ 55 | 75.3 | 80.5 | 68.2 | 70.9 | 72.4 |
 | Output buffer phase margin into 30 pF (deg) | ≥ 45 | 55.9 | 61.3 | 48.5 | 51.6 | 52.8 |
@@ -96,13 +96,14 @@ The decoder rows run once, with no process corner.
 | Decoder setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 18.08 |
 | Decoder hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.33 |
 
-The overshoot row, the six rows of power events below it and the phase margin into 30 pF
-are the project's own. The 30 pF row holds the top of the load range that the datasheet
-gives. Its figures come from `signoff sim signoff/kaulin.toml stab_out --corner C --at
-cload=3e-11 -j 1` at each corner, on the deck and netlists of the sign-off. The
-power-up and dip rows give the worst case over their codes and ramps at each corner; the
-power-up peak at ss_cold is that of code 2 on the 1 ms ramp, and every other power-up peak
-is below 0.7 mV. The core alone, extracted, is signed off by
+The project's 0.5 % bar on the full-scale sigma, the overshoot row, the six rows of power
+events and the phase margin into 30 pF are the project's own. The 30 pF row holds the top
+of the load range that the datasheet gives. The power-up and dip rows give the worst case
+over their codes and ramps at each corner; the power-up peaks at ss_cold and sf_lv_hot are
+those of codes 2 and 63 on the 1 ms ramp, and every peak on the 10 µs ramp is below 0.9 mV.
+The drift, DNL, INL and 40-sample spread figures come from `signoff sim
+signoff/kaulin.toml drift` at the five corners and `signoff sim signoff/kaulin.toml spread
+linearity --corner tt`, with the same decks and netlists as the sign-off. The core alone, extracted, is signed off by
 `signoff run signoff/vref_core.toml`: DRC, LVS and extraction pass, and the core settles
 within 43.8, 83.1, 32.8, 57.7 and 32.2 µs after a 10 µs ramp at tt, ss_cold, ff_hot,
 sf_lv_hot and fs_hv_hot (0 µs after a 1 ms ramp), with VREF loaded by buf_ref's input
@@ -110,24 +111,23 @@ devices and the bias outputs by the buffers' bias diodes. The layout is 379.9 ×
 
 The model's figures come from its command bench at tt (`doc/model.md`), which runs the
 block decks of `benches/model/` on the same extracted core. Against a 300-sample mismatch
-run of the whole circuit (`make spread-long`, 1.101 %), the model lies 3.7 % high.
+run of the whole circuit (`make spread-long`, 0.402 %), the model lies 4.5 % high.
 
 Five planted faults are caught: an input pair of buf_ref typed ten times too small
-(model_spread reads 2.26 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
+(model_spread reads 1.99 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
 (pm_out 0 to 3.5° at tt, ss_cold, sf_lv_hot and fs_hv_hot, while the measurement reads
-151.7° at ff_hot), buf_out's nulling resistor shorted, aimed at the 30 pF row
+149.7° at ff_hot), buf_out's nulling resistor shorted, aimed at the 30 pF row
 (pm_out_30pf reads 42.9° at tt, 37.7° at ff_hot, 41.0° at sf_lv_hot and 40.9° at
 fs_hv_hot, and 45.7° at ss_cold), a swapped S3 and SN3 in the decoder's RTL (65 failures
 of the logic bench), and a common-centroid unit of the core layout wired to the wrong
-device (lvs of `signoff/vref_core.toml`). The 30 pF entry was checked with
-`signoff run signoff/kaulin.toml --only faults -j 2`, whose clean run met all 27 rows.
+device (lvs of `signoff/vref_core.toml`).
 
 Items that are not met are listed in `signoff/pending`, which CI prints. Two planted
 faults are not caught and are listed there as misses. Without buf_out's nulling resistor
 the phase margin into 10 pF stays above 55° (60.0° at tt, 55.2° at ff_hot), so pm_out
 misses the short that the 30 pF row catches. With the start-up release
 and the PMOS sense of the core blind to V_Gp (`tests/faults/release_blind_vgp.patch`),
-OUT still rises at most 1.52 mV in the dip, because the NMOS sense falls in the dip as well
+OUT still rises at most 0.58 mV in the dip, because the NMOS sense falls in the dip as well
 and the hold outlasts the slow return of V_Gp.
 
 ![OUT against code at tt](doc/transfer_tt.png)

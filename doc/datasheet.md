@@ -72,6 +72,10 @@ moves with the process skew to 0.467 V at sf and 0.540 V at fs. OUT follows the 
 a straight line from zero to the full scale, so the step of one code is the full scale
 divided by 63, which is 7.41 mV at sf_lv_hot and 8.58 mV at fs_hv_hot.
 
+Mismatch spreads the full scale by 0.40 % (one sigma, 300 samples at tt). With 100
+samples at each skewed corner, mean ± 3σ spans 0.461 to 0.473 V at sf_lv_hot and 0.534 to
+0.546 V at fs_hv_hot, so every tap stays inside 0.45 to 0.55 V (corner spread run).
+
 Codes 0 and 1 lie outside the range that is characterised. buf_out recovers slowly from
 them, and in a stepped run during the design code 2 read 0.59 mV low right after codes 0
 and 1 (doc/design_notes.md). The code is meant as a static pin. If you change it while
@@ -153,6 +157,7 @@ OpenROAD flow.
 | curves | `make figures` | extracted core, and the model for the noise |
 | model | `make model`, the model bench of the sign-off at tt | model, from block runs on the extracted core |
 | long spread | `make spread-long` (see doc/spread_long.md) | extracted core |
+| corner spread | `make spread-corners` (see doc/spread_corners.md) | extracted core |
 | core runs | `signoff sim signoff/vref_core.toml core --corner tt,ss_cold,ff_hot` and `signoff run signoff/vref_core.toml --only drc,lvs`, on the same circuits | the core alone, extracted |
 | core budget | `make core-budget` (see doc/error_budget.md) | the core alone, schematic |
 | crossings | `make crossings` (see doc/crossings.md) | extracted core |
@@ -196,18 +201,18 @@ worst case over their codes and ramps at each corner.
 | Reference buffer phase margin (°) | ≥ 45 | 69.9 | 73.8 | 65.0 | 68.5 | 68.0 | sign-off, stab_ref |
 | Core loop ringing after a 20 nA step (%) | ≤ 23 | 7.9 | 12.1 | 11.1 | 7.4 | 6.4 | sign-off, stab_core |
 | Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 53.5, 0 | 89.8, 0 | 38.9, 0 | 67.2, 0 | 43.0, 0 | sign-off, startup_core |
-| Full-scale sigma over mean, model | ≤ 1.333 % | 1.141 % | | | | | model, model bench |
-| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.101 | | | | | model and sign-off, goal model_sigma_error |
-| Full-scale sigma over mean, 300 mismatch samples | | 1.101 % | | | | | long spread, spread |
+| Full-scale sigma over mean, model | ≤ 1.333 % | 0.420 % | | | | | model, model bench |
+| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.061 | | | | | model and sign-off, goal model_sigma_error |
+| Full-scale sigma over mean, 300 mismatch samples | | 0.402 % | | | | | long spread, spread |
 | Offset sigma of buf_ref and of buf_out (mV) | | 1.16, 1.00 | | | | | model, model bench |
 | Sigma of the string INL, largest over codes (LSB) | | 0.032 at code 32 | | | | | model, model bench |
-| Full-scale drift, model (ppm/C) | | 7.5 | | | | | model, model bench |
-| Output noise density at 1 kHz, estimate from .noise (nV/√Hz) | | 742 | | | | | model, model bench |
-| Output noise from 0.1 to 10 Hz, estimate from .noise (µV rms) | | 33.2 | | | | | model, model bench |
+| Full-scale drift, model (ppm/C) | | 12.0 | | | | | model, model bench |
+| Output noise density at 1 kHz, estimate from .noise (nV/√Hz) | | 480 | | | | | model, model bench |
+| Output noise from 0.1 to 10 Hz, estimate from .noise (µV rms) | | 12.9 | | | | | model, model bench |
 
 Every row is met at every corner where it is taken. The stretch limit of 100 ppm/C on
-drift is met too. The model lies 3.7 % above the 300-sample run, within the ±6.7 % that a
-300-sample sigma scatters (doc/model.md). The core brings 94 % of the low-frequency noise
+drift is met too. The model lies 4.5 % above the 300-sample run, within the ±6.7 % that a
+300-sample sigma scatters (doc/model.md). The core brings 60 % of the low-frequency noise
 power. Both noise figures are estimates from .noise of the core and buffers, not
 measurements of a transient.
 
@@ -331,7 +336,7 @@ peaks near 100 kHz, where two ripple paths cancel, and has its lowest value, 37.
 Output noise density at code 63 and tt from 0.1 Hz to 1 MHz, from the model bench. It is
 an estimate from .noise of the core and of both buffers, each carried to OUT through the
 gains that follow it. Below about 1 kHz the density falls as 1/√f, the flicker noise of
-the core, which brings 94 % of the noise power from 0.1 to 10 Hz.
+the core, which brings 60 % of the noise power from 0.1 to 10 Hz.
 
 The estimate leaves out the flicker noise of the poly resistors, because the kit's model
 gives them thermal noise only. signoff loads res_high_po from the kit's combined library,
@@ -368,11 +373,13 @@ by the row that they aim at. They stand in signoff/pending, which CI prints.
 
 | Item | State | Reason |
 |---|---|---|
-| Planted short of buf_out's nulling resistor, against pm_out | not caught | with the resistor shorted, the output buffer phase margin into 10 pF still reads 60.0° at tt, 62.5° at ss_cold, 55.2° at ff_hot, 58.3° at sf_lv_hot and 58.2° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it. The margin into 30 pF falls to 37.7° at ff_hot, and pm_out_30pf catches the short |
-| Planted start-up release and PMOS sense blind to V_Gp | not caught | with MSD2 on GNP and PRDY comparing the NMOS current with a GNP copy, the dip peak reads at most 1.52 mV (ss_cold, code 63) against 8 mV. The NMOS sense falls in the dip as well, and HOLD keeps OUT at VSS until about 21 µs after the NMOS generator is back, by when V_Gp has returned. The hold is not shortened to catch it |
+| Planted short of buf_out's nulling resistor, against pm_out | not caught | with the resistor shorted, the output buffer phase margin into 10 pF still reads 60.0° at tt, 62.4° at ss_cold, 55.2° at ff_hot, 58.3° at sf_lv_hot and 58.2° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it. The margin into 30 pF falls to 37.7° at ff_hot, and pm_out_30pf catches the short |
+| Planted start-up release and PMOS sense blind to V_Gp | not caught | with MSD2 on GNP and PRDY comparing the NMOS current with a GNP copy, the dip peak reads at most 0.58 mV (tt, code 63) against 8 mV. The NMOS sense falls in the dip as well, and HOLD keeps OUT at VSS until about 21 µs after the NMOS generator is back, by when V_Gp has returned. The hold is not shortened to catch it |
 
-The core budget also records three targets of the design plan that the core misses,
-though no row of the specification depends on them. The core's share of the full-scale
-sigma is 1.10 % against 1.0 %, the released start-up device MS2 takes 0.064 to 0.086 % of
-the M4P branch current at ff, 125 C against 0.05 %, and M3N keeps 76 mV above V_DSAT at
-ss, 1.62 V, −40 C with low resistors against 100 mV. doc/error_budget.md gives each one.
+The core budget also records two targets of the design plan that the core misses,
+though no row of the specification depends on them. The released start-up device MS2
+takes 0.120 to 0.166 % of the M4P branch current at ff, 125 C against 0.05 %, and M3N
+keeps 94.9 mV above V_DSAT at ss_cold and 43.5 mV at ss, 1.62 V, −40 C with low
+resistors, against 100 mV. doc/error_budget.md gives each one. The core's share of the
+full-scale sigma, 1.10 % before the mirror units were made long, is now 0.29 % against
+the plan's 1.0 %.

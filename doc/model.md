@@ -90,15 +90,15 @@ buf_out and rstring as schematics.
 
 | Parameter | Block run | Value |
 |---|---|---|
-| VREF | core | 0.51169 V |
-| V_Gn, V_Gp | core | 0.7777 V, 1.0154 V |
-| I(MP4), I(MN4) | core | 1.362 µA, 0.299 µA |
-| σ_VREF, root sum over the 133 transistors and resistor segments | core | 5.633 mV |
+| VREF | core | 0.51258 V |
+| V_Gn, V_Gp | core | 0.7781 V, 1.0155 V |
+| I(MP4), I(MN4) | core | 1.366 µA, 0.301 µA |
+| σ_VREF, root sum over the 216 transistors and resistor segments | core | 1.503 mV |
 | V_OS,ref and σ_OS,ref | buf_ref | 0.026 mV and 1.159 mV |
 | t_63 | buf_ref | 0.98437 |
 | σ_s, every segment | buf_ref | 0.81 % |
 | V_OS,out and σ_OS,out | buf_out | −0.017 mV and 0.996 mV |
-| VREF(T) | core_temp | 0.51112 V at −40 C to 0.51179 V at 60 C |
+| VREF(T) | core_temp | 0.51163 V at 125 C to 0.51260 V at −5 C |
 
 ## Figures at tt
 
@@ -107,29 +107,29 @@ carries `_est` in its name.
 
 | Figure | Value | Meaning |
 |---|---|---|
-| vfs_sigma_rel | 1.141 % | full-scale sigma over mean, against the limit of 1.333 % |
-| vfs_v | 0.50370 V | full scale from the block runs |
-| kn, kp, error_gain | 0.8431, 0.1418, 1.281 | K_n, K_p, G |
-| core_sigma_rel | 1.101 % | σ_VREF/VREF |
-| core_term_mv, bref_term_mv, string_term_mv, bout_term_mv | 5.545, 1.141, 0.064, 0.996 mV | the four terms of σ_FS at OUT |
+| vfs_sigma_rel | 0.420 % | full-scale sigma over mean, against the limit of 1.333 % |
+| vfs_v | 0.50458 V | full scale from the block runs |
+| kn, kp, error_gain | 0.8450, 0.1427, 1.283 | K_n, K_p, G |
+| core_sigma_rel | 0.293 % | σ_VREF/VREF |
+| core_term_mv, bref_term_mv, string_term_mv, bout_term_mv | 1.480, 1.141, 0.065, 0.995 mV | the four terms of σ_FS at OUT |
 | bref_offset_mv, bref_offset_sigma_mv | 0.026, 1.159 mV | systematic offset and offset sigma of buf_ref |
 | bout_offset_mv, bout_offset_sigma_mv | −0.017, 0.996 mV | the same for buf_out |
 | segment_sigma_rel | 0.81 % | σ_s of one string segment |
 | string_ratio_sigma_ppm | 128 ppm | σ_t63/t_63 |
 | inl_sigma_lsb, inl_sigma_code | 0.0317 LSB at code 32 | largest σ_INL(k) |
-| drift_ppm | 7.53 ppm/C | full-scale drift, box method |
-| core_drift_ppm | 7.83 ppm/C | VREF drift, box method |
-| bref_offset_drift_uv_per_c, bout_offset_drift_uv_per_c | 0.21, 0.10 µV/C | spread of each systematic offset over 165 C |
-| noise_1khz_nv_rthz_est | 742 nV/√Hz | output noise density at 1 kHz |
-| noise_lf_uv_rms_est | 33.2 µV rms | output noise from 0.1 to 10 Hz |
-| noise_lf_core_share_est, bref, bout | 94 %, 3 %, 3 % | shares of that noise power |
+| drift_ppm | 12.04 ppm/C | full-scale drift, box method |
+| core_drift_ppm | 11.50 ppm/C | VREF drift, box method |
+| bref_offset_drift_uv_per_c, bout_offset_drift_uv_per_c | 0.21, 0.11 µV/C | spread of each systematic offset over 165 C |
+| noise_1khz_nv_rthz_est | 480 nV/√Hz | output noise density at 1 kHz |
+| noise_lf_uv_rms_est | 12.9 µV rms | output noise from 0.1 to 10 Hz |
+| noise_lf_core_share_est, bref, bout | 60 %, 21 %, 19 % | shares of that noise power |
 
-The core sets 93 % of the full-scale variance. The sixteen pfet_01v8 units on GPN (MP1
-to MP5) give 5.32 mV of its 5.54 mV at OUT, with −2.06 V/V for each MP1 unit and 1.73 V/V
-for each MP4 unit, as in `doc/error_budget.md`, where the schematic core gives the same
-root sum of 1.10 %. The input pairs give 0.98 mV of the 1.14 mV of buf_ref and 0.82 mV
-of the 1.00 mV of buf_out. `sigma_terms.csv` lists every device. The core also brings
-94 % of the 0.1 to 10 Hz noise power.
+The core sets 49 % of the full-scale variance, buf_ref 29 % and buf_out 22 %. With the
+mirror units long and in strong inversion, no group of the core dominates: MP1, MP4, M4N,
+R1 and MN4 each bring 0.5 to 0.8 mV at VREF (`doc/error_budget.md`, where the schematic
+core gives a root sum of 0.29 %). The input pairs give 0.98 mV of the 1.14 mV of buf_ref
+and 0.82 mV of the 1.00 mV of buf_out. `sigma_terms.csv` lists every device. The core
+brings 60 % of the 0.1 to 10 Hz noise power.
 
 ## Against the transistors
 
@@ -141,14 +141,15 @@ SPREAD_CORES=7`).
 
 | Run | Full-scale sigma over mean | Model over run |
 |---|---|---|
-| spread, 300 samples (seeds 1 to 300) | 1.101 % | 1.037 |
-| spread, 40 samples (seeds 1 to 40, the fullscale_spread row of CI) | 1.036 % | 1.101 |
+| spread, 300 samples (seeds 1 to 300) | 0.402 % | 1.045 |
+| spread, 40 samples (seeds 1 to 40, the fullscale_spread row of CI) | 0.396 % | 1.061 |
 
-The model lies 3.7 % above the 300-sample run. The 90 % interval of a 300-sample sigma is
+The model lies 4.5 % above the 300-sample run. The 90 % interval of a 300-sample sigma is
 ±6.7 %, so this bias cannot be told from zero, and no term was removed or changed after
-the comparison. The run above is of the circuit with the output hold, the generator sense
-and the ripple filters. Before them the long run gave 1.166 % and the model lay 2.1 % below
-it; the new devices change the mismatch draw of every sample, and the model's figure
+the comparison. The run above is of the core with the long mirror units. With the earlier
+core of 3.5/10 units the long run gave 1.101 % and the model lay 3.7 % above it. Before
+the output hold, the generator sense and the ripple filters the long run gave 1.166 % and
+the model lay 2.1 % below it; the new devices change the mismatch draw of every sample, and the model's figure
 stayed at 1.141 %. The comparison was first made while the circuit still had the earlier
 decoder netlist of buf_1 and inv_1 cells. That long run gave 1.182 %, and the model lay
 3.5 % below it. The decoder typed out from synthesis brings other cells into the
@@ -157,22 +158,21 @@ at 1.141 %. The model covers every device that carries DC
 current on the path to OUT. The kit's mismatch terms that act at DC are delvto of each
 transistor and the body and head resistance of each resistor, and the model takes all of
 them. The MIM capacitors also vary, but they carry no DC current. The tap tree and the decoder carry no DC current at code 63 and are left out.
-The goal model_sigma_error, |model_spread/fullscale_spread − 1|, is 0.101 against its
-bound of 0.25 in the sign-off run of CI, where the 40-sample draw reads 1.036 %.
+The goal model_sigma_error, |model_spread/fullscale_spread − 1|, is 0.061 against its
+bound of 0.25 in the sign-off run, where the 40-sample draw reads 0.396 %.
 
 The other figures agree with the transistor benches of the same netlists. The drift
-bench gives 7.5 ppm/C at tt against the model's 7.53 ppm/C. The linearity bench gives
-a worst INL of 0.094 LSB over 20 mismatch samples and 62 codes, three times the model's
+bench gives 12.2 ppm/C at tt against the model's 12.04 ppm/C. The linearity bench gives
+a worst INL of 0.089 LSB over 20 mismatch samples and 62 codes, three times the model's
 largest σ_INL of 0.032 LSB.
 
 ## Planted fault
 
 `tests/faults/bref_pair_small.patch` types the eight input pair units of buf_ref as
 0.6/0.8 µm instead of 6/8 µm, a slip of the decimal point. buf_ref stays a schematic, so
-the change reaches every bench. Under it, in the run `signoff run signoff/kaulin.toml
---only faults -j 3 --out build/run/model/faults`, σ_OS,ref rises to 10.07 mV and
-vfs_sigma_rel to 2.262 %, above the limit of 1.333 %, so spec:model_spread fails and the
-fault is caught.
+the change reaches every bench. Under it, in the fault run of `signoff run
+signoff/kaulin.toml`, σ_OS,ref rises to 10.06 mV and vfs_sigma_rel to 1.994 %, above the
+limit of 1.333 %, so spec:model_spread fails and the fault is caught.
 
 ## Limits of the model
 

@@ -6,9 +6,9 @@ The corners are those of signoff/kaulin.toml and its locked limits, and every co
 
 | Corner | Samples | Mean (V) | Sigma (mV) | Sigma over mean (%) | Mean − 3 sigma (V) | Mean + 3 sigma (V) | Inside 0.45 to 0.55 V |
 |---|---|---|---|---|---|---|---|
-| sf_lv_hot | 100 | 0.46631 | 4.531 | 0.972 | 0.4527 | 0.4799 | yes |
-| fs_hv_hot | 100 | 0.54031 | 4.770 | 0.883 | 0.5260 | 0.5546 | no, above 0.55 V |
-| ss_cold | 100 | 0.50775 | 6.168 | 1.215 | 0.4892 | 0.5263 | yes |
-| ff_hot | 100 | 0.50514 | 4.543 | 0.899 | 0.4915 | 0.5188 | yes |
+| sf_lv_hot | 100 | 0.46665 | 1.955 | 0.419 | 0.4608 | 0.4725 | yes |
+| fs_hv_hot | 100 | 0.54005 | 1.975 | 0.366 | 0.5341 | 0.5460 | yes |
+| ss_cold | 100 | 0.50972 | 2.141 | 0.420 | 0.5033 | 0.5161 | yes |
+| ff_hot | 100 | 0.50484 | 1.940 | 0.384 | 0.4990 | 0.5107 | yes |
 
-Mean ± 3 sigma lies inside 0.45 to 0.55 V at 3 of 4 corners. The lowest edge is 0.4527 V at sf_lv_hot, and the highest 0.5546 V at fs_hv_hot.
+Mean ± 3 sigma lies inside 0.45 to 0.55 V at 4 of 4 corners. The lowest edge is 0.4608 V at sf_lv_hot, and the highest 0.5460 V at fs_hv_hot.

@@ -4,5 +4,5 @@ Written by scripts/spread_long.py from the run of `make spread-long`, `signoff s
 
 | Draw | Samples | Mean (V) | Sigma (mV) | Sigma over mean (%) | 90 % interval of sigma |
 |---|---|---|---|---|---|
-| seeds 1 to 300 | 300 | 0.50399 | 5.548 | 1.1009 | ±6.7 % |
-| seeds 1 to 40, the draw of the fullscale_spread row | 40 | 0.50369 | 5.219 | 1.0362 | ±18.6 % |
+| seeds 1 to 300 | 300 | 0.50430 | 2.026 | 0.4017 | ±6.7 % |
+| seeds 1 to 40, the draw of the fullscale_spread row | 40 | 0.50418 | 1.995 | 0.3956 | ±18.6 % |
