@@ -94,9 +94,9 @@ specification. Above 30 pF the margin keeps falling, to 39.0° at 50 pF and 28.3
 
 | Load (pF) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 5 | 82.4 | 87.1 | 76.2 |
+| 5 | 82.4 | 87.2 | 76.2 |
 | 10 | 75.3 | 80.5 | 68.2 |
-| 20 | 63.9 | 69.4 | 56.3 |
+| 20 | 63.9 | 69.5 | 56.3 |
 | 30 | 55.9 | 61.3 | 48.5 |
 | 50 | 45.6 | 50.6 | 39.0 |
 | 100 | 33.5 | 37.4 | 28.3 |
@@ -116,19 +116,19 @@ crossings of benches/crossings.toml it is at least 48.4° into 30 pF, at ff_hot_
 If you step the code while Kaulin runs, OUT moves to the new set-point and settles within
 half an LSB (4 mV) of its final value after at most 3.2 µs on an upward step and 13.5 µs on
 a downward one. An upward step overshoots the new set-point, by up to 41.2 mV at ff_hot on
-a step from code 2 to 63 (9.2 % of the step at most, from 32 to 63), 12.7 mV at tt and
-0.4 mV at ss_cold. A downward step comes down on its new set-point with at most 0.8 mV
+a step from code 2 to 63 (9.2 % of the step at most, from 32 to 63), 12.8 mV at tt and
+0.4 mV at ss_cold. A downward step comes down on its new set-point with at most 0.7 mV
 below it. A regulator that follows OUT sees the overshoot of an upward step until OUT has
 settled, for 3.2 µs at most.
 
 | Step | Settling, tt (µs) | Overshoot, tt (mV, %) | Settling, ss_cold (µs) | Overshoot, ss_cold (mV, %) | Settling, ff_hot (µs) | Overshoot, ff_hot (mV, %) |
 |---|---|---|---|---|---|---|
-| 2 to 63 | 3.04 | 12.67, 2.60 | 2.77 | 0.37, 0.08 | 3.20 | 41.22, 8.43 |
-| 32 to 63 | 1.86 | 6.96, 2.81 | 1.61 | 0.00, 0.00 | 2.02 | 22.73, 9.15 |
-| 2 to 32 | 1.96 | 4.90, 2.04 | 1.77 | 0.00, 0.00 | 2.26 | 17.51, 7.28 |
-| 63 to 2 | 11.85 | 0.00, 0.00 | 13.51 | 0.00, 0.00 | 11.02 | 0.00, 0.00 |
-| 63 to 32 | 5.11 | 0.00, 0.00 | 6.14 | 0.00, 0.00 | 4.06 | 0.79, 0.32 |
-| 32 to 2 | 6.76 | 0.00, 0.00 | 7.30 | 0.00, 0.00 | 7.06 | 0.00, 0.00 |
+| 2 to 63 | 3.04 | 12.75, 2.61 | 2.78 | 0.35, 0.07 | 3.20 | 41.22, 8.43 |
+| 32 to 63 | 1.86 | 7.03, 2.83 | 1.61 | 0.00, 0.00 | 2.02 | 22.81, 9.18 |
+| 2 to 32 | 1.97 | 5.22, 2.17 | 1.77 | 0.00, 0.00 | 2.26 | 17.51, 7.28 |
+| 63 to 2 | 11.85 | 0.00, 0.00 | 13.50 | 0.00, 0.00 | 11.00 | 0.00, 0.00 |
+| 63 to 32 | 5.12 | 0.00, 0.00 | 6.15 | 0.00, 0.00 | 4.06 | 0.73, 0.29 |
+| 32 to 2 | 6.77 | 0.00, 0.00 | 7.29 | 0.00, 0.00 | 7.06 | 0.00, 0.00 |
 
 Each figure comes from the code_step bench (benches/code_step.sp) on the extracted core,
 which `make code-steps` runs once for each step with `signoff sim benches/code_step.toml
