@@ -382,7 +382,7 @@ def save(figure, target):
     folder = os.path.dirname(target)
     if folder:
         os.makedirs(folder, exist_ok=True)
-    figure.savefig(target, dpi=100, metadata={"Software": None})
+    figure.savefig(target, dpi=100, metadata={"Software": None}, pil_kwargs={"optimize": True})
     plt.close(figure)
     size = os.path.getsize(target)
     if size > MAX_PNG_BYTES:

@@ -138,13 +138,15 @@ The plot comes from `make sim` (linearity bench at tt, extracted core, no mismat
 
 `make crossings` runs the shortest bench of every block once, outside CI, at the corners
 of `signoff/kaulin.toml` and at the crossings of `benches/crossings.toml`, on the extracted
-core, and writes `doc/crossings.md`. Every row is met at every crossing. The full scale ranges as follows.
+core, and writes `doc/crossings.md`. Every row is met at every crossing. The least margin is
+the worst PSRR at ss, 1.62 V, −40 C with low resistors, 31.0 dB against 30 dB. The full
+scale ranges as follows.
 
 | Crossing | Full scale (V) |
 |---|---|
-| sf, 1.62 to 1.98 V, −40 to 125 C | 0.466 to 0.471 |
-| fs, 1.62 to 1.98 V, −40 to 125 C | 0.536 to 0.540 |
-| ss, 1.62 V, −40 C, low resistors | 0.537 |
+| sf, 1.62 to 1.98 V, −40 to 125 C | 0.467 to 0.471 |
+| fs, 1.62 to 1.98 V, −40 to 125 C | 0.538 to 0.540 |
+| ss, 1.62 V, −40 C, low resistors | 0.539 |
 | ff, 1.62 V, 125 C, high resistors | 0.466 |
 
 The first cut of the core missed the 0.45 to 0.55 V window at every sf and fs crossing.

@@ -8,21 +8,21 @@ the row's limit, as `signoff sim` judged it.
 
 | Corner | Conditions | taps_range | function_corners | pm_ref | pm_out | psrr | core_ringing | core_startup | settle | overshoot | psrr_worst | line_step |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C, res nominal | 0.5037 met | 0.0011261 met | 69.904 met | 75.285 met | 43.873 met | 11.191 met | 52.189 met | 98.446 met | 0.12396 met | 37.89 met | 4.7884 met |
-| ss_cold | ss, 1.62 V, -40 C, res high | 0.50767 met | 0.00095199 met | 73.838 met | 80.477 met | 40.865 met | 15.417 met | 91.671 met | 122.85 met | 0.058051 met | 37.332 met | 6.9903 met |
-| ff_hot | ff, 1.98 V, 125 C, res low | 0.50497 met | 0.0085114 met | 64.998 met | 68.233 met | 47.285 met | 6.366 met | 38.266 met | 104.25 met | 0.0792 met | 36.979 met | 3.4369 met |
-| sf_lv_hot | sf, 1.62 V, 125 C, res nominal | 0.46616 met | 0.0095483 met | 68.535 met | 70.925 met | 46.306 met | 4.4729 met | 69.449 met | 126.46 met | 0.055497 met | 36.891 met | 3.7556 met |
-| fs_hv_hot | fs, 1.98 V, 125 C, res nominal | 0.54013 met | 0.048986 met | 68.041 met | 72.356 met | 46.912 met | 5.5007 met | 43.942 met | 118.57 met | 0.067123 met | 37.225 met | 3.5238 met |
-| ss_cold_rlow | ss, 1.62 V, -40 C, res low | 0.5371 met | 0.00096853 met | 66.976 met | 73.708 met | 42.129 met | 19.576 met | 73.689 met | 94.971 met | 0.043858 met | 37.495 met | 5.466 met |
-| ff_hot_lv | ff, 1.62 V, 125 C, res low | 0.50358 met | 0.027014 met | 64.808 met | 67.982 met | 47.39 met | 6.3111 met | 54.699 met | 101.24 met | 0.066787 met | 36.513 met | 3.4054 met |
-| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, res high | 0.46573 met | 0.013054 met | 71.568 met | 73.884 met | 46.083 met | 3.6499 met | 69.077 met | 140.08 met | 0.062446 met | 37.11 met | 3.6801 met |
-| sf_typ | sf, 1.8 V, 27 C, res nominal | 0.46874 met | 0.0011471 met | 70.409 met | 74.757 met | 43.592 met | 10.614 met | 56.53 met | 106.43 met | 0.11224 met | 37.988 met | 4.8761 met |
-| sf_lv_cold | sf, 1.62 V, -40 C, res nominal | 0.4677 met | 0.0010391 met | 71.424 met | 76.591 met | 40.933 met | 17.066 met | 84.469 met | 116.49 met | 0.065474 met | 37.23 met | 6.2317 met |
-| sf_hv_cold | sf, 1.98 V, -40 C, res nominal | 0.47064 met | 0.00097016 met | 71.764 met | 77.007 met | 41.492 met | 17.402 met | 44.045 met | 100.47 met | 0.15038 met | 38.079 met | 6.2539 met |
-| sf_hv_hot | sf, 1.98 V, 125 C, res nominal | 0.46769 met | 0.0096068 met | 68.817 met | 71.188 met | 46.349 met | 4.5126 met | 47.362 met | 126.36 met | 0.071869 met | 37.354 met | 3.8015 met |
-| fs_typ | fs, 1.8 V, 27 C, res nominal | 0.53868 met | 0.0014101 met | 69.379 met | 75.782 met | 44.176 met | 11.703 met | 49.82 met | 92.095 met | 0.12834 met | 37.752 met | 4.6634 met |
-| fs_lv_cold | fs, 1.62 V, -40 C, res nominal | 0.53576 met | 0.0010208 met | 70.479 met | 77.49 met | 41.705 met | 18.406 met | 72.7 met | 98.096 met | 0.075944 met | 37.554 met | 6.0031 met |
-| fs_hv_cold | fs, 1.98 V, -40 C, res nominal | 0.53852 met | 0.00090563 met | 70.812 met | 78.23 met | 41.954 met | 18.582 met | 40.636 met | 116.65 met | 0.074284 met | 38.111 met | 6.026 met |
-| fs_lv_hot | fs, 1.62 V, 125 C, res nominal | 0.53868 met | 0.13561 met | 68.08 met | 71.881 met | 46.778 met | 5.4583 met | 61.584 met | 112.06 met | 0.055971 met | 36.834 met | 3.479 met |
+| tt | tt, 1.8 V, 27 C, res nominal | 0.50457 met | 0.0011146 met | 69.899 met | 75.299 met | 48.803 met | 7.9222 met | 53.494 met | 100.32 met | 0.10715 met | 37.639 met | 3.2417 met |
+| ss_cold | ss, 1.62 V, -40 C, res high | 0.50997 met | 0.0009379 met | 73.837 met | 80.523 met | 45.74 met | 12.143 met | 89.759 met | 122.03 met | 0.054748 met | 37.462 met | 3.7357 met |
+| ff_hot | ff, 1.98 V, 125 C, res low | 0.50506 met | 0.0087812 met | 64.997 met | 68.234 met | 51.702 met | 11.098 met | 38.946 met | 104.22 met | 0.072034 met | 36.673 met | 2.9799 met |
+| sf_lv_hot | sf, 1.62 V, 125 C, res nominal | 0.46687 met | 0.010099 met | 68.531 met | 70.937 met | 50.293 met | 7.418 met | 67.199 met | 123.4 met | 0.051776 met | 36.6 met | 3.09 met |
+| fs_hv_hot | fs, 1.98 V, 125 C, res nominal | 0.54027 met | 0.049007 met | 68.04 met | 72.358 met | 51.058 met | 6.3897 met | 42.973 met | 123.44 met | 0.049019 met | 36.968 met | 2.7503 met |
+| ss_cold_rlow | ss, 1.62 V, -40 C, res low | 0.53943 met | 0.00096008 met | 66.966 met | 73.737 met | 46.767 met | 14.733 met | 72.585 met | 95.287 met | 0.036229 met | 30.962 met | 3.9481 met |
+| ff_hot_lv | ff, 1.62 V, 125 C, res low | 0.50434 met | 0.027126 met | 64.8 met | 67.993 met | 51.492 met | 11.055 met | 55.286 met | 100.92 met | 0.056169 met | 36.198 met | 2.9672 met |
+| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, res high | 0.46631 met | 0.013099 met | 71.565 met | 73.895 met | 49.856 met | 3.0946 met | 67.736 met | 136.73 met | 0.05885 met | 36.88 met | 2.7573 met |
+| sf_typ | sf, 1.8 V, 27 C, res nominal | 0.46954 met | 0.0011258 met | 70.405 met | 74.77 met | 48.551 met | 8.0654 met | 57.535 met | 106.94 met | 0.10257 met | 37.718 met | 3.3931 met |
+| sf_lv_cold | sf, 1.62 V, -40 C, res nominal | 0.46982 met | 0.0010255 met | 71.419 met | 76.635 met | 46.189 met | 11.582 met | 86.364 met | 117.65 met | 0.054763 met | 34.658 met | 3.7139 met |
+| sf_hv_cold | sf, 1.98 V, -40 C, res nominal | 0.47127 met | 0.00096527 met | 71.763 met | 77.017 met | 46.954 met | 12.255 met | 47.726 met | 96.515 met | 0.16221 met | 38.216 met | 3.7413 met |
+| sf_hv_hot | sf, 1.98 V, 125 C, res nominal | 0.46765 met | 0.01011 met | 68.818 met | 71.187 met | 50.593 met | 7.4721 met | 44.373 met | 123.78 met | 0.071578 met | 37.063 met | 3.1134 met |
+| fs_typ | fs, 1.8 V, 27 C, res nominal | 0.5396 met | 0.001384 met | 69.374 met | 75.796 met | 49.083 met | 7.8707 met | 51.028 met | 96.006 met | 0.10644 met | 37.51 met | 3.0586 met |
+| fs_lv_cold | fs, 1.62 V, -40 C, res nominal | 0.53792 met | 0.0010171 met | 70.474 met | 77.521 met | 46.754 met | 13.766 met | 73.359 met | 101.19 met | 0.0654 met | 37.324 met | 3.3917 met |
+| fs_hv_cold | fs, 1.98 V, -40 C, res nominal | 0.53929 met | 0.00089785 met | 70.809 met | 78.241 met | 47.416 met | 13.928 met | 42.446 met | 88.651 met | 0.1596 met | 37.903 met | 3.4188 met |
+| fs_lv_hot | fs, 1.62 V, 125 C, res nominal | 0.5395 met | 0.13591 met | 68.07 met | 71.893 met | 50.504 met | 6.3605 met | 60.099 met | 114.17 met | 0.042943 met | 36.578 met | 2.7366 met |
 
 Every row is met at every corner above.

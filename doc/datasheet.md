@@ -154,7 +154,7 @@ OpenROAD flow.
 | Run | Command | Netlist |
 |---|---|---|
 | sign-off | `signoff run signoff/kaulin.toml`, as CI (`.ci/run`) runs it | extracted core |
-| curves | `make figures` | extracted core, and the model for the noise |
+| curves | `make figures` (the noise curve drawn by its plot step from the run of `make model`) | extracted core, and the model for the noise |
 | model | `make model`, the model bench of the sign-off at tt | model, from block runs on the extracted core |
 | long spread | `make spread-long` (see doc/spread_long.md) | extracted core |
 | corner spread | `make spread-corners` (see doc/spread_corners.md) | extracted core |
@@ -253,27 +253,28 @@ main ones are below.
 
 | Crossing | Conditions | Full scale (V) | PSRR at 1 kHz (dB) | Worst PSRR to 10 MHz (dB) | Output buffer phase margin (°) | Settling (µs) | Overshoot (%) | Line step (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C, nominal resistors | 0.5037 | 43.9 | 37.9 | 75.3 | 98.4 | 0.12 | 4.8 |
-| ss_cold | ss, 1.62 V, −40 C, high resistors | 0.5077 | 40.9 | 37.3 | 80.5 | 122.8 | 0.06 | 7.0 |
-| ff_hot | ff, 1.98 V, 125 C, low resistors | 0.5050 | 47.3 | 37.0 | 68.2 | 104.2 | 0.08 | 3.4 |
-| sf_lv_hot | sf, 1.62 V, 125 C, nominal resistors | 0.4662 | 46.3 | 36.9 | 70.9 | 126.5 | 0.06 | 3.8 |
-| fs_hv_hot | fs, 1.98 V, 125 C, nominal resistors | 0.5401 | 46.9 | 37.2 | 72.4 | 118.6 | 0.07 | 3.5 |
-| ss_cold_rlow | ss, 1.62 V, −40 C, low resistors | 0.5371 | 42.1 | 37.5 | 73.7 | 95.0 | 0.04 | 5.5 |
-| ff_hot_lv | ff, 1.62 V, 125 C, low resistors | 0.5036 | 47.4 | 36.5 | 68.0 | 101.2 | 0.07 | 3.4 |
-| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, high resistors | 0.4657 | 46.1 | 37.1 | 73.9 | 140.1 | 0.06 | 3.7 |
-| sf_typ | sf, 1.8 V, 27 C, nominal resistors | 0.4687 | 43.6 | 38.0 | 74.8 | 106.4 | 0.11 | 4.9 |
-| sf_lv_cold | sf, 1.62 V, −40 C, nominal resistors | 0.4677 | 40.9 | 37.2 | 76.6 | 116.5 | 0.07 | 6.2 |
-| sf_hv_cold | sf, 1.98 V, −40 C, nominal resistors | 0.4706 | 41.5 | 38.1 | 77.0 | 100.5 | 0.15 | 6.3 |
-| sf_hv_hot | sf, 1.98 V, 125 C, nominal resistors | 0.4677 | 46.3 | 37.4 | 71.2 | 126.4 | 0.07 | 3.8 |
-| fs_typ | fs, 1.8 V, 27 C, nominal resistors | 0.5387 | 44.2 | 37.8 | 75.8 | 92.1 | 0.13 | 4.7 |
-| fs_lv_cold | fs, 1.62 V, −40 C, nominal resistors | 0.5358 | 41.7 | 37.6 | 77.5 | 98.1 | 0.08 | 6.0 |
-| fs_hv_cold | fs, 1.98 V, −40 C, nominal resistors | 0.5385 | 42.0 | 38.1 | 78.2 | 116.7 | 0.07 | 6.0 |
-| fs_lv_hot | fs, 1.62 V, 125 C, nominal resistors | 0.5387 | 46.8 | 36.8 | 71.9 | 112.1 | 0.06 | 3.5 |
+| tt | tt, 1.8 V, 27 C, nominal resistors | 0.5046 | 48.8 | 37.6 | 75.3 | 100.3 | 0.11 | 3.2 |
+| ss_cold | ss, 1.62 V, −40 C, high resistors | 0.5100 | 45.7 | 37.5 | 80.5 | 122.0 | 0.05 | 3.7 |
+| ff_hot | ff, 1.98 V, 125 C, low resistors | 0.5051 | 51.7 | 36.7 | 68.2 | 104.2 | 0.07 | 3.0 |
+| sf_lv_hot | sf, 1.62 V, 125 C, nominal resistors | 0.4669 | 50.3 | 36.6 | 70.9 | 123.4 | 0.05 | 3.1 |
+| fs_hv_hot | fs, 1.98 V, 125 C, nominal resistors | 0.5403 | 51.1 | 37.0 | 72.4 | 123.4 | 0.05 | 2.8 |
+| ss_cold_rlow | ss, 1.62 V, −40 C, low resistors | 0.5394 | 46.8 | 31.0 | 73.7 | 95.3 | 0.04 | 3.9 |
+| ff_hot_lv | ff, 1.62 V, 125 C, low resistors | 0.5043 | 51.5 | 36.2 | 68.0 | 100.9 | 0.06 | 3.0 |
+| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, high resistors | 0.4663 | 49.9 | 36.9 | 73.9 | 136.7 | 0.06 | 2.8 |
+| sf_typ | sf, 1.8 V, 27 C, nominal resistors | 0.4695 | 48.6 | 37.7 | 74.8 | 106.9 | 0.10 | 3.4 |
+| sf_lv_cold | sf, 1.62 V, −40 C, nominal resistors | 0.4698 | 46.2 | 34.7 | 76.6 | 117.7 | 0.05 | 3.7 |
+| sf_hv_cold | sf, 1.98 V, −40 C, nominal resistors | 0.4713 | 47.0 | 38.2 | 77.0 | 96.5 | 0.16 | 3.7 |
+| sf_hv_hot | sf, 1.98 V, 125 C, nominal resistors | 0.4677 | 50.6 | 37.1 | 71.2 | 123.8 | 0.07 | 3.1 |
+| fs_typ | fs, 1.8 V, 27 C, nominal resistors | 0.5396 | 49.1 | 37.5 | 75.8 | 96.0 | 0.11 | 3.1 |
+| fs_lv_cold | fs, 1.62 V, −40 C, nominal resistors | 0.5379 | 46.8 | 37.3 | 77.5 | 101.2 | 0.07 | 3.4 |
+| fs_hv_cold | fs, 1.98 V, −40 C, nominal resistors | 0.5393 | 47.4 | 37.9 | 78.2 | 88.7 | 0.16 | 3.4 |
+| fs_lv_hot | fs, 1.62 V, 125 C, nominal resistors | 0.5395 | 50.5 | 36.6 | 71.9 | 114.2 | 0.04 | 2.7 |
 
 Full scale spans 0.466 to 0.540 V over all crossings, inside the 0.45 to 0.55 V window.
-The largest start-up overshoot is 0.15 % at sf_hv_cold, against the limit of 5 %, the worst
-PSRR to 10 MHz is 36.5 dB at ff_hot_lv, and the line step moves OUT by 7.0 mV at most, at
-ss_cold.
+The largest start-up overshoot is 0.16 % at sf_hv_cold, against the limit of 5 %, and the
+line step moves OUT by 3.9 mV at most, at ss_cold_rlow. The worst PSRR to 10 MHz is 31.0 dB
+at ss_cold_rlow, the crossing with the least margin, where M3N keeps only 44 mV above
+V_DSAT (doc/error_budget.md). Every other crossing keeps at least 34.6 dB.
 
 ## Curves
 
