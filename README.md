@@ -165,14 +165,14 @@ pending list.
 |---|---|
 | `make sim` | runs the linearity bench at typical and plots OUT against code to `doc/transfer_tt.png` |
 | `make figures` | does what `make sim` does, then runs the drift, startup, psrr, powerup (codes 2, 32 and 63, 10 µs ramp), dip (codes 2 and 63) and line_step benches at tt, ss_cold and ff_hot and the model bench at tt, each in its own folder under `build/figures/` on 2 cores, draws the curves of `doc/datasheet.md` with `scripts/plot_figures.py`, and redraws the core layout picture (about 10 minutes) |
-| `make model` | runs the model bench at typical into `build/model` (about 2.5 minutes on one core) |
-| `make spread-long` | runs the spread bench with 300 mismatch samples at typical and writes `doc/spread_long.md` (about 4 minutes with `SPREAD_CORES=7`) |
-| `make spread-corners` | runs the spread bench with 100 mismatch samples (seeds 1 to 100) at sf_lv_hot, fs_hv_hot, ss_cold and ff_hot, each in its own folder under `build/spread_corners/`, and writes `doc/spread_corners.md` with the mean ± 3 sigma of the full scale at each corner against 0.45 to 0.55 V (about 12 minutes on 2 cores, `SPREAD_CORNER_CORES=2`) |
+| `make model` | runs the model bench at typical into `build/model` (about 9 minutes on one core) |
+| `make spread-long` | runs the spread bench with 300 mismatch samples at typical and writes `doc/spread_long.md` (about 2.5 minutes with `SPREAD_CORES=8`) |
+| `make spread-corners` | runs the spread bench with 100 mismatch samples (seeds 1 to 100) at sf_lv_hot, fs_hv_hot, ss_cold and ff_hot, each in its own folder under `build/spread_corners/`, and writes `doc/spread_corners.md` with the mean ± 3 sigma of the full scale at each corner against 0.45 to 0.55 V (about 11 minutes with `SPREAD_CORNER_CORES=8`) |
 | `make test` | builds every netlist, the decoder's synthesised netlist and the core layout from source, and runs the tests of the measurements, curves, tables, model and decoder scripts |
 | `make layout` | draws the core layout into `build/layout/vref_core.gds` |
 | `make picture` | writes `doc/vref_core_layout.png` from that layout |
 | `make crossings` | runs the process crossings and writes `doc/crossings.md` (about 10 minutes with `make -j 3 crossings CROSSING_CORES=2`) |
-| `make core-budget` | runs the core's block decks in `benches/core/` for `doc/error_budget.md` |
+| `make core-budget` | runs the core's block decks in `benches/core/` for `doc/error_budget.md` (about 11 minutes with `BUDGET_CORES=2`) |
 | `make load-range` | runs stab_out at loads of 5, 10, 20, 30, 50 and 100 pF at tt, ss_cold and ff_hot in `build/load_range` on 2 cores, and writes `doc/load_range.md` and `doc/pm_load.png` (about 2 minutes) |
 | `make code-steps` | runs the code_step bench of `benches/code_step.toml` for the steps 2 to 63, 32 to 63, 2 to 32 and back down at tt, ss_cold and ff_hot, each step in its own folder under `build/code_steps/` on 2 cores, and writes `doc/code_steps.md` (about 1.5 minutes) |
 | `make check` | runs what CI runs (`.ci/run`): installs missing tools, `make test`, `signoff run` on every configuration, and prints `signoff/pending` |
@@ -240,5 +240,8 @@ the PMOS generator that power-up never reaches (see `doc/design_notes.md`).
 | `doc/attempts/powerup_peak-1.md`, `powerup_peak-2.md` | the output hold of buf_out and the free HOLD, for the power-up rows |
 | `doc/attempts/psrr_worst-1.md`, `psrr_worst-2.md`, `line_step-1.md` | the ripple filters, for the rows of supply rejection |
 | `doc/attempts/core_startup-1.md` | the removed VREF clamp, which brought the core's start-up back inside its limit |
+| `doc/attempts/powerup_peak-3.md` | the headroom sense, after the long mirror units let OUT overshoot on a slow ramp |
+| `doc/attempts/psrr_worst-3.md` | the wider mirror units and M3N, which gave M3N headroom again at ss_cold |
+| `doc/attempts/drift-1.md` | the larger C2, which stopped the PMOS loop oscillating at fs, −40 C |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the rows that cover them |
 | `doc/design_notes.md` | design failures met on the way, with cause and fix |

@@ -96,9 +96,10 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | removing R4 to give M3N more headroom made the NMOS loop ring 25 to 40 % (trial netlists, ring.sp) | undegenerated, M3N more than doubles the loop gain | R4 keeps one segment |
 | the stacked NMOS units made the PMOS loop ring 14 % at tt and 29 % at ss_cold (trial netlist, ring.sp) | the same pole shift on GNP | RZ2 (two segments) in series with C2 |
 | a bias copy drawn as one 2/20 device carried 18 % more than a stacked 4/20 unit at the same gate voltage (trial netlist, benches/core/op.sp) | a single long device and a stack of the same W/L differ in their V_DS split and short-channel terms | every copy that sets a current (MP5, MN5, MSN1 and the sense stacks) uses the unit's own stack, and only the diodes MP3 and MN3 are single devices |
-| the core settled 105 µs after a 10 µs ramp at ss_cold (trial netlist, benches/core.sp) | the kicks charge a larger C1 and a larger GPN | MS2 is 8/4 and MS1 8/2, and the extracted core settles within 75 µs (`signoff run signoff/vref_core.toml`) |
+| the core settled 105 µs after a 10 µs ramp at ss_cold (trial netlist, benches/core.sp) | the kicks charge a larger C1 and a larger GPN | MS2 is 8/4 and MS1 8/2, and the extracted core settles within 83.1 µs (`signoff run signoff/vref_core.toml`) |
 | with the schematic of commit 3de11b6, OUT rose 41.4 mV above its final value at fs_hv_hot and 13.4 mV at ss_cold on the 1 ms ramp (`signoff sim signoff/kaulin.toml powerup --schematic --corner ss_cold,fs_hv_hot`) | the long mirror units need about 0.15 V more V_SG, so on a slow ramp the NMOS generator starts while GPN still sits on its floor and M3N is out of saturation. D4N winds up on C1, VRN overshoots once the supply lifts the floor, and the hold let go about 20 µs after NRDY, before VRN had settled. A longer hold (CH 40 × 40 µm, trial netlist) met the peak but took the power-up settling to 250 µs | a headroom sense, MRN (a replica of M3N at its own gate and source) against MRP (a copy of the MP3 diodes on GPN), pulls RD low while M3N would carry more than twice its current in saturation. RD low lifts CLAMP through MHC and blocks its discharge through MHD5, so the hold lets go only after the loop has unwound. doc/attempts/powerup_peak-3.md |
 | with the headroom sense in place (schematic of commit ca351d1), the worst PSRR at ss_cold fell to 21.8 dB near 20 to 40 kHz (`signoff sim signoff/kaulin.toml psrr --schematic --corner ss_cold`) | M3N kept only 11 mV above V_DSAT at ss_cold, so the NMOS loop had little gain left to reject the supply | the PMOS units widen from 6/20 to 10/20 per device and M3N from 4/4 to 8/4, which gives M3N 95 mV of headroom and the PSRR 37 dB. doc/attempts/psrr_worst-3.md |
+| the drift bench read OUT = 0.3 mV at −40 and −30 C at fs_hv_hot, 6062 ppm/C, in the sign-off run of commit 8435a75 | the PMOS loop oscillated at fs, 1.98 V, −40 C: the stacked NMOS units load GNP more, and C2 at 80 × 80 µm behind RZ2 left too little margin where the nfets are fast and cold | C2 is 100 × 100 µm. doc/attempts/drift-1.md |
 
 ## Decoder logic and flow
 

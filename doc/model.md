@@ -23,8 +23,8 @@ block deck of `benches/model/` into the run folder with `$SIGNOFF_HEADER`,
 with exit code 1 when a simulation fails, a log reports an error, or a figure or column
 is missing or unreadable. It reads the device names and sizes from `$SIGNOFF_NETLIST`,
 where the extracted core numbers its devices x0, x1 and so on, and writes them into
-`model_devices.spice`, which the decks include. The whole run takes about 2.5 minutes on
-one core, most of it in the core's sensitivity loop.
+`model_devices.spice`, which the decks include. The whole run takes about 9 minutes on
+one core, 5 of them in the core's sensitivity loop over 216 devices.
 
 Besides the printed figures, the run folder holds three tables.
 
@@ -136,8 +136,8 @@ brings 60 % of the 0.1 to 10 Hz noise power.
 `make spread-long` runs the spread bench at tt with 300 mismatch samples on the extracted
 core, `signoff sim signoff/kaulin.toml spread --corner tt --samples 300 -j 3 --out
 build/spread_long`, and `scripts/spread_long.py` writes the result into
-`doc/spread_long.md`. It takes about 4 minutes on 7 cores (`make spread-long
-SPREAD_CORES=7`).
+`doc/spread_long.md`. It takes about 2.5 minutes on 8 cores (`make spread-long
+SPREAD_CORES=8`).
 
 | Run | Full-scale sigma over mean | Model over run |
 |---|---|---|

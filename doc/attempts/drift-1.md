@@ -24,5 +24,6 @@ benches/core_budget.toml core_ring --schematic --corner fs_hv_cold` gave 78 % on
 
 The same ringing run at the sixteen corners of signoff/kaulin.toml and
 benches/crossings.toml gives at most 0.14 % on VRP and GNP and at most 11.0 % on VRN and
-GPN. The sign-off run of the commit that carries the change gives the drift figures of the
-datasheet.
+GPN. With the change the drift bench, `signoff sim signoff/kaulin.toml drift --corner
+tt,ss_cold,ff_hot,sf_lv_hot,fs_hv_hot` on the extracted core, gives 12.2, 34.4, 32.0, 38.1
+and 14.0 ppm/C, and the row is met at every corner.

@@ -22,5 +22,9 @@ above V_DSAT at ss_cold, so the NMOS loop kept little gain there to reject the s
 
 ## Run and figure
 
-The sign-off run of commit 8435a75 (`signoff run signoff/kaulin.toml`, extracted core)
-gives the figures below.
+`benches/core/headroom.sp` in `make core-budget` then gives M3N 94.9 mV above V_DSAT at
+ss_cold. The sign-off run with C2 grown to 100 × 100 µm (doc/attempts/drift-1.md),
+`signoff run signoff/kaulin.toml` on the extracted core, meets the row at every corner:
+37.6 dB at tt, 37.5 dB at ss_cold, 36.7 dB at ff_hot, 36.6 dB at sf_lv_hot and 37.0 dB at
+fs_hv_hot. `make crossings` gives 31.0 dB at ss, 1.62 V, −40 C with low resistors, where
+M3N keeps 43.5 mV, and at least 34.6 dB at every other crossing.
