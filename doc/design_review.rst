@@ -159,8 +159,8 @@ core; their rows are the project's own, in ``signoff/kaulin.toml``.
        small, in a block that stays a schematic, aimed at spec:model_spread. Its
        catch is run once before it is listed.
      - the [[fault]] ``tests/faults/bref_pair_small.patch`` on spec:model_spread,
-       caught in ``signoff run signoff/kaulin.toml --only faults`` with vfs_sigma_rel
-       at 2.262 % against 1.141 % without it (``doc/model.md``).
+       caught in ``signoff run signoff/kaulin.toml`` with vfs_sigma_rel at 1.994 %
+       against 0.420 % without it (``doc/model.md``).
    * - 15
      - The goal model_sigma_error compares the model's sigma with that of 40
        mismatch samples within 25 %. A 40-sample sigma lies between 0.81 and 1.18 of
@@ -171,9 +171,9 @@ core; their rows are the project's own, in ``signoff/kaulin.toml``.
      - The model's bias is measured once against a 300-sample mismatch run, from a
        make target whose result is recorded. Systematic terms are removed until the
        bias is a few per cent, and the model is never tuned to the 40-sample draw.
-     - model_sigma_error (0.101 at tt) and the 300-sample run of ``make
-       spread-long`` (``doc/spread_long.md``), 1.101 %, which the model's 1.141 %
-       lies 3.7 % above (``doc/model.md``).
+     - model_sigma_error (0.061 at tt) and the 300-sample run of ``make
+       spread-long`` (``doc/spread_long.md``), 0.402 %, which the model's 0.420 %
+       lies 4.5 % above (``doc/model.md``).
    * - 16
      - The core mirrors have odd unit counts (MP1 5, MP2 1, MP5 3, MN4 3), which
        cannot all share the centre of one row pair. The single MP2 unit, whose
@@ -213,7 +213,7 @@ core; their rows are the project's own, in ``signoff/kaulin.toml``.
        so that OUT is held on a slow ramp at −40 C too.
      - powerup_peak and powerup_settle at codes 2, 32 and 63 on 10 µs and 1 ms ramps,
        every corner: at most 6.3 mV above the final value, settled within
-       144 µs.
+       145 µs.
    * - 19
      - Recovery from a supply dip. VDD to 1.0 V for 20 µs and back in 10 µs lifted OUT
        49 mV (tt) and 89 mV (ss_cold) above its value at code 63. C1 restores V_Gn
@@ -225,10 +225,10 @@ core; their rows are the project's own, in ``signoff/kaulin.toml``.
        and both are in range, MSK stops the NMOS kick once NRDY rises, and HOLD keeps
        OUT at VSS while either generator is out of range and for about
        21 µs after both are back.
-     - dip_peak and dip_recover at codes 2 and 63, every corner: at most 0.70 mV
-       above the level before the dip, back within 106 µs. The planted
+     - dip_peak and dip_recover at codes 2 and 63, every corner: at most 0.67 mV
+       above the level before the dip, back within 115 µs. The planted
        ``tests/faults/release_blind_vgp.patch`` (PRDY and the release on GNP again)
-       is aimed at dip_peak but not caught. With it dip_peak reads at most 1.52 mV,
+       is aimed at dip_peak but not caught. With it dip_peak reads at most 0.58 mV,
        because NRDY falls in the dip too and HOLD outlasts the slow return of V_Gp.
        It is listed in signoff/pending.
    * - 20
@@ -240,8 +240,8 @@ core; their rows are the project's own, in ``signoff/kaulin.toml``.
      - buf_ref takes VREF through a 0.4 MΩ RC, and the input pairs of both amplifiers
        sit in wells filtered from VDD (2 MΩ and 20 pF in buf_ref, 1 MΩ and 3.4 pF in
        buf_out). The decoder runs from VDD through 0.4 MΩ with 12.5 pF.
-     - psrr_worst and line_step at every corner: at least 36.9 dB, at most
-       7.0 mV.
+     - psrr_worst and line_step at every corner: at least 36.6 dB, at most
+       3.8 mV.
    * - 21
      - Full scale under mismatch at the skewed corners. At fs_hv_hot mean + 3σ of 100
        samples reaches 0.557 V, above the 0.55 V window, and at sf_lv_hot mean − 3σ lies
