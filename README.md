@@ -177,7 +177,7 @@ pending list.
 | `make code-steps` | runs the code_step bench of `benches/code_step.toml` for the steps 2 to 63, 32 to 63, 2 to 32 and back down at tt, ss_cold and ff_hot, each step in its own folder under `build/code_steps/` on 2 cores, and writes `doc/code_steps.md` (about 1.5 minutes) |
 | `make check` | runs what CI runs (`.ci/run`): installs missing tools, `make test`, `signoff run` on every configuration, and prints `signoff/pending` |
 
-A whole `signoff run signoff/kaulin.toml` takes about 9.5 minutes on 8 cores, 3 minutes of it for the planted faults, and the whole of CI about 12 minutes on a clean clone. The power events add 45 runs on one core each: the powerup bench 30 times (three codes, two ramps, five corners; 3 to 5 s a run for the 10 µs ramp and 4 to 7.5 s for the 1 ms ramp, whose steps are at most 1 µs), the dip bench 10 times (5 to 8.5 s) and the line step bench 5 times (5 to 6.5 s), in the sign-off run of this README's results. The planted blind release reruns the dip row at every corner, about 2 minutes of the fault time. The 30 pF row came after that run. It adds five stab_out runs of about 8 s on one core each to a sign-off, five more for the nulling short planted against it, and one at each corner of `make crossings`.
+A whole `signoff run signoff/kaulin.toml` takes about 22.5 minutes on 8 cores, 13.4 minutes for the rows and 9.1 minutes for the planted faults, and the whole of CI 23.5 minutes on a clean clone (the CI run of this README's results). The longest runs are the model bench (about 9 minutes on one core, run again by the planted buf_ref slip), the drift bench (34 power-up transients a corner, about 4 minutes), the 20 linearity and 40 spread samples, and the 30 power-up runs. The drift, spread and linearity decks take their transients with 2 µs, 2 µs and 1 µs largest steps, which moves the settled levels by about 10 µV against 0.5 µs and keeps CI within 30 minutes.
 
 ## Benches
 

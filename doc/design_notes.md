@@ -92,7 +92,7 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | signoff refuses the line_step bench | the deck steps VDD between 1.62 and 1.98 V at every corner and never uses {vdd}, which the corners set | the deck powers up to the corner's supply and moves to 1.62 V at 300 µs before its steps, and drives the code pins from VDD through voltage-controlled sources. The figures above came from ngspice runs of the earlier deck with the header and cells of a psrr run |
 | a DC sweep of the M4 replicas in the core's operating-point deck took 90 s at tt | with the core in the same deck, ngspice stepped gmin at every sweep point | the replicas are swept by ramps during the power-up transient that benches/core/op.sp runs anyway, and the deck takes 1.4 s |
 | the threshold check of benches/core/sens.sp stopped at MSU_4, whose threshold moved by 0.85 of the delvto offset | the stacked pull-up moves its own source when one of its devices shifts, which adds body effect | the check accepts half to one and a half times the offset, which still catches an offset that ngspice ignores |
-| with the PMOS mirror units made long (trial netlists of the schematic, stab bench benches/core/ring.sp), the NMOS loop rang 45 to 70 % at tt | the long units put several times the gate area on GPN while the diodes' g_m fell, so the GPN pole dropped below the loop's crossover | RZ1 (two 100 µm segments, 95 kΩ) in series with C1 puts a zero near the GPN pole, and C1 grows to 120 × 120 µm. The core loops ring at most 4.6 % on VRN, GPN, VRP and GNP |
+| with the PMOS mirror units made long (trial netlists of the schematic, ringing deck benches/core/ring.sp), the NMOS loop rang 45 to 70 % at tt | the long units put several times the gate area on GPN while the diodes' g_m fell, so the GPN pole dropped below the loop's crossover | RZ1 (two 100 µm segments, 95 kΩ) in series with C1 puts a zero near the GPN pole, and C1 grows to 120 × 120 µm. The core loops ring at most 4.6 % on VRN, GPN, VRP and GNP |
 | removing R4 to give M3N more headroom made the NMOS loop ring 25 to 40 % (trial netlists, ring.sp) | undegenerated, M3N more than doubles the loop gain | R4 keeps one segment |
 | the stacked NMOS units made the PMOS loop ring 14 % at tt and 29 % at ss_cold (trial netlist, ring.sp) | the same pole shift on GNP | RZ2 (two segments) in series with C2 |
 | a bias copy drawn as one 2/20 device carried 18 % more than a stacked 4/20 unit at the same gate voltage (trial netlist, benches/core/op.sp) | a single long device and a stack of the same W/L differ in their V_DS split and short-channel terms | every copy that sets a current (MP5, MN5, MSN1 and the sense stacks) uses the unit's own stack, and only the diodes MP3 and MN3 are single devices |
