@@ -219,14 +219,10 @@ SPREAD_CORNER_SIM := signoff sim signoff/kaulin.toml spread --samples $(SPREAD_C
 
 spread-corners: netlist layout
 	@rm -rf $(SPREAD_CORNER_OUT)
-	@echo "spread at sf_lv_hot"
-	-$(SPREAD_CORNER_SIM) --corner sf_lv_hot --out $(SPREAD_CORNER_OUT)/sf_lv_hot
-	@echo "spread at fs_hv_hot"
-	-$(SPREAD_CORNER_SIM) --corner fs_hv_hot --out $(SPREAD_CORNER_OUT)/fs_hv_hot
-	@echo "spread at ss_cold"
-	-$(SPREAD_CORNER_SIM) --corner ss_cold --out $(SPREAD_CORNER_OUT)/ss_cold
-	@echo "spread at ff_hot"
-	-$(SPREAD_CORNER_SIM) --corner ff_hot --out $(SPREAD_CORNER_OUT)/ff_hot
+	@for corner in $(SPREAD_CORNERS); do \
+		echo "spread at $$corner"; \
+		$(SPREAD_CORNER_SIM) --corner $$corner --out $(SPREAD_CORNER_OUT)/$$corner || true; \
+	done
 	$(PYTHON) scripts/spread_corners.py $(SPREAD_CORNER_OUT) $(SPREAD_CORNER_SAMPLES) \
 		doc/spread_corners.md $(SPREAD_CORNERS)
 

@@ -429,6 +429,21 @@ proc step {key {gap 0.6}} {
     set ::x [expr {$::x + [geo $key hw] + $gap}]
     return $here
 }
+
+# Add a series stack from low up to high, its inner nets inner_1, inner_2 and on
+# Each device turns, so that every inner net stays on one side of the row.
+proc series {key name count low high inner gate {gside up}} {
+    set below $low
+    for {set k 0} {$k < $count} {incr k} {
+        set above [expr {$k == $count - 1 ? $high : "${inner}_[expr {$k + 1}]"}]
+        if {$k % 2 == 0} {
+            dev $key ${name}_$k [step $key 1.5] $above $below $gate $gside
+        } else {
+            dev $key ${name}_$k [step $key 1.5] $below $above $gate $gside
+        }
+        set below $above
+    }
+}
 dev sink MB [step sink] BN VSS BN
 for {set k 0} {$k < $n_ibref} {incr k} { dev sink MBR_$k [step sink] IBREF VSS BNF }
 for {set k 0} {$k < $n_ibout} {incr k} { dev sink MBO_$k [step sink] IBOUT VSS BNF }
@@ -442,17 +457,8 @@ dev ms2 MS2 [step ms2] D4P VSS SUC down
 dev ms1 MS1 [step ms1 2.0] D4N SUK SU
 dev msk MSK [step msk 1.5] SUE SUK NRDY
 dev mse MSE [step mse 1.5] SUE VDD VRP
-# The pull-up stack runs from VDD up through SUP_1 .. SUP_4 to SU, turning at each device.
-set below VDD
-for {set k 0} {$k < $n_msu} {incr k} {
-    set above [expr {$k == $n_msu - 1 ? "SU" : "SUP_[expr {$k + 1}]"}]
-    if {$k % 2 == 0} {
-        dev msu MSU_$k [step msu 1.5] $above $below VSS down
-    } else {
-        dev msu MSU_$k [step msu 1.5] $below $above VSS down
-    }
-    set below $above
-}
+# The pull-up stack runs from VDD up through SUP_1 .. SUP_4 to SU.
+series msu MSU $n_msu VDD SU SUP VSS down
 set width [expr {$x - $x0}]
 set r [row_end $ybase]
 set ybase [dict get $r ymax]
@@ -467,17 +473,8 @@ row_begin
 set x [expr {$x0 + 2}]
 dev sn MSP2 [step sn] PRDY PRDS GNP
 dev sn MSP3 [step sn] VSS PRDS GNP
-# MSN1 runs from VDD up through MSN1_1 and MSN1_2 to NBAD, turning at each device.
-set below VDD
-for {set k 0} {$k < $n_msn1} {incr k} {
-    set above [expr {$k == $n_msn1 - 1 ? "NBAD" : "MSN1_[expr {$k + 1}]"}]
-    if {$k % 2 == 0} {
-        dev msn1 MSN1_$k [step msn1 1.5] $above $below GPN
-    } else {
-        dev msn1 MSN1_$k [step msn1 1.5] $below $above GPN
-    }
-    set below $above
-}
+# MSN1 runs from VDD up through MSN1_1 and MSN1_2 to NBAD.
+series msn1 MSN1 $n_msn1 VDD NBAD MSN1 GPN
 dev pullp MSN3 [step pullp 1.5] NBAD VDD VRP
 dev lpv MSI1 [step lpv 1.5] NRDY VDD NBAD
 dev ln MSI2 [step ln] NRDY VSS NBAD
