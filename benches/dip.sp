@@ -1,10 +1,11 @@
 Kaulin output through a supply dip
 .include $ROOT/cells/kaulin.spice
 
-.param code=63 vdip=1.0
+.param code=63 vdip=1.0 tdown=1u tdip=20u tup=10u tstart=400u
+.param tstop={tstart+tdown+tdip+tup+300u}
 
-* power-up, then a dip to vdip at 400 us: 1 us down, 20 us low, 10 us back
-VDD vdd 0 PWL(0 0 10u {vdd} 400u {vdd} 401u {vdip} 421u {vdip} 431u {vdd})
+* power-up, then a dip to vdip at tstart: down in tdown, tdip low, back in tup
+VDD vdd 0 PWL(0 0 10u {vdd} {tstart} {vdd} {tstart+tdown} {vdip} {tstart+tdown+tdip} {vdip} {tstart+tdown+tdip+tup} {vdd})
 
 * code pins through 1 kOhm, driven from the same supply
 EB0 drive0 0 vdd 0 {floor(code/1)-2*floor(code/2)}
@@ -25,7 +26,7 @@ XDUT vdd 0 code0 code1 code2 code3 code4 code5 out kaulin
 CLOAD out 0 10p
 
 * run 300 us past the dip, at most 0.5 us a step
-.tran 0.1u 731u 0 0.5u
+.tran 0.1u {tstop} 0 0.5u
 
 .control
 save v(out) v(vdd)

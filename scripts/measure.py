@@ -271,7 +271,8 @@ def dip_figures(times, vout, supply, code):
     A level before the dip outside its code's window gives the run length as
     recovery, since there was nothing to recover to.
     """
-    events = supply_events(times, supply)
+    # find dips as shallow as 20 mV, from 1.62 to 1.60 V
+    events = supply_events(times, supply, threshold=0.01)
     if len(events) < 3:
         raise MeasureError(f"{len(events)} supply events, need power-up, dip and return")
     dip_start = events[1][0]

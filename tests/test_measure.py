@@ -292,6 +292,16 @@ def test_dip_from_a_dead_output_reads_run_length():
     assert recover == pytest.approx(EVENT_TIMES[-1] * 1e6)
 
 
+def test_shallow_slow_dip_is_found():
+    times = [k * 0.5e-6 for k in range(2001)]
+    supply = supply_trace([(0, 0), (10e-6, 1.62), (400e-6, 1.62), (500e-6, 1.60), (600e-6, 1.60),
+                           (700e-6, 1.62), (1000e-6, 1.62)], times)
+    vout = [0.504 + (2e-3 if 700e-6 <= t <= 710e-6 else 0.0) for t in times]
+    peak, recover = measure.dip_figures(times, vout, supply, 63)
+    assert peak == pytest.approx(2.0, abs=0.01)
+    assert recover == pytest.approx(0.0, abs=0.6)
+
+
 def test_dip_needs_a_dip():
     supply = supply_trace([(0, 0), (10e-6, 1.8), (800e-6, 1.8)])
     with pytest.raises(MeasureError):
