@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/vref_core.gds
 
 .PHONY: all netlist layout picture test sim figures check signoff crossings core-budget model spread-long \
-	spread-corners load-range code-steps clean
+	spread-corners load-range code-steps brownout-map clean
 
 all: netlist
 
@@ -193,7 +193,8 @@ load-range: netlist layout $(VENV)/bin/matplotlib.stamp
 	$(PLOT) pm_load $(LOAD_RANGE) doc/pm_load.png
 
 # Code steps outside CI, each step in its own run folder
-# The bench has no row, so a run that fails makes signoff sim exit 1 and stops the target.
+# The code step rows miss while upward steps overshoot, which makes signoff sim exit 1, so the
+# table is drawn from the runs themselves, and the script stops on any run that is missing.
 CODE_STEPS := build/code_steps
 CODE_STEP_SIM := signoff sim benches/code_step.toml code_step --corner $(FIGURE_CORNERS) --samples 0 -j 2
 
@@ -203,9 +204,33 @@ code-steps: netlist layout $(VENV)/bin/matplotlib.stamp
 		before=$${step%:*}; after=$${step#*:}; \
 		echo "code step $$before to $$after"; \
 		$(CODE_STEP_SIM) --at code_before=$$before --at code_after=$$after \
-			--out $(CODE_STEPS)/$${before}_to_$$after || exit 1; \
+			--out $(CODE_STEPS)/$${before}_to_$$after || true; \
 	done
 	$(TABLES) code_steps $(CODE_STEPS) doc/code_steps.md
+
+# Brown-out map outside CI: dip depth against length, and the hold's threshold
+# The tdown and tup of the dip deck's defaults are set, so that every dip row shares one run a
+# point. Rows miss on today's partial dips, which makes signoff sim exit 1, so the map is written
+# from the runs themselves, and the script stops on any run that is missing or unreadable.
+MAP := build/brownout_map
+MAP_CORES ?= 2
+MAP_CORNERS ?= tt,ss_cold,ff_hot,sf_lv_hot,fs_hv_hot
+MAP_STEP ?= 0.005
+MAP_LENGTHS ?= 5e-6,2e-5,1e-4,5e-4
+MAP_DOC ?= doc/brownout_map
+MAP_LEVELS = $(shell $(PYTHON) -c "print(','.join(f'{1 + k * $(MAP_STEP):.3f}' for k in range(round(0.6 / $(MAP_STEP)) + 1)))")
+
+brownout-map: netlist layout $(VENV)/bin/matplotlib.stamp
+	@rm -rf $(MAP)
+	@echo "dips at $(MAP_CORNERS), $(MAP_LENGTHS) s, 1.000 to 1.600 V in $(MAP_STEP) V steps"
+	-signoff sim signoff/kaulin.toml dip --corner $(MAP_CORNERS) --samples 0 -j $(MAP_CORES) \
+		--at code=63 --at vdip=$(MAP_LEVELS) --at tdip=$(MAP_LENGTHS) --at tdown=1e-6 --at tup=1e-5 \
+		--out $(MAP)/dip
+	@echo "hold threshold at $(MAP_CORNERS)"
+	signoff sim benches/brownout.toml hold_threshold --corner $(MAP_CORNERS) --samples 0 -j $(MAP_CORES) \
+		--out $(MAP)/threshold
+	$(VENV)/bin/python scripts/brownout_map.py $(MAP) $(MAP_CORNERS) $(MAP_LENGTHS) $(MAP_LEVELS) \
+		$(MAP_DOC).md $(MAP_DOC).png
 
 # Full-scale spread at four corners, outside CI, each corner in its own run folder
 # A corner that misses the fullscale_spread row makes signoff sim exit 1, so the table is written

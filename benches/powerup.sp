@@ -28,14 +28,15 @@ CLOAD out 0 10p
 .tran 0.2u {tramp+500u} 0 1u
 
 .control
-save v(out) v(vdd)
+save v(out) v(vdd) v(xdut.xchain.hold)
 run
 
-* write output and supply
+* write output, supply and hold
 let vout = v(out)
 let vsupply = v(vdd)
+let hold = v(xdut.xchain.hold)
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.dat vout vsupply
+wrdata powerup.dat vout vsupply hold
 .endc
 .end

@@ -22,11 +22,13 @@ RB5 drive5 code5 1k
 * loop broken at OUT, sensed at the inverting input
 XDUT vdd 0 code0 code1 code2 code3 code4 code5 out sense vtop vtop kaulin_chain
 VINJ sense out dc 0 ac 1
+* current injection at the break, for the second run of the double injection
+IINJ 0 sense dc 0 ac 0
 * regulator input
 CLOAD out 0 {cload}
 
 .control
-save v(out) v(sense) v(xdut.vref) v(xdut.xcore.vrp) v(vdd) v(xdut.xcore.su) v(xdut.xcore.vrt)
+save vinj#branch v(out) v(sense) v(xdut.vref) v(xdut.xcore.vrp) v(vdd) v(xdut.xcore.su) v(xdut.xcore.vrt) v(xdut.vsel) v(xdut.hold)
 
 * record the working point that the small-signal run linearises
 * A DC solution can sit on an unstable point of the PMOS generator that the
@@ -43,17 +45,36 @@ let startup_drive = v(xdut.xcore.su) - v(xdut.xcore.vrt)
 set vref_op = "$&vref"
 set vgp_op = "$&vgp"
 set startup_drive_op = "$&startup_drive"
+
+* record the buffer's offset and the hold at the working point
+* A working point off the circuit's own, such as a transient fallback that ends on an
+* oscillating buffer, leaves the buffer away from its input or the hold high.
+let out_minus_vsel = v(out) - v(xdut.vsel)
+let hold = v(xdut.hold)
+set out_minus_vsel_op = "$&out_minus_vsel"
+set hold_op = "$&hold"
 destroy
 
 ac dec 40 1 1g
-
-* write both sides of the break
 let drive = v(out)
 let sense = v(sense)
+
+* inject a current at the break instead
+* Above a few tens of MHz the voltage injection alone reads the feedthrough of the input
+* devices as loop gain, which rises through 1 again. The current run completes a double
+* injection, which gives the loop gain at every frequency.
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 1 1g
+
+* write both sides of the break, and the current into the output side
+let drive = ac1.drive
+let sense = ac1.sense
+let returned = i(vinj)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat drive sense
-destroy
+wrdata loop.dat drive sense returned
+destroy ac1 ac2
 
 * record the generator state after power-up
 * The supply and the code pins ramp from zero in this transient only. With the
@@ -78,7 +99,7 @@ alter @vb5[pwl] = [ 0 0 10u $&level ]
 tran 0.5u 200u uic
 let vgp = v(vdd) - v(xdut.xcore.vrp)
 let vgp_end = vgp[length(vgp) - 1]
-echo "vref vgp vgp_powerup startup_drive" > op.dat
-echo "$vref_op $vgp_op $&vgp_end $startup_drive_op" >> op.dat
+echo "vref vgp vgp_powerup startup_drive out_minus_vsel hold" > op.dat
+echo "$vref_op $vgp_op $&vgp_end $startup_drive_op $out_minus_vsel_op $hold_op" >> op.dat
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Kaulin bench measurements"""
 
+import bisect
 import cmath
 import math
 import os
@@ -69,14 +70,14 @@ def column(table, name):
 def interpolate(xs, ys, x):
     if not xs[0] <= x <= xs[-1]:
         raise MeasureError(f"{x} outside the range {xs[0]} to {xs[-1]}")
-    for index in range(1, len(xs)):
-        if xs[index] >= x:
-            x0, x1 = xs[index - 1], xs[index]
-            y0, y1 = ys[index - 1], ys[index]
-            if x1 == x0:
-                return y1
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    return ys[-1]
+    index = bisect.bisect_left(xs, x, 1)
+    if index >= len(xs):
+        return ys[-1]
+    x0, x1 = xs[index - 1], xs[index]
+    y0, y1 = ys[index - 1], ys[index]
+    if x1 == x0:
+        return y1
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
 # Worst of several figures
@@ -100,6 +101,27 @@ def unwrapped_phase_deg(gains):
                 phase += 360
         phases.append(phase)
     return phases
+
+
+def check_loop_gain(freqs, magnitudes, min_gain_db=60.0):
+    """Refuse a loop that is not the circuit's own.
+
+    A healthy loop has a gain of about 10^5 at its lowest frequency. A loop
+    gain near 1 there, or a magnitude that rises through 1 again after its
+    first fall, comes from a working point that the circuit does not hold,
+    such as a transient fallback that ends on an oscillating buffer.
+    """
+    low_db = 20 * math.log10(magnitudes[0]) if magnitudes[0] > 0 else -math.inf
+    if low_db < min_gain_db:
+        raise MeasureError(f"loop gain {magnitudes[0]:.3g} ({low_db:.1f} dB) at {freqs[0]:.3g} Hz is below "
+                           f"{min_gain_db:g} dB, so the working point is not the circuit's own")
+    fallen = False
+    for index in range(1, len(freqs)):
+        if magnitudes[index] <= 1 < magnitudes[index - 1]:
+            fallen = True
+        elif fallen and magnitudes[index - 1] <= 1 < magnitudes[index]:
+            raise MeasureError(f"loop gain rises through 1 again at {freqs[index]:.3g} Hz, "
+                               "a second unity crossing")
 
 
 def pm_deg(freqs, loop_gain):
@@ -215,12 +237,25 @@ def code_band(code, level):
     return LSB_NOMINAL if code <= 2 else 0.01 * abs(level)
 
 
+def supply_moving(times, supply, index):
+    """Whether the supply ramps from one sample to the next.
+
+    A slope above 1 V/s is a ramp, however short the time step, so that a
+    slow ramp taken in nanosecond steps is not cut short.
+    """
+    step = times[index + 1] - times[index]
+    if step <= 0:
+        return True
+    return abs(supply[index + 1] - supply[index]) > 1.0 * step
+
+
 def supply_events(times, supply, threshold=0.05):
     """Times where the supply leaves its level and where it reaches the next one.
 
-    The supply is piecewise flat between ramps. An event starts at the first
-    sample that moves more than threshold from the last flat level and ends
-    where the supply stops moving. Power-up from zero is the first event.
+    The supply is piecewise flat between ramps. An event is found at the
+    first sample that moves more than threshold from the last flat level. It
+    starts at the last sample before that ramp began and ends where the
+    supply stops moving. Power-up from zero is the first event.
     """
     if len(times) != len(supply) or len(times) < 3:
         raise MeasureError("time and supply lengths differ or are too short")
@@ -230,7 +265,10 @@ def supply_events(times, supply, threshold=0.05):
     while index < len(times):
         if abs(supply[index] - level) > threshold:
             start = index - 1 if index > 0 else 0
-            while index + 1 < len(times) and abs(supply[index + 1] - supply[index]) > 1e-6 * max(1.0, abs(supply[index])):
+            # go back to the last sample before the ramp began
+            while start > 0 and supply_moving(times, supply, start - 1):
+                start -= 1
+            while index + 1 < len(times) and supply_moving(times, supply, index):
                 index += 1
             events.append((times[start], times[index], supply[start], supply[index]))
             level = supply[index]
@@ -265,22 +303,46 @@ def powerup_figures(times, vout, supply, code):
     return peak, settle
 
 
-def dip_figures(times, vout, supply, code):
-    """Peak above the level before the dip in mV, and recovery from the dip's end in us.
-
-    A level before the dip outside its code's window gives the run length as
-    recovery, since there was nothing to recover to.
-    """
+def dip_window(times, supply):
+    """Start of the dip and end of its return, from the supply."""
     # find dips as shallow as 20 mV, from 1.62 to 1.60 V
     events = supply_events(times, supply, threshold=0.01)
     if len(events) < 3:
         raise MeasureError(f"{len(events)} supply events, need power-up, dip and return")
-    dip_start = events[1][0]
-    dip_end = events[2][1]
     if events[1][3] >= events[1][2] or events[2][3] <= events[2][2]:
         raise MeasureError("second and third supply events are not a dip and its return")
+    return events[1][0], events[2][1]
+
+
+def check_settled(times, values, start, window=50e-6, move=1e-4):
+    """Refuse an event that starts while OUT still moves, and give how far it moved.
+
+    OUT may span at most move volts over the window before start. A peak
+    taken from a level that still rises would count that rise as overshoot.
+    """
+    if times[0] > start - window:
+        raise MeasureError(f"the run starts {(start - times[0]) * 1e6:.3g} us before the dip, "
+                           f"need {window * 1e6:g} us")
+    levels = [interpolate(times, values, start - window), interpolate(times, values, start)]
+    levels += [value for time, value in zip(times, values) if start - window < time < start]
+    spread = max(levels) - min(levels)
+    if spread > move:
+        raise MeasureError(f"OUT moves by {spread * 1e3:.3g} mV in the {window * 1e6:g} us before the dip, "
+                           f"more than {move * 1e3:g} mV, so it has not settled")
+    return spread
+
+
+def dip_figures(times, vout, supply, code):
+    """Peak above the level before the dip in mV, and recovery from the dip's end in us.
+
+    A level before the dip outside its code's window gives the run length as
+    recovery, since there was nothing to recover to. A run whose OUT still
+    moves before the dip is refused.
+    """
+    dip_start, dip_end = dip_window(times, supply)
     if times[-1] < dip_end + 250e-6:
         raise MeasureError(f"run ends {(times[-1] - dip_end) * 1e6:.3g} us after the dip, need 250 us")
+    check_settled(times, vout, dip_start)
     before = interpolate(times, vout, dip_start)
     late = [(t, v) for t, v in zip(times, vout) if t >= dip_start]
     late_times, late_levels = [t for t, _ in late], [v for _, v in late]
@@ -290,6 +352,71 @@ def dip_figures(times, vout, supply, code):
         return peak, times[-1] * 1e6
     last = last_outside(late_times, late_levels, before, code_band(code, before))
     return peak, max(0.0, last - dip_end) * 1e6
+
+
+# Hold and release
+
+def hold_spans(times, hold, supply, start=0.0):
+    """Spans from start on where HOLD lies above half of VDD, as (rise, fall) times.
+
+    fall is None for a span that lasts to the end of the run, and a span that
+    is on at start begins there.
+    """
+    if not len(times) == len(hold) == len(supply) or len(times) < 2:
+        raise MeasureError("time, hold and supply lengths differ or are too short")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError(f"start {start:.3g} s outside the run")
+    margins = [level - 0.5 * vdd for level, vdd in zip(hold, supply)]
+    points = [(start, interpolate(times, margins, start))]
+    points += [(time, margin) for time, margin in zip(times, margins) if time > start]
+    spans = []
+    rise = start if points[0][1] > 0 else None
+    for (t0, m0), (t1, m1) in zip(points, points[1:]):
+        if (m0 > 0) == (m1 > 0):
+            continue
+        crossing = t0 + (t1 - t0) * m0 / (m0 - m1)
+        if m1 > 0:
+            rise = crossing
+        else:
+            spans.append((rise, crossing))
+            rise = None
+    if rise is not None:
+        spans.append((rise, None))
+    return spans
+
+
+def hold_us(spans, end):
+    """Microseconds that HOLD stands high over its spans, counting an open span to end."""
+    return sum((end if fall is None else fall) - rise for rise, fall in spans) * 1e6
+
+
+def rise_rate_v_us(times, values, start, window=1e-6):
+    """Largest rise of a trace over any window after start, in V/us.
+
+    The window keeps a single short time step from passing for a slope.
+    """
+    if times[-1] < start + window:
+        raise MeasureError(f"run ends less than {window * 1e6:g} us after {start * 1e6:.4g} us")
+    first = bisect.bisect_right(times, start)
+    best = -math.inf
+    for time in [start] + times[first:]:
+        if time + window <= times[-1]:
+            best = max(best, interpolate(times, values, time + window) - interpolate(times, values, time))
+        if time - window >= start:
+            best = max(best, interpolate(times, values, time) - interpolate(times, values, time - window))
+    return max(0.0, best) / window * 1e-6
+
+
+def release_figures(times, vout, supply, hold, start):
+    """Spans of HOLD from start on, and the largest rise of OUT after the last release in V/us.
+
+    The rise is None where HOLD never went high after start, or is still high
+    at the end of the run.
+    """
+    spans = hold_spans(times, hold, supply, start)
+    if not spans or spans[-1][1] is None:
+        return spans, None
+    return spans, rise_rate_v_us(times, vout, spans[-1][1])
 
 
 def line_step_mv(times, vout, supply, window=(0.45, 0.55)):
@@ -307,6 +434,34 @@ def line_step_mv(times, vout, supply, window=(0.45, 0.55)):
                                f"outside {window[0]} to {window[1]} V")
         moves.append(largest_move_mv([v for t, v in zip(times, vout) if start <= t <= stop], before))
     return worst(moves)
+
+
+def threshold_figures(times, supply, hold):
+    """VDD where HOLD trips as the supply falls slowly, and where it releases as it rises back.
+
+    The supply powers up, stands, falls to its lowest level and rises back.
+    HOLD must be low when the fall begins, trip on the way, and be low again
+    at the end. The spans of HOLD come back as well, since it may chatter.
+    """
+    events = supply_events(times, supply, threshold=0.01)
+    if len(events) < 2:
+        raise MeasureError(f"{len(events)} supply events, need power-up and a fall")
+    fall_start, fall_from = events[1][0], events[1][2]
+    lowest = min(value for time, value in zip(times, supply) if time >= fall_start)
+    if lowest > fall_from - 0.1:
+        raise MeasureError(f"VDD falls only from {fall_from:.4g} to {lowest:.4g} V after power-up")
+    if supply[-1] < fall_from - 0.01:
+        raise MeasureError(f"VDD ends at {supply[-1]:.4g} V, below {fall_from:.4g} V where it stood")
+    spans = hold_spans(times, hold, supply, fall_start)
+    if not spans:
+        raise MeasureError(f"HOLD does not trip as VDD falls to {lowest:.4g} V")
+    if spans[0][0] == fall_start:
+        raise MeasureError(f"HOLD is high before VDD falls, at {fall_start * 1e6:.4g} us")
+    if spans[-1][1] is None:
+        raise MeasureError("HOLD is still high at the end of the run")
+    trip = interpolate(times, supply, spans[0][0])
+    release = interpolate(times, supply, spans[-1][1])
+    return trip, release, spans
 
 
 # Code steps
@@ -354,6 +509,30 @@ def code_step_figures(times, vout, codes, tail=100e-6):
     settle = max(0.0, last_outside(late_times, late_levels, final, LSB_NOMINAL / 2) - start)
     beyond = max(0.0, max(direction * (v - final) for v in late_levels))
     return before, after, settle * 1e6, beyond * 1e3, beyond / abs(final - level) * 100
+
+
+def check_step_named(before, after, environment):
+    """Refuse a code step other than the one that the run's parameters name.
+
+    The parameter step names a step from code A to code B as 100 A + B.
+    Without it, code_before and code_after name both codes.
+    """
+    given = environment.get("SIGNOFF_STEP")
+    if given is not None:
+        step = round(float(given))
+        named = (step // 100, step % 100)
+        if float(given) != step or not (0 <= named[0] <= 63 and 0 <= named[1] <= 63):
+            raise MeasureError(f"SIGNOFF_STEP {given} is not 100 A + B for codes A and B")
+        if named != (before, after):
+            raise MeasureError(f"the pins read a step from code {before} to {after}, "
+                               f"SIGNOFF_STEP {given} names {named[0]} to {named[1]}")
+        return
+    names = ("SIGNOFF_CODE_BEFORE", "SIGNOFF_CODE_AFTER")
+    if not all(name in environment for name in names):
+        raise MeasureError("neither SIGNOFF_STEP nor SIGNOFF_CODE_BEFORE and SIGNOFF_CODE_AFTER name the step")
+    for name, code in zip(names, (before, after)):
+        if round(float(environment[name])) != code:
+            raise MeasureError(f"the pins read code {code}, {name} is {environment[name]}")
 
 
 # Static figures
@@ -456,24 +635,83 @@ def check_working_point(vgp, vgp_powerup, startup_drive, tolerance=0.02, release
                            f"not below {release} V")
 
 
-def read_working_point(path):
-    """Working point of a small-signal run from its op.dat, refused off the powered-up state."""
+# the buffer of each loop bench, its offset column and how the offset reads
+BUFFERS = {
+    "out": ("out_minus_vsel", "OUT - VSEL"),
+    "ref": ("vtop_minus_vref", "VTOP - VREF"),
+}
+
+
+def check_buffer_point(name, offset, hold, offset_limit=1e-3, hold_limit=0.1):
+    """Refuse a buffer away from its input, or a hold that is high, at the working point."""
+    if abs(offset) > offset_limit:
+        raise MeasureError(f"{name} is {offset * 1e3:.4g} mV at the working point, more than "
+                           f"{offset_limit * 1e3:g} mV: the buffer does not follow its input")
+    if hold > hold_limit:
+        raise MeasureError(f"HOLD is {hold:.4g} V at the working point, above {hold_limit} V")
+
+
+def read_working_point(path, buffer=None):
+    """Working point of a small-signal run from its op.dat, refused off the powered-up state.
+
+    buffer names the amplifier whose loop is broken (a key of BUFFERS). Its
+    offset and HOLD must then be in op.dat and within their bounds.
+    """
     table = read_table(path, min_rows=1)
     vref, vgp = column(table, "vref")[0], column(table, "vgp")[0]
     vgp_powerup, startup_drive = column(table, "vgp_powerup")[0], column(table, "startup_drive")[0]
     print(f"working point: VREF {vref:.4f} V, V_Gp {vgp:.4f} V ({vgp_powerup:.4f} V after power-up), "
           f"V(SU) - V(VRT) {startup_drive:.4f} V")
     check_working_point(vgp, vgp_powerup, startup_drive)
+    if buffer is not None:
+        if buffer not in BUFFERS:
+            raise MeasureError(f"unknown buffer {buffer}, need one of {', '.join(BUFFERS)}")
+        key, name = BUFFERS[buffer]
+        offset, hold = column(table, key)[0], column(table, "hold")[0]
+        print(f"working point: {name} {offset * 1e3:.4f} mV, HOLD {hold:.4f} V")
+        check_buffer_point(name, offset, hold)
     return vref
+
+
+def guarded_pm_deg(freqs, voltage_gain, loop_gain):
+    """Phase margin of the voltage-injection loop gain, once the loop gain passes check_loop_gain.
+
+    loop_gain is the double-injection reading, which holds at every frequency.
+    The voltage injection alone gives the margin, as the rows have always
+    taken it. Both agree near the unity crossing.
+    """
+    if not len(freqs) == len(voltage_gain) == len(loop_gain):
+        raise MeasureError("frequency and loop gain lengths differ")
+    check_loop_gain(freqs, [abs(gain) for gain in loop_gain])
+    return pm_deg(freqs, voltage_gain)
+
+
+def double_injection(voltage_gain, current_gain):
+    """Loop gain from a voltage and a current injection at one break (Middlebrook)."""
+    return [(tv * ti - 1) / (tv + ti + 2) for tv, ti in zip(voltage_gain, current_gain)]
 
 
 def read_loop(path):
     """Frequencies and loop gain of a broken loop from its loop.dat, drive over sense."""
     table = read_table(path)
-    driven, returned = column(table, "drive"), column(table, "sense")
-    if any(r == 0 for r in returned):
+    driven, sensed = column(table, "drive"), column(table, "sense")
+    if any(value == 0 for value in sensed):
         raise MeasureError("sense node carries no signal")
-    return scale(table), [-d / r for d, r in zip(driven, returned)]
+    return scale(table), [-d / r for d, r in zip(driven, sensed)]
+
+
+def read_double_injection(path):
+    """Frequencies, voltage-injection loop gain and double-injection loop gain from loop.dat.
+
+    drive and sense are both sides of the break with a voltage injected, and
+    returned is the current into the output side with 1 A injected at the break.
+    """
+    freqs, voltage_gain = read_loop(path)
+    returned = column(read_table(path), "returned")
+    if any(value == 1 for value in returned):
+        raise MeasureError("the injected current all returns through the output side")
+    current_gain = [-i / (1 - i) for i in returned]
+    return freqs, voltage_gain, double_injection(voltage_gain, current_gain)
 
 
 # Command line
@@ -492,8 +730,12 @@ def main(argv):
         raise MeasureError("usage: measure.py FIGURE [arguments]")
     figure, args = argv[0], argv[1:]
 
-    if figure in ("psrr", "pm"):
+    if figure == "psrr":
         read_working_point(data_path("op.dat"))
+    if figure == "pm":
+        if len(args) != 1:
+            raise MeasureError(f"pm needs the buffer whose loop is broken: {' or '.join(BUFFERS)}")
+        read_working_point(data_path("op.dat"), buffer=args[0])
 
     if figure == "idd":
         table = read_table(data_path("supply.dat"))
@@ -518,8 +760,12 @@ def main(argv):
         report("psrr_worst_db", psrr_worst_db(freqs, vout, vsupply))
 
     elif figure == "pm":
-        freqs, gains = read_loop(data_path("loop.dat"))
-        report("pm_deg", pm_deg(freqs, gains))
+        # take the margin from the voltage injection, bound the loop by the double injection
+        freqs, voltage_gain, loop_gain = read_double_injection(data_path("loop.dat"))
+        margin = guarded_pm_deg(freqs, voltage_gain, loop_gain)
+        print(f"loop gain {abs(loop_gain[0]):.4g} at {freqs[0]:.3g} Hz, "
+              f"margin {pm_deg(freqs, loop_gain):.2f} deg by double injection")
+        report("pm_deg", margin)
 
     elif figure == "ring":
         if not args:
@@ -549,10 +795,40 @@ def main(argv):
             peak, settle = powerup_figures(times, vout, vsupply, code)
             report("peak_mv", peak)
             report("settle_us", settle)
+            # take the release from HOLD where the deck writes it
+            if args not in ([], ["release"]):
+                raise MeasureError(f"powerup takes no argument but release, not {' '.join(args)}")
+            if args == ["release"]:
+                spans, slope = release_figures(times, vout, vsupply, column(table, "hold"), times[0])
+                if slope is None:
+                    raise MeasureError("HOLD does not rise and release through the power-up")
+                print(f"HOLD releases at {spans[-1][1] * 1e6:.4g} us")
+                report("release_slope_v_us", slope)
         else:
             peak, recover = dip_figures(times, vout, vsupply, code)
             report("peak_mv", peak)
             report("recover_us", recover)
+            dip_start, _ = dip_window(times, vsupply)
+            spans, slope = release_figures(times, vout, vsupply, column(table, "hold"), dip_start)
+            report("hold_us", hold_us(spans, times[-1]))
+            if not spans:
+                print("HOLD does not trip in the dip")
+            elif slope is None:
+                print("HOLD is still high at the end of the run")
+            else:
+                print(f"HOLD releases at {spans[-1][1] * 1e6:.4g} us")
+                report("release_slope_v_us", slope)
+
+    elif figure == "threshold":
+        table = read_table(data_path("threshold.dat"))
+        times, vsupply, hold = scale(table), column(table, "vsupply"), column(table, "hold")
+        trip, release, spans = threshold_figures(times, vsupply, hold)
+        for rise, fall in spans:
+            print(f"HOLD high from {rise * 1e6:.4g} us (VDD {interpolate(times, vsupply, rise):.4f} V) "
+                  f"to {fall * 1e6:.4g} us (VDD {interpolate(times, vsupply, fall):.4f} V)")
+        report("trip_v", trip)
+        report("release_v", release)
+        report("hysteresis_mv", (release - trip) * 1e3)
 
     elif figure == "line_step":
         table = read_table(data_path("line_step.dat"))
@@ -562,10 +838,7 @@ def main(argv):
         table = read_table(data_path("code_step.dat"))
         before, after, settle, beyond_mv, beyond_pct = code_step_figures(
             scale(table), column(table, "vout"), column(table, "code"))
-        for name, code in (("CODE_BEFORE", before), ("CODE_AFTER", after)):
-            given = os.environ.get(f"SIGNOFF_{name}")
-            if given is not None and round(float(given)) != code:
-                raise MeasureError(f"the pins read code {code}, SIGNOFF_{name} is {given}")
+        check_step_named(before, after, os.environ)
         print(f"step from code {before} to code {after}")
         report("settle_us", settle)
         report("overshoot_mv", beyond_mv)
