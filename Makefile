@@ -193,8 +193,7 @@ load-range: netlist layout $(VENV)/bin/matplotlib.stamp
 	$(PLOT) pm_load $(LOAD_RANGE) doc/pm_load.png
 
 # Code steps outside CI, each step in its own run folder
-# The code step rows miss while upward steps overshoot, which makes signoff sim exit 1, so the
-# table is drawn from the runs themselves, and the script stops on any run that is missing.
+# The bench has no row, so a run that fails makes signoff sim exit 1 and stops the target.
 CODE_STEPS := build/code_steps
 CODE_STEP_SIM := signoff sim benches/code_step.toml code_step --corner $(FIGURE_CORNERS) --samples 0 -j 2
 
@@ -204,14 +203,13 @@ code-steps: netlist layout $(VENV)/bin/matplotlib.stamp
 		before=$${step%:*}; after=$${step#*:}; \
 		echo "code step $$before to $$after"; \
 		$(CODE_STEP_SIM) --at code_before=$$before --at code_after=$$after \
-			--out $(CODE_STEPS)/$${before}_to_$$after || true; \
+			--out $(CODE_STEPS)/$${before}_to_$$after || exit 1; \
 	done
 	$(TABLES) code_steps $(CODE_STEPS) doc/code_steps.md
 
 # Brown-out map outside CI: dip depth against length, and the hold's threshold
-# The tdown and tup of the dip deck's defaults are set, so that every dip row shares one run a
-# point. Rows miss on today's partial dips, which makes signoff sim exit 1, so the map is written
-# from the runs themselves, and the script stops on any run that is missing or unreadable.
+# The dip rows miss on partial dips, which makes signoff sim exit 1, so the map is written from
+# the runs themselves, and the script stops on any run that is missing or unreadable.
 MAP := build/brownout_map
 MAP_CORES ?= 2
 MAP_CORNERS ?= tt,ss_cold,ff_hot,sf_lv_hot,fs_hv_hot
@@ -224,10 +222,10 @@ brownout-map: netlist layout $(VENV)/bin/matplotlib.stamp
 	@rm -rf $(MAP)
 	@echo "dips at $(MAP_CORNERS), $(MAP_LENGTHS) s, 1.000 to 1.600 V in $(MAP_STEP) V steps"
 	-signoff sim signoff/kaulin.toml dip --corner $(MAP_CORNERS) --samples 0 -j $(MAP_CORES) \
-		--at code=63 --at vdip=$(MAP_LEVELS) --at tdip=$(MAP_LENGTHS) --at tdown=1e-6 --at tup=1e-5 \
+		--at code=63 --at vdip=$(MAP_LEVELS) --at tdip=$(MAP_LENGTHS) \
 		--out $(MAP)/dip
 	@echo "hold threshold at $(MAP_CORNERS)"
-	signoff sim benches/brownout.toml hold_threshold --corner $(MAP_CORNERS) --samples 0 -j $(MAP_CORES) \
+	signoff sim benches/hold_threshold.toml hold_threshold --corner $(MAP_CORNERS) --samples 0 -j $(MAP_CORES) \
 		--out $(MAP)/threshold
 	$(VENV)/bin/python scripts/brownout_map.py $(MAP) $(MAP_CORNERS) $(MAP_LENGTHS) $(MAP_LEVELS) \
 		$(MAP_DOC).md $(MAP_DOC).png

@@ -6,8 +6,10 @@ Kaulin output through a code step
 * codes before and after the step
 * A step of 100 A + B runs from code A to code B (263 is 2 to 63), so that one parameter of a
 * row names the step. Without it, code_before and code_after name the codes.
-.param before={step > 0 ? floor(step/100) : code_before}
-.param after={step > 0 ? step-100*floor(step/100) : code_after}
+.param named_before={code_before}
+.param named_after={code_after}
+.param before={step > 0 ? floor(step/100) : named_before}
+.param after={step > 0 ? step-100*floor(step/100) : named_after}
 
 * supply ramp
 VDD vdd 0 PWL(0 0 10u {vdd})
@@ -57,7 +59,7 @@ resume
 * take the step with the trapezoidal rule and a tight truncation tolerance
 * A tight truncation tolerance shrinks the time step where OUT moves after the code edge. With
 * the default, steps of 0.5 us cut 10 mV off the overshoot peak at ff_hot. With trtol=0.25 the
-* peak lies within 0.3 mV of a run at 20 ns steps.
+* peak lies within 0.35 mV of a run at 20 ns steps.
 delete all
 option method=trap trtol=0.25
 resume

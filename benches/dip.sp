@@ -53,8 +53,8 @@ stop when v(phase) > 1.5
 resume
 
 * take the dip with the trapezoidal rule and a tight truncation tolerance
-* With the default tolerance, the peak of OUT after a dip lay up to 5.6 mV above a run at
-* 0.25 us steps. With trtol=0.25 it lies within 0.2 mV and 0.4 us of it.
+* With the default tolerance, steps of 2 us put the peak of OUT after a dip up to 5.6 mV above a
+* run at 0.25 us steps. With trtol=0.25 it lies within 0.15 mV and 0.32 us of it.
 delete all
 option method=trap trtol=0.25
 resume

@@ -25,8 +25,7 @@ COLOURS = ("C0", "C2", "C3", "C1", "C4", "C5", "C6")
 
 def dip_run(corner, length, level):
     """Run folder name that signoff sim gives a corner with the map's swept parameters."""
-    return (f"{corner}_code_{float(CODE)!r}_tdip_{float(length)!r}_tdown_{1e-6!r}"
-            f"_tup_{1e-5!r}_vdip_{float(level)!r}")
+    return f"{corner}_code_{float(CODE)!r}_tdip_{float(length)!r}_vdip_{float(level)!r}"
 
 
 def dip_figures(path, code=CODE):
@@ -134,7 +133,7 @@ def map_text(results, thresholds, source, corners, lengths, levels):
              f"edit it. The run takes `signoff sim signoff/kaulin.toml dip` at code {CODE} for every depth",
              f"of VDD from {level_text(levels)} in {step_mv:g} mV steps and dip lengths of "
              f"{join(length_us(length) for length in lengths)} µs,",
-             "with 1 µs down and 10 µs back, and `signoff sim benches/brownout.toml hold_threshold`, at the",
+             "with 1 µs down and 10 µs back, and `signoff sim benches/hold_threshold.toml hold_threshold`, at the",
              f"corners {join(corners)}, on the {source}.", "",
              "A regulator follows OUT at every moment, so OUT should never rise above its level before",
              f"the dip by more than one LSB ({LIMIT_MV:g} mV).", "",

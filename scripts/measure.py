@@ -265,7 +265,7 @@ def supply_events(times, supply, threshold=0.05):
     while index < len(times):
         if abs(supply[index] - level) > threshold:
             start = index - 1 if index > 0 else 0
-            # go back to the last sample before the ramp began
+            # step back to the ramp's start
             while start > 0 and supply_moving(times, supply, start - 1):
                 start -= 1
             while index + 1 < len(times) and supply_moving(times, supply, index):
@@ -635,7 +635,7 @@ def check_working_point(vgp, vgp_powerup, startup_drive, tolerance=0.02, release
                            f"not below {release} V")
 
 
-# the buffer of each loop bench, its offset column and how the offset reads
+# offset columns of the loop benches
 BUFFERS = {
     "out": ("out_minus_vsel", "OUT - VSEL"),
     "ref": ("vtop_minus_vref", "VTOP - VREF"),
@@ -760,7 +760,7 @@ def main(argv):
         report("psrr_worst_db", psrr_worst_db(freqs, vout, vsupply))
 
     elif figure == "pm":
-        # take the margin from the voltage injection, bound the loop by the double injection
+        # bound the loop, then read the margin
         freqs, voltage_gain, loop_gain = read_double_injection(data_path("loop.dat"))
         margin = guarded_pm_deg(freqs, voltage_gain, loop_gain)
         print(f"loop gain {abs(loop_gain[0]):.4g} at {freqs[0]:.3g} Hz, "
@@ -795,7 +795,7 @@ def main(argv):
             peak, settle = powerup_figures(times, vout, vsupply, code)
             report("peak_mv", peak)
             report("settle_us", settle)
-            # take the release from HOLD where the deck writes it
+            # read the release on request
             if args not in ([], ["release"]):
                 raise MeasureError(f"powerup takes no argument but release, not {' '.join(args)}")
             if args == ["release"]:

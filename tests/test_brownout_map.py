@@ -121,8 +121,8 @@ def row(text, first):
 # Tests
 
 def test_run_folder_name():
-    assert brownout_map.dip_run("tt", "1e-4", "1.000") == "tt_code_63.0_tdip_0.0001_tdown_1e-06_tup_1e-05_vdip_1.0"
-    assert brownout_map.dip_run("ss_cold", "5e-6", "1.005").endswith("tdip_5e-06_tdown_1e-06_tup_1e-05_vdip_1.005")
+    assert brownout_map.dip_run("tt", "1e-4", "1.000") == "tt_code_63.0_tdip_0.0001_vdip_1.0"
+    assert brownout_map.dip_run("ss_cold", "5e-6", "1.005") == "ss_cold_code_63.0_tdip_5e-06_vdip_1.005"
 
 
 def test_map_says_it_is_generated(known_map):

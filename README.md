@@ -82,8 +82,16 @@ of the specification.
 | Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 53.5 / 0 | 89.8 / 0 | 38.9 / 0 | 67.2 / 0 | 43.0 / 0 |
 | Power-up peak of OUT above its final value, codes 2, 32, 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.58 | 6.27 | 0.56 | 1.69 | 0.46 |
 | Power-up settling of OUT from the ramp's end, same cases (µs) | ≤ 200 | 100.8 | 130.5 | 97.8 | 122.2 | 144.9 |
-| Dip peak of OUT above its value before the dip, codes 2 and 63 (mV) | ≤ 8 | 0.57 | 0.67 | 0.34 | 0.32 | 0.26 |
-| Dip recovery of OUT from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 63.3 | 64.2 | 69.4 | 74.7 | 114.4 |
+| Dip peak of OUT above its value before the dip, codes 2 and 63 (mV) | ≤ 8 | 0.40 | 0.40 | 0.22 | 0.15 | 0.11 |
+| Dip recovery of OUT from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 63.7 | 63.3 | 69.7 | 74.8 | 114.8 |
+| Dip depth, 100 µs at 1.0 to 1.6 V in 25 mV steps, code 63, peak of OUT above its value before the dip (mV) | ≤ 8 | – | – | – | – | – |
+| Dip depth, 100 µs, recovery from the dip's end (µs) | ≤ 200 | – | – | – | – | – |
+| Dip depth, 20 µs at 1.0 to 1.6 V in 25 mV steps, code 63, peak (mV) | ≤ 8 | – | – | – | – | – |
+| Dip depth, 20 µs, recovery (µs) | ≤ 200 | – | – | – | – | – |
+| Slow brown-out to 1.0 to 1.6 V in 50 mV steps, 100 µs down, 100 µs there, 100 µs back, code 63, peak (mV) | ≤ 8 | – | – | – | – | – |
+| Slow brown-out, recovery (µs) | ≤ 200 | – | – | – | – | – |
+| Code steps 2 → 63, 32 → 63 and 2 → 32, overshoot of OUT above its new set-point (mV) | ≤ 8 | – | – | – | – | – |
+| Code steps up and 63 → 2, 63 → 32, 32 → 2, settling within half an LSB (µs) | ≤ 20 | – | – | – | – | – |
 | Line step, largest move of OUT (mV) | ≤ 8 | 3.2 | 3.7 | 3.0 | 3.1 | 2.8 |
 | Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.6 | 37.5 | 36.7 | 36.6 | 37.0 |
 
@@ -96,11 +104,23 @@ The decoder rows run once, with no process corner.
 | Decoder setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 18.08 |
 | Decoder hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.33 |
 
-The project's 0.5 % bar on the full-scale sigma, the overshoot row, the six rows of power
-events and the phase margin into 30 pF are the project's own. The 30 pF row holds the top
-of the load range that the datasheet gives. The power-up and dip rows give the worst case
-over their codes and ramps at each corner; the power-up peaks at ss_cold and sf_lv_hot are
-those of codes 2 and 63 on the 1 ms ramp, and every peak on the 10 µs ramp is below 0.9 mV.
+The project's 0.5 % bar on the full-scale sigma, the overshoot row, the rows of power
+events, dip depth, brown-out and code steps, and the phase margin into 30 pF are the
+project's own. The 30 pF row holds the top of the load range that the datasheet gives. The
+power-up and dip rows give the worst case over their codes and ramps at each corner; the
+power-up peaks at ss_cold and sf_lv_hot are those of codes 2 and 63 on the 1 ms ramp, and
+every peak on the 10 µs ramp is below 0.9 mV. The two rows of the dip to 1.0 V come from
+`signoff sim signoff/kaulin.toml dip --corner tt,ss_cold,ff_hot,sf_lv_hot,fs_hv_hot --at
+code=2,32,63 --at vdip=1.0,1.6` with the dip deck that starts the dip at 300 µs.
+
+A regulator follows OUT at every moment, so the rows of dip depth, brown-out and code steps
+hold OUT to one LSB (8 mV) above its value before the event, and sweep the depth of the dip
+instead of naming one. The dips to 1.0 V above pass, but partial dips, which starve the core
+without tripping the hold, and upward code steps do not: `make brownout-map MAP_STEP=0.05
+MAP_CORNERS=tt,ff_hot` reads up to 34.2 mV above the level before a dip at tt (1.40 V) and
+25.1 mV at ff_hot (1.30 V), and `signoff sim signoff/kaulin.toml set_point_step --corner tt,ff_hot`
+reads 12.7 mV at tt and 41.2 mV at ff_hot above the new set-point on the step 2 → 63. The
+figures of these rows are left as dashes until the circuit meets them.
 The drift, DNL, INL and 40-sample spread figures come from `signoff sim
 signoff/kaulin.toml drift` at the five corners and `signoff sim signoff/kaulin.toml spread
 linearity --corner tt`, with the same decks and netlists as the sign-off. The core alone, extracted, is signed off by
@@ -115,8 +135,11 @@ run of the whole circuit (`make spread-long`, 0.402 %), the model lies 4.5 % hig
 
 Five planted faults are caught: an input pair of buf_ref typed ten times too small
 (model_spread reads 1.99 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
-(pm_out 0 to 3.5° at tt, ss_cold, sf_lv_hot and fs_hv_hot, while the measurement reads
-149.7° at ff_hot), buf_out's nulling resistor shorted, aimed at the 30 pF row
+(pm_out reads 0° at tt and sf_lv_hot and 3.5° at ss_cold, and the measurement refuses the
+working point at ff_hot, where OUT − VSEL is 85.3 mV and the loop gain 1.16 at 1 Hz, and at
+fs_hv_hot, where OUT − VSEL is −10.4 mV; `signoff sim signoff/kaulin.toml stab_out` at the
+five corners with `tests/faults/bout_cc_small.patch` applied), buf_out's nulling resistor
+shorted, aimed at the 30 pF row
 (pm_out_30pf reads 42.9° at tt, 37.7° at ff_hot, 41.0° at sf_lv_hot and 40.9° at
 fs_hv_hot, and 45.7° at ss_cold), a swapped S3 and SN3 in the decoder's RTL (65 failures
 of the logic bench), and a common-centroid unit of the core layout wired to the wrong
@@ -175,9 +198,28 @@ pending list.
 | `make core-budget` | runs the core's block decks in `benches/core/` for `doc/error_budget.md` (about 11 minutes with `BUDGET_CORES=2`) |
 | `make load-range` | runs stab_out at loads of 5, 10, 20, 30, 50 and 100 pF at tt, ss_cold and ff_hot in `build/load_range` on 2 cores, and writes `doc/load_range.md` and `doc/pm_load.png` (about 2 minutes) |
 | `make code-steps` | runs the code_step bench of `benches/code_step.toml` for the steps 2 to 63, 32 to 63, 2 to 32 and back down at tt, ss_cold and ff_hot, each step in its own folder under `build/code_steps/` on 2 cores, and writes `doc/code_steps.md` (about 1.5 minutes) |
+| `make brownout-map` | runs the dip bench at code 63 for every depth from 1.000 to 1.600 V in 5 mV steps and dip lengths of 5, 20, 100 and 500 µs, and the hold_threshold bench of `benches/hold_threshold.toml`, at the five corners in `build/brownout_map/` on `MAP_CORES` cores (2 by default), and writes `doc/brownout_map.md` and `doc/brownout_map.png` with `scripts/brownout_map.py` (2420 runs of about 4 s each, so about 20 minutes with `MAP_CORES=8`). `MAP_STEP`, `MAP_CORNERS`, `MAP_LENGTHS` and `MAP_DOC` set a coarser grid and another output |
 | `make check` | runs what CI runs (`.ci/run`): installs missing tools, `make test`, `signoff run` on every configuration, and prints `signoff/pending` |
 
 A whole `signoff run signoff/kaulin.toml` takes about 22.5 minutes on 8 cores, 13.4 minutes for the rows and 9.1 minutes for the planted faults, and the whole of CI 23.5 minutes on a clean clone (the CI run of this README's results). The longest runs are the model bench (about 9 minutes on one core, run again by the planted buf_ref slip), the drift bench (34 power-up transients a corner, about 4 minutes), the 20 linearity and 40 spread samples, and the 30 power-up runs. The drift, spread and linearity decks take their transients with 2 µs, 2 µs and 1 µs largest steps, which moves the settled levels by about 10 µV against 0.5 µs and keeps CI within 30 minutes.
+
+The rows of dip depth, brown-out and code steps add 250 + 65 dip runs and 30 code-step runs, and a planted fault on the 100 µs dip-depth rows reruns 125 dip runs. The dip and code-step decks are built to be cheap: the dip starts at 300 µs, where OUT has settled within 0.014 mV at the five corners and codes 2, 32 and 63, the transient takes steps of up to 5 µs with KLU, Gear integration damps the trapezoidal ringing of the settled level, and a tight truncation tolerance (trtol = 0.25) holds from 1 µs before the dip. The table gives the ngspice time of one run on one core, from the run logs, and the wall time of `signoff sim ... -j 1` for one run, which adds about 5.5 s to prepare the extracted core once. The machine carried other simulations at the time.
+
+| Run | Before (s) | Now (s) | `signoff sim -j 1` (s) |
+|---|---|---|---|
+| dip to 1.0 V, 20 µs, tt, the hold trips | 19.4 | 5.2 | 11.1 |
+| dip to 1.0 V, 20 µs, ss_cold | 8.3 | 5.9 | |
+| dip to 1.4 V, 100 µs, tt, the hold does not trip | 17.2 | 2.6 | 8.0 |
+| dip to 1.5 V, 100 µs, tt | 21.0 | 3.0 | |
+| slow brown-out to 1.4 V, tt | 22.9 | 2.8 | |
+| dip to 1.3 V, 500 µs, tt (`make brownout-map`) | | 5.2 | |
+| code step 2 → 63, tt | 18.6 | 2.6 | 8.8 |
+| code step 2 → 63, ff_hot | 13.4 | 6.5 | |
+| hold_threshold, tt | | 5.5 | 11.3 |
+| stab_ref, tt (a second AC run) | 12.2 | 15.3 | |
+| stab_out, tt (a second AC run) | 13.1 | 16.7 | |
+
+Over the 104 runs of `make brownout-map MAP_STEP=0.05 MAP_CORNERS=tt,ff_hot` a dip run took 4.0 s of one core with the post script, about 5 s where the hold trips and 2.5 to 3 s where it does not. Against runs of the earlier deck at 0.25 µs largest steps, at tt, ss_cold and ff_hot for 15 cases (deep, partial and shallow dips of 20 and 100 µs, slow brown-outs, codes 2 and 63), the peak lies within 0.15 mV, the recovery within 0.32 µs, the time HOLD is high within 0.18 µs and the slope after a release within 2 %. The code-step deck reads within 0.24 mV and 0.013 µs of its earlier form at tt and ff_hot, and within 0.35 mV of a run at 20 ns steps. From these times the new rows and the planted fault add about 1700 s of one core, about 4 minutes on 8 cores, to the run of `signoff/kaulin.toml`, which brings CI to about 27.5 minutes. That is an estimate, not a CI run.
 
 ## Benches
 
@@ -195,11 +237,12 @@ known signals.
 | linearity | dnl_lsb, inl_lsb | codes 2 to 63 stepped every 20 µs after power-up, end-point LSB |
 | spread | vfs_v | full scale after power-up, one value a mismatch sample |
 | psrr | psrr_db, psrr_worst_db | −20·log10 of OUT over VDD ripple at 1 kHz, and its lowest value from 10 Hz to 10 MHz |
-| powerup | peak_mv, settle_us | VDD and the code pins ramped from zero in 10 µs or 1 ms, at codes 2, 32 and 63: the largest excursion of OUT above its final value, and the last time after the ramp that OUT lies outside 1 % of its final value (1 LSB at code 2) |
-| dip | peak_mv, recover_us | VDD from the corner's value to 1.0 V in 1 µs at 400 µs, 20 µs there and back in 10 µs, the code pins following it, at codes 2 and 63: the largest excursion of OUT above its value before the dip, and the last time after the dip that OUT lies outside 1 % of that value (1 LSB at code 2) |
+| powerup | peak_mv, settle_us, release_slope_v_us | VDD and the code pins ramped from zero in 10 µs or 1 ms, at codes 2, 32 and 63: the largest excursion of OUT above its final value, the last time after the ramp that OUT lies outside 1 % of its final value (1 LSB at code 2), and the largest rise of OUT over any 1 µs after the hold releases |
+| dip, dip_depth, brownout | peak_mv, recover_us, hold_us, release_slope_v_us | one deck, `benches/dip.sp`, with the rows' depths and lengths: VDD from the corner's value to vdip (1.0 V) in tdown (1 µs) at 300 µs, tdip (20 µs) there and back in tup (10 µs), the code pins following it: the largest excursion of OUT above its value before the dip, the last time after the dip that OUT lies outside 1 % of that value (1 LSB at code 2), the time HOLD stands above half of VDD from the dip on, and the largest rise of OUT over any 1 µs after the hold releases (printed only where it tripped and released). The measurement refuses a run whose OUT moves by more than 0.1 mV in the 50 µs before the dip |
 | line_step | move_mv | VDD from the corner's value to 1.62 V, up to 1.98 V at 400 µs and back at 600 µs, 1 µs each way, code 63: the largest move of OUT from its value before each step |
-| stab_out, stab_ref | pm_deg | loop broken at the amplifier output by a series source, 180° plus the unwrapped loop phase at unity gain, 0 outside 0 to 180° |
-| code_step (benches/code_step.toml) | settle_us, overshoot_mv, overshoot_pct | power-up at code_before, the code pins stepped to code_after at 300 µs: the last time OUT lies more than 4 mV from its final value, counted from the step, and its largest excursion beyond that value in the step's direction, in mV and as a share of the move of OUT |
+| stab_out, stab_ref | pm_deg | loop broken at the amplifier output by a series source, 180° plus the unwrapped loop phase at unity gain, 0 outside 0 to 180°. A second AC run injects a current at the same break, and the double injection bounds the loop (below) |
+| set_point_step, code_step (benches/code_step.toml) | settle_us, overshoot_mv, overshoot_pct | one deck, `benches/code_step.sp`: power-up at code A, the code pins stepped to code B at 300 µs, where the rows' parameter step = 100 A + B names the step (263 is 2 → 63), and code_before and code_after name both codes for `make code-steps`: the last time OUT lies more than 4 mV from its final value, counted from the step, and its largest excursion beyond that value in the step's direction, in mV and as a share of the move of OUT. The measurement refuses a run whose pins read another step than the parameters name |
+| hold_threshold (benches/hold_threshold.toml) | trip_v, release_v, hysteresis_mv | VDD from the corner's value down to 1.0 V in 1 ms and back in 1 ms after power-up, code 63: VDD where HOLD rises above half of VDD, VDD where it last falls below it, and their difference |
 | startup | settle_us, overshoot_pct | last time OUT lies outside 1 % of its final value after a 10 µs ramp (the run length if the final OUT is outside 0.45 to 0.55 V), and the largest excursion of OUT above its final value as a share of it |
 | function | err_pct, code_err_lsb, vfs_v | codes 63, 32 and 2 in one transient, 200 µs each |
 | stab_core | ring_pct | 20 nA steps into VRN and VRP, ringing on VRN, GPN, VRP and GNP, worst of the four |
@@ -209,11 +252,13 @@ known signals.
 | logic | failures | `scripts/logic_bench.py` runs the self-checking Icarus bench `rtl/code_decoder_tb.sv` over every code, with the reset test (`doc/decoder.md`) |
 | flow | route_violations, setup_slack_ns, hold_slack_ns | `flow/run.sh` runs the stock OpenROAD flow on sky130hd, its KLayout DRC and the timing at the slow and fast corners with a 5 % derate |
 
-Four more configurations hold design decks that run outside CI, each with `signoff sim
+Five more configurations hold design decks that run outside CI, each with `signoff sim
 CONFIG BENCH`: `benches/ripple.toml` gives the supply rejection of VREF, VTOP, VSEL and OUT
 apart, `benches/buf_out.toml` runs buf_out's hold and its ripple path alone,
-`benches/core_dip.toml` follows VREF, HOLD and the generator sense through a dip, and
-`benches/code_step.toml` steps the code while OUT runs (`make code-steps`).
+`benches/core_dip.toml` follows VREF, HOLD and the generator sense through a dip,
+`benches/hold_threshold.toml` finds the supply where the hold trips and releases (`make
+brownout-map`), and `benches/code_step.toml` steps the code while OUT runs (`make
+code-steps`).
 `benches/res_noise.toml` checks that the kit's res_high_po model makes thermal noise with no
 flicker noise and has no voltage coefficient.
 
@@ -221,6 +266,26 @@ The small-signal benches record the DC working point and refuse it when the PMOS
 generator voltage differs by more than 20 mV from its value after a power-up transient, or
 when the start-up is still on. The DC solution can land on an unstable operating point of
 the PMOS generator that power-up never reaches (see `doc/design_notes.md`).
+
+The phase-margin measurement also refuses a working point that is not the circuit's own.
+stab_out records OUT − VSEL and HOLD at its working point, and stab_ref records VTOP − VREF
+and HOLD. A buffer more than 1 mV off its input, a HOLD above 0.1 V, a loop gain below 60 dB
+at 1 Hz, or a loop gain that rises through 1 again after its first fall fails the run. The
+last two are read from the double injection (Middlebrook's combination of the voltage and the
+current injection), because above a few tens of MHz the voltage injection alone reads the
+feedthrough of the input devices as loop gain: on stab_ref it rises through 1 again at 63 to
+84 MHz at every corner, while the double injection peaks at 0.70 to 0.75 near 40 to 56 MHz
+(0.10 for stab_out into 10 pF, 0.24 into 5 pF). The margin itself is
+still read from the voltage injection, and the double injection reads it 0.5 to 1.5° higher.
+On the healthy circuit at the five corners the buffers sit within 0.04 mV of their inputs,
+HOLD below 0.4 mV, and the loop gain at 1 Hz is 2.2·10⁵ to 3.7·10⁵ for buf_out and 1106
+(60.9 dB, at fs_hv_hot) to 2997 for buf_ref, the same with 5 and 30 pF on OUT (`signoff sim
+signoff/kaulin.toml stab_out stab_ref`, and stab_out with `--at cload=5e-12,3e-11`).
+
+stab_core takes no such guard. It is a transient from power-up with current steps at 150
+and 300 µs, so its working point is the one that power-up reaches, with no DC solution or
+AC linearisation that could stand on a point the circuit never holds. A core that oscillated
+there would read a ringing near 100 %.
 
 ## Documents
 
@@ -235,6 +300,7 @@ the PMOS generator that power-up never reaches (see `doc/design_notes.md`).
 | `doc/crossings.md` | the process crossings, generated by `make crossings` |
 | `doc/load_range.md` | buf_out's phase margin against load, generated by `make load-range` |
 | `doc/code_steps.md` | settling and overshoot of OUT after code steps, generated by `make code-steps` |
+| `doc/brownout_map.md`, `doc/brownout_map.png` | peak of OUT against the depth and length of a dip, the depth that trips the hold, its threshold and hysteresis, and the slope of OUT after a release, generated by `make brownout-map` |
 | `doc/attempts/crossings-1.md` | the re-centring of the core for the crossings |
 | `doc/attempts/dip_peak-1.md`, `dip_peak-2.md` | the generator sense and the stopped NMOS kick, for the dip rows |
 | `doc/attempts/powerup_peak-1.md`, `powerup_peak-2.md` | the output hold of buf_out and the free HOLD, for the power-up rows |
