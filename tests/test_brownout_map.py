@@ -89,7 +89,8 @@ def make_runs(folder, cells=EXTRACTED, skip=None, threshold_cells=EXTRACTED):
         if (corner, length, level) == skip:
             continue
         run = folder / "dip" / "spec" / "dip" / brownout_map.dip_run(corner, length, level)
-        slope = 0.2 if (corner, length, level) == ("tt", "1e-4", "1.050") else 0.1
+        # the steeper release comes last at tt and first at ff_hot
+        slope = {("tt", "1e-4", "1.050"): 0.2, ("ff_hot", "2e-5", "1.050"): 0.3}.get((corner, length, level), 0.1)
         write_rows(run / "dip.dat", ["time", "vout", "vsupply", "hold"],
                    dip_rows(float(level), float(length), peak, hold, slope))
         (run / "cells.spice").write_text(cells)
@@ -161,7 +162,7 @@ def test_largest_slope_after_a_release(known_map):
     text, _ = known_map
     table = section(text, "Slope of OUT after a release")
     assert row(table, "tt")[1:] == ["0.200", "100 µs at 1.050 V"]
-    assert float(row(table, "ff_hot")[1]) == pytest.approx(0.1, abs=1e-3)
+    assert row(table, "ff_hot")[1:] == ["0.300", "20 µs at 1.050 V"]
 
 
 def test_misses_list_every_run_above_8_mv(known_map):

@@ -115,12 +115,14 @@ code=2,32,63 --at vdip=1.0,1.6` with the dip deck that starts the dip at 300 µs
 
 A regulator follows OUT at every moment, so the rows of dip depth, brown-out and code steps
 hold OUT to one LSB (8 mV) above its value before the event, and sweep the depth of the dip
-instead of naming one. The dips to 1.0 V above pass, but partial dips, which starve the core
-without tripping the hold, and upward code steps do not: `make brownout-map MAP_STEP=0.05
-MAP_CORNERS=tt,ff_hot` reads up to 34.2 mV above the level before a dip at tt (1.40 V) and
-25.1 mV at ff_hot (1.30 V), and `signoff sim signoff/kaulin.toml set_point_step --corner tt,ff_hot`
-reads 12.7 mV at tt and 41.2 mV at ff_hot above the new set-point on the step 2 → 63. The
-figures of these rows are left as dashes until the circuit meets them.
+instead of naming one. The dips to 1.0 V above pass, and so do every recovery and settling
+of these rows, but partial dips, which starve the core without tripping the hold, and upward
+code steps do not. `signoff sim signoff/kaulin.toml dip_depth brownout set_point_step` at the
+five corners reads up to 34.0 mV above the level before a 100 µs dip (tt, 1.400 V), 40.7 mV
+after a 20 µs dip (ff_hot, 1.275 V), 24.8 mV after a slow brown-out (fs_hv_hot, 1.25 V) and
+41.2 mV above the new set-point after the step 2 → 63 (ff_hot). ss_cold meets the 100 µs,
+brown-out and code-step rows and the other four corners miss them, and the 20 µs row misses at
+all five. The figures of these rows are left as dashes until the circuit meets them.
 The drift, DNL, INL and 40-sample spread figures come from `signoff sim
 signoff/kaulin.toml drift` at the five corners and `signoff sim signoff/kaulin.toml spread
 linearity --corner tt`, with the same decks and netlists as the sign-off. The core alone, extracted, is signed off by
@@ -219,7 +221,7 @@ The rows of dip depth, brown-out and code steps add 250 + 65 dip runs and 30 cod
 | stab_ref, tt (a second AC run) | 12.2 | 15.3 | |
 | stab_out, tt (a second AC run) | 13.1 | 16.7 | |
 
-Over the 104 runs of `make brownout-map MAP_STEP=0.05 MAP_CORNERS=tt,ff_hot` a dip run took 4.0 s of one core with the post script, about 5 s where the hold trips and 2.5 to 3 s where it does not. Against runs of the earlier deck at 0.25 µs largest steps, at tt, ss_cold and ff_hot for 15 cases (deep, partial and shallow dips of 20 and 100 µs, slow brown-outs, codes 2 and 63), the peak lies within 0.15 mV, the recovery within 0.32 µs, the time HOLD is high within 0.18 µs and the slope after a release within 2 %. The code-step deck reads within 0.24 mV and 0.013 µs of its earlier form at tt and ff_hot, and within 0.35 mV of a run at 20 ns steps. From these times the new rows and the planted fault add about 1700 s of one core, about 4 minutes on 8 cores, to the run of `signoff/kaulin.toml`, which brings CI to about 27.5 minutes. That is an estimate, not a CI run.
+Over the 104 runs of `make brownout-map MAP_STEP=0.05 MAP_CORNERS=tt,ff_hot` a dip run took 4.0 s of one core with the post script, about 5 s where the hold trips and 2.5 to 3 s where it does not. Against runs of the earlier deck at 0.25 µs largest steps, at tt, ss_cold and ff_hot for 15 cases (deep, partial and shallow dips of 20 and 100 µs, slow brown-outs, codes 2 and 63), the peak lies within 0.15 mV, the recovery within 0.32 µs, the time HOLD is high within 0.18 µs and the slope after a release within 2 %. The code-step deck reads within 0.24 mV and 0.013 µs of its earlier form at tt and ff_hot, and within 0.35 mV of a run at 20 ns steps. The 345 runs of the new rows at the five corners took 1600 s of one core (`signoff sim signoff/kaulin.toml dip_depth brownout set_point_step`, 14.4 minutes on 2 cores). With the planted fault on the 100 µs rows (125 dip runs), less the time that the cheaper deck saves on the dip rows and the fault on them, they add about 2000 s of one core, about 4 minutes on 8 cores, to the run of `signoff/kaulin.toml`, which brings CI to about 27.5 minutes. That is an estimate, not a CI run.
 
 ## Benches
 
