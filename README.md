@@ -139,7 +139,7 @@ Five planted faults are caught: an input pair of buf_ref typed ten times too sma
 (model_spread reads 1.99 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
 (pm_out reads 0° at tt and sf_lv_hot and 3.5° at ss_cold, and the measurement refuses the
 working point at ff_hot, where OUT − VSEL is 85.3 mV and the loop gain 1.16 at 1 Hz, and at
-fs_hv_hot, where OUT − VSEL is −10.4 mV; `signoff sim signoff/kaulin.toml stab_out` at the
+fs_hv_hot, where OUT − VSEL is −10.4 mV, in `signoff sim signoff/kaulin.toml stab_out` at the
 five corners with `tests/faults/bout_cc_small.patch` applied), buf_out's nulling resistor
 shorted, aimed at the 30 pF row
 (pm_out_30pf reads 42.9° at tt, 37.7° at ff_hot, 41.0° at sf_lv_hot and 40.9° at
@@ -205,7 +205,7 @@ pending list.
 
 A whole `signoff run signoff/kaulin.toml` takes about 22.5 minutes on 8 cores, 13.4 minutes for the rows and 9.1 minutes for the planted faults, and the whole of CI 23.5 minutes on a clean clone (the CI run of this README's results). The longest runs are the model bench (about 9 minutes on one core, run again by the planted buf_ref slip), the drift bench (34 power-up transients a corner, about 4 minutes), the 20 linearity and 40 spread samples, and the 30 power-up runs. The drift, spread and linearity decks take their transients with 2 µs, 2 µs and 1 µs largest steps, which moves the settled levels by about 10 µV against 0.5 µs and keeps CI within 30 minutes.
 
-The rows of dip depth, brown-out and code steps add 250 + 65 dip runs and 30 code-step runs, and a planted fault on the 100 µs dip-depth rows reruns 125 dip runs. The dip and code-step decks are built to be cheap: the dip starts at 300 µs, where OUT has settled within 0.014 mV at the five corners and codes 2, 32 and 63, the transient takes steps of up to 5 µs with KLU, Gear integration damps the trapezoidal ringing of the settled level, and a tight truncation tolerance (trtol = 0.25) holds from 1 µs before the dip. The table gives the ngspice time of one run on one core, from the run logs, and the wall time of `signoff sim ... -j 1` for one run, which adds about 5.5 s to prepare the extracted core once. The machine carried other simulations at the time.
+The rows of dip depth, brown-out and code steps add 250 + 65 dip runs and 30 code-step runs, and a planted fault on the 100 µs dip-depth rows reruns 125 dip runs. The dip and code-step decks are built to be cheap. The dip starts at 300 µs, where OUT has settled within 0.014 mV at the five corners and codes 2, 32 and 63. The transient takes steps of up to 5 µs with KLU, Gear integration damps the trapezoidal ringing of the settled level, and a tight truncation tolerance (trtol = 0.25) holds from 1 µs before the dip or the code step. The table gives the ngspice time of one run on one core, from the run logs, and the wall time of `signoff sim ... -j 1` for one run, which adds about 5.5 s to prepare the extracted core once. The machine carried other simulations at the time.
 
 | Run | Before (s) | Now (s) | `signoff sim -j 1` (s) |
 |---|---|---|---|
@@ -275,7 +275,7 @@ and HOLD. A buffer more than 1 mV off its input, a HOLD above 0.1 V, a loop gain
 at 1 Hz, or a loop gain that rises through 1 again after its first fall fails the run. The
 last two are read from the double injection (Middlebrook's combination of the voltage and the
 current injection), because above a few tens of MHz the voltage injection alone reads the
-feedthrough of the input devices as loop gain: on stab_ref it rises through 1 again at 63 to
+feedthrough of the input devices as loop gain. On stab_ref it rises through 1 again at 63 to
 84 MHz at every corner, while the double injection peaks at 0.70 to 0.75 near 40 to 56 MHz
 (0.10 for stab_out into 10 pF, 0.24 into 5 pF). The margin itself is
 still read from the voltage injection, and the double injection reads it 0.5 to 1.5° higher.
