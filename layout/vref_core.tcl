@@ -39,7 +39,11 @@ set msn1 {w 7.2 l 20}
 set n_msn1 3
 set sense_n {w 0.5 l 20}
 set mrp {w 1 l 20}
-set mrn {w 0.5 l 8}
+set mrn {w 1 l 8}
+set mtp {w 1 l 16}
+set mts {w 1 l 3}
+set mth {w 1 l 6}
+set mbd {w 1 l 16}
 set logic {w 1 l 1}
 set pull {w 1 l 8}
 
@@ -146,6 +150,10 @@ proto msn1 pfet_01v8 p [concat $msn1 $mos_g]
 proto sn nfet_01v8 n [concat $sense_n $mos_g]
 proto mrp pfet_01v8 p [concat $mrp $mos_g]
 proto mrn nfet_01v8 n [concat $mrn $mos_g]
+proto mtp pfet_01v8 p [concat $mtp $mos_g]
+proto mts nfet_01v8 n [concat $mts $mos_g]
+proto mth nfet_01v8 n [concat $mth $mos_g]
+proto mbd nfet_01v8 n [concat $mbd $mos_g]
 proto pullp pfet_01v8 p [concat $pull $mos_g]
 proto ln nfet_01v8 n [concat $logic $mos_g]
 proto lp pfet_01v8 p [concat $logic $mos_g]
@@ -482,17 +490,28 @@ set width [expr {max($width, $x - $x0)}]
 set r [row_end $ybase]
 set ybase [dict get $r ymax]
 
-# Headroom sense, release delay and output hold
+# Headroom and saturation sense, bound of D4N, release delay and output hold
 # Each series stack turns at every device, so that its inner nets stay on one side.
-puts "vref_core: headroom sense, release delay and hold"
+puts "vref_core: headroom and saturation sense, bound of D4N, release delay and hold"
 row_begin
 set x [expr {$x0 + 2}]
 dev mrp MRP [step mrp 1.5] RD VDD GPN
 dev mrn MRN [step mrn] RD S3N D4N
+dev lp MBN1 [step lp 1.5] VDD WINDP RD
+dev lp MBN2 [step lp 1.5] WIND WINDP SAT
+dev ln MBN3 [step ln] WIND VSS RD
+dev ln MBN4 [step ln] WIND VSS SAT
+dev mbd MBD [step mbd] D4N VSS WIND
 dev pullv MHA [step pullv 1.5] CLAMP VDD PRDY
 dev pullv MHB [step pullv 1.5] CLAMP VDD NRDY
 dev pullv MHC [step pullv 1.5] CLAMP VDD RD
-dev ln MHD5 [step ln] CLW CLAMP RD
+dev mtp MTP [step mtp 1.5] SAT VDD VRP
+dev mts MTS [step mts] SAT GPN D4N
+dev mth MTH [step mth] SAT SATH D4N
+dev ln MTW [step ln] GPN SATH CLAMP
+dev lp MHT [step lp 1.5] CLAMP VDD SAT
+dev ln MHD6 [step ln] CLAMP CLV SAT
+dev ln MHD5 [step ln] CLW CLV RD
 dev ln MHD1 [step ln] CLW CLX NRDY
 dev ln MHD2 [step ln] CLY CLX PRDY
 dev sn MHD3 [step sn] CLY CLZ GNP
@@ -510,7 +529,7 @@ dev ln MHN2 [step ln] HOLD VSS RDY
 set width [expr {max($width, $x - $x0)}]
 set r [row_end $ybase]
 set ybase [dict get $r ymax]
-foreach key {up,RD up,CLW up,CLY down,CLX down,CLZ up,FREE down,HOLDY up,HOLDZ up,RDY} {
+foreach key {up,RD up,SAT up,WIND down,CLV up,CLW up,CLY down,CLX down,CLZ up,FREE down,HOLDY up,HOLDZ up,RDY} {
     lappend local_at [lindex [split $key ,] 1] [dict get [dict get $r spans] $key]
 }
 
