@@ -41,7 +41,7 @@ set sense_n {w 0.5 l 20}
 set mrp {w 1 l 20}
 set mrn {w 1 l 8}
 set mtp {w 1 l 16}
-set mts {w 1 l 3}
+set mts {w 1.5 l 2.5}
 set mth {w 1 l 6}
 set mbd {w 1 l 16}
 set logic {w 1 l 1}

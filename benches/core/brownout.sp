@@ -52,14 +52,17 @@ let last_low = vecmax(time * low * up)
 meas tran sat_trip_v find v(vdd) at=$&first_low > /dev/null
 meas tran sat_release_v find v(vdd) at=$&last_low > /dev/null
 
-* rise of D4N above its working point, and of VREF above its final value while HOLD is low
+* rise of D4N above its working point when HOLD trips and over the whole triangle, and of
+* VREF above its final value while HOLD is low
 meas tran d4n_before find v(xcore.d4n) at=$&ramp_start > /dev/null
+meas tran d4n_trip find v(xcore.d4n) at=$&first_held > /dev/null
+let d4n_trip_mv = 1000 * (d4n_trip - d4n_before)
 let d4n_rise_mv = 1000 * (vecmax(v(xcore.d4n) * (down + up)) - d4n_before)
 let final = v(vref)[length(time) - 1]
 let vref_free_peak_mv = 1000 * vecmax((v(vref) - final) * (1 - held) * (time ge ramp_start))
 
 * print the figures
-foreach name hold_trip_v hold_release_v hysteresis_mv sat_trip_v sat_release_v d4n_rise_mv vref_free_peak_mv
+foreach name hold_trip_v hold_release_v hysteresis_mv sat_trip_v sat_release_v d4n_trip_mv d4n_rise_mv vref_free_peak_mv
   let value = $name
   echo "$name = $&value"
 end
