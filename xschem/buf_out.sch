@@ -117,41 +117,41 @@ N 680 -290 820 -290 {lab=INN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -360 0 0 {name=MP1_0 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -360 0 1 {name=l18 sig_type=std_logic lab=WELL}
 N 1020 -390 1020 -440 {lab=TAIL}
-N 980 -360 980 -260 {lab=INP}
+N 980 -360 980 -260 {lab=INP_FILTERED}
 N 1020 -330 1020 -170 {lab=FB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -360 0 0 {name=MP1_1 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -360 0 1 {name=l19 sig_type=std_logic lab=WELL}
 N 1160 -390 1160 -440 {lab=TAIL}
-N 1120 -360 1120 -260 {lab=INP}
+N 1120 -360 1120 -260 {lab=INP_FILTERED}
 N 1160 -330 1160 -170 {lab=FB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -360 0 0 {name=MP1_2 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -360 0 1 {name=l20 sig_type=std_logic lab=WELL}
 N 1300 -390 1300 -440 {lab=TAIL}
-N 1260 -360 1260 -260 {lab=INP}
+N 1260 -360 1260 -260 {lab=INP_FILTERED}
 N 1300 -330 1300 -170 {lab=FB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -360 0 0 {name=MP1_3 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -360 0 1 {name=l21 sig_type=std_logic lab=WELL}
 N 1440 -390 1440 -440 {lab=TAIL}
-N 1400 -360 1400 -260 {lab=INP}
+N 1400 -360 1400 -260 {lab=INP_FILTERED}
 N 1440 -330 1440 -170 {lab=FB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -360 0 0 {name=MP1_4 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -360 0 1 {name=l22 sig_type=std_logic lab=WELL}
 N 1580 -390 1580 -440 {lab=TAIL}
-N 1540 -360 1540 -260 {lab=INP}
+N 1540 -360 1540 -260 {lab=INP_FILTERED}
 N 1580 -330 1580 -170 {lab=FB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -360 0 0 {name=MP1_5 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -360 0 1 {name=l23 sig_type=std_logic lab=WELL}
 N 1720 -390 1720 -440 {lab=TAIL}
-N 1680 -360 1680 -260 {lab=INP}
+N 1680 -360 1680 -260 {lab=INP_FILTERED}
 N 1720 -330 1720 -170 {lab=FB}
-T {pair half is 6 x 6/8, 288 um2 for 0.9 mV sigma} 1000 -490 0 0 0.2 0.2 {}
+T {pair half is 6 x 6/8, 288 um2 for 0.9 mV sigma, gates on the filtered input} 1000 -490 0 0 0.2 0.2 {}
 
-N 40 -260 980 -260 {lab=INP}
-N 980 -260 1120 -260 {lab=INP}
-N 1120 -260 1260 -260 {lab=INP}
-N 1260 -260 1400 -260 {lab=INP}
-N 1400 -260 1540 -260 {lab=INP}
-N 1540 -260 1680 -260 {lab=INP}
+C {devices/lab_pin.sym} 980 -260 0 0 {name=l170 sig_type=std_logic lab=INP_FILTERED}
+N 980 -260 1120 -260 {lab=INP_FILTERED}
+N 1120 -260 1260 -260 {lab=INP_FILTERED}
+N 1260 -260 1400 -260 {lab=INP_FILTERED}
+N 1400 -260 1540 -260 {lab=INP_FILTERED}
+N 1540 -260 1680 -260 {lab=INP_FILTERED}
 
 N 160 -200 300 -200 {lab=FA}
 N 300 -200 440 -200 {lab=FA}
@@ -287,6 +287,46 @@ C {devices/lab_pin.sym} 920 320 0 1 {name=l119 sig_type=std_logic lab=VSS}
 T {20/20 gate, about 3.4 pF} 860 380 0 0 0.2 0.2 {}
 T {The low-pass at about 50 kHz keeps supply ripple off the pair bulk, whose gate-bulk} 0 420 0 0 0.2 0.2 {}
 T {capacitance coupled it into INP through the tap tree. The well draws only leakage.} 0 440 0 0 0.2 0.2 {}
+
+T {input filter} 1100 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1160 320 0 0 {name=RIN W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 290 0 1 {name=l171 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 1160 350 0 1 {name=l172 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} 1140 320 0 0 {name=l173 sig_type=std_logic lab=VSS}
+T {one 0.35/100 segment, about 0.1 MOhm} 1100 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 320 0 0 {name=CIN_0 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 290 0 1 {name=l174 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} 1300 350 0 1 {name=l175 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 320 0 0 {name=CIN_1 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 290 0 1 {name=l176 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} 1400 350 0 1 {name=l177 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 320 0 0 {name=CIN_2 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 290 0 1 {name=l178 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} 1500 350 0 1 {name=l179 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 320 0 0 {name=CIN_3 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 290 0 1 {name=l180 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} 1600 350 0 1 {name=l181 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 320 0 0 {name=CIN_4 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 290 0 1 {name=l182 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} 1700 350 0 1 {name=l183 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 320 0 0 {name=CIN_5 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 290 0 1 {name=l184 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} 1800 350 0 1 {name=l185 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 320 0 0 {name=CIN_6 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 290 0 1 {name=l186 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} 1900 350 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 320 0 0 {name=CIN_7 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 290 0 1 {name=l188 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} 2000 350 0 1 {name=l189 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 320 0 0 {name=CIN_8 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 290 0 1 {name=l190 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} 2100 350 0 1 {name=l191 sig_type=std_logic lab=VSS}
+T {nine 29 x 29 MIM units, about 15 pF, bottom plates on VSS} 1300 380 0 0 0.2 0.2 {}
+T {The tree steps VSEL in nanoseconds, and after an upward slew X1 came back too late to stop OUT,} 1100 420 0 0 0.2 0.2 {}
+T {which overshot its new set-point by 41 mV at ff_hot. A low-pass of 1.6 us (100 kHz at tt) lets OUT follow without slewing.} 1100 440 0 0 0.2 0.2 {}
+T {At 0.5 us a step from 2 to 63 still overshot by 34 mV, and 4.8 time constants stay well within the 20 us settling.} 1100 460 0 0 0.2 0.2 {}
+T {R stays low because a supply step moves TAIL and WELL, whose charge through the pair gates flows in R:} 1100 480 0 0 0.2 0.2 {}
+T {with 0.3 MOhm and 5 pF the line step moved OUT 4.7 mV more at tt than with no filter, with 0.1 MOhm and 15 pF 1.1 mV more.} 1100 500 0 0 0.2 0.2 {}
 
 T {output hold} 3100 -780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3140 -680 0 0 {name=MHIP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -252,28 +252,33 @@ N -330 -360 -330 -330 {lab=VSS}
 C {devices/lab_pin.sym} -330 -330 0 1 {name=l64 sig_type=std_logic lab=VSS}
 
 T {input filter} -1000 -200 0 0 0.3 0.3 {}
-T {two 0.35/200 segments, 0.4 MOhm, an 80 kHz low-pass with the gates below.} -1000 20 0 0 0.2 0.2 {}
-T {It takes out the core's own supply ripple on VREF above it, and the gates hold} -1000 40 0 0 0.2 0.2 {}
+T {two 0.35/300 segments, 0.6 MOhm, an 80 kHz low-pass with the capacitors below.} -1000 20 0 0 0.2 0.2 {}
+T {It takes out the core's own supply ripple on VREF above it, and the capacitors hold} -1000 40 0 0 0.2 0.2 {}
 T {INP_FILTERED against the pair's gate charge, which VREF saw through CV alone.} -1000 60 0 0 0.2 0.2 {}
 T {No current flows in it, so it adds no offset. With the core's 0.5 MOhm output} -1000 80 0 0 0.2 0.2 {}
 T {resistance, INP_FILTERED follows VREF with a time constant near 4 us.} -1000 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1000 -110 0 0 {name=l66 sig_type=std_logic lab=INP}
 N -1000 -90 -1000 -110 {lab=INP}
-C {sky130_fd_pr/res_high_po.sym} -1000 -60 0 0 {name=RFILTER_0 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1000 -60 0 0 {name=RFILTER_0 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1020 -60 0 0 {name=l67 sig_type=std_logic lab=VSS}
 N -1000 -30 -920 -30 {lab=net10}
-C {sky130_fd_pr/res_high_po.sym} -920 -60 0 0 {name=RFILTER_1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -920 -60 0 0 {name=RFILTER_1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -940 -60 0 0 {name=l68 sig_type=std_logic lab=VSS}
 N -920 -90 -920 -110 {lab=INP_FILTERED}
 C {devices/lab_pin.sym} -920 -110 0 1 {name=l71 sig_type=std_logic lab=INP_FILTERED}
-T {two 20/20 gates, 4 to 5 pF at 0.5 V, four times the pair's gate capacitance; more slows the core's start-up} -1000 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 200 0 0 {name=CFILTER_0 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1020 200 0 0 {name=l72 sig_type=std_logic lab=INP_FILTERED}
-N -980 170 -980 200 {lab=VSS}
-N -980 200 -980 230 {lab=VSS}
-C {devices/lab_pin.sym} -980 230 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -870 200 0 0 {name=CFILTER_1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -890 200 0 0 {name=l74 sig_type=std_logic lab=INP_FILTERED}
-N -850 170 -850 200 {lab=VSS}
-N -850 200 -850 230 {lab=VSS}
-C {devices/lab_pin.sym} -850 230 0 1 {name=l75 sig_type=std_logic lab=VSS}
+T {four 19.5 x 19.5 MIM units, 3.1 pF, bottom plates on VSS} -1000 260 0 0 0.2 0.2 {}
+T {Gates of nfet_01v8 at VREF sat near their threshold, where only part of C_ox is there.} -1000 280 0 0 0.2 0.2 {}
+T {The MIM is all there from 0 V and must be charged as VREF first rises, so the resistor is long and the} -1000 300 0 0 0.2 0.2 {}
+T {capacitor small: with 0.4 MOhm and 4.7 pF the core settled 7 us later at ss_cold (97 us against 100 us).} -1000 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 200 0 0 {name=CFILTER_0 model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1000 170 0 1 {name=l72 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} -1000 230 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -900 200 0 0 {name=CFILTER_1 model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -900 170 0 1 {name=l74 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} -900 230 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 200 0 0 {name=CFILTER_2 model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -800 170 0 1 {name=l76 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} -800 230 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 200 0 0 {name=CFILTER_3 model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -700 170 0 1 {name=l78 sig_type=std_logic lab=INP_FILTERED}
+C {devices/lab_pin.sym} -700 230 0 1 {name=l79 sig_type=std_logic lab=VSS}
