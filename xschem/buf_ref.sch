@@ -117,19 +117,19 @@ N 240 -90 380 -90 {lab=MIR}
 N 380 -90 840 -90 {lab=MIR}
 N 840 -90 980 -90 {lab=MIR}
 
-C {sky130_fd_pr/nfet_01v8.sym} 260 -40 0 0 {name=MN3_0 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 -40 0 0 {name=MN3_0 L=16 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -40 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 10 0 1 {name=l16 sig_type=std_logic lab=VSS}
 N 280 -70 280 -120 {lab=MIR}
 N 240 -40 240 -90 {lab=MIR}
 N 280 -10 280 10 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=MN3_1 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=MN3_1 L=16 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -40 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 10 0 1 {name=l18 sig_type=std_logic lab=VSS}
 N 420 -70 420 -120 {lab=MIR}
 N 380 -40 380 -90 {lab=MIR}
 N 420 -10 420 10 {lab=VSS}
-T {load half is 2 x 1.5/16, long L keeps its gm and offset share low} 100 50 0 0 0.2 0.2 {}
+T {load half is 2 x 6/16, long L keeps its gm share low, V_GS near that of MN6 for low offset} 100 50 0 0 0.2 0.2 {}
 
 C {devices/lab_pin.sym} 1560 -120 0 1 {name=l19 sig_type=std_logic lab=X1}
 N 740 -120 880 -120 {lab=X1}
@@ -138,19 +138,19 @@ N 1020 -120 1160 -120 {lab=X1}
 N 1160 -120 1320 -120 {lab=X1}
 N 1320 -120 1560 -120 {lab=X1}
 
-C {sky130_fd_pr/nfet_01v8.sym} 860 -40 0 0 {name=MN4_0 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 -40 0 0 {name=MN4_0 L=16 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -40 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 10 0 1 {name=l21 sig_type=std_logic lab=VSS}
 N 880 -70 880 -120 {lab=X1}
 N 840 -40 840 -90 {lab=MIR}
 N 880 -10 880 10 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -40 0 0 {name=MN4_1 L=16 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -40 0 0 {name=MN4_1 L=16 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -40 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 10 0 1 {name=l23 sig_type=std_logic lab=VSS}
 N 1020 -70 1020 -120 {lab=X1}
 N 980 -40 980 -90 {lab=MIR}
 N 1020 -10 1020 10 {lab=VSS}
-T {mirror output, the same 2 x 1.5/16 units as the load half} 740 50 0 0 0.2 0.2 {}
+T {mirror output, the same 2 x 6/16 units as the load half} 740 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1320 -190 2 1 {name=RZ W=1 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -190 0 0 {name=l24 sig_type=std_logic lab=VSS}
@@ -174,13 +174,13 @@ N 1640 -240 1640 -70 {lab=OUT}
 N 1640 -240 1740 -240 {lab=OUT}
 T {10 units, over twice the string current} 1560 -560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1620 -40 0 0 {name=MN6 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -40 0 0 {name=MN6 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 -40 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1640 10 0 1 {name=l30 sig_type=std_logic lab=VSS}
 N 1560 -120 1560 -40 {lab=X1}
 N 1560 -40 1600 -40 {lab=X1}
 N 1640 -10 1640 10 {lab=VSS}
-T {5/2 puts X1 near V(MIR), for low systematic offset} 1560 50 0 0 0.2 0.2 {}
+T {20/2 for gm and a low X1, which gives MP1 the V_SD for 64 dB of loop gain at fs_lv_hot} 1560 50 0 0 0.2 0.2 {}
 
 T {pair well filter} -1000 -700 0 0 0.3 0.3 {}
 T {ten 0.35/200 segments, about 2 MOhm, a 4 kHz low-pass with the gates below.} -1000 -480 0 0 0.2 0.2 {}
