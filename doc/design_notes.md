@@ -36,6 +36,11 @@ schematic. Circuit figures come from `signoff sim` or `signoff run` on the schem
 | core_ringing rose from 11.0 % to 19.3 % at ss_cold with the first sense devices (extracted) | MSN2 (1/20) added half of M4N's gate area to VRN, and MSP1 (6/4) and MSN3 (1/20) added as much again to VRP, which lowers the second pole of each loop | MSN2 and MSN3 are 1/8 and MSP1 is 3/4, with MSN1 and the series pair MSP2, MSP3 resized to keep both sense ratios. It reads 15.4 % at ss_cold |
 | NRDY stayed low at fs_hv_hot and SU never let go, with MSN2 and MSN3 drawn 0.42 µm wide | the narrow devices shift their threshold differently from the wide ones that they are compared with | no sense device is narrower than 1 µm |
 | with buf_out's hold and buf_ref's input filter in place, core_startup read 109.8 µs at ss_cold against the limit of 100 µs, powerup_settle 199.8 µs at fs_hv_hot and code 2 against 200 µs, and the startup bench 172.7 µs (`signoff run signoff/kaulin.toml`) | MVC held VREF at VSS until CLAMP fell, and VREF then charged CV and the four gates of the filter (8 to 10 pF) through R3. HOLD fell 40 µs after CLAMP, and buf_out's release ramp came on top of that | MVC is removed, because HOLD keeps OUT at VSS until VREF has settled, the filter keeps two gates, and CH shrinks from 30 × 30 to 20 × 20 µm (18 µs). On the schematic core_startup reads 87.9 µs at ss_cold, powerup_settle 136.3 µs at worst and the startup bench 120.9 µs, and the line step moves OUT by 4.5 mV at ss_cold |
+| a dip into a band of about 75 mV above the hold's trip left OUT up to 34 mV (tt, 100 µs) and 41 mV (ff_hot, 20 µs) above its value when VDD returned (`signoff sim signoff/kaulin.toml dip --at code=63 --at tdip=2e-5,1e-4 --at vdip=1.000,...,1.600`, extracted core of commit 185455a) | the mirror's V_SG leaves M3N too little V_DS, the NMOS loop raises D4N on C1 to keep M3N's current, and on the return M3N saturates with that gate and VRN overshoots. RD tripped only after 100 to 140 mV of windup, because the 0.5 µm MRN carries less than its W/L share. At tt 10 mV of windup already gave OUT 4.6 mV | the saturation sense MTS (gate D4N, source GPN) holds OUT from the onset of the windup, with hysteresis, and the bound MBD stops D4N some 50 to 90 mV above its working point while OUT is held |
+| a replica of M3N with less drain headroom tripped only after 10 to 60 mV of windup (core alone) | its gate was D4N, which the loop raises as soon as M3N loses current, so the replica kept its current until its own V_DS was gone | not used |
+| a replica at the saturated gate level with a resistor offset could not trip early at the hot corners and release below 1.62 V at ss, −40 C | the headroom that M3N needs grows from about 75 mV at −40 C to 160 mV at 125 C, while a resistor offset stays fixed | MTS, whose V_GS at a few nA below M3N's follows M3N's knee over process and temperature |
+| with SAT pulled up by a 44 nA copy on GPN, D4N rose 3 to 4 mV more before the trip at ff_hot and OUT reached 5.1 mV | the loop makes M3N carry the current of MTS into GPN, which raises D4N like windup | MTP, a VRP copy of M4P of a few nA |
+| a bound limited by a GNP copy (80 nA) still let D4N reach 1.3 V at tt in a dip to 1.3 V, and a limit of 0.33 µA raised core_startup at ss_cold from 80 to 95 µs (schematic) | MP2 supplies several hundred nA more than M4N sinks once VRN falls, and during start-up RD stays low while GPN slews | the bound is gated by RD and SAT together (WIND = not (RD or SAT)), and MBD 1/16 sinks about 1 µA |
 
 ## Core layout
 
@@ -71,6 +76,10 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | with ripple on buf_out's supply alone, the worst PSRR was 27.8 dB at 10 MHz and VSEL moved by −7.5 dB | the gate-bulk capacitance of the input pair carries the well's ripple into INP, which the tree drives through tens of kΩ | the pair's well sits behind 1 MΩ of res_high_po and a 20/20 gate. With ripple on buf_out's supply alone, the worst PSRR is 43.3 to 45.3 dB (`bout_ripple`), and a 0.36 V step of buf_out's supply moves OUT by 0.8 to 1.1 mV, down from 2.5 to 3.6 mV |
 | on a 1 ms ramp OUT at code 2 still rose 10.2 mV (tt) and 12.3 mV (ss_cold) above its final value with HOLD high from VDD = 0.5 V | below the point where HOLD rises, OUT and X1 follow about 5.7 % of VDD through device capacitances, and no device in buf_out conducts enough to hold them | MHO of 20 µm conducts from a HOLD of 0.3 to 0.4 V. With HOLD from VDD = 0.4 V, OUT rises at most 7.3 mV above its final value (ss_cold) at the five corners (`bout_hold_chain` with `--at tramp=1e-3 --at von=0.4`), so the core's HOLD has to rise by then (see the next row) |
 | on a 1 ms ramp at ss_cold and code 2, OUT still rose 15.8 mV above its final value with the core driving HOLD (`signoff sim signoff/kaulin.toml powerup --corner ss_cold --at code=2 --at tramp=1e-3`) | RH tied HOLD to the 10 pF on HG, so HOLD stayed near VSS until VDD reached 0.58 V. Without that load the core's logic lifts HOLD only from about 0.43 V at −40 C, where the capacitive currents of a 1 ms ramp outweigh its subthreshold currents | RH hangs from HOLDD, which MHDP and MHDN buffer inside buf_out, so HOLD carries gates alone, and CHU (0.8 pF MIM) from HOLD to VDD lifts HOLD with the supply from the start of the ramp. OUT then rises at most 6.4 mV above its final value at ss_cold (same run) |
+| upward code steps overshot the new set-point by 12.8 mV at tt and 41.2 mV at ff_hot on 2 to 63 (`signoff sim benches/code_step.toml code_step --corner ff_hot --at code_before=2 --at code_after=63`) | the tree steps VSEL within nanoseconds and buf_out slews. The fold mirror gate TOPA is still about 40 mV high when OUT crosses its final value, so MN1B keeps pulling X1 down. Three and six times the fold current cut it only to 32.3 and 25.7 mV | a low-pass of about 1.6 µs between the tree and buf_out's pair (RIN, CIN_0 to CIN_8). 0.5 µs still overshot by 34.3 mV at ff_hot |
+| the first input filter of buf_out (0.3 MΩ, 5 pF) raised line_step from 3.2 to 7.9 mV at tt and lowered psrr_worst from 37.5 to 31.4 dB at ss_cold | a supply step moves WELL and TAIL, and the charge that it moves through the pair's gate capacitance flows through the filter resistor | 0.1 MΩ with 15 pF for the same time constant |
+| buf_ref's input filter capacitors, nfet_01v8 gates at VREF, sat near their threshold, where only part of C_ox is there | the bias of VREF is near V_T of the nfet | MIM units. With 0.4 MΩ and 4.7 pF core_startup rose from 89.8 to 97.2 µs at ss_cold, because the MIM is all there from 0 V, so the filter is 0.6 MΩ with 3.1 pF (79.3 kHz at tt, `signoff sim benches/ripple.toml ripple_filters`) |
+| buf_ref's loop gain at 1 Hz read 580 (55 dB) at fs_lv_hot against the guard's 60 dB (`signoff sim benches/crossings.toml stab_ref --corner fs_lv_hot`) | the pair kept only 0.24 V of V_SD there, and its output conductance took the first stage's gain down to 65, while the string load holds the second stage near 10 | MN6 20/2 lowers X1 and raises gm6, and the mirror load 6/16 keeps MIR at X1 for low offset. The loop gain is at least 1653 (64 dB) at all sixteen corners |
 
 ## Whole circuit and benches
 
@@ -100,6 +109,8 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | with the schematic of commit 3de11b6, OUT rose 41.4 mV above its final value at fs_hv_hot and 13.4 mV at ss_cold on the 1 ms ramp (`signoff sim signoff/kaulin.toml powerup --schematic --corner ss_cold,fs_hv_hot`) | the long mirror units need about 0.15 V more V_SG, so on a slow ramp the NMOS generator starts while GPN still sits on its floor and M3N is out of saturation. D4N winds up on C1, VRN overshoots once the supply lifts the floor, and the hold let go about 20 µs after NRDY, before VRN had settled. A longer hold (CH 40 × 40 µm, trial netlist) met the peak but took the power-up settling to 250 µs | a headroom sense, MRN (a replica of M3N at its own gate and source) against MRP (a copy of the MP3 diodes on GPN), pulls RD low while M3N would carry more than twice its current in saturation. RD low lifts CLAMP through MHC and blocks its discharge through MHD5, so the hold lets go only after the loop has unwound. doc/attempts/powerup_peak-3.md |
 | with the headroom sense in place (schematic of commit ca351d1), the worst PSRR at ss_cold fell to 21.8 dB near 20 to 40 kHz (`signoff sim signoff/kaulin.toml psrr --schematic --corner ss_cold`) | M3N kept only 11 mV above V_DSAT at ss_cold, so the NMOS loop had little gain left to reject the supply | the PMOS units widen from 6/20 to 10/20 per device and M3N from 4/4 to 8/4, which gives M3N 95 mV of headroom and the PSRR 37 dB. doc/attempts/psrr_worst-3.md |
 | the drift bench read OUT = 0.3 mV at −40 and −30 C at fs_hv_hot, 6062 ppm/C, in the sign-off run of commit 8435a75 | the PMOS loop oscillated at fs, 1.98 V, −40 C: the stacked NMOS units load GNP more, and C2 at 80 × 80 µm behind RZ2 left too little margin where the nfets are fast and cold | C2 is 100 × 100 µm. doc/attempts/drift-1.md |
+| a dip run of the whole circuit took 17 to 23 s of one core, so the dip-depth and brown-out rows would have added about 10 minutes to CI | 1 ms of transient at 0.5 µs largest steps | the dip starts at 300 µs, with steps of up to 5 µs, Gear integration while nothing moves, and the trapezoidal rule with trtol 0.25 from 1 µs before the dip. 5 µs trapezoidal steps left OUT ringing by up to 3 mV. A run costs about 4 s |
+| the healthy stab_ref read a second unity crossing at 63 to 84 MHz at every corner | the voltage injection's reading rises through 1 again far above the crossover, where the combined double injection stays below 0.75 | the loop-gain guards use the double injection. pm_deg is still read from the voltage injection |
 
 ## Decoder logic and flow
 
