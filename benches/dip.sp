@@ -3,7 +3,7 @@ Kaulin output through a supply dip
 
 .param code=63 vdip=1.0 tdown=1u tdip=20u tup=10u tstart=300u
 .param treturn={tstart+tdown+tdip}
-.param tstop={treturn+tup+250u}
+.param tstop={treturn+tup+260u}
 
 * power-up, then a dip to vdip at tstart: down in tdown, tdip low, back in tup
 * The slowest power-up leaves OUT within 0.05 mV of its final value 215 us after the start of
@@ -31,7 +31,9 @@ XDUT vdd 0 code0 code1 code2 code3 code4 code5 out kaulin
 * regulator input
 CLOAD out 0 10p
 
-* run 250 us past the dip, at most 5 us a step
+* run 260 us past the dip, at most 5 us a step
+* The measure needs 250 us after the end of the return as it finds it in the samples, which
+* may lie a step after the nominal end.
 * KLU solves this circuit in half the time of the default solver. A 1 us print step sets a
 * larger first step, which halves the Newton iterations of the power-up from zero.
 .options klu
