@@ -208,7 +208,7 @@ code-steps: netlist layout $(VENV)/bin/matplotlib.stamp
 	$(TABLES) code_steps $(CODE_STEPS) doc/code_steps.md
 
 # Brown-out map outside CI: dip depth against length, and the hold's threshold
-# The dip rows miss on partial dips, which makes signoff sim exit 1, so the map is written from
+# A dip that misses a row makes signoff sim exit 1, so the map is written from
 # the runs themselves, and the script stops on any run that is missing or unreadable.
 MAP := build/brownout_map
 MAP_CORES ?= 2

@@ -11,7 +11,9 @@ crossings (``make crossings`` on the schematic of the first cut).
 Case 17 came from the run of the planted faults on the drawn core
 (``signoff run signoff/kaulin.toml --only faults``). Cases 18 to 22 came from a reading of
 the signed-off circuit at power events, with runs of the project's decks on the extracted
-core; their rows are the project's own, in ``signoff/kaulin.toml``.
+core; their rows are the project's own, in ``signoff/kaulin.toml``. Cases 23 to 26 came
+from a reading of the power-event design at the edges of its events, with the dip depth and
+length, a slow brown-out and code steps swept on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -237,11 +239,11 @@ core; their rows are the project's own, in ``signoff/kaulin.toml``.
        14.6 mV. buf_ref's input pair, bulk at VDD, coupled its tail into VREF, and
        the tree's gate drive and buf_out's pair bulk carried VDD to VSEL.
      - high
-     - buf_ref takes VREF through a 0.4 MΩ RC, and the input pairs of both amplifiers
+     - buf_ref takes VREF through a 0.6 MΩ RC with 3.1 pF of MIM, and the input pairs of both amplifiers
        sit in wells filtered from VDD (2 MΩ and 20 pF in buf_ref, 1 MΩ and 3.4 pF in
        buf_out). The decoder runs from VDD through 0.4 MΩ with 12.5 pF.
-     - psrr_worst and line_step at every corner: at least 36.6 dB, at most
-       3.8 mV.
+     - psrr_worst and line_step at every corner: at least 34.1 dB, at most
+       5.2 mV, with buf_out's input filter of case 25 in place.
    * - 21
      - Full scale under mismatch at the skewed corners. At fs_hv_hot mean + 3σ of 100
        samples reaches 0.557 V, above the 0.55 V window, and at sf_lv_hot mean − 3σ lies
@@ -253,7 +255,7 @@ core; their rows are the project's own, in ``signoff/kaulin.toml``.
        capacitor to keep both loops damped and a headroom sense that holds OUT while
        the longer units starve on a slow supply. The core's share fell from 1.10 % to
        0.29 % of VREF (``make core-budget``, doc/error_budget.md).
-     - fullscale_sigma (project, 0.5 %) and fullscale_spread: 0.396 % on 40 samples in
+     - fullscale_sigma (project, 0.5 %) and fullscale_spread: 0.372 % on 40 samples in
        ``signoff run signoff/kaulin.toml``. ``make spread-long``: 0.402 % on 300
        samples. ``make spread-corners``: mean ± 3σ of 100 samples spans 0.4608 to
        0.4725 V at sf_lv_hot and 0.5341 to 0.5460 V at fs_hv_hot, inside the window at
@@ -265,6 +267,56 @@ core; their rows are the project's own, in ``signoff/kaulin.toml``.
      - The datasheet states a load range of 5 to 30 pF, where buf_out keeps at least
        48.5° at tt, ss_cold and ff_hot (``make load-range``, doc/load_range.md), and
        gives the margin from 5 to 100 pF.
-     - pm_out_30pf at every corner: at least 48.5° (ff_hot) in
+     - pm_out_30pf at every corner: at least 48.8° (ff_hot) in
        ``signoff run signoff/kaulin.toml``. The nulling short of buf_out planted against
        it is caught at four corners.
+   * - 23
+     - Partial supply dips. A dip deep enough to starve the core but not deep enough to
+       trip the hold left OUT far above its set-point when VDD returned. 100 µs dips at
+       code 63 gave +34.0 mV at tt (1.400 V), +24.9 mV at ff_hot (1.300 V), +33.8 mV at
+       sf_lv_hot (1.300 V) and +32.4 mV at fs_hv_hot (1.250 V), and 20 µs dips up to
+       +40.8 mV at ff_hot (1.275 V). In the dip the PMOS mirror leaves M3N too little
+       V_DS, the NMOS loop winds D4N up on C1, and on the return VRN overshoots. The
+       headroom sense RD tripped only after 100 to 140 mV of windup.
+     - high
+     - The saturation sense MTS (gate D4N, source GPN, a few nA below M3N's density)
+       holds OUT from the onset of the windup, with 39 to 73 mV of hysteresis in the
+       supply, and the bound MBD, gated by RD and SAT together, stops D4N some 50 to
+       90 mV above its working point while OUT is held. The hold trips at 1.35 to
+       1.54 V and releases at 1.42 to 1.58 V by corner (``make brownout-map``).
+     - dip_depth_peak and dip_depth_recover (100 µs) and the 20 µs pair, 1.000 to
+       1.600 V in 25 mV steps, and brownout_peak and brownout_recover, every corner:
+       at most 6.11 mV above the level before the dip (fs_hv_hot, 1.375 V, 100 µs) and 4.22 mV for 20 µs, back within 96.5 µs; brown-outs at most 2.06 mV. The planted ``tests/faults/core_d4n_unbound.patch`` (MBD left out)
+       is aimed at dip_depth_peak: FAULTFIG.
+   * - 24
+     - The stability benches accepted a broken working point. With buf_out's Miller
+       capacitor ten times too small, every DC solver failed at ff_hot, the transient
+       fallback landed on an oscillating buffer with a loop gain of 1.14 at 1 Hz, and
+       pm_out read 151.7°.
+     - high
+     - The phase-margin measure refuses a loop gain below 60 dB at 1 Hz and a second
+       unity crossing (both read from a double injection), and stab_out and stab_ref
+       record OUT − VSEL (VTOP − VREF) and HOLD at their working point and refuse a
+       buffer more than 1 mV off its input or a HOLD above 0.1 V. buf_ref's loop gain
+       was 55 dB at fs_lv_hot, so its second stage was widened (MN6 20/2, mirror load
+       6/16): at least 64 dB at all sixteen corners.
+     - pm_out and pm_ref with the guards; tests of ``scripts/measure.py`` with a loop
+       gain of 1.14, two crossings and an op.dat without the new columns, each of which
+       must fail; the planted Miller fault fails pm_out at all five corners (see case 17).
+   * - 25
+     - Set-point steps overshot. After power-up, the code steps 2 → 63 and 32 → 63
+       overshot the new set-point by 12.8 and 7.0 mV at tt and 41.2 and 22.8 mV at
+       ff_hot.
+     - medium
+     - A low-pass of about 1.6 µs (0.1 MΩ, 15 pF of MIM) between the tree and buf_out's
+       input pair keeps buf_out out of slew on a step.
+     - code_step_overshoot and code_step_settle, every corner: at most 0.01 mV above the new set-point, settled within 17.0 µs (63 → 2 at fs_hv_hot).
+   * - 26
+     - After each hold release OUT rises from VSS to its set-point in a few µs, and the
+       datasheet did not say how fast.
+     - medium
+     - The datasheet gives the largest slope of OUT after a release, from the dip and
+       power-up benches, which print it as release_slope_v_us. The ramp is left as it
+       is, because a regulator sees a rising set-point, never one above its value.
+     - release_slope_v_us of the dip and powerup benches: at most 0.15 V/µs at the
+       five corners in ``signoff run signoff/kaulin.toml``.

@@ -11,7 +11,7 @@ threshold generator whose temperature slopes cancel. A unity-gain Miller amplifi
 (buf_ref) copies VREF onto the top of a 64-segment res_high_po string, an NMOS
 pass-transistor tree picks the tap that the code selects, and a second Miller amplifier
 (buf_out), compensated for 10 pF, drives OUT. The core is drawn in Magic, with its mirrors
-in common-centroid rows, and its layout is 379.9 × 400.8 µm. The amplifiers, the string,
+in common-centroid rows, and its layout is 379.9 × 403.2 µm. The amplifiers, the string,
 the tree and the code decoder are schematics. Every output is untrimmed.
 
 ## Ports
@@ -55,17 +55,15 @@ scale moves most with the process skew.
 Connect VDD and VSS, tie each code pin to VSS or VDD, and connect OUT to the regulator's
 input. While the supply comes up, OUT is held at VSS until both threshold generators of
 the core are in range and VREF has settled, and it then rises once to its set-point. On
-10 µs and 1 ms supply ramps at codes 2, 32 and 63, OUT never stands more than 6.3 mV
+10 µs and 1 ms supply ramps at codes 2, 32 and 63, OUT never stands more than 6.2 mV
 above its final value, and it lies within 1 % of that value (1 LSB at code 2) at most
-145 µs after the end of the ramp (see the power-up curves). Your regulator can
+151 µs after the end of the ramp (see the power-up curves). Your regulator can
 therefore follow OUT from the start, because the set-point that it sees is never high.
 
-If the supply dips far enough for either generator to leave its range, OUT is held at VSS
-again and rises once the generators are back. After a dip from the corner's supply to
-1.0 V for 20 µs, OUT stands at most 0.7 mV above its value before the dip and is
-back within 1 % after at most 115 µs. A step of the supply between 1.62 and 1.98 V in
-1 µs moves OUT by at most 3.8 mV, and supply ripple from 10 Hz to 10 MHz reaches OUT
-attenuated by at least 36.6 dB.
+If the supply dips far enough to starve the core, OUT is held at VSS again and rises once
+the supply is back and the core has settled, as the section on brown-outs below gives. A
+step of the supply between 1.62 and 1.98 V in 1 µs moves OUT by at most 5.2 mV, and supply
+ripple from 10 Hz to 10 MHz reaches OUT attenuated by at least 34.1 dB.
 
 Full scale is untrimmed. It lies within 1.2 % of 504 mV at tt, ss_cold and ff_hot, and
 moves with the process skew to 0.467 V at sf and 0.540 V at fs. OUT follows the code on
@@ -79,7 +77,7 @@ samples at each skewed corner, mean ± 3σ spans 0.461 to 0.473 V at sf_lv_hot a
 Codes 0 and 1 lie outside the range that is characterised. buf_out recovers slowly from
 them, and in a stepped run during the design code 2 read 0.59 mV low right after codes 0
 and 1 (doc/design_notes.md). The code is meant as a static pin. If you change it while
-Kaulin runs, OUT settles at the new set-point within 14 µs, as the section on code changes
+Kaulin runs, OUT settles at the new set-point within 17 µs, as the section on code changes
 below gives.
 
 ## Load range
@@ -110,6 +108,41 @@ crossings of benches/crossings.toml it is at least 48.4° into 30 pF, at ff_hot_
 (`signoff sim benches/crossings.toml stab_out --at cload=3e-11` at those corners).
 
 ![Phase margin of buf_out against load](pm_load.png)
+
+## Brown-outs
+
+The core watches its own headroom. While the PMOS mirror leaves M3N too little V_DS, or
+either threshold generator is out of range, the core raises HOLD, and buf_out holds OUT at
+VSS. The hold has hysteresis in the supply, so a supply that sits at the threshold cannot
+toggle it, and it releases only after the supply is back and the core has settled. A bound
+stops the NMOS loop's error node D4N from winding up while OUT is held, so the core is back
+at its working point soon after the supply.
+
+| Corner | Hold trips below (V) | Hold releases above (V) | Hysteresis (mV) |
+|---|---|---|---|
+| tt | 1.479 | 1.525 | 45.9 |
+| ss_cold | 1.540 | 1.579 | 39.2 |
+| ff_hot | 1.395 | 1.455 | 60.1 |
+| sf_lv_hot | 1.405 | 1.453 | 48.4 |
+| fs_hv_hot | 1.350 | 1.424 | 73.5 |
+
+The levels come from the hold_threshold bench (`signoff sim benches/hold_threshold.toml
+hold_threshold` at the five corners, extracted core), which ramps VDD from the corner's value
+down to 1.0 V in 1 ms and back in 1 ms and reads VDD where HOLD rises and falls. The release
+level includes the hold's delay after the supply is back, so on a faster return the supply
+stands higher when OUT is released.
+
+A dip from the corner's supply to any level from 1.0 to 1.6 V, 20 or 100 µs long, leaves OUT
+at most 6.11 mV above its value before the dip (fs_hv_hot, 1.375 V, 100 µs), and OUT is
+back within 1 % at most 96.5 µs after the dip ends. A slow brown-out, 100 µs down to 1.0 to
+1.6 V, 100 µs there and 100 µs back, leaves OUT at most 2.06 mV above its value (ff_hot,
+1.2 V). The table of electrical characteristics gives each corner. Dips that stay above the
+trip level lift OUT by a few mV at the hot corners, because M3N's current falls with its V_DS
+even in saturation and the loop raises D4N by a few mV to make up for it.
+
+After the hold releases, OUT rises from VSS to its set-point at up to 0.15 V/µs, after a
+dip as after power-up (release_slope_v_us of the dip, dip_depth, brownout and powerup benches
+in the sign-off run). Your regulator sees its set-point rise once, never above its value.
 
 ## Code changes
 
@@ -173,38 +206,47 @@ as the sign-off at tt, ss_cold and ff_hot, to every printed digit.
 
 Each value is at full-scale code (63) unless the figure says otherwise. Mismatch rows
 use fixed seeds at tt. Limits are the specification's, except the overshoot row, the
-six rows of power events and the phase margin into 30 pF, which are the project's own. The power-up and dip rows give the
+rows of power events, dip depth, brown-out and code steps and the phase margin into 30 pF,
+which are the project's own. The power-up and dip rows give the
 worst case over their codes and ramps at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_lv_hot | fs_hv_hot | Run, bench |
 |---|---|---|---|---|---|---|---|
-| Supply current (µA) | ≤ 40 | 28.3 | | | | | sign-off, supply |
-| Full-scale drift, box method, −40 to 125 C (ppm/C) | ≤ 200 (stretch 100) | 12.2 | 34.4 | 32.0 | 38.1 | 14.0 | sign-off, drift |
-| DNL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 0.5 | 0.026 | | | | | sign-off, linearity |
-| INL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 1 | 0.089 | | | | | sign-off, linearity |
+| Supply current (µA) | ≤ 40 | 28.4 | | | | | sign-off, supply |
+| Full-scale drift, box method, −40 to 125 C (ppm/C) | ≤ 200 (stretch 100) | 12.2 | 34.5 | 31.5 | 38.4 | 13.5 | sign-off, drift |
+| DNL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 0.5 | 0.029 | | | | | sign-off, linearity |
+| INL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 1 | 0.068 | | | | | sign-off, linearity |
 | DNL and INL without mismatch (LSB) | | 0.0004, 0.0008 | | | | | curves, linearity |
-| Full-scale sigma over mean, 40 mismatch samples | ≤ 1.333 % (project ≤ 0.5 %) | 0.396 % | | | | | sign-off, spread |
-| PSRR at 1 kHz (dB) | ≥ 26 | 48.8 | 45.7 | 51.7 | 50.3 | 51.1 | sign-off, psrr |
-| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.6 | 37.5 | 36.7 | 36.6 | 37.0 | sign-off, psrr |
-| Output buffer phase margin into 10 pF (°) | ≥ 55 | 75.3 | 80.5 | 68.2 | 70.9 | 72.4 | sign-off, stab_out |
-| Output buffer phase margin into 30 pF (°) | ≥ 45 | 55.9 | 61.3 | 48.5 | 51.6 | 52.8 | load row, stab_out |
-| Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 100.3 | 122.0 | 104.2 | 123.4 | 123.4 | sign-off, startup |
-| Start-up overshoot of OUT (%) | ≤ 5 | 0.11 | 0.05 | 0.07 | 0.05 | 0.05 | sign-off, startup |
-| Power-up peak of OUT above its final value, codes 2, 32 and 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.58 | 6.27 | 0.56 | 1.69 | 0.46 | sign-off, powerup |
-| Power-up settling within 1 % (1 LSB at code 2) from the ramp's end, same cases (µs) | ≤ 200 | 100.8 | 130.5 | 97.8 | 122.2 | 144.9 | sign-off, powerup |
-| Dip peak of OUT above its value before a dip to 1.0 V, codes 2 and 63 (mV) | ≤ 8 | 0.57 | 0.67 | 0.34 | 0.32 | 0.26 | sign-off, dip |
-| Dip recovery within 1 % from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 63.3 | 64.2 | 69.4 | 74.7 | 114.4 | sign-off, dip |
-| Largest move of OUT for supply steps between 1.62 and 1.98 V in 1 µs (mV) | ≤ 8 | 3.2 | 3.7 | 3.0 | 3.1 | 2.8 | sign-off, line_step |
-| Worst error at codes 2, 32 and 63 (% of 504 mV) | ≤ 2 | 0.113 | | | | | sign-off, function |
-| Codes 2 and 32 against the line from zero to code 63 (LSB) | ≤ 1 | 0.0011 | 0.0009 | 0.0088 | 0.0101 | 0.0490 | sign-off, function |
-| Full-scale output (V) | 0.45 to 0.55 | 0.5046 | 0.5100 | 0.5051 | 0.4669 | 0.5403 | sign-off, function |
-| Reference buffer phase margin (°) | ≥ 45 | 69.9 | 73.8 | 65.0 | 68.5 | 68.0 | sign-off, stab_ref |
-| Core loop ringing after a 20 nA step (%) | ≤ 23 | 7.9 | 12.1 | 11.1 | 7.4 | 6.4 | sign-off, stab_core |
-| Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 53.5, 0 | 89.8, 0 | 38.9, 0 | 67.2, 0 | 43.0, 0 | sign-off, startup_core |
-| Full-scale sigma over mean, model | ≤ 1.333 % | 0.420 % | | | | | model, model bench |
-| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.061 | | | | | model and sign-off, goal model_sigma_error |
-| Full-scale sigma over mean, 300 mismatch samples | | 0.402 % | | | | | long spread, spread |
-| Offset sigma of buf_ref and of buf_out (mV) | | 1.16, 1.00 | | | | | model, model bench |
+| Full-scale sigma over mean, 40 mismatch samples | ≤ 1.333 % (project ≤ 0.5 %) | 0.372 % | | | | | sign-off, spread |
+| PSRR at 1 kHz (dB) | ≥ 26 | 48.0 | 45.0 | 50.7 | 49.1 | 50.1 | sign-off, psrr |
+| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.2 | 34.1 | 36.0 | 36.1 | 37.9 | sign-off, psrr |
+| Output buffer phase margin into 10 pF (°) | ≥ 55 | 75.6 | 80.9 | 68.6 | 71.3 | 72.7 | sign-off, stab_out |
+| Output buffer phase margin into 30 pF (°) | ≥ 45 | 56.2 | 61.7 | 48.8 | 51.9 | 53.2 | load row, stab_out |
+| Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 101.0 | 123.1 | 106.5 | 124.2 | 129.3 | sign-off, startup |
+| Start-up overshoot of OUT (%) | ≤ 5 | 0.13 | 0.06 | 0.08 | 0.07 | 0.05 | sign-off, startup |
+| Power-up peak of OUT above its final value, codes 2, 32 and 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.71 | 6.20 | 0.58 | 0.63 | 0.64 | sign-off, powerup |
+| Power-up settling within 1 % (1 LSB at code 2) from the ramp's end, same cases (µs) | ≤ 200 | 104.4 | 132.7 | 101.3 | 124.4 | 150.7 | sign-off, powerup |
+| Dip peak of OUT above its value before a dip to 1.0 V, codes 2 and 63 (mV) | ≤ 8 | 0.35 | 0.17 | 0.21 | 0.16 | 0.09 | sign-off, dip |
+| Dip recovery within 1 % from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 75.4 | 87.3 | 79.0 | 82.6 | 128.0 | sign-off, dip |
+| Peak of OUT above its value before a dip to 1.000 to 1.600 V (25 mV steps), 100 µs, code 63 (mV) | ≤ 8 | 3.67 | 1.67 | 5.92 | 3.06 | 6.11 | sign-off, dip_depth |
+| Recovery within 1 % after the same dips (µs) | ≤ 200 | 66.5 | 71.4 | 74.7 | 74.3 | 96.5 | sign-off, dip_depth |
+| Peak of OUT above its value before the same dips, 20 µs (mV) | ≤ 8 | 2.62 | 1.36 | 4.21 | 2.36 | 4.22 | sign-off, dip_depth |
+| Recovery within 1 % after the 20 µs dips (µs) | ≤ 200 | 65.0 | 69.9 | 74.6 | 73.6 | 96.4 | sign-off, dip_depth |
+| Peak of OUT above its value before a slow brown-out to 1.0 to 1.6 V (50 mV steps, 100 µs down, there and back) (mV) | ≤ 8 | 1.50 | 0.50 | 2.06 | 0.74 | 2.02 | sign-off, brownout |
+| Recovery within 1 % after the brown-out (µs) | ≤ 200 | 14.8 | 39.4 | 3.2 | 38.4 | 21.9 | sign-off, brownout |
+| Overshoot of OUT above its new set-point, steps 2 → 63, 32 → 63, 2 → 32 (mV) | ≤ 8 | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 | sign-off, set_point_step |
+| Settling within half an LSB after those steps and the same down (µs) | ≤ 20 | 11.8 | 13.5 | 10.9 | 13.9 | 17.0 | sign-off, set_point_step |
+| Largest move of OUT for supply steps between 1.62 and 1.98 V in 1 µs (mV) | ≤ 8 | 5.1 | 5.2 | 5.2 | 5.0 | 4.6 | sign-off, line_step |
+| Worst error at codes 2, 32 and 63 (% of 504 mV) | ≤ 2 | 0.130 | | | | | sign-off, function |
+| Codes 2 and 32 against the line from zero to code 63 (LSB) | ≤ 1 | 0.0011 | 0.0010 | 0.0085 | 0.0101 | 0.0490 | sign-off, function |
+| Full-scale output (V) | 0.45 to 0.55 | 0.5047 | 0.5101 | 0.5051 | 0.4669 | 0.5404 | sign-off, function |
+| Reference buffer phase margin (°) | ≥ 45 | 65.6 | 68.6 | 61.8 | 63.8 | 63.8 | sign-off, stab_ref |
+| Core loop ringing after a 20 nA step (%) | ≤ 23 | 7.7 | 11.3 | 11.0 | 7.3 | 6.3 | sign-off, stab_core |
+| Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 52.9, 0 | 92.7, 0 | 34.5, 0 | 64.7, 0 | 40.6, 0 | sign-off, startup_core |
+| Full-scale sigma over mean, model | ≤ 1.333 % | 0.412 % | | | | | model, model bench |
+| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.107 | | | | | model and sign-off, goal model_sigma_error |
+| Full-scale sigma over mean, 300 mismatch samples, circuit before the brown-out hold | | 0.402 % | | | | | long spread, spread |
+| Offset sigma of buf_ref and of buf_out (mV) | | 1.08, 1.00 | | | | | model, model bench |
 | Sigma of the string INL, largest over codes (LSB) | | 0.032 at code 32 | | | | | model, model bench |
 | Full-scale drift, model (ppm/C) | | 12.0 | | | | | model, model bench |
 | Output noise density at 1 kHz, estimate from .noise (nV/√Hz) | | 480 | | | | | model, model bench |
@@ -358,7 +400,7 @@ that grows with its current, so the 0.1 to 10 Hz figure may read low by the resi
 
 ![Reference core layout](vref_core_layout.png)
 
-The reference core as `make layout` draws it from layout/vref_core.tcl, 379.9 × 400.8 µm,
+The reference core as `make layout` draws it from layout/vref_core.tcl, 379.9 × 403.2 µm,
 with its mirrors in common-centroid row pairs and its resistors in one interleaved array.
 `make figures` redraws the picture with `make picture`.
 
