@@ -197,10 +197,11 @@ length, a slow brown-out and code steps swept on the extracted core.
      - buf_out keeps its margin and is not weakened to catch the short, which stays
        listed as not caught. A second slip in the same compensation, CC typed with
        L = 4.2 for 42 µm, stands beside it as the circuit fault on pm_out.
-     - ``tests/faults/bout_cc_small.patch``, caught by pm_out (0 to 4.2° at five
-       corners); ``tests/faults/bout_nulling_short.patch``, listed in
-       signoff/pending against pm_out, and caught by pm_out_30pf (37.7 to 42.9° at
-       four corners of five, 45.7° at ss_cold).
+     - ``tests/faults/bout_cc_small.patch``, caught by pm_out at all five corners
+       (0 to 6.1° at three, and the working point refused at sf_lv_hot and fs_hv_hot);
+       ``tests/faults/bout_nulling_short.patch``, listed in signoff/pending against
+       pm_out, and caught by pm_out_30pf (38.2 to 43.2° at four corners of five,
+       46.2° at ss_cold).
    * - 18
      - Power-up at low codes. On a 10 µs ramp OUT at code 2 (16 mV) rose to 426 mV at
        tt and 490 mV at ss_cold before it settled, at code 32 to 428 mV against

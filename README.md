@@ -135,19 +135,18 @@ the present circuit.
 
 Five planted faults are caught: an input pair of buf_ref typed ten times too small
 (model_spread reads 1.99 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
-(pm_out reads 0° at tt and sf_lv_hot and 3.5° at ss_cold, and the measurement refuses the
-working point at ff_hot, where OUT − VSEL is 85.3 mV and the loop gain 1.16 at 1 Hz, and at
-fs_hv_hot, where OUT − VSEL is −10.4 mV, in `signoff sim signoff/kaulin.toml stab_out` at the
-five corners with `tests/faults/bout_cc_small.patch` applied), buf_out's nulling resistor
+(pm_out reads 0° at tt and ff_hot and 6.1° at ss_cold, and the measurement refuses the
+working point at sf_lv_hot and fs_hv_hot, where OUT − VSEL is 58.6 and 56.4 mV, in the fault
+run of `signoff run signoff/kaulin.toml`, so pm_out fails at all five corners), buf_out's nulling resistor
 shorted, aimed at the 30 pF row
-(pm_out_30pf reads 42.9° at tt, 37.7° at ff_hot, 41.0° at sf_lv_hot and 40.9° at
-fs_hv_hot, and 45.7° at ss_cold), a swapped S3 and SN3 in the decoder's RTL (65 failures
+(pm_out_30pf reads 43.2° at tt, 38.2° at ff_hot, 41.4° at sf_lv_hot and 41.4° at
+fs_hv_hot, and 46.2° at ss_cold), a swapped S3 and SN3 in the decoder's RTL (65 failures
 of the logic bench), and a common-centroid unit of the core layout wired to the wrong
 device (lvs of `signoff/vref_core.toml`).
 
 Items that are not met are listed in `signoff/pending`, which CI prints. Two planted
 faults are not caught and are listed there as misses. Without buf_out's nulling resistor
-the phase margin into 10 pF stays above 55° (60.0° at tt, 55.2° at ff_hot), so pm_out
+the phase margin into 10 pF stays above 55° (60.4° at tt, 55.7° at ff_hot), so pm_out
 misses the short that the 30 pF row catches. With the start-up release
 and the PMOS sense of the core blind to V_Gp (`tests/faults/release_blind_vgp.patch`),
 OUT still rises at most 0.58 mV in the dip, because the NMOS sense falls in the dip as well

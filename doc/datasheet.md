@@ -146,22 +146,21 @@ in the sign-off run). Your regulator sees its set-point rise once, never above i
 
 ## Code changes
 
-If you step the code while Kaulin runs, OUT moves to the new set-point and settles within
-half an LSB (4 mV) of its final value after at most 3.2 µs on an upward step and 13.5 µs on
-a downward one. An upward step overshoots the new set-point, by up to 41.2 mV at ff_hot on
-a step from code 2 to 63 (9.2 % of the step at most, from 32 to 63), 12.8 mV at tt and
-0.4 mV at ss_cold. A downward step comes down on its new set-point with at most 0.7 mV
-below it. A regulator that follows OUT sees the overshoot of an upward step until OUT has
-settled, for 3.2 µs at most.
+If you step the code while Kaulin runs, OUT moves to the new set-point without passing it.
+A low-pass of about 1.6 µs between the tap tree and buf_out's input keeps buf_out out of
+slew, so an upward step comes up on its new set-point, at most 0.01 mV beyond it at any of
+the five corners. OUT settles within half an LSB (4 mV) of its final value after at most
+11.3 µs on an upward step and 13.5 µs on a downward one at tt, ss_cold and ff_hot, and
+17.0 µs at worst over the five corners (63 to 2 at fs_hv_hot, the code-step rows).
 
 | Step | Settling, tt (µs) | Overshoot, tt (mV, %) | Settling, ss_cold (µs) | Overshoot, ss_cold (mV, %) | Settling, ff_hot (µs) | Overshoot, ff_hot (mV, %) |
 |---|---|---|---|---|---|---|
-| 2 to 63 | 3.04 | 12.75, 2.61 | 2.78 | 0.35, 0.07 | 3.20 | 41.22, 8.43 |
-| 32 to 63 | 1.86 | 7.03, 2.83 | 1.61 | 0.00, 0.00 | 2.02 | 22.81, 9.18 |
-| 2 to 32 | 1.97 | 5.22, 2.17 | 1.77 | 0.00, 0.00 | 2.26 | 17.51, 7.28 |
-| 63 to 2 | 11.85 | 0.00, 0.00 | 13.50 | 0.00, 0.00 | 11.00 | 0.00, 0.00 |
-| 63 to 32 | 5.12 | 0.00, 0.00 | 6.15 | 0.00, 0.00 | 4.06 | 0.73, 0.29 |
-| 32 to 2 | 6.77 | 0.00, 0.00 | 7.29 | 0.00, 0.00 | 7.06 | 0.00, 0.00 |
+| 2 to 63 | 8.90 | 0.00, 0.00 | 11.25 | 0.00, 0.00 | 7.35 | 0.00, 0.00 |
+| 32 to 63 | 7.64 | 0.00, 0.00 | 9.74 | 0.00, 0.00 | 6.34 | 0.00, 0.00 |
+| 2 to 32 | 9.42 | 0.00, 0.00 | 11.32 | 0.00, 0.00 | 7.77 | 0.00, 0.00 |
+| 63 to 2 | 11.76 | 0.00, 0.00 | 13.47 | 0.00, 0.00 | 10.88 | 0.00, 0.00 |
+| 63 to 32 | 9.53 | 0.00, 0.00 | 11.47 | 0.00, 0.00 | 7.90 | 0.00, 0.00 |
+| 32 to 2 | 8.79 | 0.00, 0.00 | 9.86 | 0.01, 0.00 | 8.50 | 0.00, 0.00 |
 
 Each figure comes from the code_step bench (benches/code_step.sp) on the extracted core,
 which `make code-steps` runs once for each step with `signoff sim benches/code_step.toml
@@ -409,14 +408,14 @@ with its mirrors in common-centroid row pairs and its resistors in one interleav
 The sign-off plants six slips in copies of the design and checks that a row catches
 each, one of them against two rows. Five are caught: an input pair of buf_ref typed ten
 times too small (model_spread), the Miller capacitor of buf_out typed with L = 4.2 for
-42 µm (pm_out), buf_out's nulling resistor shorted (pm_out_30pf, 37.7° at ff_hot), a
+42 µm (pm_out), buf_out's nulling resistor shorted (pm_out_30pf, 38.2° at ff_hot), a
 swapped S3 and SN3 in the decoder's RTL (logic_bench), and a common-centroid unit of the
 core layout wired to the wrong device (lvs of signoff/vref_core.toml). Two are not caught
 by the row that they aim at. They stand in signoff/pending, which CI prints.
 
 | Item | State | Reason |
 |---|---|---|
-| Planted short of buf_out's nulling resistor, against pm_out | not caught | with the resistor shorted, the output buffer phase margin into 10 pF still reads 60.0° at tt, 62.4° at ss_cold, 55.2° at ff_hot, 58.3° at sf_lv_hot and 58.2° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it. The margin into 30 pF falls to 37.7° at ff_hot, and pm_out_30pf catches the short |
+| Planted short of buf_out's nulling resistor, against pm_out | not caught | with the resistor shorted, the output buffer phase margin into 10 pF still reads 60.4° at tt, 62.9° at ss_cold, 55.7° at ff_hot, 58.8° at sf_lv_hot and 58.7° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it. The margin into 30 pF falls to 38.2° at ff_hot, and pm_out_30pf catches the short |
 | Planted start-up release and PMOS sense blind to V_Gp | not caught | with MSD2 on GNP and PRDY comparing the NMOS current with a GNP copy, the dip peak reads at most 0.58 mV (tt, code 63) against 8 mV. The NMOS sense falls in the dip as well, and HOLD keeps OUT at VSS until about 21 µs after the NMOS generator is back, by when V_Gp has returned. The hold is not shortened to catch it |
 
 The core budget also records two targets of the design plan that the core misses,
