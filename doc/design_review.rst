@@ -284,11 +284,12 @@ length, a slow brown-out and code steps swept on the extracted core.
        holds OUT from the onset of the windup, with 39 to 73 mV of hysteresis in the
        supply, and the bound MBD, gated by RD and SAT together, stops D4N some 50 to
        90 mV above its working point while OUT is held. The hold trips at 1.35 to
-       1.54 V and releases at 1.42 to 1.58 V by corner (``make brownout-map``).
+       1.54 V and releases at 1.42 to 1.58 V by corner (hold_threshold bench).
      - dip_depth_peak and dip_depth_recover (100 µs) and the 20 µs pair, 1.000 to
        1.600 V in 25 mV steps, and brownout_peak and brownout_recover, every corner:
        at most 6.11 mV above the level before the dip (fs_hv_hot, 1.375 V, 100 µs) and 4.22 mV for 20 µs, back within 96.5 µs; brown-outs at most 2.06 mV. The planted ``tests/faults/core_d4n_unbound.patch`` (MBD left out)
-       is aimed at dip_depth_peak: FAULTFIG.
+       is aimed at dip_depth_peak and not caught (at most 6.13 mV,
+       as with the bound), and is listed in signoff/pending.
    * - 24
      - The stability benches accepted a broken working point. With buf_out's Miller
        capacitor ten times too small, every DC solver failed at ff_hot, the transient

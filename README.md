@@ -144,13 +144,16 @@ fs_hv_hot, and 46.2° at ss_cold), a swapped S3 and SN3 in the decoder's RTL (65
 of the logic bench), and a common-centroid unit of the core layout wired to the wrong
 device (lvs of `signoff/vref_core.toml`).
 
-Items that are not met are listed in `signoff/pending`, which CI prints. Two planted
+Items that are not met are listed in `signoff/pending`, which CI prints. Three planted
 faults are not caught and are listed there as misses. Without buf_out's nulling resistor
 the phase margin into 10 pF stays above 55° (60.4° at tt, 55.7° at ff_hot), so pm_out
 misses the short that the 30 pF row catches. With the start-up release
 and the PMOS sense of the core blind to V_Gp (`tests/faults/release_blind_vgp.patch`),
 OUT still rises at most 0.58 mV in the dip, because the NMOS sense falls in the dip as well
-and the hold outlasts the slow return of V_Gp.
+and the hold outlasts the slow return of V_Gp. With the bound of D4N left out
+(`tests/faults/core_d4n_unbound.patch`), dip_depth_peak reads as with it (at most 6.13 mV at
+fs_hv_hot), because the saturation sense holds OUT from the onset of the windup and the
+hold's release outlasts the unwinding of D4N.
 
 ![OUT against code at tt](doc/transfer_tt.png)
 
