@@ -198,7 +198,9 @@ length, a slow brown-out and code steps swept on the extracted core.
        listed as not caught. A second slip in the same compensation, CC typed with
        L = 4.2 for 42 µm, stands beside it as the circuit fault on pm_out.
      - ``tests/faults/bout_cc_small.patch``, caught by pm_out at all five corners
-       (0 to 6.1° at three, and the working point refused at sf_lv_hot and fs_hv_hot);
+       (0 to 6.1° at three, and the working point refused at sf_lv_hot and fs_hv_hot),
+       which signoff reports as an error of the row and so as not caught, listed in
+       signoff/pending as a tool item;
        ``tests/faults/bout_nulling_short.patch``, listed in signoff/pending against
        pm_out, and caught by pm_out_30pf (38.2 to 43.2° at four corners of five,
        46.2° at ss_cold).

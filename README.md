@@ -137,7 +137,9 @@ Five planted faults are caught: an input pair of buf_ref typed ten times too sma
 (model_spread reads 1.99 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
 (pm_out reads 0° at tt and ff_hot and 6.1° at ss_cold, and the measurement refuses the
 working point at sf_lv_hot and fs_hv_hot, where OUT − VSEL is 58.6 and 56.4 mV, in the fault
-run of `signoff run signoff/kaulin.toml`, so pm_out fails at all five corners), buf_out's nulling resistor
+run of `signoff run signoff/kaulin.toml`, so pm_out fails at all five corners, though
+signoff reports the row as an error and the fault as not caught, which `signoff/pending`
+lists with a reason that starts with 'tool:'), buf_out's nulling resistor
 shorted, aimed at the 30 pF row
 (pm_out_30pf reads 43.2° at tt, 38.2° at ff_hot, 41.4° at sf_lv_hot and 41.4° at
 fs_hv_hot, and 46.2° at ss_cold), a swapped S3 and SN3 in the decoder's RTL (65 failures
