@@ -233,7 +233,7 @@ length, a slow brown-out and code steps swept on the extracted core.
      - dip_peak and dip_recover at codes 2 and 63, every corner: at most 0.67 mV
        above the level before the dip, back within 115 µs. The planted
        ``tests/faults/release_blind_vgp.patch`` (PRDY and the release on GNP again)
-       is aimed at dip_peak but not caught. With it dip_peak reads at most 0.58 mV,
+       is aimed at dip_peak but not caught. With it dip_peak reads at most 0.34 mV,
        because NRDY falls in the dip too and HOLD outlasts the slow return of V_Gp.
        It is listed in signoff/pending.
    * - 20

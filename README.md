@@ -133,7 +133,7 @@ run of the whole circuit before the brown-out hold and the input filters were ad
 spread-long`, 0.402 %), the model lies 2.5 % high. `make spread-long` was not run again on
 the present circuit.
 
-Five planted faults are caught: an input pair of buf_ref typed ten times too small
+Five planted faults fail their rows: an input pair of buf_ref typed ten times too small
 (model_spread reads 1.99 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
 (pm_out reads 0° at tt and ff_hot and 6.1° at ss_cold, and the measurement refuses the
 working point at sf_lv_hot and fs_hv_hot, where OUT − VSEL is 58.6 and 56.4 mV, in the fault
@@ -151,7 +151,7 @@ faults are not caught and are listed there as misses. Without buf_out's nulling 
 the phase margin into 10 pF stays above 55° (60.4° at tt, 55.7° at ff_hot), so pm_out
 misses the short that the 30 pF row catches. With the start-up release
 and the PMOS sense of the core blind to V_Gp (`tests/faults/release_blind_vgp.patch`),
-OUT still rises at most 0.58 mV in the dip, because the NMOS sense falls in the dip as well
+OUT still rises at most 0.34 mV in the dip, because the NMOS sense falls in the dip as well
 and the hold outlasts the slow return of V_Gp. With the bound of D4N left out
 (`tests/faults/core_d4n_unbound.patch`), dip_depth_peak reads as with it (at most 6.13 mV at
 fs_hv_hot), because the saturation sense holds OUT from the onset of the windup and the

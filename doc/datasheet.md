@@ -406,18 +406,18 @@ with its mirrors in common-centroid row pairs and its resistors in one interleav
 ## Not met
 
 The sign-off plants seven slips in copies of the design and checks that a row catches
-each, one of them against two rows. Five are caught: an input pair of buf_ref typed ten
-times too small (model_spread), the Miller capacitor of buf_out typed with L = 4.2 for
-42 µm (pm_out), buf_out's nulling resistor shorted (pm_out_30pf, 38.2° at ff_hot), a
+each, one of them against two rows. Four are caught: an input pair of buf_ref typed ten
+times too small (model_spread), buf_out's nulling resistor shorted (pm_out_30pf, 38.2° at ff_hot), a
 swapped S3 and SN3 in the decoder's RTL (logic_bench), and a common-centroid unit of the
-core layout wired to the wrong device (lvs of signoff/vref_core.toml). Three are not caught
-by the row that they aim at. They stand in signoff/pending, which CI prints.
+core layout wired to the wrong device (lvs of signoff/vref_core.toml). Four are reported
+as not caught by the row that they aim at. They stand in signoff/pending, which CI prints.
 
 | Item | State | Reason |
 |---|---|---|
 | Planted short of buf_out's nulling resistor, against pm_out | not caught | with the resistor shorted, the output buffer phase margin into 10 pF still reads 60.4° at tt, 62.9° at ss_cold, 55.7° at ff_hot, 58.8° at sf_lv_hot and 58.7° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it. The margin into 30 pF falls to 38.2° at ff_hot, and pm_out_30pf catches the short |
-| Planted start-up release and PMOS sense blind to V_Gp | not caught | with MSD2 on GNP and PRDY comparing the NMOS current with a GNP copy, the dip peak reads at most 0.58 mV (tt, code 63) against 8 mV. The NMOS sense falls in the dip as well, and HOLD keeps OUT at VSS until about 21 µs after the NMOS generator is back, by when V_Gp has returned. The hold is not shortened to catch it |
+| Planted start-up release and PMOS sense blind to V_Gp | not caught | with MSD2 on GNP and PRDY comparing the NMOS current with a GNP copy, the dip peak reads at most 0.34 mV (tt, code 63) against 8 mV. The NMOS sense falls in the dip as well, and HOLD keeps OUT at VSS until about 21 µs after the NMOS generator is back, by when V_Gp has returned. The hold is not shortened to catch it |
 | Planted core without the bound of D4N | not caught | with MBD left out, the dip-depth peak reads as with it, at most 6.13 mV (fs_hv_hot) against 8 mV, because the saturation sense holds OUT from the onset of the windup and the hold's release outlasts the unwinding of D4N. The hold is not shortened to catch it |
+| Planted Miller capacitor of buf_out typed with L = 4.2 for 42 µm, against pm_out | caught by the row, reported as not caught | pm_out reads 0° at tt and ff_hot and 6.1° at ss_cold, and the measurement refuses the working point at sf_lv_hot and fs_hv_hot (OUT − VSEL 58.6 and 56.4 mV). signoff takes a row with refused runs as an error, not a fail, so it reports the fault as not caught. signoff/pending lists it as a tool item |
 
 The core budget also records two targets of the design plan that the core misses,
 though no row of the specification depends on them. The released start-up device MS2
