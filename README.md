@@ -313,5 +313,7 @@ there would read a ringing near 100 %.
 | `doc/attempts/powerup_peak-3.md` | the headroom sense, after the long mirror units let OUT overshoot on a slow ramp |
 | `doc/attempts/psrr_worst-3.md` | the wider mirror units and M3N, which gave M3N headroom again at ss_cold |
 | `doc/attempts/drift-1.md` | the larger C2, which stopped the PMOS loop oscillating at fs, −40 C |
+| `doc/attempts/dip_depth_peak-1.md` | the saturation sense, the hysteresis of the hold and the bound of D4N, for the dip-depth and brown-out rows |
+| `doc/attempts/code_step_overshoot-1.md` | buf_out's input filter, for the code-step rows |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the rows that cover them |
 | `doc/design_notes.md` | design failures met on the way, with cause and fix |
