@@ -1,7 +1,7 @@
 Kaulin output settling after a supply ramp
 .include $ROOT/cells/kaulin.spice
 
-.param code=63 tramp=10u
+.param code=63 tramp=10u tmax=0.2u
 
 * supply ramp
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
@@ -24,9 +24,13 @@ XDUT vdd 0 code0 code1 code2 code3 code4 code5 out kaulin
 * regulator input
 CLOAD out 0 10p
 
+* largest time step
+* The default of 0.2 us can step over a start-up cycle of the core: take 20 ns to see it.
+.tran 0.2u 600u 0 {tmax}
+
 .control
 save v(out)
-tran 0.2u 600u
+run
 
 * write output
 let vout = v(out)
