@@ -22,6 +22,7 @@ set r_trim {R1 0 R2 60 R3 10 R4 0}
 set r1_tap 4
 set rf_count 10
 set rz_count 2
+set rs_count 1
 set sink {w 4 l 4}
 set n_ibref 2
 set n_ibout 2
@@ -31,7 +32,8 @@ set msc {w 1 l 4}
 set msd {w 4 l 1}
 set mse {w 8 l 1}
 set ms1 {w 8 l 2}
-set ms2 {w 8 l 4}
+set ms2 {w 8 l 2}
+set n_ms2 4
 set msb {w 1 l 20}
 set msk {w 4 l 1}
 set msp1 {w 3 l 4}
@@ -53,7 +55,7 @@ set caps {CF 50 BNF VSS CV 50 VREF VSS C2 100 C2TOP VDD C1 120 C1TOP VSS CK 6 CL
 # Nets of each group
 set drain_p {MP1 VRN MP2 D4N MP3 GPN MP4 VREF MP5 BN}
 set drain_n {MN1 VRP MN2 D4P MN3 GNP MN4 VREF MN5 BN}
-set chain_nets {R1 {VRN VSS} R2 {VDD VRP} R3 {VREF VSS} R4 {S3N VSS} RF {BN BNF} RZ1 {D4N C1TOP} RZ2 {D4P C2TOP}}
+set chain_nets {R1 {VRN VSS} R2 {VDD VRP} R3 {VREF VSS} R4 {S3N VSS} RF {BN BNF} RZ1 {D4N C1TOP} RZ2 {D4P C2TOP} RS2 {KS VSS}}
 
 # Kit geometry of a device turned by 90 degrees
 # Gate strips and guard rings sit this far beyond the channel edge, and the
@@ -65,13 +67,13 @@ set res_end 1.0
 set res_pitch 1.17
 
 # Resistor chains run left to right (1) or right to left (-1), ending at their trim.
-set r_turn {R1 1 R2 -1 R3 1 R4 1 RF 1 RZ1 1 RZ2 1}
+set r_turn {R1 1 R2 -1 R3 1 R4 1 RF 1 RZ1 1 RZ2 1 RS2 1}
 
 # Wiring grid
 # Devices reach horizontal metal2 tracks by vertical metal1 stubs, and the tracks
 # reach vertical metal3 trunks in a channel on the left.
 set pitch 0.8
-set trunk_nets {VSS VDD VREF IBREF IBOUT HOLD VRN VRP GPN GNP D4N D4P BN BNF S3N VRT PRDY NRDY NBAD CLAMP HOLDP C1TOP C2TOP}
+set trunk_nets {VSS VDD VREF IBREF IBOUT HOLD VRN VRP GPN GNP D4N D4P BN BNF S3N KS VRT PRDY NRDY NBAD CLAMP HOLDP C1TOP C2TOP}
 set ports {VDD VSS VREF IBREF IBOUT HOLD}
 
 drc off
@@ -461,7 +463,7 @@ dev msd MSD2 [step msd] SUY SUX PRDY
 dev msd MSD1 [step msd] SU SUX VRN
 dev msc MSC1 [step msc] SU SUC SU
 dev msc MSC2 [step msc] VSS SUC SUC down
-dev ms2 MS2 [step ms2] D4P VSS SUC down
+for {set k 0} {$k < $n_ms2} {incr k} { dev ms2 MS2_$k [step ms2] D4P KS SUC down }
 dev ms1 MS1 [step ms1 2.0] D4N SUK SU
 dev msk MSK [step msk 1.5] SUE SUK NRDY
 dev mse MSE [step mse 1.5] SUE VDD VRP
@@ -564,7 +566,7 @@ set ybase [dict get $r ymax]
 # Resistor array
 # The 100 um segments are interleaved so that each resistor's centroid lies at the
 # centre slot, with a dummy at each end and the trim segments beyond the dummies.
-# RF, RZ1 and RZ2 are not matched, and their segments sit beyond the trims on the right.
+# RF, RZ1, RZ2 and RS2 are not matched, and their segments sit beyond the trims on the right.
 set half {}
 set odd {}
 set total 0
@@ -584,7 +586,7 @@ foreach {r n} $r_count {
     if {[dict get $r_trim $r] == 0} continue
     if {[dict get $r_turn $r] < 0} { lappend trims_left trim$r } else { lappend trims_right trim$r }
 }
-set order [concat $trims_left DUMMY $slots DUMMY $trims_right [lrepeat $rf_count RF] [lrepeat $rz_count RZ1] [lrepeat $rz_count RZ2]]
+set order [concat $trims_left DUMMY $slots DUMMY $trims_right [lrepeat $rf_count RF] [lrepeat $rz_count RZ1] [lrepeat $rz_count RZ2] [lrepeat $rs_count RS2]]
 row_begin
 set k 0
 foreach r $order {
@@ -600,13 +602,13 @@ foreach r $order {
 }
 # Each chain runs through its slots in order and ends in its trim segment.
 # The pieces turn at each end, so a piece joins its neighbours on alternate sides.
-foreach {r n} [concat $r_count RF $rf_count RZ1 $rz_count RZ2 $rz_count] {
+foreach {r n} [concat $r_count RF $rf_count RZ1 $rz_count RZ2 $rz_count RS2 $rs_count] {
     lassign [dict get $chain_nets $r] first last
     set xsorted [lsort -real $at($r)]
     if {[dict get $r_turn $r] < 0} { set xsorted [lreverse $xsorted] }
     set pieces {}
     foreach x $xsorted { lappend pieces [list rseg $x 0] }
-    set tl [dict get [concat $r_trim RF 0 RZ1 0 RZ2 0] $r]
+    set tl [dict get [concat $r_trim RF 0 RZ1 0 RZ2 0 RS2 0] $r]
     if {$tl > 0} { lappend pieces [list trim$r $trim_x($r) [expr {($tl - $r_unit) / 2.0}]] }
     set m [llength $pieces]
     set nodes [list $first]

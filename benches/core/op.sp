@@ -65,10 +65,11 @@ let ibref_ratio = ibref_ua / i_r3_ua
 * Each figure is the channel current plus the junction current at the core node, both as
 * magnitudes, so it bounds what the released start-up device takes from or adds to it.
 let leak_ms1_pa = 1e12 * (abs(@m.xcore.xms1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xms1.msky130_fd_pr__nfet_01v8[ibs]))
-let leak_ms2_pa = 1e12 * (abs(@m.xcore.xms2.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xms2.msky130_fd_pr__nfet_01v8[ibd]))
+* MS2 is four units in parallel.
+let leak_ms2_pa = 1e12 * (abs(@m.xcore.xms2_0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xms2_0.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xcore.xms2_1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xms2_1.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xcore.xms2_2.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xms2_2.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xcore.xms2_3.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xms2_3.msky130_fd_pr__nfet_01v8[ibd]))
 let leak_msb_pa = 1e12 * (abs(@m.xcore.xmsb.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xmsb.msky130_fd_pr__nfet_01v8[ibs]))
 let leak_ms1_channel_pa = 1e12 * abs(@m.xcore.xms1.msky130_fd_pr__nfet_01v8[id])
-let leak_ms2_channel_pa = 1e12 * abs(@m.xcore.xms2.msky130_fd_pr__nfet_01v8[id])
+let leak_ms2_channel_pa = 1e12 * (abs(@m.xcore.xms2_0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xms2_1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xms2_2.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xms2_3.msky130_fd_pr__nfet_01v8[id]))
 let leak_msb_channel_pa = 1e12 * abs(@m.xcore.xmsb.msky130_fd_pr__nfet_01v8[id])
 let leak_ms1_pct = 1e-4 * leak_ms1_pa / i_m4n_ua
 let leak_ms2_pct = 1e-4 * leak_ms2_pa / i_m4p_ua
@@ -113,15 +114,21 @@ let if_m4n = (2 * gmid_peak_m4n / gmid_m4n - 1)^2 - 1
 let if_m4p = (2 * gmid_peak_m4p / gmid_m4p - 1)^2 - 1
 
 * VREF with the channel of MS2 shut
-* MS2 sits near V_GS = 0 on D4P. A 0.3 V higher threshold cuts its channel leakage by more
+* The units of MS2 sit near V_GS = 0 on D4P. A 0.3 V higher threshold cuts its channel leakage by more
 * than two decades at 125 C, and the shift of VREF shows what that leakage costs.
-let start = @m.xcore.xms2.msky130_fd_pr__nfet_01v8[delvto]
-alter @m.xcore.xms2.msky130_fd_pr__nfet_01v8[delvto] = start + 0.3
+let start = @m.xcore.xms2_0.msky130_fd_pr__nfet_01v8[delvto]
+alter @m.xcore.xms2_0.msky130_fd_pr__nfet_01v8[delvto] = start + 0.3
+alter @m.xcore.xms2_1.msky130_fd_pr__nfet_01v8[delvto] = start + 0.3
+alter @m.xcore.xms2_2.msky130_fd_pr__nfet_01v8[delvto] = start + 0.3
+alter @m.xcore.xms2_3.msky130_fd_pr__nfet_01v8[delvto] = start + 0.3
 op
 let shift = 1e6 * ({$point}.vref_v - v(vref))
 set shut = $curplot
 setplot $point
-alter @m.xcore.xms2.msky130_fd_pr__nfet_01v8[delvto] = start
+alter @m.xcore.xms2_0.msky130_fd_pr__nfet_01v8[delvto] = start
+alter @m.xcore.xms2_1.msky130_fd_pr__nfet_01v8[delvto] = start
+alter @m.xcore.xms2_2.msky130_fd_pr__nfet_01v8[delvto] = start
+alter @m.xcore.xms2_3.msky130_fd_pr__nfet_01v8[delvto] = start
 let vref_shift_ms2_uv = {$shut}.shift
 
 * print the figures

@@ -64,7 +64,8 @@ set nfets = ( $nfets xmn1_13a xmn1_13b xmn1_14a xmn1_14b xmn1_15a xmn1_15b xmn2_
 set nfets = ( $nfets xmn2_1b xmn3_0 xmn3_1 xmn3_2 xmn3_3 xmn3_4 xmn3_5 xmn3_6 xmn3_7 xmn4_0a )
 set nfets = ( $nfets xmn4_0b xmn4_1a xmn4_1b xmn4_2a xmn4_2b xmn4_3a xmn4_3b xmn5_0a xmn5_0b )
 set nfets = ( $nfets xmn5_1a xmn5_1b xmb xmbr_0 xmbr_1 xmbo_0 xmbo_1 xmsc1 xmsc2 xmsd1 xmsd2 )
-set nfets = ( $nfets xmsd3 xms1 xms2 xmsb xmsp2 xmsp3 xmsn2 xmsi2 xmhd1 xmhd2 xmhd3 xmhd4 xmcn )
+set nfets = ( $nfets xmsd3 xms1 xms2_0 xms2_1 xms2_2 xms2_3 xmsb xmsp2 xmsp3 xmsn2 xmsi2 xmhd1 xmhd2 )
+set nfets = ( $nfets xmhd3 xmhd4 xmcn )
 set nfets = ( $nfets xmhe xmhs1 xmhs2 xmhn1 xmhn2 xmrn xmhd5 )
 
 * offset each transistor by +-1 mV of the kit's delvto, one at a time

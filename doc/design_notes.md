@@ -41,6 +41,7 @@ schematic. Circuit figures come from `signoff sim` or `signoff run` on the schem
 | a replica at the saturated gate level with a resistor offset could not trip early at the hot corners and release below 1.62 V at ss, −40 C | the headroom that M3N needs grows from about 75 mV at −40 C to 160 mV at 125 C, while a resistor offset stays fixed | MTS, whose V_GS at a few nA below M3N's follows M3N's knee over process and temperature |
 | with SAT pulled up by a 44 nA copy on GPN, D4N rose 3 to 4 mV more before the trip at ff_hot and OUT reached 5.1 mV | the loop makes M3N carry the current of MTS into GPN, which raises D4N like windup | MTP, a VRP copy of M4P of a few nA |
 | a bound limited by a GNP copy (80 nA) still let D4N reach 1.3 V at tt in a dip to 1.3 V, and a limit of 0.33 µA raised core_startup at ss_cold from 80 to 95 µs (schematic) | MP2 supplies several hundred nA more than M4N sinks once VRN falls, and during start-up RD stays low while GPN slews | the bound is gated by RD and SAT together (WIND = not (RD or SAT)), and MBD 1/16 sinks about 1 µA |
+| at tt and ff, 1.98 V, −40 C with high passives, power-up never completed on the extracted core: SU kicked 27 times in 200 µs and OUT stayed at VSS (startup bench at 20 ns steps, `signoff/kaulin_hv_cold.toml`). The deck's 0.2 µs steps left the cycle by chance | MS2 mirrored eight times the clamp current of SU, which triples from 1.62 to 1.98 V. At 1.98 V the PMOS loop rang with a growing swing while the kick held it, and from that swing at the release it fell to a slow state with V_Gp 0.25 V low, which PRDY flagged before MN2 had slewed C2 back | MS2 is four 8/2 units over RS2, one 100 µm segment: the kick reads 1.02 µA at 1.62 V, as before, and 1.62 µA at 1.98 V instead of 3.32 µA (ss, −40 C). The row reads 109.7 to 116.3 µs. doc/attempts/settle_hv_cold-1.md |
 
 ## Core layout
 

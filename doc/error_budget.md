@@ -353,8 +353,9 @@ A stack of five pfet_01v8 1/20 devices (MSU), gates at VSS, pulls SU up with 0.1
 µA. Two nfet_01v8 1/4 diodes (MSC1, MSC2) clamp SU at two V_GS, with SUC between them. The
 series chain MSD1 (gate VRN), MSD2 (gate PRDY) and MSD3 (gate NRDY), each 4/1, pulls SU down
 once VRN carries current and the sense says that both generators are in range. While SU
-is high, MS2, an 8/4 mirror of MSC2, sinks eight times the clamp current from D4P and
-starts the PMOS generator first. MSE, a pfet_01v8 8/1 with its gate on VRP, feeds the NMOS
+is high, MS2, four 8/2 units over RS2 (one 100 µm segment), a degenerated mirror of MSC2,
+sinks about 1.0 µA at 1.62 V and 1.6 µA at 1.98 V from D4P and starts the PMOS generator
+first. MSE, a pfet_01v8 8/1 with its gate on VRP, feeds the NMOS
 kick only once the PMOS generator carries current, through MSK, a pfet_01v8 4/1 with its
 gate on NRDY, which stops that kick once the NMOS generator is in range. MS1, an 8/2
 follower from SU, then lifts D4N to one V_GS below the clamped SU, short of its working
