@@ -120,7 +120,8 @@ signoff: netlist
 # A corner that misses a row makes signoff sim exit 1, and the table still records it.
 CROSSINGS := tt ss_cold ff_hot sf_lv_hot fs_hv_hot ss_cold_rlow ff_hot_lv ff_hot_lv_rhigh \
 	sf_typ sf_lv_cold sf_hv_cold sf_hv_hot \
-	fs_typ fs_lv_cold fs_hv_cold fs_lv_hot
+	fs_typ fs_lv_cold fs_hv_cold fs_lv_hot \
+	tt_hv_cold_rhigh ff_hv_cold_rhigh fs_hv_cold_rhigh
 CROSSING_BENCHES := function stab_ref stab_out psrr stab_core startup_core startup line_step
 CROSSING_CORES ?= 2
 

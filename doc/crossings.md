@@ -8,21 +8,27 @@ the row's limit, as `signoff sim` judged it.
 
 | Corner | Conditions | taps_range | function_corners | pm_ref | pm_out | psrr | core_ringing | core_startup | settle | overshoot | psrr_worst | line_step |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C, res nominal | 0.50457 met | 0.0011146 met | 69.899 met | 75.299 met | 48.803 met | 7.9222 met | 53.494 met | 100.32 met | 0.10715 met | 37.639 met | 3.2417 met |
-| ss_cold | ss, 1.62 V, -40 C, res high | 0.50997 met | 0.0009379 met | 73.837 met | 80.523 met | 45.74 met | 12.143 met | 89.759 met | 122.03 met | 0.054748 met | 37.462 met | 3.7357 met |
-| ff_hot | ff, 1.98 V, 125 C, res low | 0.50506 met | 0.0087812 met | 64.997 met | 68.234 met | 51.702 met | 11.098 met | 38.946 met | 104.22 met | 0.072034 met | 36.673 met | 2.9799 met |
-| sf_lv_hot | sf, 1.62 V, 125 C, res nominal | 0.46687 met | 0.010099 met | 68.531 met | 70.937 met | 50.293 met | 7.418 met | 67.199 met | 123.4 met | 0.051776 met | 36.6 met | 3.09 met |
-| fs_hv_hot | fs, 1.98 V, 125 C, res nominal | 0.54027 met | 0.049007 met | 68.04 met | 72.358 met | 51.058 met | 6.3897 met | 42.973 met | 123.44 met | 0.049019 met | 36.968 met | 2.7503 met |
-| ss_cold_rlow | ss, 1.62 V, -40 C, res low | 0.53943 met | 0.00096008 met | 66.966 met | 73.737 met | 46.767 met | 14.733 met | 72.585 met | 95.287 met | 0.036229 met | 30.962 met | 3.9481 met |
-| ff_hot_lv | ff, 1.62 V, 125 C, res low | 0.50434 met | 0.027126 met | 64.8 met | 67.993 met | 51.492 met | 11.055 met | 55.286 met | 100.92 met | 0.056169 met | 36.198 met | 2.9672 met |
-| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, res high | 0.46631 met | 0.013099 met | 71.565 met | 73.895 met | 49.856 met | 3.0946 met | 67.736 met | 136.73 met | 0.05885 met | 36.88 met | 2.7573 met |
-| sf_typ | sf, 1.8 V, 27 C, res nominal | 0.46954 met | 0.0011258 met | 70.405 met | 74.77 met | 48.551 met | 8.0654 met | 57.535 met | 106.94 met | 0.10257 met | 37.718 met | 3.3931 met |
-| sf_lv_cold | sf, 1.62 V, -40 C, res nominal | 0.46982 met | 0.0010255 met | 71.419 met | 76.635 met | 46.189 met | 11.582 met | 86.364 met | 117.65 met | 0.054763 met | 34.658 met | 3.7139 met |
-| sf_hv_cold | sf, 1.98 V, -40 C, res nominal | 0.47127 met | 0.00096527 met | 71.763 met | 77.017 met | 46.954 met | 12.255 met | 47.726 met | 96.515 met | 0.16221 met | 38.216 met | 3.7413 met |
-| sf_hv_hot | sf, 1.98 V, 125 C, res nominal | 0.46765 met | 0.01011 met | 68.818 met | 71.187 met | 50.593 met | 7.4721 met | 44.373 met | 123.78 met | 0.071578 met | 37.063 met | 3.1134 met |
-| fs_typ | fs, 1.8 V, 27 C, res nominal | 0.5396 met | 0.001384 met | 69.374 met | 75.796 met | 49.083 met | 7.8707 met | 51.028 met | 96.006 met | 0.10644 met | 37.51 met | 3.0586 met |
-| fs_lv_cold | fs, 1.62 V, -40 C, res nominal | 0.53792 met | 0.0010171 met | 70.474 met | 77.521 met | 46.754 met | 13.766 met | 73.359 met | 101.19 met | 0.0654 met | 37.324 met | 3.3917 met |
-| fs_hv_cold | fs, 1.98 V, -40 C, res nominal | 0.53929 met | 0.00089785 met | 70.809 met | 78.241 met | 47.416 met | 13.928 met | 42.446 met | 88.651 met | 0.1596 met | 37.903 met | 3.4188 met |
-| fs_lv_hot | fs, 1.62 V, 125 C, res nominal | 0.5395 met | 0.13591 met | 68.07 met | 71.893 met | 50.504 met | 6.3605 met | 60.099 met | 114.17 met | 0.042943 met | 36.578 met | 2.7366 met |
+| tt | tt, 1.8 V, 27 C, res nominal | 0.50457 met | 0.0014349 met | 65.561 met | 75.568 met | 48.047 met | 7.6856 met | 57.888 met | 102.98 met | 0.017369 met | 37.139 met | 5.1657 met |
+| ss_cold | ss, 1.62 V, -40 C, res high | 0.51001 met | 0.00084509 met | 68.589 met | 80.864 met | 44.97 met | 11.303 met | 94.812 met | 123.22 met | 0.00083001 met | 34.09 met | 5.1998 met |
+| ff_hot | ff, 1.98 V, 125 C, res low | 0.505 met | 0.0081724 met | 61.785 met | 68.594 met | 51.146 met | 10.978 met | 41.087 met | 106.56 met | 2.0751e-06 met | 35.93 met | 5.1841 met |
+| sf_lv_hot | sf, 1.62 V, 125 C, res nominal | 0.4668 met | 0.006718 met | 63.786 met | 71.253 met | 49.225 met | 7.3269 met | 66.603 met | 120 met | 0 met | 36.053 met | 5.0021 met |
+| fs_hv_hot | fs, 1.98 V, 125 C, res nominal | 0.54019 met | 0.048526 met | 63.806 met | 72.713 met | 50.732 met | 6.2967 met | 48.412 met | 128.84 met | 0 met | 37.731 met | 4.6047 met |
+| ss_cold_rlow | ss, 1.62 V, -40 C, res low | 0.53948 met | 0.00090809 met | 64.433 met | 74.573 met | 45.253 met | 12.948 met | 69.946 met | 92.55 met | 0 met | 25.362 **missed** | 6.4856 met |
+| ff_hot_lv | ff, 1.62 V, 125 C, res low | 0.50429 met | 0.026877 met | 61.491 met | 68.534 met | 50.818 met | 10.931 met | 53.58 met | 99.223 met | 2.3001e-06 met | 35.288 met | 5.1665 met |
+| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, res high | 0.4662 met | 0.012708 met | 65.574 met | 74.118 met | 49.003 met | 3.0347 met | 72.294 met | 136.64 met | 0 met | 37.736 met | 4.3462 met |
+| sf_typ | sf, 1.8 V, 27 C, res nominal | 0.46955 met | 0.0013992 met | 65.739 met | 74.967 met | 47.792 met | 7.8633 met | 61.57 met | 109.66 met | 0.030152 met | 36.847 met | 5.3566 met |
+| sf_lv_cold | sf, 1.62 V, -40 C, res nominal | 0.46986 met | 0.00095006 met | 66.689 met | 76.864 met | 44.989 met | 10.299 met | 86.003 met | 115.66 met | 0.021789 met | 29.57 **missed** | 5.6964 met |
+| sf_hv_cold | sf, 1.98 V, -40 C, res nominal | 0.47131 met | 0.00089008 met | 67.135 met | 77.168 met | 46.433 met | 11.748 met | 56.582 met | 103.54 met | 0.11389 met | 37.416 met | 5.7257 met |
+| sf_hv_hot | sf, 1.98 V, 125 C, res nominal | 0.46758 met | 0.0069357 met | 64.061 met | 71.4 met | 49.886 met | 7.3856 met | 50.538 met | 127.14 met | 0 met | 36.755 met | 5.0342 met |
+| fs_typ | fs, 1.8 V, 27 C, res nominal | 0.5396 met | 0.002159 met | 65.309 met | 76.175 met | 48.732 met | 7.5971 met | 55.469 met | 98.704 met | 0 met | 37.448 met | 4.9494 met |
+| fs_lv_cold | fs, 1.62 V, -40 C, res nominal | 0.53797 met | 0.0011618 met | 66.261 met | 78.197 met | 46.151 met | 13.09 met | 75.467 met | 101.22 met | 0.0044275 met | 35.192 met | 5.1619 met |
+| fs_hv_cold | fs, 1.98 V, -40 C, res nominal | 0.53933 met | 0.00083252 met | 66.705 met | 78.502 met | 47.123 met | 13.296 met | 50.489 met | 93.906 met | 0.096307 met | 37.806 met | 5.1886 met |
+| fs_lv_hot | fs, 1.62 V, 125 C, res nominal | 0.53949 met | 0.13543 met | 63.568 met | 72.597 met | 50.418 met | 6.2635 met | 61.907 met | 115.05 met | 6.4903e-06 met | 36.901 met | 4.5821 met |
+| tt_hv_cold_rhigh | tt, 1.98 V, -40 C, res high | 0.49339 met | 0.00079775 met | 68.834 met | 80.736 met | 46.204 met | 11.326 met | 62.591 met | 113.82 met | 0.10662 met | 38.272 met | 5.0673 met |
+| ff_hv_cold_rhigh | ff, 1.98 V, -40 C, res high | 0.47553 met | 0.00086345 met | 68.654 met | 80.183 met | 46.127 met | 10.849 met | 61.634 met | 116.4 met | 0.12307 met | 38.459 met | 4.9179 met |
+| fs_hv_cold_rhigh | fs, 1.98 V, -40 C, res high | 0.52712 met | 0.00095614 met | 68.697 met | 81.434 met | 46.497 met | 12.558 met | 59.881 met | 109.75 met | 0.096947 met | 38.507 met | 4.9201 met |
 
-Every row is met at every corner above.
+Rows not met: 2.
+
+- psrr_worst at ss_cold_rlow
+- psrr_worst at sf_lv_cold
