@@ -118,7 +118,7 @@ signoff: netlist
 
 # Process crossings outside CI, each corner in its own run folder
 # A corner that misses a row makes signoff sim exit 1, and the table still records it.
-CROSSINGS := tt ss_cold ff_hot sf_lv_hot fs_hv_hot ss_cold_rlow ff_hot_lv ff_hot_lv_rhigh \
+CROSSINGS := tt ss_cold ff_hot sf_lv_hot fs_hv_hot ss_cold_rlow ff_hot_lv ff_hot_lv_rhigh fs_hv_cold_rlow \
 	sf_typ sf_lv_cold sf_hv_cold sf_hv_hot \
 	fs_typ fs_lv_cold fs_hv_cold fs_lv_hot \
 	tt_hv_cold_rhigh ff_hv_cold_rhigh fs_hv_cold_rhigh

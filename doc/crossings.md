@@ -16,6 +16,7 @@ the row's limit, as `signoff sim` judged it.
 | ss_cold_rlow | ss, 1.62 V, -40 C, res low | 0.53948 met | 0.00090809 met | 64.433 met | 74.573 met | 45.253 met | 12.948 met | 69.946 met | 92.55 met | 0 met | 25.362 **missed** | 6.4856 met |
 | ff_hot_lv | ff, 1.62 V, 125 C, res low | 0.50429 met | 0.026877 met | 61.491 met | 68.534 met | 50.818 met | 10.931 met | 53.58 met | 99.223 met | 2.3001e-06 met | 35.288 met | 5.1665 met |
 | ff_hot_lv_rhigh | ff, 1.62 V, 125 C, res high | 0.4662 met | 0.012708 met | 65.574 met | 74.118 met | 49.003 met | 3.0347 met | 72.294 met | 136.64 met | 0 met | 37.736 met | 4.3462 met |
+| fs_hv_cold_rlow | fs, 1.98 V, -40 C, res low | 0.55593 **missed** | 0.00082348 met | 64.443 met | 74.988 met | 47.661 met | 15.646 met | 1300 **missed** | 600 **missed** | 0.090362 met | 36.962 met | not measured |
 | sf_typ | sf, 1.8 V, 27 C, res nominal | 0.46955 met | 0.0013992 met | 65.739 met | 74.967 met | 47.792 met | 7.8633 met | 61.57 met | 109.66 met | 0.030152 met | 36.847 met | 5.3566 met |
 | sf_lv_cold | sf, 1.62 V, -40 C, res nominal | 0.46986 met | 0.00095006 met | 66.689 met | 76.864 met | 44.989 met | 10.299 met | 86.003 met | 115.66 met | 0.021789 met | 29.57 **missed** | 5.6964 met |
 | sf_hv_cold | sf, 1.98 V, -40 C, res nominal | 0.47131 met | 0.00089008 met | 67.135 met | 77.168 met | 46.433 met | 11.748 met | 56.582 met | 103.54 met | 0.11389 met | 37.416 met | 5.7257 met |
@@ -28,7 +29,11 @@ the row's limit, as `signoff sim` judged it.
 | ff_hv_cold_rhigh | ff, 1.98 V, -40 C, res high | 0.47553 met | 0.00086345 met | 68.654 met | 80.183 met | 46.127 met | 10.849 met | 61.634 met | 116.4 met | 0.12307 met | 38.459 met | 4.9179 met |
 | fs_hv_cold_rhigh | fs, 1.98 V, -40 C, res high | 0.52712 met | 0.00095614 met | 68.697 met | 81.434 met | 46.497 met | 12.558 met | 59.881 met | 109.75 met | 0.096947 met | 38.507 met | 4.9201 met |
 
-Rows not met: 2.
+Rows not met: 6.
 
 - psrr_worst at ss_cold_rlow
+- taps_range at fs_hv_cold_rlow
+- core_startup at fs_hv_cold_rlow
+- settle at fs_hv_cold_rlow
+- line_step at fs_hv_cold_rlow
 - psrr_worst at sf_lv_cold
