@@ -324,3 +324,15 @@ length, a slow brown-out and code steps swept on the extracted core.
        is, because a regulator sees a rising set-point, never one above its value.
      - release_slope_v_us of the dip and powerup benches: at most 0.15 V/µs at the
        five corners in ``signoff run signoff/kaulin.toml``.
+   * - 27
+     - Power-up never completed at 1.98 V, −40 C, high passives: the supply-tripled
+       PMOS kick cycled with the PMOS generator.
+     - high
+     - MS2 is a degenerated mirror; its kick grows 1.6-fold.
+     - settle_hv_cold, 20 ns steps.
+   * - 28
+     - Documents claimed 10 pF figures for any load, every row met at every crossing,
+       and a stale code 0 figure.
+     - medium
+     - Claims name 10 pF; crossings are rerun.
+     - doc/crossings.md.

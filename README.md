@@ -80,8 +80,8 @@ of the specification.
 | Reference buffer phase margin (deg) | ≥ 45 | 65.6 | 68.6 | 61.8 | 63.8 | 63.8 |
 | Core loop ringing (%) | ≤ 23 | 7.7 | 11.3 | 11.0 | 7.3 | 6.3 |
 | Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 52.9 / 0 | 92.7 / 0 | 34.5 / 0 | 64.7 / 0 | 40.6 / 0 |
-| Power-up peak of OUT above its final value, codes 2, 32, 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.71 | 6.20 | 0.58 | 0.63 | 0.64 |
-| Power-up settling of OUT from the ramp's end, same cases (µs) | ≤ 200 | 104.4 | 132.7 | 101.3 | 124.4 | 150.7 |
+| Power-up peak of OUT above its final value, codes 2, 32, 63, 10 µs and 1 ms ramps, into 10 pF (mV) | ≤ 8 | 0.71 | 6.20 | 0.58 | 0.63 | 0.64 |
+| Power-up settling of OUT from the ramp's end, same cases, into 10 pF (µs) | ≤ 200 | 104.4 | 132.7 | 101.3 | 124.4 | 150.7 |
 | Dip peak of OUT above its value before the dip, codes 2 and 63 (mV) | ≤ 8 | 0.35 | 0.17 | 0.21 | 0.16 | 0.09 |
 | Dip recovery of OUT from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 75.4 | 87.3 | 79.0 | 82.6 | 128.0 |
 | Dip depth, 100 µs at 1.0 to 1.6 V in 25 mV steps, code 63, peak of OUT above its value before the dip (mV) | ≤ 8 | 3.67 | 1.67 | 5.92 | 3.06 | 6.11 |
@@ -117,15 +117,27 @@ A regulator follows OUT at every moment, so the rows of dip depth, brown-out and
 hold OUT to one LSB (8 mV) above its value before the event, and sweep the depth of the dip
 instead of naming one. The core's saturation sense holds OUT while M3N lacks headroom, and its
 bound stops D4N from winding up, so the worst dip leaves OUT 6.11 mV above its value (fs_hv_hot,
-1.375 V, 100 µs). buf_out's input filter keeps every upward code step within 0.01 mV of its new
-set-point, and the slowest step (63 → 2 at fs_hv_hot) settles in 17.0 µs. The two 20 µs
+1.375 V, 100 µs). Into 10 pF, buf_out's input filter keeps every upward code step within
+0.01 mV of its new set-point, and the slowest step (63 → 2 at fs_hv_hot) settles in 17.0 µs.
+The power-up and code-step rows hold the 10 pF of the specification only. Into 30 pF, the top
+of the load range, OUT passes its final value on power-up, and a large upward code step
+overshoots its new set-point by a large share of the step. The two 20 µs
 dip-depth figures of sf_lv_hot at 1.125 V and fs_hv_hot at 1.025 V come from the run folders of
 the same sign-off run, where the measure had refused them because the deck then stopped
 exactly 250 µs after the dip. The deck now runs 260 µs past it.
 Every figure of the table comes from the one run `signoff run signoff/kaulin.toml` of the
 merged circuit. The core alone, extracted, is signed off by `signoff run
 signoff/vref_core.toml` (DRC, LVS, extraction and core_startup), with VREF loaded by buf_ref's
-input devices and the bias outputs by the buffers' bias diodes. The layout is 379.9 × 403.2 µm.
+input devices and the bias outputs by the buffers' bias diodes. The layout is 380.9 × 404.8 µm.
+
+One more row of the project's own stands in `signoff/kaulin_hv_cold.toml`, which CI runs
+too. It holds the settling after a 10 µs ramp at tt, ff and fs, 1.98 V, −40 C with high
+resistors and capacitors, on the startup deck with steps of at most 20 ns, where the core's
+start-up once cycled with the PMOS generator and OUT stayed at VSS.
+
+| Row | Limit | tt_hv_cold_rhigh | ff_hv_cold_rhigh | fs_hv_cold_rhigh |
+|---|---|---|---|---|
+| Settling after a 10 µs ramp, 20 ns steps (µs) | ≤ 200 | 113.9 | 116.3 | 109.7 |
 
 The model's figures come from its command bench at tt (`doc/model.md`), which runs the
 block decks of `benches/model/` on the same extracted core. Against a 300-sample mismatch
@@ -165,9 +177,14 @@ The plot comes from `make sim` (linearity bench at tt, extracted core, no mismat
 
 `make crossings` runs the shortest bench of every block once, outside CI, at the corners
 of `signoff/kaulin.toml` and at the crossings of `benches/crossings.toml`, on the extracted
-core, and writes `doc/crossings.md`. Every row is met at every crossing. The least margin is
-the worst PSRR at ss, 1.62 V, −40 C with low resistors, 31.0 dB against 30 dB. The full
-scale ranges as follows.
+core, and writes `doc/crossings.md`. Its table comes from the present circuit. Three
+crossings miss a row, as they did on the circuit before the degenerated PMOS kick, and
+`signoff/pending` lists each miss. The worst PSRR from 10 Hz to 10 MHz reads 25.4 dB at ss,
+1.62 V, −40 C with low resistors and 29.6 dB at sf, 1.62 V, −40 C, against 30 dB. At fs,
+1.98 V, −40 C with low resistors and capacitors full scale lies at 0.556 V, above the 0.45 to
+0.55 V window, so the start-up measures there read the run's length and the line-step
+measure refuses the run, though OUT powers up and settles. Every other row is met at every crossing, the three at 1.98 V, −40 C with high
+resistors and capacitors among them. The full scale ranges as follows.
 
 | Crossing | Full scale (V) |
 |---|---|
@@ -175,6 +192,8 @@ scale ranges as follows.
 | fs, 1.62 to 1.98 V, −40 to 125 C | 0.538 to 0.540 |
 | ss, 1.62 V, −40 C, low resistors | 0.539 |
 | ff, 1.62 V, 125 C, high resistors | 0.466 |
+| tt, ff and fs, 1.98 V, −40 C, high resistors and capacitors | 0.493, 0.476 and 0.527 |
+| fs, 1.98 V, −40 C, low resistors and capacitors | 0.556 |
 
 The first cut of the core missed the 0.45 to 0.55 V window at every sf and fs crossing.
 `doc/attempts/crossings-1.md` records the change that brought it inside.
@@ -198,7 +217,7 @@ pending list.
 | `make test` | builds every netlist, the decoder's synthesised netlist and the core layout from source, and runs the tests of the measurements, curves, tables, model and decoder scripts |
 | `make layout` | draws the core layout into `build/layout/vref_core.gds` |
 | `make picture` | writes `doc/vref_core_layout.png` from that layout |
-| `make crossings` | runs the process crossings and writes `doc/crossings.md` (about 10 minutes with `make -j 3 crossings CROSSING_CORES=2`) |
+| `make crossings` | runs the process crossings and writes `doc/crossings.md` (41 minutes for nineteen of its twenty crossings with `make -j 3 crossings CROSSING_CORES=2`, on 8 cores that carried other simulations at the time) |
 | `make core-budget` | runs the core's block decks in `benches/core/` for `doc/error_budget.md` (about 11 minutes with `BUDGET_CORES=2`) |
 | `make load-range` | runs stab_out at loads of 5, 10, 20, 30, 50 and 100 pF at tt, ss_cold and ff_hot in `build/load_range` on 2 cores, and writes `doc/load_range.md` and `doc/pm_load.png` (about 2 minutes) |
 | `make code-steps` | runs the code_step bench of `benches/code_step.toml` for the steps 2 to 63, 32 to 63, 2 to 32 and back down at tt, ss_cold and ff_hot, each step in its own folder under `build/code_steps/` on 2 cores, and writes `doc/code_steps.md` (about 1.5 minutes) |
@@ -248,6 +267,7 @@ known signals.
 | set_point_step, code_step (benches/code_step.toml) | settle_us, overshoot_mv, overshoot_pct | one deck, `benches/code_step.sp`: power-up at code A, the code pins stepped to code B at 300 µs, where the rows' parameter step = 100 A + B names the step (263 is 2 → 63), and code_before and code_after name both codes for `make code-steps`: the last time OUT lies more than 4 mV from its final value, counted from the step, and its largest excursion beyond that value in the step's direction, in mV and as a share of the move of OUT. The measurement refuses a run whose pins read another step than the parameters name |
 | hold_threshold (benches/hold_threshold.toml) | trip_v, release_v, hysteresis_mv | VDD from the corner's value down to 1.0 V in 1 ms and back in 1 ms after power-up, code 63: VDD where HOLD rises above half of VDD, VDD where it last falls below it, and their difference |
 | startup | settle_us, overshoot_pct | last time OUT lies outside 1 % of its final value after a 10 µs ramp (the run length if the final OUT is outside 0.45 to 0.55 V), and the largest excursion of OUT above its final value as a share of it |
+| startup (signoff/kaulin_hv_cold.toml) | settle_us | the same figure with steps of at most 20 ns (parameter tmax; the deck's default is 0.2 µs), at tt, ff and fs, 1.98 V, −40 C with high resistors and capacitors |
 | function | err_pct, code_err_lsb, vfs_v | codes 63, 32 and 2 in one transient, 200 µs each |
 | stab_core | ring_pct | 20 nA steps into VRN and VRP, ringing on VRN, GPN, VRP and GNP, worst of the four |
 | startup_core | settle_us | VREF after 10 µs and 1 ms ramps, from the ramp end, the run length if VREF ends outside 0.457 to 0.559 V or the start-up is still on |
@@ -315,5 +335,6 @@ there would read a ringing near 100 %.
 | `doc/attempts/drift-1.md` | the larger C2, which stopped the PMOS loop oscillating at fs, −40 C |
 | `doc/attempts/dip_depth_peak-1.md` | the saturation sense, the hysteresis of the hold and the bound of D4N, for the dip-depth and brown-out rows |
 | `doc/attempts/code_step_overshoot-1.md` | buf_out's input filter, for the code-step rows |
+| `doc/attempts/settle_hv_cold-1.md` | the degenerated PMOS kick, which ended the start-up cycle at 1.98 V, −40 C with high passives |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the rows that cover them |
 | `doc/design_notes.md` | design failures met on the way, with cause and fix |

@@ -11,7 +11,7 @@ threshold generator whose temperature slopes cancel. A unity-gain Miller amplifi
 (buf_ref) copies VREF onto the top of a 64-segment res_high_po string, an NMOS
 pass-transistor tree picks the tap that the code selects, and a second Miller amplifier
 (buf_out), compensated for 10 pF, drives OUT. The core is drawn in Magic, with its mirrors
-in common-centroid rows, and its layout is 379.9 × 403.2 µm. The amplifiers, the string,
+in common-centroid rows, and its layout is 380.9 × 404.8 µm. The amplifiers, the string,
 the tree and the code decoder are schematics. Every output is untrimmed.
 
 ## Ports
@@ -55,15 +55,19 @@ scale moves most with the process skew.
 Connect VDD and VSS, tie each code pin to VSS or VDD, and connect OUT to the regulator's
 input. While the supply comes up, OUT is held at VSS until both threshold generators of
 the core are in range and VREF has settled, and it then rises once to its set-point. On
-10 µs and 1 ms supply ramps at codes 2, 32 and 63, OUT never stands more than 6.2 mV
-above its final value, and it lies within 1 % of that value (1 LSB at code 2) at most
-151 µs after the end of the ramp (see the power-up curves). Your regulator can
-therefore follow OUT from the start, because the set-point that it sees is never high.
+10 µs and 1 ms supply ramps at codes 2, 32 and 63, into 10 pF, OUT never stands more than
+6.2 mV above its final value, and it lies within 1 % of that value (1 LSB at code 2) at
+most 151 µs after the end of the ramp (see the power-up curves). Into 10 pF your regulator
+can therefore follow OUT from the start, because the set-point that it sees is never high.
+Into 30 pF, the top of the load range, OUT passes its final value on power-up, so a
+regulator that follows it sees a set-point above its final value for a while. No row of
+the sign-off covers power-up into more than 10 pF.
 
 If the supply dips far enough to starve the core, OUT is held at VSS again and rises once
 the supply is back and the core has settled, as the section on brown-outs below gives. A
 step of the supply between 1.62 and 1.98 V in 1 µs moves OUT by at most 5.2 mV, and supply
-ripple from 10 Hz to 10 MHz reaches OUT attenuated by at least 34.1 dB.
+ripple from 10 Hz to 10 MHz reaches OUT attenuated by at least 34.1 dB at the five corners
+of the tables below. At one process crossing it is attenuated less (see Process crossings).
 
 Full scale is untrimmed. It lies within 1.2 % of 504 mV at tt, ss_cold and ff_hot, and
 moves with the process skew to 0.467 V at sf and 0.540 V at fs. OUT follows the code on
@@ -75,8 +79,8 @@ samples at each skewed corner, mean ± 3σ spans 0.461 to 0.473 V at sf_lv_hot a
 0.546 V at fs_hv_hot, so every tap stays inside 0.45 to 0.55 V (corner spread run).
 
 Codes 0 and 1 lie outside the range that is characterised. buf_out recovers slowly from
-them, and in a stepped run during the design code 2 read 0.59 mV low right after codes 0
-and 1 (doc/design_notes.md). The code is meant as a static pin. If you change it while
+them: if you step the code from 0 to 2, OUT settles on code 2 more slowly than after the
+steps of the code-change table below. The code is meant as a static pin. If you change it while
 Kaulin runs, OUT settles at the new set-point within 17 µs, as the section on code changes
 below gives.
 
@@ -146,20 +150,23 @@ in the sign-off run). Your regulator sees its set-point rise once, never above i
 
 ## Code changes
 
-If you step the code while Kaulin runs, OUT moves to the new set-point without passing it.
-A low-pass of about 1.6 µs between the tap tree and buf_out's input keeps buf_out out of
-slew, so an upward step comes up on its new set-point, at most 0.01 mV beyond it at any of
-the five corners. OUT settles within half an LSB (4 mV) of its final value after at most
-11.3 µs on an upward step and 13.5 µs on a downward one at tt, ss_cold and ff_hot, and
-17.0 µs at worst over the five corners (63 to 2 at fs_hv_hot, the code-step rows).
+If you step the code while Kaulin runs, OUT moves into 10 pF to the new set-point and passes
+it by at most 0.03 mV at tt, ss_cold and ff_hot (table below). A low-pass of about 1.6 µs
+between the tap tree and buf_out's input keeps buf_out out of slew, so an upward step comes
+up on its new set-point, at most 0.01 mV beyond it at any of the five corners, into 10 pF.
+Into 30 pF, the top of the load range, a large upward step overshoots its new set-point by a
+large share of the step, and no row of the sign-off covers code steps into more than 10 pF.
+OUT settles within half an LSB (4 mV) of its final value after at most 11.3 µs on an upward
+step and 13.5 µs on a downward one at tt, ss_cold and ff_hot, and 17.0 µs at worst over the
+five corners (63 to 2 at fs_hv_hot, the code-step rows).
 
 | Step | Settling, tt (µs) | Overshoot, tt (mV, %) | Settling, ss_cold (µs) | Overshoot, ss_cold (mV, %) | Settling, ff_hot (µs) | Overshoot, ff_hot (mV, %) |
 |---|---|---|---|---|---|---|
-| 2 to 63 | 8.90 | 0.00, 0.00 | 11.25 | 0.00, 0.00 | 7.35 | 0.00, 0.00 |
-| 32 to 63 | 7.64 | 0.00, 0.00 | 9.74 | 0.00, 0.00 | 6.34 | 0.00, 0.00 |
-| 2 to 32 | 9.42 | 0.00, 0.00 | 11.32 | 0.00, 0.00 | 7.77 | 0.00, 0.00 |
-| 63 to 2 | 11.76 | 0.00, 0.00 | 13.47 | 0.00, 0.00 | 10.88 | 0.00, 0.00 |
-| 63 to 32 | 9.53 | 0.00, 0.00 | 11.47 | 0.00, 0.00 | 7.90 | 0.00, 0.00 |
+| 2 to 63 | 8.92 | 0.00, 0.00 | 11.26 | 0.00, 0.00 | 7.37 | 0.00, 0.00 |
+| 32 to 63 | 7.66 | 0.00, 0.00 | 9.76 | 0.00, 0.00 | 6.37 | 0.00, 0.00 |
+| 2 to 32 | 9.43 | 0.00, 0.00 | 11.33 | 0.00, 0.00 | 7.79 | 0.00, 0.00 |
+| 63 to 2 | 11.76 | 0.00, 0.00 | 13.48 | 0.00, 0.00 | 10.88 | 0.00, 0.00 |
+| 63 to 32 | 9.52 | 0.02, 0.01 | 11.47 | 0.01, 0.00 | 7.88 | 0.03, 0.01 |
 | 32 to 2 | 8.79 | 0.00, 0.00 | 9.86 | 0.01, 0.00 | 8.50 | 0.00, 0.00 |
 
 Each figure comes from the code_step bench (benches/code_step.sp) on the extracted core,
@@ -193,6 +200,7 @@ OpenROAD flow.
 | core runs | `signoff sim signoff/vref_core.toml core --corner tt,ss_cold,ff_hot` and `signoff run signoff/vref_core.toml --only drc,lvs`, on the same circuits | the core alone, extracted |
 | core budget | `make core-budget` (see doc/error_budget.md) | the core alone, schematic |
 | crossings | `make crossings` (see doc/crossings.md) | extracted core |
+| cold start-up | `signoff run signoff/kaulin_hv_cold.toml`, as CI runs it: the startup bench at 20 ns steps at tt, ff and fs, 1.98 V, −40 C with high resistors and capacitors | extracted core |
 | load row | `signoff sim signoff/kaulin.toml stab_out --corner C --at cload=3e-11 -j 1`, once at each of the five corners, the deck and netlists of the sign-off | extracted core |
 | load range | `make load-range` (see doc/load_range.md) | extracted core |
 | code steps | `make code-steps` (see doc/code_steps.md) | extracted core |
@@ -289,33 +297,51 @@ power-up rows above).
 The specification's ranges also allow a skewed process at either supply and either end of
 the temperature range, and passives that lean against the transistors. `make crossings`
 runs the shortest bench of every block at these crossings, outside CI, on the extracted
-core. Every row is met at every crossing. doc/crossings.md holds every figure, and the
-main ones are below.
+core of the present circuit, and writes doc/crossings.md, which holds every figure. The
+main ones are below. Three crossings miss a row. The worst PSRR from 10 Hz to 10 MHz fails
+the 30 dB row at ss_cold_rlow (25.4 dB) and at sf_lv_cold (29.6 dB), while PSRR at 1 kHz
+stays above 45 dB at both. At fs_hv_cold_rlow full scale lies at 0.556 V, above the 0.45 to
+0.55 V window. The startup and core start-up measures read the run's length there, and the
+line-step measure refuses the run, because OUT and VREF lie outside the windows that they
+accept, though the core and OUT power up and settle. All three misses read the same
+on the circuit before the degenerated PMOS kick. Every other row is met at every crossing.
 
 | Crossing | Conditions | Full scale (V) | PSRR at 1 kHz (dB) | Worst PSRR to 10 MHz (dB) | Output buffer phase margin (°) | Settling (µs) | Overshoot (%) | Line step (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C, nominal resistors | 0.5046 | 48.8 | 37.6 | 75.3 | 100.3 | 0.11 | 3.2 |
-| ss_cold | ss, 1.62 V, −40 C, high resistors | 0.5100 | 45.7 | 37.5 | 80.5 | 122.0 | 0.05 | 3.7 |
-| ff_hot | ff, 1.98 V, 125 C, low resistors | 0.5051 | 51.7 | 36.7 | 68.2 | 104.2 | 0.07 | 3.0 |
-| sf_lv_hot | sf, 1.62 V, 125 C, nominal resistors | 0.4669 | 50.3 | 36.6 | 70.9 | 123.4 | 0.05 | 3.1 |
-| fs_hv_hot | fs, 1.98 V, 125 C, nominal resistors | 0.5403 | 51.1 | 37.0 | 72.4 | 123.4 | 0.05 | 2.8 |
-| ss_cold_rlow | ss, 1.62 V, −40 C, low resistors | 0.5394 | 46.8 | 31.0 | 73.7 | 95.3 | 0.04 | 3.9 |
-| ff_hot_lv | ff, 1.62 V, 125 C, low resistors | 0.5043 | 51.5 | 36.2 | 68.0 | 100.9 | 0.06 | 3.0 |
-| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, high resistors | 0.4663 | 49.9 | 36.9 | 73.9 | 136.7 | 0.06 | 2.8 |
-| sf_typ | sf, 1.8 V, 27 C, nominal resistors | 0.4695 | 48.6 | 37.7 | 74.8 | 106.9 | 0.10 | 3.4 |
-| sf_lv_cold | sf, 1.62 V, −40 C, nominal resistors | 0.4698 | 46.2 | 34.7 | 76.6 | 117.7 | 0.05 | 3.7 |
-| sf_hv_cold | sf, 1.98 V, −40 C, nominal resistors | 0.4713 | 47.0 | 38.2 | 77.0 | 96.5 | 0.16 | 3.7 |
-| sf_hv_hot | sf, 1.98 V, 125 C, nominal resistors | 0.4677 | 50.6 | 37.1 | 71.2 | 123.8 | 0.07 | 3.1 |
-| fs_typ | fs, 1.8 V, 27 C, nominal resistors | 0.5396 | 49.1 | 37.5 | 75.8 | 96.0 | 0.11 | 3.1 |
-| fs_lv_cold | fs, 1.62 V, −40 C, nominal resistors | 0.5379 | 46.8 | 37.3 | 77.5 | 101.2 | 0.07 | 3.4 |
-| fs_hv_cold | fs, 1.98 V, −40 C, nominal resistors | 0.5393 | 47.4 | 37.9 | 78.2 | 88.7 | 0.16 | 3.4 |
-| fs_lv_hot | fs, 1.62 V, 125 C, nominal resistors | 0.5395 | 50.5 | 36.6 | 71.9 | 114.2 | 0.04 | 2.7 |
+| tt | tt, 1.8 V, 27 C, nominal resistors | 0.5046 | 48.0 | 37.1 | 75.6 | 103.0 | 0.02 | 5.2 |
+| ss_cold | ss, 1.62 V, −40 C, high resistors | 0.5100 | 45.0 | 34.1 | 80.9 | 123.2 | 0.00 | 5.2 |
+| ff_hot | ff, 1.98 V, 125 C, low resistors | 0.5050 | 51.1 | 35.9 | 68.6 | 106.6 | 0.00 | 5.2 |
+| sf_lv_hot | sf, 1.62 V, 125 C, nominal resistors | 0.4668 | 49.2 | 36.1 | 71.3 | 120.0 | 0.00 | 5.0 |
+| fs_hv_hot | fs, 1.98 V, 125 C, nominal resistors | 0.5402 | 50.7 | 37.7 | 72.7 | 128.8 | 0.00 | 4.6 |
+| ss_cold_rlow | ss, 1.62 V, −40 C, low resistors | 0.5395 | 45.3 | 25.4 (missed) | 74.6 | 92.5 | 0.00 | 6.5 |
+| ff_hot_lv | ff, 1.62 V, 125 C, low resistors | 0.5043 | 50.8 | 35.3 | 68.5 | 99.2 | 0.00 | 5.2 |
+| ff_hot_lv_rhigh | ff, 1.62 V, 125 C, high resistors | 0.4662 | 49.0 | 37.7 | 74.1 | 136.6 | 0.00 | 4.3 |
+| fs_hv_cold_rlow | fs, 1.98 V, −40 C, low resistors | 0.5559 (missed) | 47.7 | 37.0 | 75.0 | 600.0 (missed) | 0.09 | not measured |
+| sf_typ | sf, 1.8 V, 27 C, nominal resistors | 0.4696 | 47.8 | 36.8 | 75.0 | 109.7 | 0.03 | 5.4 |
+| sf_lv_cold | sf, 1.62 V, −40 C, nominal resistors | 0.4699 | 45.0 | 29.6 (missed) | 76.9 | 115.7 | 0.02 | 5.7 |
+| sf_hv_cold | sf, 1.98 V, −40 C, nominal resistors | 0.4713 | 46.4 | 37.4 | 77.2 | 103.5 | 0.11 | 5.7 |
+| sf_hv_hot | sf, 1.98 V, 125 C, nominal resistors | 0.4676 | 49.9 | 36.8 | 71.4 | 127.1 | 0.00 | 5.0 |
+| fs_typ | fs, 1.8 V, 27 C, nominal resistors | 0.5396 | 48.7 | 37.4 | 76.2 | 98.7 | 0.00 | 4.9 |
+| fs_lv_cold | fs, 1.62 V, −40 C, nominal resistors | 0.5380 | 46.2 | 35.2 | 78.2 | 101.2 | 0.00 | 5.2 |
+| fs_hv_cold | fs, 1.98 V, −40 C, nominal resistors | 0.5393 | 47.1 | 37.8 | 78.5 | 93.9 | 0.10 | 5.2 |
+| fs_lv_hot | fs, 1.62 V, 125 C, nominal resistors | 0.5395 | 50.4 | 36.9 | 72.6 | 115.0 | 0.00 | 4.6 |
+| tt_hv_cold_rhigh | tt, 1.98 V, −40 C, high resistors | 0.4934 | 46.2 | 38.3 | 80.7 | 113.8 | 0.11 | 5.1 |
+| ff_hv_cold_rhigh | ff, 1.98 V, −40 C, high resistors | 0.4755 | 46.1 | 38.5 | 80.2 | 116.4 | 0.12 | 4.9 |
+| fs_hv_cold_rhigh | fs, 1.98 V, −40 C, high resistors | 0.5271 | 46.5 | 38.5 | 81.4 | 109.8 | 0.10 | 4.9 |
 
-Full scale spans 0.466 to 0.540 V over all crossings, inside the 0.45 to 0.55 V window.
-The largest start-up overshoot is 0.16 % at sf_hv_cold, against the limit of 5 %, and the
-line step moves OUT by 3.9 mV at most, at ss_cold_rlow. The worst PSRR to 10 MHz is 31.0 dB
-at ss_cold_rlow, the crossing with the least margin, where M3N keeps only 44 mV above
-V_DSAT (doc/error_budget.md). Every other crossing keeps at least 34.6 dB.
+Full scale spans 0.466 to 0.540 V over every crossing but fs_hv_cold_rlow (0.556 V).
+The largest start-up overshoot is 0.12 % at ff_hv_cold_rhigh, against the limit of 5 %, and
+the line step moves OUT by 6.5 mV at most, at ss_cold_rlow.
+
+The settling column comes from the startup bench at its default steps of 0.2 µs, which can
+step over a start-up cycle. With steps of 20 ns (`signoff sim benches/crossings.toml startup
+--at tmax=2e-8`) OUT settles within 92.8 to 136.6 µs at each of the other nineteen
+crossings, and within 109.7 to 116.3 µs at tt, ff and fs, 1.98 V, −40 C with high resistors
+and capacitors, where row settle_hv_cold of `signoff/kaulin_hv_cold.toml` holds it in CI. At
+ten more crossings at 1.98 V and −40 C (ss and sf with high resistors and capacitors, tt, ff
+and ss with nominal ones, and all five processes with low ones) the same bench at 20 ns
+steps powered up every time, and OUT settled within 81.4 to 120.0 µs at all but
+fs_hv_cold_rlow, which the table keeps.
 
 ## Curves
 
@@ -399,7 +425,7 @@ that grows with its current, so the 0.1 to 10 Hz figure may read low by the resi
 
 ![Reference core layout](vref_core_layout.png)
 
-The reference core as `make layout` draws it from layout/vref_core.tcl, 379.9 × 403.2 µm,
+The reference core as `make layout` draws it from layout/vref_core.tcl, 380.9 × 404.8 µm,
 with its mirrors in common-centroid row pairs and its resistors in one interleaved array.
 `make figures` redraws the picture with `make picture`.
 
@@ -410,7 +436,8 @@ each, one of them against two rows. Four are caught: an input pair of buf_ref ty
 times too small (model_spread), buf_out's nulling resistor shorted (pm_out_30pf, 38.2° at ff_hot), a
 swapped S3 and SN3 in the decoder's RTL (logic_bench), and a common-centroid unit of the
 core layout wired to the wrong device (lvs of signoff/vref_core.toml). Four are reported
-as not caught by the row that they aim at. They stand in signoff/pending, which CI prints.
+as not caught by the row that they aim at. They stand in signoff/pending, which CI prints,
+with the worst PSRR to 10 MHz that two process crossings miss (see Process crossings).
 
 | Item | State | Reason |
 |---|---|---|
@@ -421,7 +448,8 @@ as not caught by the row that they aim at. They stand in signoff/pending, which 
 
 The core budget also records two targets of the design plan that the core misses,
 though no row of the specification depends on them. The released start-up device MS2
-takes 0.120 to 0.166 % of the M4P branch current at ff, 125 C against 0.05 %, and M3N
+takes 0.65 to 0.90 % of the M4P branch current at ff, 125 C against 0.05 %, which moves
+VREF by 43 to 59 µV (core_op bench of `make core-budget`, schematic), and M3N
 keeps 94.9 mV above V_DSAT at ss_cold and 43.5 mV at ss, 1.62 V, −40 C with low
 resistors, against 100 mV. doc/error_budget.md gives each one. The core's share of the
 full-scale sigma, 1.10 % before the mirror units were made long, is now 0.29 % against

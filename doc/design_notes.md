@@ -29,7 +29,7 @@ schematic. Circuit figures come from `signoff sim` or `signoff run` on the schem
 | M3N 2/4 µm kept only 91 mV above V_DSAT at ss_cold once it carried 1.3 µA | GPN sits one mirror V_SG below VDD, and R4 takes 0.12 V of what is left | M3N 4/4 µm. One R4 segment instead would have made the NMOS loop ring 21 % at ss_cold, and two MP3 half units instead of four 38 % |
 | with M3N 4/4, VREF overshot 4.1 % on the 1 ms ramp at ff, 1.62 V, 125 C in a design run | the lower V_GS of M3N moved the D4N working point below the clamp bound, so MS1 lifted D4N past it while the supply was still low | MS1 1/8 µm, whose larger V_GS keeps the bound below the working point. A weaker clamp (MSC 2/4) did the same but also weakened MS2, and the start at ss_cold took 116 µs |
 | VREF sigma of the core alone is 1.10 % by the root sum of its device sensitivities and 1.096 % in a 300-sample mismatch run (`make core-budget`, benches/core/sens.sp and mismatch.sp), above the 1.0 % share of the full-scale sigma budget | the loop holds the sum of the four MP1 units at V_Gn/R1, so a unit that carries more takes its excess from the others and every copy of GPN falls with them. MP1 (−2.06 V/V a unit) and MP4 (1.73 V/V) give 5.3 of the 5.6 mV | none yet |
-| the released start-up device MS2 takes 84 pA from D4P at ff_hot, 0.064 % of the M4P branch current, and 0.086 % at ff, 1.62 V, 125 C with high resistors (benches/core/op.sp), above the 0.05 % of the plan | MS2 4/4 sits with its gate near VSS and passes 40 pA of channel current and 45 pA through its drain junction at 125 C, against an M4P branch of only 0.13 µA | none yet. Shutting its channel in the same deck moves VREF by 3.3 µV at ff_hot |
+| the released start-up device MS2 takes 84 pA from D4P at ff_hot, 0.064 % of the M4P branch current, and 0.086 % at ff, 1.62 V, 125 C with high resistors (benches/core/op.sp), above the 0.05 % of the plan | MS2 4/4 sits with its gate near VSS and passes 40 pA of channel current and 45 pA through its drain junction at 125 C, against an M4P branch of only 0.13 µA | none yet. Shutting its channel in the same deck moved VREF by 3.3 µV at ff_hot. MS2 as four 8/2 units (the degenerated kick below) takes 0.86 to 0.89 nA, 0.65 to 0.90 % of the M4P branch at ff, 125 C, and shutting their channels moves VREF by 43 to 59 µV (`signoff sim benches/core_budget.toml core_op --schematic --corner ff_hot,ff_hot_lv,ff_hot_lv_rhigh`) |
 | M3N keeps 76 mV above V_DSAT at ss, 1.62 V, −40 C with low resistors (benches/core/headroom.sp), below the 100 mV that the plan asks at ss_cold, where it keeps 124 mV | low resistors raise the generator currents by 35 to 40 %, so V_DS of M3N falls from 0.209 to 0.173 V and its V_DSAT rises from 0.085 to 0.098 V | none yet |
 | after a supply dip to 1.0 V, VREF stood 28 mV above its value at tt with the first PMOS sense, in the core-alone dip deck (`signoff sim benches/core_dip.toml core_dip --schematic`) | SU, held high by PRDY, kept the NMOS kick on after V_Gn was back, so V_Gn rose to 1.0 V, and VREF rose while V_Gp was still low | MSK stops the NMOS kick once NRDY is high, and MVC held VREF at VSS until CLAMP fell, about 3 µs after PRDY and NRDY were both high, so that VREF rose once, from VSS. MVC was removed again once buf_out held OUT (see the next rows) |
 | with VREF released at once by PRDY and NRDY, VREF fell from 0.36 V back to 0.19 V during power-up at tt | when the PMOS kick stops, V_Gp dips by about 5 % for a few µs and PRDY falls with it | CK delays the release of CLAMP by about 3 µs, longer than the dip of PRDY. A larger CK costs start-up time one for one: 10 µs of delay gave 96.8 µs of core_startup at ss_cold against the limit of 100 µs |

@@ -420,20 +420,22 @@ D4N, MS2 with the M4P branch on D4P and MSB with the MB diode current on BN.
 | Device, node (op.sp) | ff_hot | ff_hot_lv | ff_hot_lv_rhigh |
 |---|---|---|---|
 | MS1, D4N | 116.1 pA, 0.016 % | 116.0 pA, 0.016 % | 116.0 pA, 0.023 % |
-| MS2, D4P | 161.9 pA, 0.122 % | 158.9 pA, 0.120 % | 159.8 pA, 0.166 % |
+| MS2, D4P | 894.5 pA, 0.673 % | 863.5 pA, 0.650 % | 872.4 pA, 0.897 % |
 | MSB, BN | 13.2 pA, 0.0023 % | 13.2 pA, 0.0023 % | 13.2 pA, 0.0033 % |
 
 MSB leaks almost only through its source junction (channel current below 1e-5 pA,
 `leak_msb_channel_pa`). MS1, now 8/2, passes 29.0 pA of channel current at ff_hot
 (`leak_ms1_channel_pa`) and the rest through its source junction, 0.016 % of the M4N
 branch, within the 0.05 % of the plan. MS2 has its gate on SUC, which lies below SU, and SU
-is 2.8 mV above VSS at ff_hot (`su_v`). There MS2, 8/4, passes 74.8 pA of channel
-current (`leak_ms2_channel_pa`) and 87.1 pA through its drain junction. Its share of the
-0.13 µA M4P branch exceeds the 0.05 % of the plan at every ff, 125 C corner, although it is
-0.015 % of the PMOS generator current I_p. op.sp also solves the point again with MS2's
-threshold raised by 0.3 V, which shuts its channel, and VREF then rises by 6.3 µV at
-ff_hot and 8.2 µV at ff_hot_lv_rhigh (`vref_shift_ms2_uv`, printed as the base VREF less
-the shut one), 12 and 17 ppm of VREF.
+is 2.8 mV above VSS at ff_hot (`su_v`). There MS2, four 8/2 units, passes 546.3 pA of
+channel current (`leak_ms2_channel_pa`) and 348.2 pA through its drain junctions. Its share
+of the 0.13 µA M4P branch exceeds the 0.05 % of the plan at every ff, 125 C corner. op.sp
+also solves the point again with the thresholds of MS2's units raised by 0.3 V, which shuts
+their channels, and VREF then rises by 45.5 µV at ff_hot and 58.9 µV at ff_hot_lv_rhigh
+(`vref_shift_ms2_uv`, printed as the base VREF less the shut one), 89 and 124 ppm of VREF.
+These figures come from `signoff sim benches/core_budget.toml core_op --schematic` at the
+three corners, on the core with the degenerated kick; the rest of this page comes from
+`make core-budget` on the core before it.
 
 ## Not met
 
@@ -441,7 +443,7 @@ the shut one), 12 and 17 ppm of VREF.
 |---|---|---|
 | M3N headroom at ss_cold | 94.9 mV | 100 mV at ss_cold |
 | Headroom at ss_cold_rlow | M3N 43.5 mV (in saturation), MN2_0B 96 mV | 100 mV at ss_cold |
-| MS2 off-state leakage at ff, 125 C | 0.120 % to 0.166 % of the M4P branch | 0.05 % of the branch current |
+| MS2 off-state leakage at ff, 125 C | 0.650 % to 0.897 % of the M4P branch | 0.05 % of the branch current |
 
 The core's share of the full-scale sigma, 0.293 % (root sum) and 0.288 % (300 samples),
 meets the 1.0 % of the plan.
