@@ -63,37 +63,37 @@ of the specification.
 | Row | Limit | tt | ss_cold | ff_hot | sf_lv_hot | fs_hv_hot |
 |---|---|---|---|---|---|---|
 | Supply current (µA) | ≤ 40 | 28.4 | | | | |
-| Full-scale drift, box (ppm/C) | ≤ 200 (stretch 100) | 12.2 | 34.5 | 31.5 | 38.4 | 13.5 |
-| DNL, 20 mismatch samples (LSB) | ≤ 0.5 | 0.029 worst | | | | |
-| INL, 20 mismatch samples (LSB) | ≤ 1 | 0.068 worst | | | | |
-| Full-scale sigma/mean, 40 samples | ≤ 1.333 % (project ≤ 0.5 %) | 0.372 % | | | | |
+| Full-scale drift, box (ppm/C) | ≤ 200 (stretch 100) | 14.5 | 37.5 | 29.7 | 40.2 | 11.6 |
+| DNL, 20 mismatch samples (LSB) | ≤ 0.5 | 0.026 worst | | | | |
+| INL, 20 mismatch samples (LSB) | ≤ 1 | 0.099 worst | | | | |
+| Full-scale sigma/mean, 40 samples | ≤ 1.333 % (project ≤ 0.5 %) | 0.392 % | | | | |
 | Model full-scale sigma/mean | ≤ 1.333 % | 0.412 % | | | | |
-| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.061 | | | | |
-| PSRR at 1 kHz (dB) | ≥ 26 | 48.0 | 45.0 | 50.7 | 49.1 | 50.1 |
+| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.049 | | | | |
+| PSRR at 1 kHz (dB) | ≥ 26 | 48.0 | 45.0 | 51.1 | 49.2 | 50.7 |
 | Output buffer phase margin (deg) | ≥ 55 | 75.6 | 80.9 | 68.6 | 71.3 | 72.7 |
 | Output buffer phase margin into 30 pF (deg) | ≥ 45 | 56.2 | 61.7 | 48.8 | 51.9 | 53.2 |
-| Settling after a 10 µs ramp (µs) | ≤ 200 | 101.0 | 123.1 | 106.5 | 124.2 | 129.3 |
-| Start-up overshoot of OUT (%) | ≤ 5 | 0.13 | 0.06 | 0.08 | 0.07 | 0.05 |
-| Worst error at codes 2, 32, 63 (% of 504 mV) | ≤ 2 | 0.130 | | | | |
-| Codes 2 and 32 against the full-scale line (LSB) | ≤ 1 | 0.0011 | 0.0010 | 0.0085 | 0.0101 | 0.0490 |
-| Full-scale output (V) | 0.45 to 0.55 | 0.5047 | 0.5101 | 0.5051 | 0.4669 | 0.5404 |
+| Settling after a 10 µs ramp (µs) | ≤ 200 | 103.0 | 123.2 | 106.6 | 120.0 | 128.8 |
+| Start-up overshoot of OUT (%) | ≤ 5 | 0.02 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Worst error at codes 2, 32, 63 (% of 504 mV) | ≤ 2 | 0.113 | | | | |
+| Codes 2 and 32 against the full-scale line (LSB) | ≤ 1 | 0.0014 | 0.0008 | 0.0082 | 0.0067 | 0.0485 |
+| Full-scale output (V) | 0.45 to 0.55 | 0.5046 | 0.5100 | 0.5050 | 0.4668 | 0.5402 |
 | Reference buffer phase margin (deg) | ≥ 45 | 65.6 | 68.6 | 61.8 | 63.8 | 63.8 |
 | Core loop ringing (%) | ≤ 23 | 7.7 | 11.3 | 11.0 | 7.3 | 6.3 |
-| Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 52.9 / 0 | 92.7 / 0 | 34.5 / 0 | 64.7 / 0 | 40.6 / 0 |
-| Power-up peak of OUT above its final value, codes 2, 32, 63, 10 µs and 1 ms ramps, into 10 pF (mV) | ≤ 8 | 0.71 | 6.20 | 0.58 | 0.63 | 0.64 |
-| Power-up settling of OUT from the ramp's end, same cases, into 10 pF (µs) | ≤ 200 | 104.4 | 132.7 | 101.3 | 124.4 | 150.7 |
-| Dip peak of OUT above its value before the dip, codes 2 and 63 (mV) | ≤ 8 | 0.35 | 0.17 | 0.21 | 0.16 | 0.09 |
-| Dip recovery of OUT from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 75.4 | 87.3 | 79.0 | 82.6 | 128.0 |
-| Dip depth, 100 µs at 1.0 to 1.6 V in 25 mV steps, code 63, peak of OUT above its value before the dip (mV) | ≤ 8 | 3.67 | 1.67 | 5.92 | 3.06 | 6.11 |
-| Dip depth, 100 µs, recovery from the dip's end (µs) | ≤ 200 | 66.5 | 71.4 | 74.7 | 74.3 | 96.5 |
-| Dip depth, 20 µs at 1.0 to 1.6 V in 25 mV steps, code 63, peak (mV) | ≤ 8 | 2.62 | 1.36 | 4.21 | 2.36 | 4.22 |
-| Dip depth, 20 µs, recovery (µs) | ≤ 200 | 65.0 | 69.9 | 74.6 | 73.6 | 96.4 |
-| Slow brown-out to 1.0 to 1.6 V in 50 mV steps, 100 µs down, 100 µs there, 100 µs back, code 63, peak (mV) | ≤ 8 | 1.50 | 0.50 | 2.06 | 0.74 | 2.02 |
-| Slow brown-out, recovery (µs) | ≤ 200 | 14.8 | 39.4 | 3.2 | 38.4 | 21.9 |
-| Code steps 2 → 63, 32 → 63 and 2 → 32, overshoot of OUT above its new set-point (mV) | ≤ 8 | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 |
+| Core settling after 10 µs / 1 ms ramps (µs) | ≤ 100 | 57.9 / 0 | 94.8 / 0 | 41.1 / 0 | 66.6 / 0 | 48.4 / 0 |
+| Power-up peak of OUT above its final value, codes 2, 32, 63, 10 µs and 1 ms ramps, into 10 pF (mV) | ≤ 8 | 0.46 | 6.20 | 0.46 | 0.38 | 0.45 |
+| Power-up settling of OUT from the ramp's end, same cases, into 10 pF (µs) | ≤ 200 | 106.5 | 134.5 | 101.9 | 118.7 | 150.6 |
+| Dip peak of OUT above its value before the dip, codes 2 and 63 (mV) | ≤ 8 | 0.0003 | 0.0011 | 0.0001 | 0.0104 | 0.0000 |
+| Dip recovery of OUT from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 74.7 | 87.1 | 77.9 | 81.9 | 124.8 |
+| Dip depth, 100 µs at 1.0 to 1.6 V in 25 mV steps, code 63, peak of OUT above its value before the dip (mV) | ≤ 8 | 3.73 | 1.71 | 6.02 | 3.16 | 6.30 |
+| Dip depth, 100 µs, recovery from the dip's end (µs) | ≤ 200 | 65.3 | 71.2 | 73.8 | 73.4 | 93.2 |
+| Dip depth, 20 µs at 1.0 to 1.6 V in 25 mV steps, code 63, peak (mV) | ≤ 8 | 2.65 | 1.37 | 4.30 | 2.40 | 4.37 |
+| Dip depth, 20 µs, recovery (µs) | ≤ 200 | 64.5 | 69.8 | 73.6 | 73.3 | 93.4 |
+| Slow brown-out to 1.0 to 1.6 V in 50 mV steps, 100 µs down, 100 µs there, 100 µs back, code 63, peak (mV) | ≤ 8 | 1.33 | 0.55 | 1.98 | 0.87 | 2.21 |
+| Slow brown-out, recovery (µs) | ≤ 200 | 10.7 | 35.4 | 0 | 35.2 | 13.7 |
+| Code steps 2 → 63, 32 → 63 and 2 → 32, overshoot of OUT above its new set-point (mV) | ≤ 8 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | Code steps up and 63 → 2, 63 → 32, 32 → 2, settling within half an LSB (µs) | ≤ 20 | 11.8 | 13.5 | 10.9 | 13.9 | 17.0 |
-| Line step, largest move of OUT (mV) | ≤ 8 | 5.1 | 5.2 | 5.2 | 5.0 | 4.6 |
-| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.2 | 34.1 | 36.0 | 36.1 | 37.9 |
+| Line step, largest move of OUT (mV) | ≤ 8 | 5.2 | 5.2 | 5.2 | 5.0 | 4.6 |
+| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.1 | 34.1 | 35.9 | 36.1 | 37.7 |
 
 The decoder rows run once, with no process corner.
 
@@ -107,26 +107,21 @@ The decoder rows run once, with no process corner.
 The project's 0.5 % bar on the full-scale sigma, the overshoot row, the rows of power
 events, dip depth, brown-out and code steps, and the phase margin into 30 pF are the
 project's own. The 30 pF row holds the top of the load range that the datasheet gives. The
-power-up and dip rows give the worst case over their codes and ramps at each corner; the
-power-up peaks at ss_cold and sf_lv_hot are those of codes 2 and 63 on the 1 ms ramp, and
-every peak on the 10 µs ramp is below 0.9 mV. The two rows of the dip to 1.0 V come from
-`signoff sim signoff/kaulin.toml dip --corner tt,ss_cold,ff_hot,sf_lv_hot,fs_hv_hot --at
-code=2,32,63 --at vdip=1.0,1.6` with the dip deck that starts the dip at 300 µs.
+power-up and dip rows give the worst case over their codes and ramps at each corner. Each
+power-up peak is that of the 1 ms ramp (code 2 at ss_cold, code 63 elsewhere), and every
+peak on the 10 µs ramp is below 0.9 mV.
 
 A regulator follows OUT at every moment, so the rows of dip depth, brown-out and code steps
 hold OUT to one LSB (8 mV) above its value before the event, and sweep the depth of the dip
 instead of naming one. The core's saturation sense holds OUT while M3N lacks headroom, and its
-bound stops D4N from winding up, so the worst dip leaves OUT 6.11 mV above its value (fs_hv_hot,
+bound stops D4N from winding up, so the worst dip leaves OUT 6.30 mV above its value (fs_hv_hot,
 1.375 V, 100 µs). Into 10 pF, buf_out's input filter keeps every upward code step within
 0.01 mV of its new set-point, and the slowest step (63 → 2 at fs_hv_hot) settles in 17.0 µs.
 The power-up and code-step rows hold the 10 pF of the specification only. Into 30 pF, the top
 of the load range, OUT passes its final value on power-up, and a large upward code step
-overshoots its new set-point by a large share of the step. The two 20 µs
-dip-depth figures of sf_lv_hot at 1.125 V and fs_hv_hot at 1.025 V come from the run folders of
-the same sign-off run, where the measure had refused them because the deck then stopped
-exactly 250 µs after the dip. The deck now runs 260 µs past it.
-Every figure of the table comes from the one run `signoff run signoff/kaulin.toml` of the
-merged circuit. The core alone, extracted, is signed off by `signoff run
+overshoots its new set-point by a large share of the step.
+Every figure of the table comes from the run `signoff run signoff/kaulin.toml` that CI made
+on a clean clone of the present circuit. The core alone, extracted, is signed off by `signoff run
 signoff/vref_core.toml` (DRC, LVS, extraction and core_startup), with VREF loaded by buf_ref's
 input devices and the bias outputs by the buffers' bias diodes. The layout is 380.9 × 404.8 µm.
 
@@ -142,13 +137,13 @@ start-up once cycled with the PMOS generator and OUT stayed at VSS.
 The model's figures come from its command bench at tt (`doc/model.md`), which runs the
 block decks of `benches/model/` on the same extracted core. Against a 300-sample mismatch
 run of the whole circuit before the brown-out hold and the input filters were added (`make
-spread-long`, 0.402 %), the model lies 2.5 % high. `make spread-long` was not run again on
+spread-long`, 0.402 %), the model lies 2.4 % high. `make spread-long` was not run again on
 the present circuit.
 
 Five planted faults fail their rows: an input pair of buf_ref typed ten times too small
 (model_spread reads 1.99 %), the Miller capacitor of buf_out typed with L = 4.2 for 42 µm
-(pm_out reads 0° at tt and ff_hot and 6.1° at ss_cold, and the measurement refuses the
-working point at sf_lv_hot and fs_hv_hot, where OUT − VSEL is 58.6 and 56.4 mV, in the fault
+(pm_out reads 0° at tt and sf_lv_hot and 6.1° at ss_cold, and the measurement refuses the
+working point at ff_hot and fs_hv_hot, where OUT − VSEL is 61.2 and 6.5 mV, in the fault
 run of `signoff run signoff/kaulin.toml`, so pm_out fails at all five corners, though
 signoff reports the row as an error and the fault as not caught, which `signoff/pending`
 lists with a reason that starts with 'tool:'), buf_out's nulling resistor
@@ -163,9 +158,9 @@ faults are not caught and are listed there as misses. Without buf_out's nulling 
 the phase margin into 10 pF stays above 55° (60.4° at tt, 55.7° at ff_hot), so pm_out
 misses the short that the 30 pF row catches. With the start-up release
 and the PMOS sense of the core blind to V_Gp (`tests/faults/release_blind_vgp.patch`),
-OUT still rises at most 0.34 mV in the dip, because the NMOS sense falls in the dip as well
+OUT still rises at most 0.0026 mV in the dip, because the NMOS sense falls in the dip as well
 and the hold outlasts the slow return of V_Gp. With the bound of D4N left out
-(`tests/faults/core_d4n_unbound.patch`), dip_depth_peak reads as with it (at most 6.13 mV at
+(`tests/faults/core_d4n_unbound.patch`), dip_depth_peak reads as with it (at most 6.29 mV at
 fs_hv_hot), because the saturation sense holds OUT from the onset of the windup and the
 hold's release outlasts the unwinding of D4N.
 
@@ -224,7 +219,7 @@ pending list.
 | `make brownout-map` | runs the dip bench at code 63 for every depth from 1.000 to 1.600 V in 5 mV steps and dip lengths of 5, 20, 100 and 500 µs, and the hold_threshold bench of `benches/hold_threshold.toml`, at the five corners in `build/brownout_map/` on `MAP_CORES` cores (2 by default), and writes `doc/brownout_map.md` and `doc/brownout_map.png` with `scripts/brownout_map.py` (2420 runs of about 4 s each, so about 20 minutes with `MAP_CORES=8`). `MAP_STEP`, `MAP_CORNERS`, `MAP_LENGTHS` and `MAP_DOC` set a coarser grid and another output |
 | `make check` | runs what CI runs (`.ci/run`): installs missing tools, `make test`, `signoff run` on every configuration, and prints `signoff/pending` |
 
-A whole `signoff run signoff/kaulin.toml` takes about 22.5 minutes on 8 cores, 13.4 minutes for the rows and 9.1 minutes for the planted faults, and the whole of CI 23.5 minutes on a clean clone (the CI run of this README's results). The longest runs are the model bench (about 9 minutes on one core, run again by the planted buf_ref slip), the drift bench (34 power-up transients a corner, about 4 minutes), the 20 linearity and 40 spread samples, and the 30 power-up runs. The drift, spread and linearity decks take their transients with 2 µs, 2 µs and 1 µs largest steps, which moves the settled levels by about 10 µV against 0.5 µs and keeps CI within 30 minutes.
+A whole `signoff run signoff/kaulin.toml` takes about 53 minutes on 8 cores, 29.1 minutes for the rows and 23.3 minutes for the planted faults, `signoff/kaulin_hv_cold.toml` 2.4 minutes for its three 20 ns start-up runs, and the whole of CI 56.4 minutes on a clean clone (the CI run of this README's results, on a machine that ran nothing else). The longest runs are the model bench (about 9 minutes on one core, run again by the planted buf_ref slip), the drift bench (34 power-up transients a corner, about 4 minutes), the 20 linearity and 40 spread samples, and the 30 power-up runs. The drift, spread and linearity decks take their transients with 2 µs, 2 µs and 1 µs largest steps, which moves the settled levels by about 10 µV against 0.5 µs.
 
 The rows of dip depth, brown-out and code steps add 250 + 65 dip runs and 30 code-step runs, and a planted fault on the 100 µs dip-depth rows reruns 125 dip runs. The dip and code-step decks are built to be cheap. The dip starts at 300 µs, where OUT has settled within 0.014 mV at the five corners and codes 2, 32 and 63. The transient takes steps of up to 5 µs with KLU, Gear integration damps the trapezoidal ringing of the settled level, and a tight truncation tolerance (trtol = 0.25) holds from 1 µs before the dip or the code step. The table gives the ngspice time of one run on one core, from the run logs, and the wall time of `signoff sim ... -j 1` for one run, which adds about 5.5 s to prepare the extracted core once. The machine carried other simulations at the time.
 

@@ -4,7 +4,7 @@ Kaulin is a 6-bit programmable set-point reference for the regulators of a PMIC,
 SKY130 with MOS devices and poly resistors only. You set a static 6-bit code, and OUT
 gives code × 8 mV (504 mV at code 63) into the 10 pF input of a regulator, and stays stable
 with any load from 5 to 30 pF. It runs from 1.62 to 1.98 V over −40 to 125 C and draws
-28.3 µA at typical.
+28.4 µA at typical.
 
 A CTAT-CTAT reference core makes VREF = 0.512 V from an nfet_01v8 and a pfet_01v8
 threshold generator whose temperature slopes cancel. A unity-gain Miller amplifier
@@ -72,9 +72,10 @@ of the tables below. At one process crossing it is attenuated less (see Process 
 Full scale is untrimmed. It lies within 1.2 % of 504 mV at tt, ss_cold and ff_hot, and
 moves with the process skew to 0.467 V at sf and 0.540 V at fs. OUT follows the code on
 a straight line from zero to the full scale, so the step of one code is the full scale
-divided by 63, which is 7.41 mV at sf_lv_hot and 8.58 mV at fs_hv_hot.
+divided by 63, which is 7.41 mV at sf_lv_hot and 8.57 mV at fs_hv_hot.
 
-Mismatch spreads the full scale by 0.40 % (one sigma, 300 samples at tt). With 100
+Mismatch spreads the full scale by 0.40 % (one sigma, 300 samples at tt, on the circuit
+before the brown-out hold) and by 0.39 % in the 40 samples of the sign-off. With 100
 samples at each skewed corner, mean ± 3σ spans 0.461 to 0.473 V at sf_lv_hot and 0.534 to
 0.546 V at fs_hv_hot, so every tap stays inside 0.45 to 0.55 V (corner spread run).
 
@@ -88,28 +89,28 @@ below gives.
 
 buf_out is compensated for the 10 pF input of a regulator. If you add a filter capacitor
 on that input, keep the whole load on OUT between 5 and 30 pF. Over that range buf_out
-keeps a phase margin of at least 48.5° at tt, ss_cold and ff_hot, and into 30 pF at least
-48.5° at all five corners (ff_hot is the lowest). The sign-off holds the margin into 30 pF
+keeps a phase margin of at least 48.8° at tt, ss_cold and ff_hot, and into 30 pF at least
+48.8° at all five corners (ff_hot is the lowest). The sign-off holds the margin into 30 pF
 to at least 45° at every corner (row pm_out_30pf), beside the 55° into 10 pF of the
-specification. Above 30 pF the margin keeps falling, to 39.0° at 50 pF and 28.3° at
+specification. Above 30 pF the margin keeps falling, to 39.2° at 50 pF and 28.2° at
 100 pF at ff_hot, and such a load is not supported.
 
 | Load (pF) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 5 | 82.4 | 87.2 | 76.2 |
-| 10 | 75.3 | 80.5 | 68.2 |
-| 20 | 63.9 | 69.5 | 56.3 |
-| 30 | 55.9 | 61.3 | 48.5 |
-| 50 | 45.6 | 50.6 | 39.0 |
-| 100 | 33.5 | 37.4 | 28.3 |
+| 5 | 82.6 | 87.5 | 76.5 |
+| 10 | 75.6 | 80.9 | 68.6 |
+| 20 | 64.2 | 69.8 | 56.7 |
+| 30 | 56.2 | 61.7 | 48.8 |
+| 50 | 45.8 | 50.9 | 39.2 |
+| 100 | 33.5 | 37.6 | 28.2 |
 
 The table gives the phase margin in degrees at code 63, from the stab_out bench on the
 extracted core with the load as the only change. `make load-range` runs it and writes
-doc/load_range.md and the curve below. At sf_lv_hot and fs_hv_hot the margin reads 78.3°
-and 79.7° at 5 pF (`signoff sim signoff/kaulin.toml stab_out --corner sf_lv_hot,fs_hv_hot
---at cload=5e-12`) and 51.6° and 52.8° at 30 pF (the load row). At the eleven process
-crossings of benches/crossings.toml it is at least 48.4° into 30 pF, at ff_hot_lv
-(`signoff sim benches/crossings.toml stab_out --at cload=3e-11` at those corners).
+doc/load_range.md and the curve below. At sf_lv_hot and fs_hv_hot the margin reads 78.5°
+and 80.0° at 5 pF (`signoff sim signoff/kaulin.toml stab_out --corner sf_lv_hot,fs_hv_hot
+--at cload=5e-12`) and 51.9° and 53.2° at 30 pF (the load row). At the fifteen other process
+crossings of benches/crossings.toml it is at least 48.9° into 30 pF, at ff_hot_lv (`make
+crossings`).
 
 ![Phase margin of buf_out against load](pm_load.png)
 
@@ -124,11 +125,11 @@ at its working point soon after the supply.
 
 | Corner | Hold trips below (V) | Hold releases above (V) | Hysteresis (mV) |
 |---|---|---|---|
-| tt | 1.479 | 1.525 | 45.9 |
-| ss_cold | 1.540 | 1.579 | 39.2 |
-| ff_hot | 1.395 | 1.455 | 60.1 |
-| sf_lv_hot | 1.405 | 1.453 | 48.4 |
-| fs_hv_hot | 1.350 | 1.424 | 73.5 |
+| tt | 1.479 | 1.525 | 46.1 |
+| ss_cold | 1.540 | 1.579 | 38.8 |
+| ff_hot | 1.395 | 1.453 | 58.6 |
+| sf_lv_hot | 1.405 | 1.452 | 47.1 |
+| fs_hv_hot | 1.351 | 1.420 | 68.7 |
 
 The levels come from the hold_threshold bench (`signoff sim benches/hold_threshold.toml
 hold_threshold` at the five corners, extracted core), which ramps VDD from the corner's value
@@ -137,10 +138,10 @@ level includes the hold's delay after the supply is back, so on a faster return 
 stands higher when OUT is released.
 
 A dip from the corner's supply to any level from 1.0 to 1.6 V, 20 or 100 µs long, leaves OUT
-at most 6.11 mV above its value before the dip (fs_hv_hot, 1.375 V, 100 µs), and OUT is
-back within 1 % at most 96.5 µs after the dip ends. A slow brown-out, 100 µs down to 1.0 to
-1.6 V, 100 µs there and 100 µs back, leaves OUT at most 2.06 mV above its value (ff_hot,
-1.2 V). The table of electrical characteristics gives each corner. Dips that stay above the
+at most 6.30 mV above its value before the dip (fs_hv_hot, 1.375 V, 100 µs), and OUT is
+back within 1 % at most 93.4 µs after the dip ends. A slow brown-out, 100 µs down to 1.0 to
+1.6 V, 100 µs there and 100 µs back, leaves OUT at most 2.21 mV above its value (fs_hv_hot,
+1.3 V). The table of electrical characteristics gives each corner. Dips that stay above the
 trip level lift OUT by a few mV at the hot corners, because M3N's current falls with its V_DS
 even in saturation and the loop raises D4N by a few mV to make up for it.
 
@@ -220,49 +221,49 @@ worst case over their codes and ramps at each corner.
 | Figure | Limit | tt | ss_cold | ff_hot | sf_lv_hot | fs_hv_hot | Run, bench |
 |---|---|---|---|---|---|---|---|
 | Supply current (µA) | ≤ 40 | 28.4 | | | | | sign-off, supply |
-| Full-scale drift, box method, −40 to 125 C (ppm/C) | ≤ 200 (stretch 100) | 12.2 | 34.5 | 31.5 | 38.4 | 13.5 | sign-off, drift |
-| DNL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 0.5 | 0.029 | | | | | sign-off, linearity |
-| INL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 1 | 0.068 | | | | | sign-off, linearity |
-| DNL and INL without mismatch (LSB) | | 0.0004, 0.0008 | | | | | curves, linearity |
-| Full-scale sigma over mean, 40 mismatch samples | ≤ 1.333 % (project ≤ 0.5 %) | 0.372 % | | | | | sign-off, spread |
-| PSRR at 1 kHz (dB) | ≥ 26 | 48.0 | 45.0 | 50.7 | 49.1 | 50.1 | sign-off, psrr |
-| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.2 | 34.1 | 36.0 | 36.1 | 37.9 | sign-off, psrr |
+| Full-scale drift, box method, −40 to 125 C (ppm/C) | ≤ 200 (stretch 100) | 14.5 | 37.5 | 29.7 | 40.2 | 11.6 | sign-off, drift |
+| DNL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 0.5 | 0.026 | | | | | sign-off, linearity |
+| INL over codes 2 to 63, worst of 20 mismatch samples (LSB) | ≤ 1 | 0.099 | | | | | sign-off, linearity |
+| DNL and INL without mismatch (LSB) | | 0.0007, 0.0020 | | | | | curves, linearity |
+| Full-scale sigma over mean, 40 mismatch samples | ≤ 1.333 % (project ≤ 0.5 %) | 0.392 % | | | | | sign-off, spread |
+| PSRR at 1 kHz (dB) | ≥ 26 | 48.0 | 45.0 | 51.1 | 49.2 | 50.7 | sign-off, psrr |
+| Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.1 | 34.1 | 35.9 | 36.1 | 37.7 | sign-off, psrr |
 | Output buffer phase margin into 10 pF (°) | ≥ 55 | 75.6 | 80.9 | 68.6 | 71.3 | 72.7 | sign-off, stab_out |
 | Output buffer phase margin into 30 pF (°) | ≥ 45 | 56.2 | 61.7 | 48.8 | 51.9 | 53.2 | load row, stab_out |
-| Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 101.0 | 123.1 | 106.5 | 124.2 | 129.3 | sign-off, startup |
-| Start-up overshoot of OUT (%) | ≤ 5 | 0.13 | 0.06 | 0.08 | 0.07 | 0.05 | sign-off, startup |
-| Power-up peak of OUT above its final value, codes 2, 32 and 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.71 | 6.20 | 0.58 | 0.63 | 0.64 | sign-off, powerup |
-| Power-up settling within 1 % (1 LSB at code 2) from the ramp's end, same cases (µs) | ≤ 200 | 104.4 | 132.7 | 101.3 | 124.4 | 150.7 | sign-off, powerup |
-| Dip peak of OUT above its value before a dip to 1.0 V, codes 2 and 63 (mV) | ≤ 8 | 0.35 | 0.17 | 0.21 | 0.16 | 0.09 | sign-off, dip |
-| Dip recovery within 1 % from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 75.4 | 87.3 | 79.0 | 82.6 | 128.0 | sign-off, dip |
-| Peak of OUT above its value before a dip to 1.000 to 1.600 V (25 mV steps), 100 µs, code 63 (mV) | ≤ 8 | 3.67 | 1.67 | 5.92 | 3.06 | 6.11 | sign-off, dip_depth |
-| Recovery within 1 % after the same dips (µs) | ≤ 200 | 66.5 | 71.4 | 74.7 | 74.3 | 96.5 | sign-off, dip_depth |
-| Peak of OUT above its value before the same dips, 20 µs (mV) | ≤ 8 | 2.62 | 1.36 | 4.21 | 2.36 | 4.22 | sign-off, dip_depth |
-| Recovery within 1 % after the 20 µs dips (µs) | ≤ 200 | 65.0 | 69.9 | 74.6 | 73.6 | 96.4 | sign-off, dip_depth |
-| Peak of OUT above its value before a slow brown-out to 1.0 to 1.6 V (50 mV steps, 100 µs down, there and back) (mV) | ≤ 8 | 1.50 | 0.50 | 2.06 | 0.74 | 2.02 | sign-off, brownout |
-| Recovery within 1 % after the brown-out (µs) | ≤ 200 | 14.8 | 39.4 | 3.2 | 38.4 | 21.9 | sign-off, brownout |
-| Overshoot of OUT above its new set-point, steps 2 → 63, 32 → 63, 2 → 32 (mV) | ≤ 8 | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 | sign-off, set_point_step |
+| Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 103.0 | 123.2 | 106.6 | 120.0 | 128.8 | sign-off, startup |
+| Start-up overshoot of OUT (%) | ≤ 5 | 0.02 | 0.00 | 0.00 | 0.00 | 0.00 | sign-off, startup |
+| Power-up peak of OUT above its final value, codes 2, 32 and 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.46 | 6.20 | 0.46 | 0.38 | 0.45 | sign-off, powerup |
+| Power-up settling within 1 % (1 LSB at code 2) from the ramp's end, same cases (µs) | ≤ 200 | 106.5 | 134.5 | 101.9 | 118.7 | 150.6 | sign-off, powerup |
+| Dip peak of OUT above its value before a dip to 1.0 V, codes 2 and 63 (mV) | ≤ 8 | 0.0003 | 0.0011 | 0.0001 | 0.0104 | 0.0000 | sign-off, dip |
+| Dip recovery within 1 % from the dip's end, codes 2 and 63 (µs) | ≤ 200 | 74.7 | 87.1 | 77.9 | 81.9 | 124.8 | sign-off, dip |
+| Peak of OUT above its value before a dip to 1.000 to 1.600 V (25 mV steps), 100 µs, code 63 (mV) | ≤ 8 | 3.73 | 1.71 | 6.02 | 3.16 | 6.30 | sign-off, dip_depth |
+| Recovery within 1 % after the same dips (µs) | ≤ 200 | 65.3 | 71.2 | 73.8 | 73.4 | 93.2 | sign-off, dip_depth |
+| Peak of OUT above its value before the same dips, 20 µs (mV) | ≤ 8 | 2.65 | 1.37 | 4.30 | 2.40 | 4.37 | sign-off, dip_depth |
+| Recovery within 1 % after the 20 µs dips (µs) | ≤ 200 | 64.5 | 69.8 | 73.6 | 73.3 | 93.4 | sign-off, dip_depth |
+| Peak of OUT above its value before a slow brown-out to 1.0 to 1.6 V (50 mV steps, 100 µs down, there and back) (mV) | ≤ 8 | 1.33 | 0.55 | 1.98 | 0.87 | 2.21 | sign-off, brownout |
+| Recovery within 1 % after the brown-out (µs) | ≤ 200 | 10.7 | 35.4 | 0 | 35.2 | 13.7 | sign-off, brownout |
+| Overshoot of OUT above its new set-point, steps 2 → 63, 32 → 63, 2 → 32 (mV) | ≤ 8 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | sign-off, set_point_step |
 | Settling within half an LSB after those steps and the same down (µs) | ≤ 20 | 11.8 | 13.5 | 10.9 | 13.9 | 17.0 | sign-off, set_point_step |
-| Largest move of OUT for supply steps between 1.62 and 1.98 V in 1 µs (mV) | ≤ 8 | 5.1 | 5.2 | 5.2 | 5.0 | 4.6 | sign-off, line_step |
-| Worst error at codes 2, 32 and 63 (% of 504 mV) | ≤ 2 | 0.130 | | | | | sign-off, function |
-| Codes 2 and 32 against the line from zero to code 63 (LSB) | ≤ 1 | 0.0011 | 0.0010 | 0.0085 | 0.0101 | 0.0490 | sign-off, function |
-| Full-scale output (V) | 0.45 to 0.55 | 0.5047 | 0.5101 | 0.5051 | 0.4669 | 0.5404 | sign-off, function |
+| Largest move of OUT for supply steps between 1.62 and 1.98 V in 1 µs (mV) | ≤ 8 | 5.2 | 5.2 | 5.2 | 5.0 | 4.6 | sign-off, line_step |
+| Worst error at codes 2, 32 and 63 (% of 504 mV) | ≤ 2 | 0.113 | | | | | sign-off, function |
+| Codes 2 and 32 against the line from zero to code 63 (LSB) | ≤ 1 | 0.0014 | 0.0008 | 0.0082 | 0.0067 | 0.0485 | sign-off, function |
+| Full-scale output (V) | 0.45 to 0.55 | 0.5046 | 0.5100 | 0.5050 | 0.4668 | 0.5402 | sign-off, function |
 | Reference buffer phase margin (°) | ≥ 45 | 65.6 | 68.6 | 61.8 | 63.8 | 63.8 | sign-off, stab_ref |
 | Core loop ringing after a 20 nA step (%) | ≤ 23 | 7.7 | 11.3 | 11.0 | 7.3 | 6.3 | sign-off, stab_core |
-| Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 52.9, 0 | 92.7, 0 | 34.5, 0 | 64.7, 0 | 40.6, 0 | sign-off, startup_core |
+| Core settling after 10 µs and 1 ms supply ramps (µs) | ≤ 100 | 57.9, 0 | 94.8, 0 | 41.1, 0 | 66.6, 0 | 48.4, 0 | sign-off, startup_core |
 | Full-scale sigma over mean, model | ≤ 1.333 % | 0.412 % | | | | | model, model bench |
-| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.107 | | | | | model and sign-off, goal model_sigma_error |
+| Model against the 40-sample run, abs(model/run − 1) | ≤ 0.25 | 0.049 | | | | | model and sign-off, goal model_sigma_error |
 | Full-scale sigma over mean, 300 mismatch samples, circuit before the brown-out hold | | 0.402 % | | | | | long spread, spread |
 | Offset sigma of buf_ref and of buf_out (mV) | | 1.08, 1.00 | | | | | model, model bench |
 | Sigma of the string INL, largest over codes (LSB) | | 0.032 at code 32 | | | | | model, model bench |
-| Full-scale drift, model (ppm/C) | | 12.0 | | | | | model, model bench |
-| Output noise density at 1 kHz, estimate from .noise (nV/√Hz) | | 480 | | | | | model, model bench |
-| Output noise from 0.1 to 10 Hz, estimate from .noise (µV rms) | | 12.9 | | | | | model, model bench |
+| Full-scale drift, model (ppm/C) | | 12.7 | | | | | model, model bench |
+| Output noise density at 1 kHz, estimate from .noise (nV/√Hz) | | 478 | | | | | model, model bench |
+| Output noise from 0.1 to 10 Hz, estimate from .noise (µV rms) | | 12.3 | | | | | model, model bench |
 
 Every row is met at every corner where it is taken. The stretch limit of 100 ppm/C on
-drift is met too. The model lies 4.5 % above the 300-sample run, within the ±6.7 % that a
-300-sample sigma scatters (doc/model.md). The core brings 60 % of the low-frequency noise
-power. Both noise figures are estimates from .noise of the core and buffers, not
+drift is met too. The model lies 2.4 % above the 300-sample run of the circuit before the
+brown-out hold, within the ±6.7 % that a 300-sample sigma scatters (doc/model.md). The core
+brings 65 % of the low-frequency noise power. Both noise figures are estimates from .noise of the core and buffers, not
 measurements of a transient.
 
 The decoder's rows run once, with no process corner.
@@ -280,17 +281,17 @@ diodes. Its layout has no error in the kit's DRC and matches its schematic in LV
 
 | Figure of the core alone | Limit | tt | ss_cold | ff_hot | Run | Netlist |
 |---|---|---|---|---|---|---|
-| VREF settling after a 10 µs supply ramp (µs) | ≤ 100 | 43.8 | 83.1 | 32.8 | core runs | extracted |
+| VREF settling after a 10 µs supply ramp (µs) | ≤ 100 | 48.1 | 85.5 | 39.7 | core runs | extracted |
 | VREF settling after a 1 ms supply ramp (µs) | ≤ 100 | 0 | 0 | 0 | core runs | extracted |
-| VREF overshoot on the 10 µs and 1 ms ramps (%) | | 0.01, 0.93 | 0.00, 0.25 | 4.39, 5.87 | core runs | extracted |
-| VREF after start-up (V) | | 0.5126 | 0.5180 | 0.5131 | core runs | extracted |
+| VREF overshoot on the 10 µs and 1 ms ramps (%) | | 0.00, 1.60 | 0.00, 1.08 | 3.25, 1.89 | core runs | extracted |
+| VREF after start-up (V) | | 0.5124 | 0.5180 | 0.5129 | core runs | extracted |
 | VREF sigma over mean, 300 mismatch samples | | 0.288 % | | | core budget | schematic |
 | Core supply current with both bias sinks (µA) | | 10.46 | 9.95 | 10.85 | core budget | schematic |
 
 The core runs are `signoff run signoff/vref_core.toml`. The core budget rows come from
 `make core-budget` on the core's schematic (doc/error_budget.md). VREF overshoots its final
-value on both ramps at ff_hot while the hold keeps OUT at VSS, so OUT never shows it (see the
-power-up rows above).
+value on the 1 ms ramp at all three corners and on the 10 µs ramp at ff_hot while the hold
+keeps OUT at VSS, so OUT never shows it (see the power-up rows above).
 
 ## Process crossings
 
@@ -364,7 +365,7 @@ extracted core. Each point is the end of its own 300 µs power-up at that temper
 
 OUT after a 10 µs supply ramp at tt, ss_cold and ff_hot, with the code pins ramped with
 the supply, from the startup bench on the extracted core. OUT stays at VSS until the core
-releases HOLD, about 90 µs after the start of the ramp at tt and ff_hot and 120 µs at
+releases HOLD, about 100 µs after the start of the ramp at tt and ff_hot and 120 µs at
 ss_cold, and then rises once to its final value. The run lasts
 600 µs, and the picture shows the first 200 µs, after which OUT stays flat.
 
@@ -373,9 +374,9 @@ ss_cold, and then rises once to its final value. The run lasts
 OUT after a 10 µs supply ramp at codes 2, 32 and 63, at tt, ss_cold and ff_hot, from the
 powerup bench on the extracted core (`make figures`). At every code OUT is held at VSS and
 then rises once. In the first microseconds of the ramp, before the hold takes it, OUT
-follows the supply through device capacitances by up to 17 mV at ss_cold, which at code 2
-is 1.0 mV above its final value. The 1 ms ramps of the sign-off are not drawn; their worst
-case is 6.3 mV above the final value at code 2 and ss_cold.
+follows the supply through device capacitances by up to 14.4 mV at ss_cold, below the
+16.2 mV of code 2 there. The 1 ms ramps of the sign-off are not drawn; their worst case is
+6.2 mV above the final value at code 2 and ss_cold.
 
 ![OUT through a supply dip](dip.png)
 
@@ -388,23 +389,24 @@ VSS, and OUT rises again once both are back.
 
 OUT at code 63 while VDD moves from the corner's value to 1.62 V at 300 µs, steps to
 1.98 V at 400 µs and back at 600 µs, 1 µs each way, at tt, ss_cold and ff_hot, from the
-line_step bench on the extracted core. OUT moves by at most 7.0 mV (ss_cold) and settles
-within about 100 µs, about 3 mV higher at 1.98 V than at 1.62 V at ss_cold.
+line_step bench on the extracted core. OUT moves by at most 5.2 mV (ss_cold) and settles
+within 0.5 mV of its new level in at most 74 µs (ss_cold), 1.5 mV higher at 1.98 V than at
+1.62 V at ss_cold.
 
 ![PSRR at tt, ss_cold and ff_hot](psrr.png)
 
 PSRR against frequency from 10 Hz to 10 MHz at tt, ss_cold and ff_hot, from the psrr bench
 on the extracted core. It is −20·log10 of the ratio of OUT to the VDD ripple. The rejection
-falls from its low-frequency value to a first minimum of 37.3 to 41.8 dB near 10 kHz,
-peaks near 100 kHz, where two ripple paths cancel, and has its lowest value, 37.0 to
-37.9 dB, near 1 MHz, before it rises again toward 10 MHz.
+falls from its low-frequency value to its lowest, 34.1 to 37.1 dB, between 25 and 65 kHz,
+peaks near 250 kHz, where two ripple paths cancel, and has a second minimum of 41.3 to
+43.0 dB between 1.1 and 1.6 MHz, before it rises again toward 10 MHz.
 
 ![Output noise density at tt](noise_tt.png)
 
 Output noise density at code 63 and tt from 0.1 Hz to 1 MHz, from the model bench. It is
 an estimate from .noise of the core and of both buffers, each carried to OUT through the
 gains that follow it. Below about 1 kHz the density falls as 1/√f, the flicker noise of
-the core, which brings 60 % of the noise power from 0.1 to 10 Hz.
+the core, which brings 65 % of the noise power from 0.1 to 10 Hz.
 
 The estimate leaves out the flicker noise of the poly resistors, because the kit's model
 gives them thermal noise only. signoff loads res_high_po from the kit's combined library,
@@ -437,14 +439,14 @@ times too small (model_spread), buf_out's nulling resistor shorted (pm_out_30pf,
 swapped S3 and SN3 in the decoder's RTL (logic_bench), and a common-centroid unit of the
 core layout wired to the wrong device (lvs of signoff/vref_core.toml). Four are reported
 as not caught by the row that they aim at. They stand in signoff/pending, which CI prints,
-with the worst PSRR to 10 MHz that two process crossings miss (see Process crossings).
+with the rows that three process crossings miss (see Process crossings).
 
 | Item | State | Reason |
 |---|---|---|
 | Planted short of buf_out's nulling resistor, against pm_out | not caught | with the resistor shorted, the output buffer phase margin into 10 pF still reads 60.4° at tt, 62.9° at ss_cold, 55.7° at ff_hot, 58.8° at sf_lv_hot and 58.7° at fs_hv_hot, above the 55° limit. buf_out keeps that margin and is not weakened to catch it. The margin into 30 pF falls to 38.2° at ff_hot, and pm_out_30pf catches the short |
-| Planted start-up release and PMOS sense blind to V_Gp | not caught | with MSD2 on GNP and PRDY comparing the NMOS current with a GNP copy, the dip peak reads at most 0.34 mV (tt, code 63) against 8 mV. The NMOS sense falls in the dip as well, and HOLD keeps OUT at VSS until about 21 µs after the NMOS generator is back, by when V_Gp has returned. The hold is not shortened to catch it |
-| Planted core without the bound of D4N | not caught | with MBD left out, the dip-depth peak reads as with it, at most 6.13 mV (fs_hv_hot) against 8 mV, because the saturation sense holds OUT from the onset of the windup and the hold's release outlasts the unwinding of D4N. The hold is not shortened to catch it |
-| Planted Miller capacitor of buf_out typed with L = 4.2 for 42 µm, against pm_out | caught by the row, reported as not caught | pm_out reads 0° at tt and ff_hot and 6.1° at ss_cold, and the measurement refuses the working point at sf_lv_hot and fs_hv_hot (OUT − VSEL 58.6 and 56.4 mV). signoff takes a row with refused runs as an error, not a fail, so it reports the fault as not caught. signoff/pending lists it as a tool item |
+| Planted start-up release and PMOS sense blind to V_Gp | not caught | with MSD2 on GNP and PRDY comparing the NMOS current with a GNP copy, the dip peak reads at most 0.0026 mV (sf_lv_hot, code 63) against 8 mV. The NMOS sense falls in the dip as well, and HOLD keeps OUT at VSS until about 21 µs after the NMOS generator is back, by when V_Gp has returned. The hold is not shortened to catch it |
+| Planted core without the bound of D4N | not caught | with MBD left out, the dip-depth peak reads as with it, at most 6.29 mV (fs_hv_hot) against 8 mV, because the saturation sense holds OUT from the onset of the windup and the hold's release outlasts the unwinding of D4N. The hold is not shortened to catch it |
+| Planted Miller capacitor of buf_out typed with L = 4.2 for 42 µm, against pm_out | caught by the row, reported as not caught | pm_out reads 0° at tt and sf_lv_hot and 6.1° at ss_cold, and the measurement refuses the working point at ff_hot and fs_hv_hot (OUT − VSEL 61.2 and 6.5 mV). signoff takes a row with refused runs as an error, not a fail, so it reports the fault as not caught. signoff/pending lists it as a tool item |
 
 The core budget also records two targets of the design plan that the core misses,
 though no row of the specification depends on them. The released start-up device MS2

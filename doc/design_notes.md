@@ -42,6 +42,7 @@ schematic. Circuit figures come from `signoff sim` or `signoff run` on the schem
 | with SAT pulled up by a 44 nA copy on GPN, D4N rose 3 to 4 mV more before the trip at ff_hot and OUT reached 5.1 mV | the loop makes M3N carry the current of MTS into GPN, which raises D4N like windup | MTP, a VRP copy of M4P of a few nA |
 | a bound limited by a GNP copy (80 nA) still let D4N reach 1.3 V at tt in a dip to 1.3 V, and a limit of 0.33 µA raised core_startup at ss_cold from 80 to 95 µs (schematic) | MP2 supplies several hundred nA more than M4N sinks once VRN falls, and during start-up RD stays low while GPN slews | the bound is gated by RD and SAT together (WIND = not (RD or SAT)), and MBD 1/16 sinks about 1 µA |
 | at tt and ff, 1.98 V, −40 C with high passives, power-up never completed on the extracted core: SU kicked 27 times in 200 µs and OUT stayed at VSS (startup bench at 20 ns steps, `signoff/kaulin_hv_cold.toml`). The deck's 0.2 µs steps left the cycle by chance | MS2 mirrored eight times the clamp current of SU, which triples from 1.62 to 1.98 V. At 1.98 V the PMOS loop rang with a growing swing while the kick held it, and from that swing at the release it fell to a slow state with V_Gp 0.25 V low, which PRDY flagged before MN2 had slewed C2 back | MS2 is four 8/2 units over RS2, one 100 µm segment: the kick reads 1.02 µA at 1.62 V, as before, and 1.62 µA at 1.98 V instead of 3.32 µA (ss, −40 C). The row reads 109.7 to 116.3 µs. doc/attempts/settle_hv_cold-1.md |
+| with the degenerated kick, drift rose from 12.2 to 14.5 ppm/C at tt and from 38.4 to 40.2 ppm/C at sf_lv_hot, and the stepped transfer at tt without mismatch read an INL of 0.0020 LSB against 0.0008 (sign-off run of CI, `make sim`) | not traced by a run. SUC, the gate of MS2, decays only through MSC2 after the release, and the four 8/2 units pass about eight times the current of one 8/4 at the same gate voltage. At ff, 125 C, with SUC at VSS, they take 0.65 to 0.90 % of the M4P branch against 0.12 to 0.17 % | none yet. Every row holds, the drift within the stretch limit of 100 ppm/C |
 
 ## Core layout
 
@@ -112,6 +113,7 @@ These failures were met while `layout/vref_core.tcl` was written, in `make layou
 | the drift bench read OUT = 0.3 mV at −40 and −30 C at fs_hv_hot, 6062 ppm/C, in the sign-off run of commit 8435a75 | the PMOS loop oscillated at fs, 1.98 V, −40 C: the stacked NMOS units load GNP more, and C2 at 80 × 80 µm behind RZ2 left too little margin where the nfets are fast and cold | C2 is 100 × 100 µm. doc/attempts/drift-1.md |
 | a dip run of the whole circuit took 17 to 23 s of one core, so the dip-depth and brown-out rows would have added about 10 minutes to CI | 1 ms of transient at 0.5 µs largest steps | the dip starts at 300 µs, with steps of up to 5 µs, Gear integration while nothing moves, and the trapezoidal rule with trtol 0.25 from 1 µs before the dip. 5 µs trapezoidal steps left OUT ringing by up to 3 mV. A run costs about 4 s |
 | the healthy stab_ref read a second unity crossing at 63 to 84 MHz at every corner | the voltage injection's reading rises through 1 again far above the crossover, where the combined double injection stays below 0.75 | the loop-gain guards use the double injection. pm_deg is still read from the voltage injection |
+| `make figures` stopped at the dip bench, where signoff called dip_peak not measured: 1.08 µV at ss_cold, code 63, against 8 mV looked like a figure printed without its unit prefix | with the degenerated PMOS kick the dip to 1.0 V lifts OUT by at most about a microvolt at tt, ss_cold and ff_hot | the dip and powerup benches take peak_mv as printed, as the dip-depth and brown-out benches already did |
 
 ## Decoder logic and flow
 
