@@ -67,7 +67,7 @@ If the supply dips far enough to starve the core, OUT is held at VSS again and r
 the supply is back and the core has settled, as the section on brown-outs below gives. A
 step of the supply between 1.62 and 1.98 V in 1 µs moves OUT by at most 5.2 mV, and supply
 ripple from 10 Hz to 10 MHz reaches OUT attenuated by at least 34.1 dB at the five corners
-of the tables below. At one process crossing it is attenuated less (see Process crossings).
+of the tables below. At two process crossings it is attenuated less (see Process crossings).
 
 Full scale is untrimmed. It lies within 1.2 % of 504 mV at tt, ss_cold and ff_hot, and
 moves with the process skew to 0.467 V at sf and 0.540 V at fs. OUT follows the code on
@@ -81,9 +81,9 @@ samples at each skewed corner, mean ± 3σ spans 0.461 to 0.473 V at sf_lv_hot a
 
 Codes 0 and 1 lie outside the range that is characterised. buf_out recovers slowly from
 them: if you step the code from 0 to 2, OUT settles on code 2 more slowly than after the
-steps of the code-change table below. The code is meant as a static pin. If you change it while
-Kaulin runs, OUT settles at the new set-point within 17 µs, as the section on code changes
-below gives.
+steps of the code-change table below. The code is meant as a static pin. If you change it
+while Kaulin runs, OUT settles at the new set-point within 17 µs, as the section on code
+changes below gives.
 
 ## Load range
 
@@ -263,8 +263,8 @@ worst case over their codes and ramps at each corner.
 Every row is met at every corner where it is taken. The stretch limit of 100 ppm/C on
 drift is met too. The model lies 2.4 % above the 300-sample run of the circuit before the
 brown-out hold, within the ±6.7 % that a 300-sample sigma scatters (doc/model.md). The core
-brings 65 % of the low-frequency noise power. Both noise figures are estimates from .noise of the core and buffers, not
-measurements of a transient.
+brings 65 % of the low-frequency noise power. Both noise figures are estimates from .noise
+of the core and buffers, not measurements of a transient.
 
 The decoder's rows run once, with no process corner.
 
