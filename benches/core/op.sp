@@ -114,8 +114,8 @@ let if_m4n = (2 * gmid_peak_m4n / gmid_m4n - 1)^2 - 1
 let if_m4p = (2 * gmid_peak_m4p / gmid_m4p - 1)^2 - 1
 
 * VREF with the channel of MS2 shut
-* The units of MS2 sit near V_GS = 0 on D4P. A 0.3 V higher threshold cuts its channel leakage by more
-* than two decades at 125 C, and the shift of VREF shows what that leakage costs.
+* The units of MS2 sit near V_GS = 0 on D4P. A 0.3 V higher threshold cuts their channel
+* leakage by more than two decades at 125 C, and the shift of VREF shows what that leakage costs.
 let start = @m.xcore.xms2_0.msky130_fd_pr__nfet_01v8[delvto]
 alter @m.xcore.xms2_0.msky130_fd_pr__nfet_01v8[delvto] = start + 0.3
 alter @m.xcore.xms2_1.msky130_fd_pr__nfet_01v8[delvto] = start + 0.3

@@ -108,7 +108,7 @@ The table gives the phase margin in degrees at code 63, from the stab_out bench 
 extracted core with the load as the only change. `make load-range` runs it and writes
 doc/load_range.md and the curve below. At sf_lv_hot and fs_hv_hot the margin reads 78.5°
 and 80.0° at 5 pF (`signoff sim signoff/kaulin.toml stab_out --corner sf_lv_hot,fs_hv_hot
---at cload=5e-12`) and 51.9° and 53.2° at 30 pF (the load row). At the fifteen other process
+--at cload=5e-12`) and 51.9° and 53.2° at 30 pF (row pm_out_30pf of the sign-off). At the fifteen other process
 crossings of benches/crossings.toml it is at least 48.9° into 30 pF, at ff_hot_lv (`make
 crossings`).
 
@@ -202,7 +202,6 @@ OpenROAD flow.
 | core budget | `make core-budget` (see doc/error_budget.md) | the core alone, schematic |
 | crossings | `make crossings` (see doc/crossings.md) | extracted core |
 | cold start-up | `signoff run signoff/kaulin_hv_cold.toml`, as CI runs it: the startup bench at 20 ns steps at tt, ff and fs, 1.98 V, −40 C with high resistors and capacitors | extracted core |
-| load row | `signoff sim signoff/kaulin.toml stab_out --corner C --at cload=3e-11 -j 1`, once at each of the five corners, the deck and netlists of the sign-off | extracted core |
 | load range | `make load-range` (see doc/load_range.md) | extracted core |
 | code steps | `make code-steps` (see doc/code_steps.md) | extracted core |
 | resistor noise | `signoff sim benches/res_noise.toml res_noise --corner tt,ss_cold,ff_hot --samples 0` | the kit's model of one res_high_po unit |
@@ -229,7 +228,7 @@ worst case over their codes and ramps at each corner.
 | PSRR at 1 kHz (dB) | ≥ 26 | 48.0 | 45.0 | 51.1 | 49.2 | 50.7 | sign-off, psrr |
 | Worst PSRR from 10 Hz to 10 MHz (dB) | ≥ 30 | 37.1 | 34.1 | 35.9 | 36.1 | 37.7 | sign-off, psrr |
 | Output buffer phase margin into 10 pF (°) | ≥ 55 | 75.6 | 80.9 | 68.6 | 71.3 | 72.7 | sign-off, stab_out |
-| Output buffer phase margin into 30 pF (°) | ≥ 45 | 56.2 | 61.7 | 48.8 | 51.9 | 53.2 | load row, stab_out |
+| Output buffer phase margin into 30 pF (°) | ≥ 45 | 56.2 | 61.7 | 48.8 | 51.9 | 53.2 | sign-off, stab_out |
 | Settling within 1 % after a 10 µs supply ramp (µs) | ≤ 200 | 103.0 | 123.2 | 106.6 | 120.0 | 128.8 | sign-off, startup |
 | Start-up overshoot of OUT (%) | ≤ 5 | 0.02 | 0.00 | 0.00 | 0.00 | 0.00 | sign-off, startup |
 | Power-up peak of OUT above its final value, codes 2, 32 and 63, 10 µs and 1 ms ramps (mV) | ≤ 8 | 0.46 | 6.20 | 0.46 | 0.38 | 0.45 | sign-off, powerup |
